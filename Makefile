@@ -1,0 +1,48 @@
+# Gratingtap build and checks
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG   := signoff/gratingtap.toml
+CORNER   ?= tt
+JOBS     ?= 8
+PYTHON   ?= python3
+
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: build netlists rtl test signoff check sim-% clean
+
+build: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and
+# parallel starts need the undo buffer in memory.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
+	@test -s $@
+
+rtl: build/rtl/gt_decoder_cosim.vvp
+
+# Decoder core for ngspice's d_cosim
+build/rtl/gt_decoder_cosim.vvp: rtl/gt_decoder.sv rtl/gt_decoder_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s gt_decoder_cosim rtl/gt_decoder_cosim.sv rtl/gt_decoder.sv
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole; only SIGNOFF PASS is signed off, and OPEN exits 0
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+check: build test signoff
+
+# One bench at one corner, for example: make sim-conversion CORNER=tt
+sim-%: build
+	signoff sim $(CONFIG) $* --corner $(CORNER) -j 1
+
+clean:
+	rm -rf build
