@@ -4,21 +4,18 @@
 .include ../spice/gt_bank.spice
 .include ../spice/gt_decoder_cosim.spice
 .include ../spice/gratingtap.spice
+.include lib/lock_point.spice
+.include lib/reference.spice
 
 .param code=8
-.param enable_at=20.4n
+.param enable_at=12.9n
 
-* Lock point per process at 1.8 V and 27 C, where the loop filter starts
-.param lock_vctrl={process_index == 1 ? 0.9 : process_index == 2 ? 0.9 : 0.9}
 
 * Macro supply apart from the bench's drivers, so that its power is measured alone
 Vdd_macro vdd_macro 0 {vdd}
 Vdd vdd 0 {vdd}
 
-* Reference clock and enable, through kit buffers
-Vref ref_source 0 PULSE(0 {vdd} 1n 50p 50p 1.2n 2.5n)
-Rref ref_source ref_drive 200
-Xref_buffer ref_drive 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_4
+* Enable through a kit buffer
 Ven enable_source 0 PWL(0 0 {enable_at} 0 '{enable_at}+50p' {vdd})
 Ren enable_source enable_drive 200
 Xen_buffer enable_drive 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2

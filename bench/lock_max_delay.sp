@@ -1,5 +1,6 @@
 * Gratingtap DLL lock from the maximum-delay end
 .include lib/dll_bench.spice
+.include lib/reference.spice
 .param code=8
 .param enable_at=19.75n
 

@@ -79,6 +79,9 @@ def phase_crossings(time, phases, start, period):
     """Falling crossings of ph0..ph63 for the period that starts at tap-0 edge start."""
     lsb = period / BINS
     falls = [crossings(time, phase, midpoint(phase), 'fall') for phase in phases]
+    for j, fall in enumerate(falls):
+        if fall.size == 0:
+            raise LinearityError(f'ph{j} never falls')
 
     first = falls[0][(falls[0] >= start - period / 4) & (falls[0] < start + 3 * period / 4)]
     if first.size == 0:
@@ -88,7 +91,7 @@ def phase_crossings(time, phases, start, period):
     times = []
     for j, fall in enumerate(falls):
         expected = start + sense + j * lsb
-        if expected + period / 4 > time[-1] or fall.size == 0:
+        if expected + period / 4 > time[-1]:
             return None
         nearest = fall[np.argmin(np.abs(fall - expected))]
         if abs(nearest - expected) > period / 4:

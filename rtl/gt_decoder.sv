@@ -4,6 +4,7 @@
 // filter first removes any lone bubble, so a bubble moves the front by one bit at most. The code
 // is the stop front less the start front, modulo 64, and error is raised unless each filtered
 // word has exactly one front.
+
 `timescale 1ns/1ps
 module gt_decoder_core (
     input  logic [63:0] start_word,

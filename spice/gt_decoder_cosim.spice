@@ -1,11 +1,13 @@
 * Decoder core for the transistor benches, run on Icarus through d_cosim
 
-.subckt gt_decoder s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22
-+ s23 s24 s25 s26 s27 s28 s29 s30 s31 s32 s33 s34 s35 s36 s37 s38 s39 s40 s41 s42 s43 s44 s45 s46
-+ s47 s48 s49 s50 s51 s52 s53 s54 s55 s56 s57 s58 s59 s60 s61 s62 s63 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9
-+ p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33
-+ p34 p35 p36 p37 p38 p39 p40 p41 p42 p43 p44 p45 p46 p47 p48 p49 p50 p51 p52 p53 p54 p55 p56 p57
-+ p58 p59 p60 p61 p62 p63 c0 c1 c2 c3 c4 c5 err vdd vss
+* The supplies come first because ngspice replaces a node named like a .param (vdd)
+* from the 101st token of a subcircuit call on.
+.subckt gt_decoder vdd vss c0 c1 c2 c3 c4 c5 err s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14
++ s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32 s33 s34 s35 s36 s37 s38
++ s39 s40 s41 s42 s43 s44 s45 s46 s47 s48 s49 s50 s51 s52 s53 s54 s55 s56 s57 s58 s59 s60 s61 s62
++ s63 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25
++ p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39 p40 p41 p42 p43 p44 p45 p46 p47 p48 p49
++ p50 p51 p52 p53 p54 p55 p56 p57 p58 p59 p60 p61 p62 p63
 
 * input loads
 * Estimated wire and gate load of each decoder input.

@@ -1,5 +1,7 @@
 """DNL/INL extractor on synthetic crossings and synthetic linearity runs."""
 
+import contextlib
+import io
 import pathlib
 import subprocess
 import sys
@@ -16,8 +18,8 @@ from waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 T = 2.5e-9
 LSB = T / 64
 VDD = 1.8
-STEP = 10e-12
-RAMP = 100e-12
+STEP = 25e-12
+RAMP = 150e-12
 
 
 def wave(time, rises, falls, high_first):
@@ -62,8 +64,11 @@ def run_file(path, nodes, periods=23, error=None, spacing15=156.25e-12, sense=80
 
 
 def run_script(path, *extra):
-    return subprocess.run([sys.executable, str(ROOT / 'model' / 'linearity.py'), str(path), *extra],
-                          capture_output=True, text=True, cwd=ROOT)
+    """linearity.py's main in this process, which saves starting Python for every case."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        code = linearity.main([str(path), *extra])
+    return subprocess.CompletedProcess([], code, out.getvalue(), err.getvalue())
 
 
 def figures(output):
@@ -267,3 +272,36 @@ def test_script_truncated_and_garbled_fail(tmp_path):
     result = run_script(wrong)
     assert result.returncode != 0
     assert 'columns' in result.stderr
+
+
+def test_command_line(tmp_path):
+    widths = np.ones(64)
+    widths[5], widths[6] = 1.2, 0.8
+    path = run_file(tmp_path / 'run.txt', nodes_from_widths(widths), error=np.full(25, 2e-12))
+    result = subprocess.run([sys.executable, str(ROOT / 'model' / 'linearity.py'), str(path)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got['peak_dnl_lsb'] == pytest.approx(0.2, abs=1e-4)
+    assert got['static_phase_error_ps'] == pytest.approx(2, abs=1e-3)
+
+    result = subprocess.run([sys.executable, str(ROOT / 'model' / 'linearity.py'),
+                             str(tmp_path / 'missing.txt')], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert 'cannot read' in result.stderr
+
+
+def test_period_option(tmp_path):
+    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=np.full(25, 5e-12))
+    got = figures(run_script(path, '--period', str(T + 1e-12)).stdout)
+    assert got['static_phase_error_ps'] == pytest.approx(4, abs=1e-3)
+
+
+def test_script_stuck_phase_fails(tmp_path):
+    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB)
+    data = np.loadtxt(path)
+    data[:, 2 * (3 + 17) + 1] = VDD
+    np.savetxt(path, data, fmt='%.9e')
+    result = run_script(path)
+    assert result.returncode != 0
+    assert 'ph17 never falls' in result.stderr

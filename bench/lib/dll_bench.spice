@@ -1,14 +1,12 @@
-* DLL testbench core: reference, enable, trim pins, the DLL and its bank loads
+* DLL testbench core: enable, trim pins, the DLL and its bank loads
+* The deck drives ref_clk.
 .include ../../spice/gt_line.spice
 .include ../../spice/gt_dll.spice
 .include loads.spice
 
 Vdd vdd 0 {vdd}
 
-* Reference clock and enable, through kit buffers
-Vref ref_source 0 PULSE(0 {vdd} 1n 50p 50p 1.2n 2.5n)
-Rref ref_source ref_drive 200
-Xref_buffer ref_drive 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_4
+* Enable through a kit buffer
 Ven enable_source 0 PWL(0 0 {enable_at} 0 '{enable_at}+50p' {vdd})
 Ren enable_source enable_drive 200
 Xen_buffer enable_drive 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2

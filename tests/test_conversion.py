@@ -1,0 +1,138 @@
+"""Conversion post script on synthetic runs with known readings."""
+
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / 'model'))
+
+import conversion  # noqa: E402
+
+T = 2.5e-9
+LSB = T / 64
+VDD = 1.8
+STEP = 5e-12
+RAMP = 40e-12
+
+
+def pulse(time, rises, width=1e-9):
+    level = np.zeros(time.shape)
+    for edge in rises:
+        level += VDD * np.clip((time - edge) / RAMP + 0.5, 0, 1)
+        level -= VDD * np.clip((time - edge - width) / RAMP + 0.5, 0, 1)
+    return level
+
+
+def held(time, changes, start_level=0.0):
+    """A logic level that takes each (time, level) from that time on."""
+    level = np.full(time.shape, start_level)
+    for moment, value in changes:
+        level[time >= moment] = value
+    return level
+
+
+def write_run(path, intervals, codes, flagged=(), lock_offset=3e-12, columns=None):
+    """wrdata file of a bench that converts each interval and reads back each code."""
+    first, slot = 46.325e-9, 3.75e-9
+    starts = [first + index * slot for index in range(len(intervals))]
+    stops = [start + interval for start, interval in zip(starts, intervals)]
+    end = starts[-1] + slot + 4e-9
+    time = np.arange(0, end, STEP)
+    signals = {'start': pulse(time, starts), 'stop': pulse(time, stops)}
+    for bit in range(6):
+        signals[f'code{bit}'] = held(time, [(stop + 0.6e-9, VDD * ((code >> bit) & 1)) for stop, code in zip(stops, codes)])
+    signals['error'] = held(time, [(stop + 0.6e-9, VDD * (index in flagged)) for index, stop in enumerate(stops)])
+    ref = np.arange(25e-9, end, T)
+    signals['tap0'] = pulse(time, ref, T / 2)
+    signals['tap16'] = pulse(time, ref + T + lock_offset, T / 2)
+    names = columns or conversion.NAMES
+    table = np.column_stack([column for name in names for column in (time, signals[name])])
+    np.savetxt(path, table, fmt='%.9e')
+    return starts
+
+
+INTERVALS = [0.2e-9] * 4 + [1.3e-9] * 4 + [2.4e-9] * 4
+
+
+def run(tmp_path, capsys, *args, **options):
+    path = tmp_path / 'conversions.txt'
+    write_run(path, *args, **options)
+    status = conversion.main([str(path)])
+    out = capsys.readouterr()
+    values = dict(line.split(' = ') for line in out.out.splitlines())
+    return status, {name: float(value) for name, value in values.items()}, out.err
+
+
+def ideal_codes(offsets=()):
+    codes = [int(np.floor(interval / LSB)) for interval in INTERVALS]
+    for index, step in offsets:
+        codes[index] += step
+    return codes
+
+
+def test_exact_codes_read_within_one_lsb(tmp_path, capsys):
+    status, values, _ = run(tmp_path, capsys, INTERVALS, ideal_codes())
+    assert status == 0
+    assert values['max_error_lsb'] < 1.0
+    assert values['conversion8_code'] == 61
+    assert values['conversion0_interval_lsb'] == pytest.approx(5.12, abs=0.01)
+    assert values['flagged_conversions'] == 0
+    assert values['lock_error_ps'] == pytest.approx(3.0, abs=0.1)
+
+
+@pytest.mark.parametrize('order', [[(1, 2), (9, -3)], [(1, -3), (9, 2)]])
+def test_worst_error_either_sign_and_order(tmp_path, capsys, order):
+    status, values, _ = run(tmp_path, capsys, INTERVALS, ideal_codes(order))
+    assert status == 0
+    # conversion 1 reads 5 + step for 5.12 LSB, conversion 9 reads 61 + step for 61.44 LSB
+    worst = max(abs(5 + step - 5.12) if index == 1 else abs(61 + step - 61.44) for index, step in order)
+    assert values['max_error_lsb'] == pytest.approx(worst, abs=0.01)
+
+
+def test_wrapped_code_is_a_full_miss(tmp_path, capsys):
+    codes = ideal_codes()
+    codes[10] = 0
+    status, values, _ = run(tmp_path, capsys, INTERVALS, codes)
+    assert status == 0
+    assert values['max_error_lsb'] == pytest.approx(61.44, abs=0.01)
+
+
+def test_flagged_conversion_counts_as_miss(tmp_path, capsys):
+    status, values, _ = run(tmp_path, capsys, INTERVALS, ideal_codes(), flagged=(4,))
+    assert status == 0
+    assert values['flagged_conversions'] == 1
+    assert values['max_error_lsb'] == conversion.FLAGGED_ERROR
+
+
+def test_swapped_start_and_stop_fail(tmp_path, capsys):
+    names = ['stop', 'start'] + conversion.NAMES[2:]
+    status, _, err = run(tmp_path, capsys, INTERVALS, ideal_codes(), columns=names)
+    assert status == 1
+    assert 'stop edges' in err or 'run ends' in err
+
+
+def test_missing_conversion_fails(tmp_path, capsys):
+    status, _, err = run(tmp_path, capsys, INTERVALS[:11], ideal_codes()[:11])
+    assert status == 1
+    assert '11 conversions' in err
+
+
+def test_truncated_file_fails(tmp_path, capsys):
+    path = tmp_path / 'conversions.txt'
+    write_run(path, INTERVALS, ideal_codes())
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    assert conversion.main([str(path)]) == 1
+    assert 'conversion:' in capsys.readouterr().err
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / 'conversions.txt'
+    write_run(path, INTERVALS, ideal_codes())
+    lines = path.read_text().splitlines(keepends=True)
+    lines[100] = lines[100].replace('e', 'x', 1)
+    path.write_text(''.join(lines))
+    assert conversion.main([str(path)]) == 1
