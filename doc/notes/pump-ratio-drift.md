@@ -14,14 +14,31 @@ With lvt pmos (4/1 bottom, 4/0.5 cascode) the DC scratch run still gave +3.3 % a
 
 The up steering switch was first a regular pfet. At ss_cold its VSG is about 1.24 V, so the tail node sat at 1.24 V for a 0.9 V vctrl and squeezed the up cascode out of saturation. The steering pair is now pfet_01v8_lvt (4/0.35).
 
-## Still open
+## Slow steering node, not the resistor corner, at ss_cold
 
-The cp_trim runs (up current averaged 1.0 to 2.5 ns after the fb edge, bench ibias 15 uA) give these ratios at code 8:
+The self-biased version read -10.8 % at code 8 at ss_cold, 85 C in cp_trim. A DC scratch run of the same pump at that corner (with the high resistor corner) gave only -1.6 % at vctrl 0.9 V, so the resistor drop was not the cause. Most of the error was the up current still rising in the window, and the rest was the 4/0.35 up switch dropping 0.28 V at ss, which squeezed the cascodes.
 
-| Corner | -40 C | 85 C |
-|---|---|---|
-| tt | -0.31 % | -1.76 % |
-| ss_cold | -3.64 % | -10.80 % |
-| ff_hot | +2.84 % | +2.45 % |
+We rebuilt the pump around that:
 
-The DC scratch runs used the combined library corners without the resistor and capacitor corners, and they only covered ss at -40 C and ff at 85 C. The first suspect at ss_cold, 85 C is the high resistor corner: a larger drop across the pmos self-bias resistor pulls vcp down and squeezes the nmos transfer cascode, which starves the pmos reference. The slow settling of the up current (see pump-bench-settling.md) adds to the spread.
+- Every leg shares one cascode per side (M9 down, M32 up), and the steering pair sits below it. The big leg node (xu, xd) no longer moves when the current is steered, and only the small node between cascode and switches (pc, pn) swings.
+- The cascode gates come from their own diode branches (M3 to M6) fed by ibias, with no resistor. Both references use the wide-swing connection (cascode drain tied to the bottom gate).
+- vcp and vcn carry 30 x 30 um MIM caps. Without them the down cascode's drain kicked vcn by 33 mV at ff_hot and the down current crept back over several ns.
+- The up switch and its dummy are 16/0.35 lvt, and the down pair 8/0.15.
+- The trim legs are switched at their bottom gates (vbp or vdd), because the cascode is shared.
+
+DC scratch runs (switches held, vctrl 0.3 to 1.32 V, signoff's corner models) gave -0.04 % to +0.74 % at 0.9 V over the six corner and temperature points. At 1.62 V the up current drops past about vctrl 1.2 V (-1.1 % at ss_cold, -40 C, -3.2 % at 85 C, and -5 % and -11 % at 1.32 V), because the bottom device, cascode and switch share only 0.3 V there.
+
+## Results
+
+From `signoff sim ... cp_trim --corner C --at temp=-40,85`, bench ibias 15 uA, currents averaged 1.5 to 2.5 ns after the edge:
+
+| Corner | Temp | Code 0 | Code 15 | Least step | Greatest step | Code 8 |
+|---|---|---|---|---|---|---|
+| tt | -40 C | -15.62 % | 13.89 % | 1.96 % | 1.98 % | +0.17 % |
+| tt | 85 C | -15.71 % | 13.95 % | 1.97 % | 1.99 % | +0.15 % |
+| ss_cold | -40 C | -15.79 % | 13.69 % | 1.95 % | 1.98 % | -0.03 % |
+| ss_cold | 85 C | -16.40 % | 13.24 % | 1.97 % | 1.99 % | -0.55 % |
+| ff_hot | -40 C | -15.17 % | 14.50 % | 1.97 % | 1.99 % | +0.70 % |
+| ff_hot | 85 C | -15.16 % | 14.65 % | 1.97 % | 2.00 % | +0.79 % |
+
+The down current is 93.4 to 93.7 uA everywhere. The ff_hot points sit close to the +0.8 % edge. About half of that is the pmos mirror (0.76 % in a DC run at ff_hot, 85 C), where the up bottom devices run 8 mV further from saturation than the reference.
