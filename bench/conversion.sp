@@ -8,7 +8,7 @@
 .include lib/reference.spice
 
 .param code=8
-.param enable_at=12.9n
+.param enable_at=10.4n
 
 
 * Macro supply apart from the bench's drivers, so that its power is measured alone
@@ -22,33 +22,33 @@ Xen_buffer enable_drive 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 
 * Start and stop: 0.2, 1.3 and 2.4 ns, each at four start phases a quarter bin apart
 Vstart start_source 0 PWL(0 0
-+ 4.630000e-08 0 4.635000e-08 {vdd} 4.730000e-08 {vdd} 4.735000e-08 0
-+ 5.005977e-08 0 5.010977e-08 {vdd} 5.105977e-08 {vdd} 5.110977e-08 0
-+ 5.381953e-08 0 5.386953e-08 {vdd} 5.481953e-08 {vdd} 5.486953e-08 0
-+ 5.757930e-08 0 5.762930e-08 {vdd} 5.857930e-08 {vdd} 5.862930e-08 0
-+ 6.130000e-08 0 6.135000e-08 {vdd} 6.230000e-08 {vdd} 6.235000e-08 0
-+ 6.505977e-08 0 6.510977e-08 {vdd} 6.605977e-08 {vdd} 6.610977e-08 0
-+ 6.881953e-08 0 6.886953e-08 {vdd} 6.981953e-08 {vdd} 6.986953e-08 0
-+ 7.257930e-08 0 7.262930e-08 {vdd} 7.357930e-08 {vdd} 7.362930e-08 0
-+ 7.630000e-08 0 7.635000e-08 {vdd} 7.730000e-08 {vdd} 7.735000e-08 0
-+ 8.005977e-08 0 8.010977e-08 {vdd} 8.105977e-08 {vdd} 8.110977e-08 0
-+ 8.381953e-08 0 8.386953e-08 {vdd} 8.481953e-08 {vdd} 8.486953e-08 0
-+ 8.757930e-08 0 8.762930e-08 {vdd} 8.857930e-08 {vdd} 8.862930e-08 0)
++ 3.380000e-08 0 3.385000e-08 {vdd} 3.480000e-08 {vdd} 3.485000e-08 0
++ 3.755977e-08 0 3.760977e-08 {vdd} 3.855977e-08 {vdd} 3.860977e-08 0
++ 4.131953e-08 0 4.136953e-08 {vdd} 4.231953e-08 {vdd} 4.236953e-08 0
++ 4.507930e-08 0 4.512930e-08 {vdd} 4.607930e-08 {vdd} 4.612930e-08 0
++ 4.880000e-08 0 4.885000e-08 {vdd} 4.980000e-08 {vdd} 4.985000e-08 0
++ 5.255977e-08 0 5.260977e-08 {vdd} 5.355977e-08 {vdd} 5.360977e-08 0
++ 5.631953e-08 0 5.636953e-08 {vdd} 5.731953e-08 {vdd} 5.736953e-08 0
++ 6.007930e-08 0 6.012930e-08 {vdd} 6.107930e-08 {vdd} 6.112930e-08 0
++ 6.380000e-08 0 6.385000e-08 {vdd} 6.480000e-08 {vdd} 6.485000e-08 0
++ 6.755977e-08 0 6.760977e-08 {vdd} 6.855977e-08 {vdd} 6.860977e-08 0
++ 7.131953e-08 0 7.136953e-08 {vdd} 7.231953e-08 {vdd} 7.236953e-08 0
++ 7.507930e-08 0 7.512930e-08 {vdd} 7.607930e-08 {vdd} 7.612930e-08 0)
 Rstart start_source start_drive 200
 Xstart_buffer start_drive 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
 Vstop stop_source 0 PWL(0 0
-+ 4.650000e-08 0 4.655000e-08 {vdd} 4.750000e-08 {vdd} 4.755000e-08 0
-+ 5.025977e-08 0 5.030977e-08 {vdd} 5.125977e-08 {vdd} 5.130977e-08 0
-+ 5.401953e-08 0 5.406953e-08 {vdd} 5.501953e-08 {vdd} 5.506953e-08 0
-+ 5.777930e-08 0 5.782930e-08 {vdd} 5.877930e-08 {vdd} 5.882930e-08 0
-+ 6.260000e-08 0 6.265000e-08 {vdd} 6.360000e-08 {vdd} 6.365000e-08 0
-+ 6.635977e-08 0 6.640977e-08 {vdd} 6.735977e-08 {vdd} 6.740977e-08 0
-+ 7.011953e-08 0 7.016953e-08 {vdd} 7.111953e-08 {vdd} 7.116953e-08 0
-+ 7.387930e-08 0 7.392930e-08 {vdd} 7.487930e-08 {vdd} 7.492930e-08 0
-+ 7.870000e-08 0 7.875000e-08 {vdd} 7.970000e-08 {vdd} 7.975000e-08 0
-+ 8.245977e-08 0 8.250977e-08 {vdd} 8.345977e-08 {vdd} 8.350977e-08 0
-+ 8.621953e-08 0 8.626953e-08 {vdd} 8.721953e-08 {vdd} 8.726953e-08 0
-+ 8.997930e-08 0 9.002930e-08 {vdd} 9.097930e-08 {vdd} 9.102930e-08 0)
++ 3.400000e-08 0 3.405000e-08 {vdd} 3.500000e-08 {vdd} 3.505000e-08 0
++ 3.775977e-08 0 3.780977e-08 {vdd} 3.875977e-08 {vdd} 3.880977e-08 0
++ 4.151953e-08 0 4.156953e-08 {vdd} 4.251953e-08 {vdd} 4.256953e-08 0
++ 4.527930e-08 0 4.532930e-08 {vdd} 4.627930e-08 {vdd} 4.632930e-08 0
++ 5.010000e-08 0 5.015000e-08 {vdd} 5.110000e-08 {vdd} 5.115000e-08 0
++ 5.385977e-08 0 5.390977e-08 {vdd} 5.485977e-08 {vdd} 5.490977e-08 0
++ 5.761953e-08 0 5.766953e-08 {vdd} 5.861953e-08 {vdd} 5.866953e-08 0
++ 6.137930e-08 0 6.142930e-08 {vdd} 6.237930e-08 {vdd} 6.242930e-08 0
++ 6.620000e-08 0 6.625000e-08 {vdd} 6.720000e-08 {vdd} 6.725000e-08 0
++ 6.995977e-08 0 7.000977e-08 {vdd} 7.095977e-08 {vdd} 7.100977e-08 0
++ 7.371953e-08 0 7.376953e-08 {vdd} 7.471953e-08 {vdd} 7.476953e-08 0
++ 7.747930e-08 0 7.752930e-08 {vdd} 7.847930e-08 {vdd} 7.852930e-08 0)
 Rstop stop_source stop_drive 200
 Xstop_buffer stop_drive 0 0 vdd vdd stop sky130_fd_sc_hd__buf_4
 
@@ -75,11 +75,13 @@ Ccode5 code5 0 2f
 Cerror error 0 2f
 
 .ic v(xtdc.xdll.vctrl)={lock_vctrl}
-.tran 5p 9.9704e-08 0 5p
+* The reading error is judged in whole bins, so a 20 ps step is fine enough.
+.option klu
+.tran 5p 8.7204e-08 0 20p
 
 * Power: the DLL alone over the last 8 ns, and one 2.4 ns conversion slot less that
-.meas tran charge_idle integ i(vdd_macro) from=9.1704e-08 to=9.9704e-08
-.meas tran charge_slot integ i(vdd_macro) from=7.6125e-08 to=7.9875e-08
+.meas tran charge_idle integ i(vdd_macro) from=7.9204e-08 to=8.7204e-08
+.meas tran charge_slot integ i(vdd_macro) from=6.3625e-08 to=6.7375e-08
 .meas tran power_idle_mw param='-charge_idle*vdd/8e-9*1e3'
 .meas tran energy_conversion_pj param='(-charge_slot*vdd - power_idle_mw*1e-3*3.75e-09)*1e12'
 .meas tran power_mw param='power_idle_mw + energy_conversion_pj*1e-12*10e6*1e3'

@@ -2,11 +2,15 @@
 .include lib/dll_bench.spice
 .include lib/reference.spice
 .param code=8
-.param enable_at=19.75n
+.param enable_at=9.75n
 
 * Enable rises with ref_clk's falling edge, the worst phase for the retiming flop.
 .ic v(xdll.vctrl)={vdd}
-.tran 5p '{enable_at}+850n' 0 5p
+* The loop settles in far fewer than the 300 cycles of the limit, and the lock detector
+* fails a run that shows fewer than 20 settled cycles, so the run stops 330 ns after enable.
+* A 20 ps step keeps edge times within 2 ps, against a 10 ps lock tolerance.
+.option klu
+.tran 5p {enable_at+330e-9} 0 20p
 
 .control
 save v(enable) v(xdll.tap0) v(xdll.tap16)
