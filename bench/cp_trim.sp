@@ -27,8 +27,9 @@ Xbuf_trim2 trim2_drv vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
 Rtrim3 trim3_src trim3_drv 100
 Xbuf_trim3 trim3_drv vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
 
-* bench stand-in for gt_bias until it lands
-Ibias vdd ibias 15u
+* Pump bias from the bias mirror, its own vctrl at mid-range
+Vctrl_bias vctrl_bias 0 {vdd/2}
+Xbias vctrl_bias vbp vbn ibias vdd vss gt_bias
 
 Xpfd ref fb en up upb dn dnb vdd vss gt_pfd
 Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vdd vss gt_charge_pump
