@@ -1,29 +1,18 @@
 """Conversion post script on synthetic runs with known readings."""
 
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / 'model'))
+from synthetic import pulse
 
-import conversion  # noqa: E402
+import conversion
 
 T = 2.5e-9
 LSB = T / 64
 VDD = 1.8
 STEP = 5e-12
-RAMP = 40e-12
 
-
-def pulse(time, rises, width=1e-9):
-    level = np.zeros(time.shape)
-    for edge in rises:
-        level += VDD * np.clip((time - edge) / RAMP + 0.5, 0, 1)
-        level -= VDD * np.clip((time - edge - width) / RAMP + 0.5, 0, 1)
-    return level
 
 
 def held(time, changes, start_level=0.0):
@@ -41,7 +30,7 @@ def write_run(path, intervals, codes, flagged=(), lock_offset=3e-12, columns=Non
     stops = [start + interval for start, interval in zip(starts, intervals)]
     end = starts[-1] + slot + 4e-9
     time = np.arange(0, end, STEP)
-    signals = {'start': pulse(time, starts), 'stop': pulse(time, stops)}
+    signals = {'start': pulse(time, starts, 1e-9), 'stop': pulse(time, stops, 1e-9)}
     for bit in range(6):
         signals[f'code{bit}'] = held(time, [(stop + 0.6e-9, VDD * ((code >> bit) & 1)) for stop, code in zip(stops, codes)])
     signals['error'] = held(time, [(stop + 0.6e-9, VDD * (index in flagged)) for index, stop in enumerate(stops)])

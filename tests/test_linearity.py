@@ -1,7 +1,5 @@
 """DNL/INL extractor on synthetic crossings and synthetic linearity runs."""
 
-import contextlib
-import io
 import pathlib
 import subprocess
 import sys
@@ -10,10 +8,10 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / 'model'))
 
-import linearity  # noqa: E402
-from waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+import linearity
+from synthetic import figures, run_main
+from waveform import WaveformError, crossings, read_wrdata
 
 T = 2.5e-9
 LSB = T / 64
@@ -64,19 +62,7 @@ def run_file(path, nodes, periods=23, error=None, spacing15=156.25e-12, sense=80
 
 
 def run_script(path, *extra):
-    """linearity.py's main in this process, which saves starting Python for every case."""
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = linearity.main([str(path), *extra])
-    return subprocess.CompletedProcess([], code, out.getvalue(), err.getvalue())
-
-
-def figures(output):
-    result = {}
-    for line in output.splitlines():
-        name, value = line.split(' = ')
-        result[name] = float(value)
-    return result
+    return run_main(linearity.main, path, *extra)
 
 
 def nodes_from_widths(widths_lsb):

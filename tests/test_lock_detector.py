@@ -1,7 +1,5 @@
 """Lock detector on synthetic lock runs."""
 
-import contextlib
-import io
 import math
 import pathlib
 import subprocess
@@ -11,9 +9,9 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / 'model'))
 
-import lock_detector  # noqa: E402
+import lock_detector
+from synthetic import figures, run_main
 
 T = 2.5e-9
 QUARTER_LSB = T / 256
@@ -49,18 +47,7 @@ def write_run(path, delays, tail=3 * T):
 
 
 def run_script(path, *extra):
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = lock_detector.main([str(path), *extra])
-    return subprocess.CompletedProcess([], code, out.getvalue(), err.getvalue())
-
-
-def figures(output):
-    result = {}
-    for line in output.splitlines():
-        name, value = line.split(' = ')
-        result[name] = float(value)
-    return result
+    return run_main(lock_detector.main, path, *extra)
 
 
 def lock_time_us(cycle):

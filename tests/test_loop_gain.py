@@ -1,29 +1,18 @@
 """Loop-gain post script on synthetic first-order loops with a known gain."""
 
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / 'model'))
+from synthetic import pulse
 
-import loop_gain  # noqa: E402
+import loop_gain
 
 T = 2.5e-9
 LSB = T / 64
 VDD = 1.8
 STEP = 5e-12
-RAMP = 40e-12
 
-
-def pulse(time, rises, width):
-    level = np.zeros(time.shape)
-    for edge in rises:
-        level += VDD * np.clip((time - edge) / RAMP + 0.5, 0, 1)
-        level -= VDD * np.clip((time - edge - width) / RAMP + 0.5, 0, 1)
-    return level
 
 
 def loop_edges(gain, steps, cycles=120, static=2e-12):

@@ -23,7 +23,43 @@ on start and on stop, and the decoder subtracts the two phase codes modulo 64.
  ph -> stop bank  (64 dfxtp + toggle dfrtp) -> stop word -+-> decoder -> code[5:0], error
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematics (xschem leaf cells and the hand-written SPICE
+levels, with estimated wire loads), simulated by `signoff run` in the CI run of commit 390af1c
+at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 85 C, low). Block rows are also run at -40 and 85 C at each corner.
+Nothing is drawn yet, so no figure comes from an extracted layout. The worst value over the
+corners is given, with its corner.
+
+| Row | Limit | Worst figure | Status |
+|---|---|---|---|
+| Reading error, whole circuit, typical | 2.5 LSB | 64 LSB (tt, a reading with error raised) | missed |
+| Reading error, whole circuit | 2.5 LSB | 64 LSB (tt, ss_cold); 3.72 LSB at ff_hot | missed |
+| Power at 10 MS/s | 10 mW | 4.78 mW (tt) | met |
+| Lock time from the minimum-delay end | 0.75 us | 0.080 us (tt) | met |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.894 T (ff_hot), 1.069 T (ss_cold) | missed |
+| Lock time from the maximum-delay end | 0.75 us | 0.133 us (tt) | met, but at a wrong delay |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 2.01 T (tt) | missed |
+| Line delay, fast end of the range | under 0.85 T | 0.80 T (ss_cold, -40 C) | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | no edge at ss_cold and tt 85 C; 1.21 to 1.45 T elsewhere | missed |
+| Trim ratio at code 0 | -17 to -15% | -15.27% (ff_hot, 85 C) | met |
+| Trim ratio at code 15 | 13 to 15% | 13.24% (ss_cold, 85 C) | met |
+| Trim step, least and greatest | 1.5%, 2.5% | 1.956%, 1.994% | met |
+| Loop gain in lock | 0.05 to 0.5 | -0.05 (tt, early step) | missed |
+| Bias start-up, settled within 1% | 2 us | 1.07 us (ff_hot) | met |
+| Static phase error, peak DNL, peak INL | 10 ps, 0.35, 0.6 LSB | no figure: the loop did not settle | missed |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | no figure: the loop did not settle | missed |
+| Reset overlap t_rst (project row) | 150 ps | 141 ps (ss_cold, 85 C) | met |
+| Smallest charging pulse (project row) | 5 ps | none up to 40 ps | missed |
+| Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
+| Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
+
+The misses have two causes, both written up in doc/notes: the charge pump has a dead zone for
+small phase errors, so the loop stops short of lock and never settles to the 0.2 ps that the
+linearity runs ask for, and the slow-end clamp current of the bias mirror is too small for the
+line at ss_cold and at 85 C, so the line stalls there. Every miss is listed in
+`signoff/pending` with its figure.
 
 ## Running it
 
@@ -44,6 +80,9 @@ configuration in `signoff/`):
 ```
 make check
 ```
+
+`signoff` comes with the machine and is not part of this repository. `.ci/run` installs make
+and pytest, prints `signoff/pending`, and calls `make check`.
 
 ## Pins
 

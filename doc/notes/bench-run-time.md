@@ -1,0 +1,31 @@
+# Bench run time
+
+## What failed
+
+The first DLL benches ran the line, the loop and the 128 bank loads at a 5 ps maximum step.
+A scratch run of the DLL at tt (about 1,000 transistors) took 299 s for 45 ns, about 32 ms a
+time point, so a lock bench of 0.85 us after enable would have needed well over an hour, and
+the whole CI run more than the 120 minutes it is given.
+
+## Cause
+
+Every time point evaluates each BSIM4 device, and the 5 ps cap sets the number of points
+while the line is running. The relative tolerance made no difference: the same scratch run
+at reltol 1e-3 took 284 s.
+
+## Fix
+
+The DLL and conversion decks use KLU (233 s in place of 299 s for the same 45 ns), and the
+maximum step follows what each figure needs: 20 ps where a whole bin or a 10 ps lock
+tolerance is judged (lock benches, conversion), 10 ps for the loop step and the crossings of
+the linearity runs. The 20 ps step moved tap-16 delays by 2 to 3 ps against 5 ps in the same
+scratch run. The lock benches stop 330 ns after enable: the lock detector fails a run that
+does not end in 20 settled cycles, so a slower lock shows as a miss and not as a pass. Benches
+that begin in lock start the loop filter at a lock voltage typed in for each corner
+(bench/lib/lock_point.spice), and print the lock error they start from.
+
+## Scratch runs outside signoff
+
+Plain ngspice runs of the banks spent minutes before the first time point (210 s for 128
+flops) until `set ng_nomodcheck` was put in their .spiceinit, as signoff's own start-up file
+has it (28 s).
