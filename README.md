@@ -100,7 +100,25 @@ and pytest, prints `signoff/pending`, and calls `make check`.
 The usable range is 60 ps to 2.40 ns. An interval within the 2.5 LSB reading-error budget of
 either end (0 or 64 LSB) can read at the far end of the code.
 
-BENCH_TIMES
+## Bench times
+
+Measured in the CI run of commit 390af1c on 8 cores, one ngspice thread a run, from each run's
+deck to its last output.
+
+| Bench | Runs | Minutes per run | CPU minutes |
+|---|---|---|---|
+| conversion | 3 | 46 to 55 | 152 |
+| lock_min_delay, lock_max_delay | 6 | 18 to 24 | 123 |
+| linearity | 3 | 9 to 11 | 30 |
+| linearity_untrimmed | 10 | 9 to 11 | 99 |
+| loop_step | 3 | 15 to 16 | 47 |
+| range | 6 | 5 to 7 | 35 |
+| cp_trim | 6 | 2 to 3 | 15 |
+| startup | 6 | under 0.1 | under 1 |
+
+That is about 500 CPU-minutes. In that run each conversion deck ran its transient a second
+time after its control block, which kept `signoff run` going for CI_WALL minutes; the deck now ends
+with `quit`, which leaves about 75 (an estimate from the times above, not yet measured) minutes of wall time for the whole CI run.
 
 ## Layout of the repository
 
