@@ -283,3 +283,5 @@ C {devices/lab_pin.sym} 2320 -70 0 0 {name=l57 lab=vbp}
 C {devices/lab_pin.sym} 2320 -130 0 0 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 2320 -100 0 0 {name=l59 lab=vdd}
 T {a quarter of MSP, same 6 um fingers} 2340 -150 0 0 0.2 0.2 {}
+T {W 2: turns the start-up off once na rises} 540 300 0 0 0.15 0.15 {}
+T {copy of the vbn diode into the pmos diode} 2340 100 0 0 0.15 0.15 {}

@@ -286,3 +286,7 @@ m=1
 value=3f}
 C {devices/lab_pin.sym} 2100 10 0 0 {name=l59 lab=outn}
 C {devices/lab_pin.sym} 2100 70 0 0 {name=l60 lab=vss}
+T {minimum: keeper nfet, weak against the starved switch} 1540 80 0 0 0.15 0.15 {}
+T {minimum: second keeper pfet, as the first} 1840 -60 0 0 0.15 0.15 {}
+T {minimum: second keeper nfet, as the first} 1840 80 0 0 0.15 0.15 {}
+T {estimate: wire on outn, as on outp} 2140 80 0 0 0.15 0.15 {}

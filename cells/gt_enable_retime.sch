@@ -66,3 +66,8 @@ C {devices/capa.sym} 1600 300 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l37 lab=ref_n}
 C {devices/lab_pin.sym} 1600 330 0 0 {name=l38 lab=vss}
 T {estimate, wire to E0} 1540 350 0 0 0.15 0.15 {}
+T {second stage of the shift} 340 50 0 0 0.15 0.15 {}
+T {third stage} 740 50 0 0 0.15 0.15 {}
+T {fourth stage} 1140 50 0 0 0.15 0.15 {}
+T {nand2_2: drives both E0 paths} 1940 50 0 0 0.15 0.15 {}
+T {W 2: pfet of the always-on pass gate, twice the nfet} 740 350 0 0 0.15 0.15 {}

@@ -209,3 +209,11 @@ T {dummy, matches the clock load on fb} 1540 1550 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 2000 1500 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1960 1500 0 0 {name=l131 lab=en}
 C {devices/lab_pin.sym} 2040 1500 2 0 {name=l132 lab=hold_f}
+T {W 1: pull-down of the dn driver, half the pfet} 1140 350 0 0 0.15 0.15 {}
+T {W 1: dnb inverter, sized as the dn driver} 1940 350 0 0 0.15 0.15 {}
+T {W 1: pull-down of the up driver, as on the dn side} 1940 950 0 0 0.15 0.15 {}
+T {W 1: upb inverter, as on the dn side} 340 1250 0 0 0.15 0.15 {}
+T {W 5: second of the series NOR pfets, wide for a fast reset} 1940 1250 0 0 0.15 0.15 {}
+T {minimum: the NOR pull-down on n2f, off most of the time} 340 1550 0 0 0.15 0.15 {}
+T {minimum: holds the ref side while the arm flop is clear} 1140 1550 0 0 0.15 0.15 {}
+T {minimum: holds the fb side while en is low} 1940 1550 0 0 0.15 0.15 {}
