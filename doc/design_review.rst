@@ -44,7 +44,7 @@ that shows where it stands. Status comes from the runs named in the last column.
      - serious
      - Three corners, block rows swept over temperature, bank loads modelled by the D-input
        stage in DLL benches, ``minutes`` set where needed.
-     - Three corners, temperature sweeps only on the block rows, D-input loads in the DLL benches, KLU and a maximum step chosen for each figure (doc/notes/bench-run-time.md). The CI run of commit 390af1c took BENCH_WALL minutes on 8 cores; each bench's time is in the README.
+     - Three corners, temperature sweeps only on the block rows, D-input loads in the DLL benches, KLU and a maximum step chosen for each figure (doc/notes/bench-run-time.md). The CI run of commit 390af1c took 98 minutes on 8 cores, of which the conversion decks' unwanted second transient cost about 20 (removed since); each bench's time is in the README.
    * - 5
      - The reset overlap t_rst scales like a reset path (about 345 ps at ss_cold for 150 ps at
        tt), and ratio drift alone then breaks the 10 ps static phase error.

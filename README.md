@@ -34,14 +34,14 @@ corners is given, with its corner.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | 64 LSB (tt, a reading with error raised) | missed |
-| Reading error, whole circuit | 2.5 LSB | 64 LSB (tt, ss_cold); 3.72 LSB at ff_hot | missed |
+| Reading error, whole circuit, typical | 2.5 LSB | 64 LSB (tt, a reading with error raised) | missed (1) |
+| Reading error, whole circuit | 2.5 LSB | 64 LSB (tt, ss_cold); 3.72 LSB at ff_hot | missed (1) |
 | Power at 10 MS/s | 10 mW | 4.78 mW (tt) | met |
 | Lock time from the minimum-delay end | 0.75 us | 0.080 us (tt) | met |
 | Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.894 T (ff_hot), 1.069 T (ss_cold) | missed |
 | Lock time from the maximum-delay end | 0.75 us | 0.133 us (tt) | met, but at a wrong delay |
 | Locked delay from the maximum-delay end | 0.98 to 1.02 T | 2.01 T (tt) | missed |
-| Line delay, fast end of the range | under 0.85 T | 0.80 T (ss_cold, -40 C) | met |
+| Line delay, fast end of the range | under 0.85 T | 0.43 to 0.58 T at tt -40 C and ff_hot; no figure where the slow end stalls | missed |
 | Line delay, slow end of the range | 1.2 to 1.8 T | no edge at ss_cold and tt 85 C; 1.21 to 1.45 T elsewhere | missed |
 | Trim ratio at code 0 | -17 to -15% | -15.27% (ff_hot, 85 C) | met |
 | Trim ratio at code 15 | 13 to 15% | 13.24% (ss_cold, 85 C) | met |
@@ -54,6 +54,11 @@ corners is given, with its corner.
 | Smallest charging pulse (project row) | 5 ps | none up to 40 ps | missed |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
+
+(1) signoff voided the conversion runs of that CI run for a cosimulation warning that came
+from a second, unwanted transient of the deck; the figures are those of model/conversion.py on
+the run's own conversions.txt, and the power figure is from the first transient. The deck now
+ends with `quit`.
 
 The misses have two causes, both written up in doc/notes: the charge pump has a dead zone for
 small phase errors, so the loop stops short of lock and never settles to the 0.2 ps that the
@@ -117,7 +122,7 @@ deck to its last output.
 | startup | 6 | under 0.1 | under 1 |
 
 That is about 500 CPU-minutes. In that run each conversion deck ran its transient a second
-time after its control block, which kept `signoff run` going for CI_WALL minutes; the deck now ends
+time after its control block, which kept `signoff run` going for 96 minutes (98 for the whole `.ci/run`); the deck now ends
 with `quit`, which leaves about 75 (an estimate from the times above, not yet measured) minutes of wall time for the whole CI run.
 
 ## Layout of the repository
