@@ -70,8 +70,8 @@ line at ss_cold and at 85 C, so the line stalls there. Every miss is listed in
 
 The project needs ngspice, xschem, Icarus Verilog and the SKY130 PDK under `PDK_ROOT`, and
 the sign-off command `signoff`, which judges every figure below against the specification.
-Only a run whose last line reads `SIGNOFF PASS` is signed off; today the last line reads
-`SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not met or not built.
+Only a run whose last line reads `SIGNOFF PASS` is signed off. While rows and parts stand in
+`signoff/pending` (not met or not built) the best a run can end with is `SIGNOFF OPEN`.
 
 The typical conversion bench, one corner:
 
