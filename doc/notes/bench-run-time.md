@@ -22,7 +22,18 @@ the linearity runs. The 20 ps step moved tap-16 delays by 2 to 3 ps against 5 ps
 scratch run. The lock benches stop 330 ns after enable: the lock detector fails a run that
 does not end in 20 settled cycles, so a slower lock shows as a miss and not as a pass. Benches
 that begin in lock start the loop filter at a lock voltage typed in for each corner
-(bench/lib/lock_point.spice), and print the lock error they start from.
+(bench/lib/lock_point.spice). The conversion deck prints the lock error it starts from (137 ps
+at tt in the CI run of commit 390af1c, so the typed-in values are stale), and the linearity
+post script fails a run that has not settled.
+
+## Conversion deck ran twice
+
+In the CI run of commit 390af1c each conversion deck ran its transient a second time after its
+control block, about 50 minutes more, and the second run raised a cosimulation warning
+(mismatched input counts, 128/0) that made signoff void the conversion and power rows. The
+other decks, which have no .meas cards, ran once. The conversion deck now ends its control
+block with quit; a small cosimulation deck with quit ran once and exited 0. The conversion
+deck itself has not been rerun since.
 
 ## Scratch runs outside signoff
 
