@@ -1,6 +1,6 @@
-"""The measurement scripts live in model/ and import each other by name."""
+"""The measurement scripts live in measure/ and import each other by name."""
 
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / 'model'))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / 'measure'))

@@ -46,10 +46,14 @@ def write_run(path, intervals, codes, flagged=(), lock_offset=3e-12, columns=Non
 INTERVALS = [0.2e-9] * 4 + [1.3e-9] * 4 + [2.4e-9] * 4
 
 
+def stop_time(path):
+    return repr(float(path.read_text().splitlines()[-1].split()[0]))
+
+
 def run(tmp_path, capsys, *args, **options):
     path = tmp_path / 'conversions.txt'
     write_run(path, *args, **options)
-    status = conversion.main([str(path)])
+    status = conversion.main(['--stop', stop_time(path), str(path)])
     out = capsys.readouterr()
     values = dict(line.split(' = ') for line in out.out.splitlines())
     return status, {name: float(value) for name, value in values.items()}, out.err
@@ -65,7 +69,8 @@ def ideal_codes(offsets=()):
 def test_exact_codes_read_within_one_lsb(tmp_path, capsys):
     status, values, _ = run(tmp_path, capsys, INTERVALS, ideal_codes())
     assert status == 0
-    assert values['max_error_lsb'] < 1.0
+    # floor() codes for 5.12, 33.28 and 61.44 LSB: the largest error is that of 61.44
+    assert values['max_error_lsb'] == pytest.approx(0.44, abs=0.005)
     assert values['conversion8_code'] == 61
     assert values['conversion0_interval_lsb'] == pytest.approx(5.12, abs=0.01)
     assert values['flagged_conversions'] == 0
@@ -112,16 +117,46 @@ def test_missing_conversion_fails(tmp_path, capsys):
 def test_truncated_file_fails(tmp_path, capsys):
     path = tmp_path / 'conversions.txt'
     write_run(path, INTERVALS, ideal_codes())
+    stop = stop_time(path)
     text = path.read_text()
     path.write_text(text[: len(text) // 2])
-    assert conversion.main([str(path)]) == 1
+    assert conversion.main(['--stop', stop, str(path)]) == 1
     assert 'conversion:' in capsys.readouterr().err
+
+
+@pytest.mark.parametrize('share', [0.5, 0.7, 0.72, 0.98])
+def test_file_ending_before_the_stop_time_fails(tmp_path, capsys, share):
+    path = tmp_path / 'conversions.txt'
+    write_run(path, INTERVALS, ideal_codes())
+    stop = stop_time(path)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text(''.join(lines[:int(len(lines) * share)]))
+    assert conversion.main(['--stop', stop, str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ''
+    assert 'conversion:' in captured.err
+
+
+@pytest.mark.parametrize('offset', [10.5e-12, -10.5e-12, 137e-12])
+def test_start_away_from_lock_gives_no_figure(tmp_path, capsys, offset):
+    status, values, err = run(tmp_path, capsys, INTERVALS, ideal_codes(), lock_offset=offset)
+    assert status == 1
+    assert values == {}
+    assert 'did not start locked' in err
+
+
+@pytest.mark.parametrize('offset', [9.5e-12, -9.5e-12])
+def test_start_near_lock_is_read(tmp_path, capsys, offset):
+    status, values, _ = run(tmp_path, capsys, INTERVALS, ideal_codes(), lock_offset=offset)
+    assert status == 0
+    assert values['lock_error_ps'] == pytest.approx(offset * 1e12, abs=0.1)
 
 
 def test_garbled_file_fails(tmp_path, capsys):
     path = tmp_path / 'conversions.txt'
     write_run(path, INTERVALS, ideal_codes())
+    stop = stop_time(path)
     lines = path.read_text().splitlines(keepends=True)
     lines[100] = lines[100].replace('e', 'x', 1)
     path.write_text(''.join(lines))
-    assert conversion.main([str(path)]) == 1
+    assert conversion.main(['--stop', stop, str(path)]) == 1

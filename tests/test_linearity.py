@@ -30,7 +30,16 @@ def wave(time, rises, falls, high_first):
     return level
 
 
-def run_file(path, nodes, periods=23, error=None, spacing15=156.25e-12, sense=80e-12, seed=1):
+def pulled_in(final, cycles=29, start=50e-12):
+    """t16 - t0 - T of a loop that pulls in from start and settles at final.
+
+    The first two cycles of a synthetic run have no tap-16 edge in the file, so the
+    pull-in begins after them.
+    """
+    return final + start * 0.05 ** np.maximum(np.arange(cycles) - 2, 0)
+
+
+def run_file(path, nodes, periods=27, error=None, spacing15=156.25e-12, sense=80e-12, seed=1):
     """Writes a wrdata file of tap0 tap15 tap16 ph0..ph63.
 
     nodes are node j's rising-edge offsets from tap 0 (seconds), error the per-cycle
@@ -42,7 +51,7 @@ def run_file(path, nodes, periods=23, error=None, spacing15=156.25e-12, sense=80
     cycles = np.arange(-1, periods + 1)
     tap0 = 0.3e-9 + cycles * T
     if error is None:
-        error = np.zeros(cycles.size)
+        error = pulled_in(0.0, cycles.size)
     tap16 = tap0 + T + np.asarray(error)
 
     columns = [wave(time, tap0, tap0 + T / 2 + rng.uniform(-20e-12, 20e-12), False),
@@ -61,8 +70,12 @@ def run_file(path, nodes, periods=23, error=None, spacing15=156.25e-12, sense=80
     return path
 
 
-def run_script(path, *extra):
-    return run_main(linearity.main, path, *extra)
+def last_time(path):
+    return repr(float(pathlib.Path(path).read_text().splitlines()[-1].split()[0]))
+
+
+def run_script(path, *extra, stop=None):
+    return run_main(linearity.main, path, '--stop', stop or last_time(path), *extra)
 
 
 def nodes_from_widths(widths_lsb):
@@ -179,31 +192,75 @@ def test_script_known_answers(tmp_path):
     widths = np.ones(64)
     widths[1], widths[33], widths[62] = 0.75, 1.5, 0.75
     spacing15 = 160e-12
-    path = run_file(tmp_path / 'run.txt', nodes_from_widths(widths), error=np.full(25, 7e-12),
+    path = run_file(tmp_path / 'run.txt', nodes_from_widths(widths), error=pulled_in(0.7e-12),
                     spacing15=spacing15)
     result = run_script(path)
     assert result.returncode == 0, result.stderr
     got = figures(result.stdout)
-    assert got['static_phase_error_ps'] == pytest.approx(7, abs=1e-3)
+    assert got['static_phase_error_ps'] == pytest.approx(0.7, abs=1e-3)
     assert got['peak_dnl_lsb'] == pytest.approx(0.5, abs=1e-4)
     assert got['dnl_bin1'] == pytest.approx(-0.25, abs=1e-4)
     assert got['dnl_bin62'] == pytest.approx(-0.25, abs=1e-4)
-    for j in (0, 2, 3, 60, 61, 63):
+    for j in (0, 2, 3, 4, 5, 6, 7, 60, 61, 63):
         assert got[f'dnl_bin{j}'] == pytest.approx(0, abs=1e-4)
     # node edges move by -0.25 after bin 1 and back by +0.5 - 0.25 after bins 33 and 62
     step = np.zeros(64)
     step[2:34], step[34:63] = -0.25, 0.25
     assert got['peak_inl_lsb'] == pytest.approx(np.max(np.abs(step - step.mean())), abs=1e-4)
     assert got['tap16_spacing_ps'] == pytest.approx(160, abs=1e-3)
-    assert got['mean_spacing_ps'] == pytest.approx((T + 7e-12) / 16 * 1e12, abs=1e-3)
-    assert got['settling_ps'] == pytest.approx(0, abs=1e-3)
+    assert got['mean_spacing_ps'] == pytest.approx((T + 0.7e-12) / 16 * 1e12, abs=1e-3)
+    assert got['tap16_spacing_error_ps'] == pytest.approx(160 - (T + 0.7e-12) / 16 * 1e12, abs=1e-3)
+    assert got['pull_in_ps'] == pytest.approx(50, abs=1e-3)
+    assert got['settling_ps'] == pytest.approx(0, abs=1e-2)
+
+
+@pytest.mark.parametrize('final', [1.5e-12, -1.5e-12, 7e-12])
+def test_tap16_spacing_only_near_lock(tmp_path, final):
+    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=pulled_in(final), spacing15=160e-12)
+    result = run_script(path)
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    assert got['static_phase_error_ps'] == pytest.approx(abs(final) * 1e12, abs=1e-3)
+    assert 'tap16_spacing_ps' not in got and 'tap16_spacing_error_ps' not in got
+    assert 'not printed' in result.stderr
+
+
+@pytest.mark.parametrize('start', [0.0, 30e-12, -38e-12])
+def test_no_pull_in_fails(tmp_path, start):
+    # A loop parked short of lock looks settled; only a pull-in of 1 LSB or more shows lock.
+    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=pulled_in(3e-12, start=start))
+    result = run_script(path)
+    assert result.returncode != 0
+    assert result.stdout == ''
+    assert 'no pull-in' in result.stderr
+
+
+@pytest.mark.parametrize('start', [40e-12, -40e-12])
+def test_pull_in_of_either_sign(tmp_path, start):
+    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=pulled_in(3e-12, start=start))
+    result = run_script(path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)['pull_in_ps'] == pytest.approx(abs(start) * 1e12, abs=1e-3)
+
+
+@pytest.mark.parametrize('share', [0.5, 0.7, 0.72, 0.97])
+def test_file_ending_before_the_stop_time_fails(tmp_path, share):
+    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB)
+    stop = last_time(path)
+    lines = path.read_text().splitlines(keepends=True)
+    cut = tmp_path / 'cut.txt'
+    cut.write_text(''.join(lines[:int(len(lines) * share)]))
+    result = run_script(cut, stop=stop)
+    assert result.returncode != 0
+    assert result.stdout == ''
+    assert 'before the deck' in result.stderr
 
 
 @pytest.mark.parametrize('a, b', [(12, 45), (45, 12)])
 def test_script_unequal_worst_cases(tmp_path, a, b):
     widths = np.ones(64)
     widths[a], widths[b], widths[30] = 1.3, 0.6, 1.1
-    path = run_file(tmp_path / 'run.txt', nodes_from_widths(widths), error=np.full(25, -4e-12))
+    path = run_file(tmp_path / 'run.txt', nodes_from_widths(widths), error=pulled_in(-4e-12))
     result = run_script(path)
     assert result.returncode == 0, result.stderr
     got = figures(result.stdout)
@@ -212,7 +269,7 @@ def test_script_unequal_worst_cases(tmp_path, a, b):
 
 
 def test_script_settled_within_limit(tmp_path):
-    drift = 3e-12 + 0.005e-12 * np.arange(25)
+    drift = pulled_in(3e-12) + 0.005e-12 * np.arange(29)
     path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=drift)
     result = run_script(path)
     assert result.returncode == 0, result.stderr
@@ -220,7 +277,7 @@ def test_script_settled_within_limit(tmp_path):
 
 
 def test_script_unsettled_fails(tmp_path):
-    drift = 3e-12 + 0.05e-12 * np.arange(25)
+    drift = pulled_in(3e-12) + 0.05e-12 * np.arange(29)
     path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=drift)
     result = run_script(path)
     assert result.returncode != 0
@@ -263,22 +320,22 @@ def test_script_truncated_and_garbled_fail(tmp_path):
 def test_command_line(tmp_path):
     widths = np.ones(64)
     widths[5], widths[6] = 1.2, 0.8
-    path = run_file(tmp_path / 'run.txt', nodes_from_widths(widths), error=np.full(25, 2e-12))
-    result = subprocess.run([sys.executable, str(ROOT / 'model' / 'linearity.py'), str(path)],
+    path = run_file(tmp_path / 'run.txt', nodes_from_widths(widths), error=pulled_in(2e-12))
+    result = subprocess.run([sys.executable, str(ROOT / 'measure' / 'linearity.py'), '--stop', last_time(path), str(path)],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
     got = figures(result.stdout)
     assert got['peak_dnl_lsb'] == pytest.approx(0.2, abs=1e-4)
     assert got['static_phase_error_ps'] == pytest.approx(2, abs=1e-3)
 
-    result = subprocess.run([sys.executable, str(ROOT / 'model' / 'linearity.py'),
+    result = subprocess.run([sys.executable, str(ROOT / 'measure' / 'linearity.py'), '--stop', '1e-7',
                              str(tmp_path / 'missing.txt')], capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
     assert 'cannot read' in result.stderr
 
 
 def test_period_option(tmp_path):
-    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=np.full(25, 5e-12))
+    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=pulled_in(5e-12))
     got = figures(run_script(path, '--period', str(T + 1e-12)).stdout)
     assert got['static_phase_error_ps'] == pytest.approx(4, abs=1e-3)
 

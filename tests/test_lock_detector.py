@@ -46,8 +46,14 @@ def write_run(path, delays, tail=3 * T):
     return path
 
 
-def run_script(path, *extra):
-    return run_main(lock_detector.main, path, *extra)
+def last_time(path):
+    """The stop time of a synthetic run: its last time point, as the deck's stop time would be."""
+    return float(pathlib.Path(path).read_text().splitlines()[-1].split()[0])
+
+
+def run_script(path, *extra, stop=None):
+    stop = last_time(path) if stop is None else stop
+    return run_main(lock_detector.main, path, '--stop', repr(stop), *extra)
 
 
 def lock_time_us(cycle):
@@ -93,12 +99,49 @@ def test_ringing_counts_last_excursion(tmp_path):
     assert got['delay_periods'] == pytest.approx(1 + 3e-12 / T, abs=1e-7)
 
 
-def test_lock_to_two_periods_is_reported(tmp_path):
+def test_lock_to_two_periods_has_no_lock_time(tmp_path):
     delays = np.full(120, 2 * T)
     delays[:10] = 1.6 * T + np.arange(10) * 0.04 * T
-    got = figures(run_script(write_run(tmp_path / 'run.txt', delays)).stdout)
+    result = run_script(write_run(tmp_path / 'run.txt', delays))
+    assert result.returncode == 0
+    got = figures(result.stdout)
     assert got['delay_periods'] == pytest.approx(2, abs=1e-6)
-    assert got['lock_time_us'] == pytest.approx(lock_time_us(10), abs=1e-6)
+    assert 'lock_time_us' not in got
+    assert 'no lock' in result.stderr
+
+
+@pytest.mark.parametrize('settled', [0.894, 0.979, 1.021, 1.069])
+def test_settled_off_the_period_has_no_lock_time(tmp_path, settled):
+    delays = np.full(150, settled * T)
+    delays[:30] = np.linspace(0.8 * T, settled * T, 30)
+    result = run_script(write_run(tmp_path / 'run.txt', delays))
+    got = figures(result.stdout)
+    assert got['delay_periods'] == pytest.approx(settled, abs=1e-6)
+    assert 'lock_time_us' not in got
+
+
+@pytest.mark.parametrize('settled', [0.981, 1.019])
+def test_settled_inside_the_window_has_a_lock_time(tmp_path, settled):
+    delays = np.full(150, settled * T)
+    delays[:30] = T + 60e-12
+    got = figures(run_script(write_run(tmp_path / 'run.txt', delays)).stdout)
+    assert got['delay_periods'] == pytest.approx(settled, abs=1e-6)
+    assert got['lock_time_us'] == pytest.approx(lock_time_us(30), abs=1e-6)
+
+
+def test_file_ending_before_the_stop_time_fails(tmp_path):
+    delays = np.full(150, T)
+    delays[:30] = T + 60e-12
+    path = write_run(tmp_path / 'run.txt', delays)
+    stop = last_time(path)
+    lines = path.read_text().splitlines(keepends=True)
+    for share in (0.5, 0.7, 0.72):
+        cut = tmp_path / f'cut{share}.txt'
+        cut.write_text(''.join(lines[:int(len(lines) * share)]))
+        result = run_script(cut, stop=stop)
+        assert result.returncode != 0
+        assert result.stdout == ''
+        assert 'before the deck' in result.stderr
 
 
 def test_too_short_to_show_lock(tmp_path):
@@ -164,12 +207,15 @@ def test_command_line(tmp_path):
     delays = np.full(100, T)
     delays[:12] = T - 30e-12
     path = write_run(tmp_path / 'run.txt', delays)
-    script = str(ROOT / 'model' / 'lock_detector.py')
-    result = subprocess.run([sys.executable, script, str(path)], capture_output=True, text=True)
+    script = str(ROOT / 'measure' / 'lock_detector.py')
+    result = subprocess.run([sys.executable, script, '--stop', repr(last_time(path)), str(path)],
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)['lock_time_us'] == pytest.approx(lock_time_us(12), abs=1e-6)
 
+    stop = last_time(path)
     path.write_text(path.read_text()[:-30])
-    result = subprocess.run([sys.executable, script, str(path)], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, script, '--stop', repr(stop), str(path)],
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert 'lock_detector:' in result.stderr

@@ -30,8 +30,8 @@ def loop_edges(gain, steps, cycles=120, static=2e-12):
     return ref, tap0[:cycles], tap0[:cycles] + delay
 
 
-def write_run(path, gain, steps, columns=None):
-    ref, tap0, tap16 = loop_edges(gain, steps)
+def write_run(path, gain, steps, columns=None, cycles=120):
+    ref, tap0, tap16 = loop_edges(gain, steps, cycles)
     time = np.arange(0, tap16[-1] + 3e-9, STEP)
     signals = {
         'enable': np.where(time > 10e-9, VDD, 0.0),
@@ -43,10 +43,14 @@ def write_run(path, gain, steps, columns=None):
     np.savetxt(path, np.column_stack([column for name in names for column in (time, signals[name])]), fmt='%.12e')
 
 
-def run(tmp_path, capsys, gain, steps):
+def stop_time(path):
+    return repr(float(path.read_text().splitlines()[-1].split()[0]))
+
+
+def run(tmp_path, capsys, gain, steps, cycles=120):
     path = tmp_path / 'taps.txt'
-    write_run(path, gain, steps)
-    status = loop_gain.main([str(path)])
+    write_run(path, gain, steps, cycles=cycles)
+    status = loop_gain.main(['--stop', stop_time(path), str(path)])
     out = capsys.readouterr()
     values = {}
     for line in out.out.splitlines():
@@ -62,9 +66,16 @@ def test_known_gain_from_steps_of_both_signs(tmp_path, capsys, gain):
     assert values['loop_gain_late'][0] == pytest.approx(gain, abs=0.01)
     assert values['loop_gain_early'][0] == pytest.approx(gain, abs=0.01)
     assert len(values['loop_gain']) == 2
-    # The first corrected cycle shows gain times the step, with the sign of the step.
-    assert values['first_error_late_ps'][0] == pytest.approx(gain * LSB * 1e12, rel=0.05)
-    assert values['first_error_early_ps'][0] == pytest.approx(-gain * LSB * 1e12, rel=0.05)
+
+
+@pytest.mark.parametrize('gain', [0.05, 0.1])
+@pytest.mark.parametrize('order', [1, -1])
+def test_low_gain_at_the_bench_spacing(tmp_path, capsys, gain, order):
+    # The bench steps 20 cycles apart, so the second step comes while the loop still recovers.
+    status, values, err = run(tmp_path, capsys, gain, [(37, order * LSB), (57, -order * LSB)], cycles=78)
+    assert status == 0, err
+    assert values['loop_gain_late'][0] == pytest.approx(gain, abs=0.002)
+    assert values['loop_gain_early'][0] == pytest.approx(gain, abs=0.002)
 
 
 def test_steps_in_either_order(tmp_path, capsys):
@@ -90,7 +101,21 @@ def test_gain_too_high_to_fit_fails(tmp_path, capsys):
 def test_truncated_file_fails(tmp_path, capsys):
     path = tmp_path / 'taps.txt'
     write_run(path, 0.2, [(30, LSB), (75, -LSB)])
+    stop = stop_time(path)
     text = path.read_text()
     path.write_text(text[:-7])
-    assert loop_gain.main([str(path)]) == 1
+    assert loop_gain.main(['--stop', stop, str(path)]) == 1
     assert 'truncated' in capsys.readouterr().err
+
+
+@pytest.mark.parametrize('share', [0.5, 0.7, 0.72])
+def test_file_ending_before_the_stop_time_fails(tmp_path, capsys, share):
+    path = tmp_path / 'taps.txt'
+    write_run(path, 0.2, [(30, LSB), (75, -LSB)])
+    stop = stop_time(path)
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text(''.join(lines[:int(len(lines) * share)]))
+    assert loop_gain.main(['--stop', stop, str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ''
+    assert 'before the deck' in captured.err

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """DNL and INL of the 64 phases, and the linearity bench's post script.
 
-usage: linearity.py [--period T] FILE
+usage: linearity.py --stop S [--period T] FILE
 
 FILE is a header-less ngspice wrdata file with 67 vectors in this order:
-v(tap0) v(tap15) v(tap16) v(ph0) v(ph1) ... v(ph63), over the last 25 or so periods
-of a run in lock. T is the reference period in seconds (default 2.5e-9).
+v(tap0) v(tap15) v(tap16) v(ph0) v(ph1) ... v(ph63), from enable to the deck's stop time S
+(seconds). T is the reference period in seconds (default 2.5e-9).
+
+The run must show a pull-in of at least 1 LSB and then t16 - t0 still to within 0.2 ps over
+its last 20 cycles, so that a loop parked in a dead zone is not taken for one in lock.
 """
 
 import argparse
@@ -19,7 +22,10 @@ PERIOD = 2.5e-9
 BINS = 64
 SETTLE_CYCLES = 20
 SETTLE_LIMIT = 0.2e-12
-EDGE_BINS = (0, 1, 2, 3, 60, 61, 62, 63)
+PULL_IN = 1.0 / 64
+EDGE_BINS = (0, 1, 2, 3, 4, 5, 6, 7, 60, 61, 62, 63)
+# Tap 16's spacing means something only this close to lock.
+SPACING_WINDOW = 1e-12
 
 
 class LinearityError(ValueError):
@@ -101,9 +107,9 @@ def phase_crossings(time, phases, start, period):
     return np.array(times)
 
 
-def analyse(path, period=PERIOD):
+def analyse(path, stop, period=PERIOD):
     names = ['tap0', 'tap15', 'tap16'] + [f'ph{j}' for j in range(BINS)]
-    time, values = read_wrdata(path, names)
+    time, values = read_wrdata(path, names, stop)
     tap0, tap15, tap16 = (crossings(time, v, midpoint(v), 'rise') for v in values[:3])
     if min(tap0.size, tap15.size, tap16.size) == 0:
         raise LinearityError('no rising edge on tap0, tap15 or tap16')
@@ -120,6 +126,11 @@ def analyse(path, period=PERIOD):
         raise LinearityError(f't16 - t0 moved by {settling * 1e12:.3f} ps over the last '
                              f'{SETTLE_CYCLES} cycles (limit {SETTLE_LIMIT * 1e12:.1f} ps): '
                              f'the loop has not settled, run longer')
+    pull_in = float(np.max(np.abs(delay - delay[-1])))
+    if pull_in < PULL_IN * period:
+        raise LinearityError(f't16 - t0 comes no further than {pull_in * 1e12:.2f} ps from its final value '
+                             f'(at least 1 LSB needed): the run shows no pull-in, so a settled '
+                             f'loop cannot be told from one parked short of lock')
     t0, t16 = pairs[-1]
     earlier = tap15[tap15 < t16]
     if earlier.size == 0:
@@ -144,8 +155,11 @@ def analyse(path, period=PERIOD):
     }
     for j in EDGE_BINS:
         figures[f'dnl_bin{j}'] = result['dnl'][j]
-    figures['tap16_spacing_ps'] = (t16 - t15) * 1e12
-    figures['mean_spacing_ps'] = (t16 - t0) / 16 * 1e12
+    if abs(t16 - t0 - period) <= SPACING_WINDOW:
+        figures['tap16_spacing_ps'] = (t16 - t15) * 1e12
+        figures['mean_spacing_ps'] = (t16 - t0) / 16 * 1e12
+        figures['tap16_spacing_error_ps'] = figures['tap16_spacing_ps'] - figures['mean_spacing_ps']
+    figures['pull_in_ps'] = pull_in * 1e12
     figures['settling_ps'] = settling * 1e12
     return figures
 
@@ -154,13 +168,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description='DNL, INL and static phase error from a '
                                      'linearity run (wrdata of tap0 tap15 tap16 ph0..ph63).')
     parser.add_argument('file')
+    parser.add_argument('--stop', type=float, required=True, help="the deck's stop time in s")
     parser.add_argument('--period', type=float, default=PERIOD, help='reference period in s')
     args = parser.parse_args(argv)
     try:
-        figures = analyse(args.file, args.period)
+        figures = analyse(args.file, args.stop, args.period)
     except (WaveformError, LinearityError) as error:
         print(f'linearity: {error}', file=sys.stderr)
         return 1
+    if 'tap16_spacing_ps' not in figures:
+        print(f"linearity: t16 - t0 is {figures['static_phase_error_ps']:.2f} ps from T, more than "
+              f'{SPACING_WINDOW * 1e12:.0f} ps, so tap 16\'s spacing is not printed', file=sys.stderr)
     for name, value in figures.items():
         print(f'{name} = {value:.6g}')
     return 0

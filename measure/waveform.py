@@ -3,15 +3,21 @@
 import numpy as np
 
 
+# ngspice's last point lands on the stop time to within its time step.
+STOP_TOLERANCE = 1e-12
+
+
 class WaveformError(ValueError):
     pass
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, stop=None):
     """Time and one row of values per name from a header-less wrdata file.
 
     wrdata writes a time column before every vector (wr_singlescale unset), so a file of
     n vectors has 2n columns. Every line ends in a newline, so a file that does not was cut.
+    A transient that stops early still writes whole lines, so with the deck's stop time
+    given, a file that ends before it is refused as well.
     """
     count = len(names)
     try:
@@ -50,6 +56,9 @@ def read_wrdata(path, names):
     values = data[:, 1::2].T
     if np.any(np.diff(time) < 0):
         raise WaveformError(f'{path}: time goes backwards (garbled file)')
+    if stop is not None and time[-1] < stop - STOP_TOLERANCE:
+        raise WaveformError(f'{path}: ends at {time[-1] * 1e9:.4f} ns, before the deck\'s stop time '
+                            f'of {stop * 1e9:.4f} ns (the run stopped early or the file was cut)')
     return time, values
 
 

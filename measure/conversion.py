@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Reading error and lock state of the whole-circuit conversion bench, its post script.
 
-usage: conversion.py [--period T] [--count N] FILE
+usage: conversion.py --stop S [--period T] [--count N] FILE
 
 FILE is a header-less ngspice wrdata file of v(start) v(stop) v(code0) ... v(code5)
-v(error) v(tap0) v(tap16), in that order, from time 0.
+v(error) v(tap0) v(tap16), in that order, from time 0, and S the deck's stop time in seconds.
+The bench starts locked: a loop more than 10 ps from lock at the first start voids the run.
 """
 
 import argparse
@@ -21,6 +22,7 @@ READ_AFTER = 1.2e-9
 READ_MARGIN = 50e-12
 # A conversion whose error flag is raised counts as a full-scale miss.
 FLAGGED_ERROR = 64.0
+LOCK_LIMIT = 10e-12
 
 
 class ConversionError(ValueError):
@@ -77,16 +79,20 @@ def lock_error(time, signals, before, period=PERIOD, cycles=4):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split('\n\n')[0])
     parser.add_argument('file')
+    parser.add_argument('--stop', type=float, required=True, help="the deck's stop time in s")
     parser.add_argument('--period', type=float, default=PERIOD)
     parser.add_argument('--count', type=int, default=12, help='conversions the bench makes')
     args = parser.parse_args(argv)
     try:
-        time, values = read_wrdata(args.file, NAMES)
+        time, values = read_wrdata(args.file, NAMES, args.stop)
         signals = dict(zip(NAMES, values))
         records = conversions(time, signals, args.period)
         if len(records) != args.count:
             raise ConversionError(f'{len(records)} conversions in the run, {args.count} expected')
         offset = lock_error(time, signals, records[0]['start'], args.period)
+        if abs(offset) > LOCK_LIMIT:
+            raise ConversionError(f't16 - t0 - T is {offset * 1e12:.2f} ps at the first start, more than '
+                                  f'{LOCK_LIMIT * 1e12:.0f} ps: the run did not start locked')
     except (WaveformError, ConversionError) as error:
         print(f'conversion: {error}', file=sys.stderr)
         return 1

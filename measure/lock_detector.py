@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Lock time and locked delay of the DLL, the lock benches' post script.
 
-usage: lock_detector.py [--period T] FILE
+usage: lock_detector.py --stop S [--period T] FILE
 
 FILE is a header-less ngspice wrdata file of v(enable) v(tap0) v(tap16), in that order,
-from time 0. T is the reference period in seconds (default 2.5e-9).
+from time 0, and S the deck's stop time in seconds. T is the reference period in seconds
+(default 2.5e-9). A loop that settles outside 0.98 to 1.02 T has not locked, so its final
+delay is printed and its lock time is not.
 """
 
 import argparse
@@ -18,6 +20,7 @@ PERIOD = 2.5e-9
 LSB_FRACTION = 0.25
 FINAL_CYCLES = 10
 SETTLED_CYCLES = 20
+LOCKED_PERIODS = (0.98, 1.02)
 
 
 class LockError(ValueError):
@@ -59,8 +62,8 @@ def lock(enable_time, tap0, tap16, period=PERIOD):
     }
 
 
-def analyse(path, period=PERIOD):
-    time, values = read_wrdata(path, ['enable', 'tap0', 'tap16'])
+def analyse(path, stop, period=PERIOD):
+    time, values = read_wrdata(path, ['enable', 'tap0', 'tap16'], stop)
     enable, tap0, tap16 = values
     rises = crossings(time, enable, midpoint(enable), 'rise')
     if rises.size == 0:
@@ -68,23 +71,29 @@ def analyse(path, period=PERIOD):
     tap0_edges = crossings(time, tap0, midpoint(tap0), 'rise')
     tap16_edges = crossings(time, tap16, midpoint(tap16), 'rise')
     result = lock(rises[0], tap0_edges, tap16_edges, period)
-    return {
-        'lock_time_us': result['lock_time'] * 1e6,
-        'delay_periods': result['delay'] / period,
-    }
+    figures = {'delay_periods': result['delay'] / period}
+    low, high = LOCKED_PERIODS
+    if low <= figures['delay_periods'] <= high:
+        figures['lock_time_us'] = result['lock_time'] * 1e6
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description='Lock time and locked delay from a lock run '
                                      '(wrdata of enable tap0 tap16).')
     parser.add_argument('file')
+    parser.add_argument('--stop', type=float, required=True, help="the deck's stop time in s")
     parser.add_argument('--period', type=float, default=PERIOD, help='reference period in s')
     args = parser.parse_args(argv)
     try:
-        figures = analyse(args.file, args.period)
+        figures = analyse(args.file, args.stop, args.period)
     except (WaveformError, LockError) as error:
         print(f'lock_detector: {error}', file=sys.stderr)
         return 1
+    if 'lock_time_us' not in figures:
+        low, high = LOCKED_PERIODS
+        print(f"lock_detector: settled at {figures['delay_periods']:.4f} T, outside {low} to {high} T: "
+              f'no lock, so no lock time', file=sys.stderr)
     for name, value in figures.items():
         print(f'{name} = {value:.6g}')
     return 0
