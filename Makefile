@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build netlists rtl test signoff check sim-% clean
+.PHONY: build netlists rtl test signoff check sim-% lock-point clean
 
 build: netlists rtl
 
@@ -43,6 +43,12 @@ check: build test signoff
 # One bench at one corner, for example: make sim-conversion CORNER=tt
 sim-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER) -j 1
+
+# Lock state for the benches that begin in lock, from lock runs at the three corners
+lock-point: build
+	signoff sim $(CONFIG) lock_min_delay -j 3 --out build/lock_point
+	$(PYTHON) bench/lib/lock_point.py build/lock_point > bench/lib/lock_point.spice.new
+	mv bench/lib/lock_point.spice.new bench/lib/lock_point.spice
 
 clean:
 	rm -rf build

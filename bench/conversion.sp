@@ -8,47 +8,48 @@
 .include lib/reference.spice
 
 .param code=8
-.param enable_at=10.4n
-
+.param enable_at=5.4n
 
 * Macro supply apart from the bench's drivers, so that its power is measured alone
 Vdd_macro vdd_macro 0 {vdd}
 Vdd vdd 0 {vdd}
 
-* Enable through a kit buffer
+* Enable through a kit buffer, in the middle of ref_clk's low phase
 Ven enable_source 0 PWL(0 0 {enable_at} 0 '{enable_at}+50p' {vdd})
 Ren enable_source enable_drive 200
 Xen_buffer enable_drive 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 
-* Start and stop: 0.2, 1.3 and 2.4 ns, each at four start phases a quarter bin apart
+* Start and stop: 0.2, 1.3 and 2.4 ns, each at four start phases a quarter bin apart.
+* Starts follow 28 ns + group + k (p T + LSB/4), with groups at 0, 4 T and 8 T and p = 1, 1, 2,
+* so that every code can be read before the next start moves the start word.
 Vstart start_source 0 PWL(0 0
-+ 3.380000e-08 0 3.385000e-08 {vdd} 3.480000e-08 {vdd} 3.485000e-08 0
-+ 3.755977e-08 0 3.760977e-08 {vdd} 3.855977e-08 {vdd} 3.860977e-08 0
-+ 4.131953e-08 0 4.136953e-08 {vdd} 4.231953e-08 {vdd} 4.236953e-08 0
-+ 4.507930e-08 0 4.512930e-08 {vdd} 4.607930e-08 {vdd} 4.612930e-08 0
-+ 4.880000e-08 0 4.885000e-08 {vdd} 4.980000e-08 {vdd} 4.985000e-08 0
-+ 5.255977e-08 0 5.260977e-08 {vdd} 5.355977e-08 {vdd} 5.360977e-08 0
-+ 5.631953e-08 0 5.636953e-08 {vdd} 5.731953e-08 {vdd} 5.736953e-08 0
-+ 6.007930e-08 0 6.012930e-08 {vdd} 6.107930e-08 {vdd} 6.112930e-08 0
-+ 6.380000e-08 0 6.385000e-08 {vdd} 6.480000e-08 {vdd} 6.485000e-08 0
-+ 6.755977e-08 0 6.760977e-08 {vdd} 6.855977e-08 {vdd} 6.860977e-08 0
-+ 7.131953e-08 0 7.136953e-08 {vdd} 7.231953e-08 {vdd} 7.236953e-08 0
-+ 7.507930e-08 0 7.512930e-08 {vdd} 7.607930e-08 {vdd} 7.612930e-08 0)
++ 2.800000e-08 0 2.805000e-08 {vdd} 2.900000e-08 {vdd} 2.905000e-08 0
++ 3.050977e-08 0 3.055977e-08 {vdd} 3.150977e-08 {vdd} 3.155977e-08 0
++ 3.301953e-08 0 3.306953e-08 {vdd} 3.401953e-08 {vdd} 3.406953e-08 0
++ 3.552930e-08 0 3.557930e-08 {vdd} 3.652930e-08 {vdd} 3.657930e-08 0
++ 3.800000e-08 0 3.805000e-08 {vdd} 3.900000e-08 {vdd} 3.905000e-08 0
++ 4.050977e-08 0 4.055977e-08 {vdd} 4.150977e-08 {vdd} 4.155977e-08 0
++ 4.301953e-08 0 4.306953e-08 {vdd} 4.401953e-08 {vdd} 4.406953e-08 0
++ 4.552930e-08 0 4.557930e-08 {vdd} 4.652930e-08 {vdd} 4.657930e-08 0
++ 4.800000e-08 0 4.805000e-08 {vdd} 4.900000e-08 {vdd} 4.905000e-08 0
++ 5.300977e-08 0 5.305977e-08 {vdd} 5.400977e-08 {vdd} 5.405977e-08 0
++ 5.801953e-08 0 5.806953e-08 {vdd} 5.901953e-08 {vdd} 5.906953e-08 0
++ 6.302930e-08 0 6.307930e-08 {vdd} 6.402930e-08 {vdd} 6.407930e-08 0)
 Rstart start_source start_drive 200
 Xstart_buffer start_drive 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
 Vstop stop_source 0 PWL(0 0
-+ 3.400000e-08 0 3.405000e-08 {vdd} 3.500000e-08 {vdd} 3.505000e-08 0
-+ 3.775977e-08 0 3.780977e-08 {vdd} 3.875977e-08 {vdd} 3.880977e-08 0
-+ 4.151953e-08 0 4.156953e-08 {vdd} 4.251953e-08 {vdd} 4.256953e-08 0
-+ 4.527930e-08 0 4.532930e-08 {vdd} 4.627930e-08 {vdd} 4.632930e-08 0
-+ 5.010000e-08 0 5.015000e-08 {vdd} 5.110000e-08 {vdd} 5.115000e-08 0
-+ 5.385977e-08 0 5.390977e-08 {vdd} 5.485977e-08 {vdd} 5.490977e-08 0
-+ 5.761953e-08 0 5.766953e-08 {vdd} 5.861953e-08 {vdd} 5.866953e-08 0
-+ 6.137930e-08 0 6.142930e-08 {vdd} 6.237930e-08 {vdd} 6.242930e-08 0
-+ 6.620000e-08 0 6.625000e-08 {vdd} 6.720000e-08 {vdd} 6.725000e-08 0
-+ 6.995977e-08 0 7.000977e-08 {vdd} 7.095977e-08 {vdd} 7.100977e-08 0
-+ 7.371953e-08 0 7.376953e-08 {vdd} 7.471953e-08 {vdd} 7.476953e-08 0
-+ 7.747930e-08 0 7.752930e-08 {vdd} 7.847930e-08 {vdd} 7.852930e-08 0)
++ 2.820000e-08 0 2.825000e-08 {vdd} 2.920000e-08 {vdd} 2.925000e-08 0
++ 3.070977e-08 0 3.075977e-08 {vdd} 3.170977e-08 {vdd} 3.175977e-08 0
++ 3.321953e-08 0 3.326953e-08 {vdd} 3.421953e-08 {vdd} 3.426953e-08 0
++ 3.572930e-08 0 3.577930e-08 {vdd} 3.672930e-08 {vdd} 3.677930e-08 0
++ 3.930000e-08 0 3.935000e-08 {vdd} 4.030000e-08 {vdd} 4.035000e-08 0
++ 4.180977e-08 0 4.185977e-08 {vdd} 4.280977e-08 {vdd} 4.285977e-08 0
++ 4.431953e-08 0 4.436953e-08 {vdd} 4.531953e-08 {vdd} 4.536953e-08 0
++ 4.682930e-08 0 4.687930e-08 {vdd} 4.782930e-08 {vdd} 4.787930e-08 0
++ 5.040000e-08 0 5.045000e-08 {vdd} 5.140000e-08 {vdd} 5.145000e-08 0
++ 5.540977e-08 0 5.545977e-08 {vdd} 5.640977e-08 {vdd} 5.645977e-08 0
++ 6.041953e-08 0 6.046953e-08 {vdd} 6.141953e-08 {vdd} 6.146953e-08 0
++ 6.542930e-08 0 6.547930e-08 {vdd} 6.642930e-08 {vdd} 6.647930e-08 0)
 Rstop stop_source stop_drive 200
 Xstop_buffer stop_drive 0 0 vdd vdd stop sky130_fd_sc_hd__buf_4
 
@@ -58,10 +59,7 @@ Rrst rst_source rst_drive 200
 Xrst_buffer rst_drive 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
 * Trim code on pins
-Vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
-Vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vtrim2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vtrim3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+.include lib/trim_pins.spice
 
 Xtdc ref_clk enable trim0 trim1 trim2 trim3 start stop rst_n code0 code1 code2 code3 code4 code5 error vdd_macro 0 gratingtap
 
@@ -77,13 +75,15 @@ Cerror error 0 2f
 .ic v(xtdc.xdll.vctrl)={lock_vctrl}
 * The reading error is judged in whole bins, so a 20 ps step is fine enough.
 .option klu
-.tran 5p 8.7204e-08 0 20p
+.tran 5p 68n 0 20p
 
-* Power: the DLL alone over the last 8 ns, and one 2.4 ns conversion slot less that
-.meas tran charge_idle integ i(vdd_macro) from=7.9204e-08 to=8.7204e-08
-.meas tran charge_slot integ i(vdd_macro) from=6.3625e-08 to=6.7375e-08
-.meas tran power_idle_mw param='-charge_idle*vdd/8e-9*1e3'
-.meas tran energy_conversion_pj param='(-charge_slot*vdd - power_idle_mw*1e-3*3.75e-09)*1e12'
+* Power from whole periods: the DLL idle over the four periods before the first start, and the
+* twelve conversions over the sixteen periods from it, averaged. The decoder runs in the
+* cosimulation and draws nothing from vdd_macro, so its supply current is not counted.
+.meas tran charge_idle integ i(vdd_macro) from=18n to=28n
+.meas tran charge_converting integ i(vdd_macro) from=28n to=68n
+.meas tran power_idle_mw param='-charge_idle*vdd/10e-9*1e3'
+.meas tran energy_conversion_pj param='(-charge_converting*vdd - power_idle_mw*1e-3*40e-9)/12*1e12'
 .meas tran power_mw param='power_idle_mw + energy_conversion_pj*1e-12*10e6*1e3'
 
 .control

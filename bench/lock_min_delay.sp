@@ -13,8 +13,9 @@
 .tran 5p {enable_at+330e-9} 0 20p
 
 .control
-save v(enable) v(xdll.tap0) v(xdll.tap16)
+save v(enable) v(xdll.tap0) v(xdll.tap16) v(xdll.vctrl)
 run
 wrdata taps.txt v(enable) v(xdll.tap0) v(xdll.tap16)
+wrdata state.txt v(xdll.vctrl)
 .endc
 .end

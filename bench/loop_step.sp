@@ -2,7 +2,7 @@
 .include lib/dll_bench.spice
 .include lib/lock_point.spice
 .param code=8
-.param enable_at=10.4n
+.param enable_at=5.4n
 .param lsb=39.0625p
 
 * Two copies of the reference, one a bin later, and a kit mux between them.
@@ -13,7 +13,7 @@ Rref_early early_source early_drive 200
 Rref_late late_source late_drive 200
 Xearly_buffer early_drive 0 0 vdd vdd early sky130_fd_sc_hd__buf_4
 Xlate_buffer late_drive 0 0 vdd vdd late sky130_fd_sc_hd__buf_4
-Vselect select_source 0 PWL(0 0 92.9n 0 92.95n {vdd} 142.9n {vdd} 142.95n 0)
+Vselect select_source 0 PWL(0 0 67.9n 0 67.95n {vdd} 117.9n {vdd} 117.95n 0)
 Rselect select_source select_drive 200
 Xselect_buffer select_drive 0 0 vdd vdd select sky130_fd_sc_hd__buf_2
 Xref_mux early late select 0 0 vdd vdd ref_mux sky130_fd_sc_hd__mux2_1
@@ -21,7 +21,7 @@ Xref_buffer ref_mux 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_4
 
 .ic v(xdll.vctrl)={lock_vctrl}
 .option klu
-.tran 5p 195n 0 10p
+.tran 5p 170n 0 10p
 
 .control
 save v(enable) v(ref_clk) v(xdll.tap0) v(xdll.tap16)
