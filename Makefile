@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build netlists rtl test signoff check sim-% lock-point clean
+.PHONY: build netlists rtl test signoff check sim-% lock-point crossed clean
 
 build: netlists rtl
 
@@ -49,6 +49,12 @@ lock-point: build
 	signoff sim $(CONFIG) lock_min_delay -j 3 --out build/lock_point
 	$(PYTHON) bench/lib/lock_point.py build/lock_point > bench/lib/lock_point.spice.new
 	mv bench/lib/lock_point.spice.new bench/lib/lock_point.spice
+
+# Each block's shortest bench at the crossed corners, outside CI; see doc/crossed_corners.md
+CROSSED := ss_hot_supply_cold,ff_low_supply_hot,ss_passives_low,ff_passives_high,tt_low_supply,tt_high_supply
+CROSSED_BENCHES ?= range cp_trim startup
+crossed: build
+	signoff sim bench/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build
