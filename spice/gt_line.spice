@@ -7,8 +7,9 @@
 + ph48 ph49 ph50 ph51 ph52 ph53 ph54 ph55 ph56 ph57 ph58 ph59 ph60 ph61 ph62 ph63
 + vdd vss
 
-* elements: E0 launches tap 0, E17 is the live neighbour of tap 16
-XE0 inp inn tap0 n0 vbp vbn vdd vss gt_delay_cell
+* elements: E-1 shapes the edge into E0, E0 launches tap 0, E17 is the live neighbour of tap 16
+XEminus1 inp inn early_p early_n vbp vbn vdd vss gt_delay_cell
+XE0 early_p early_n tap0 n0 vbp vbn vdd vss gt_delay_cell
 XE1 tap0 n0 p1 n1 vbp vbn vdd vss gt_delay_cell
 XE2 p1 n1 p2 n2 vbp vbn vdd vss gt_delay_cell
 XE3 p2 n2 p3 n3 vbp vbn vdd vss gt_delay_cell
@@ -96,6 +97,13 @@ XRrise64 tap16 rise65 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
 XRrise65 rise65 rise66 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
 XRrise66 rise66 rise67 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
 XRrise67 rise67 n17 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
+
+* rising string, earlier neighbour of tap 16
+* At lock early_n rises one period before N15, so this segment loads tap 16 as the closing segment loads tap 0.
+XRearly_rise0 early_n early_rise1 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
+XRearly_rise1 early_rise1 early_rise2 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
+XRearly_rise2 early_rise2 early_rise3 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
+XRearly_rise3 early_rise3 tap16 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
 
 * sense, phase outputs; the series resistors match the string lag
 XRSrise0 tap0 rise_in0 vss sky130_fd_pr__res_high_po W=0.35 L=26.3 mult=1 m=1
@@ -220,6 +228,15 @@ XSrise67 rise_in67 rise_out67 vdd vss gt_sense_inv
 XRSrise68 n17 rise_in68 vss sky130_fd_pr__res_high_po W=0.35 L=26.3 mult=1 m=1
 XSrise68 rise_in68 rise_out68 vdd vss gt_sense_inv
 
+* sense dummies of the early segment, as on a ring interval and on E17's far end
+XRSearly_rise0 early_n early_rise_in0 vss sky130_fd_pr__res_high_po W=0.35 L=26.3 mult=1 m=1
+XSearly_rise0 early_rise_in0 early_rise_out0 vdd vss gt_sense_inv
+XRSearly_rise1 early_rise1 early_rise_in1 vss sky130_fd_pr__res_high_po W=0.35 L=6.6 mult=1 m=1
+XSearly_rise1 early_rise_in1 early_rise_out1 vdd vss gt_sense_inv
+XSearly_rise2 early_rise2 early_rise_out2 vdd vss gt_sense_inv
+XRSearly_rise3 early_rise3 early_rise_in3 vss sky130_fd_pr__res_high_po W=0.35 L=8.6 mult=1 m=1
+XSearly_rise3 early_rise_in3 early_rise_out3 vdd vss gt_sense_inv
+
 * falling string, closed on N0
 XRfall0 n0 fall1 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
 XRfall1 fall1 fall2 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
@@ -289,6 +306,12 @@ XRfall64 n16 fall65 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
 XRfall65 fall65 fall66 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
 XRfall66 fall66 fall67 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
 XRfall67 fall67 p17 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
+
+* falling string, earlier neighbour of N16
+XRearly_fall0 early_p early_fall1 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
+XRearly_fall1 early_fall1 early_fall2 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
+XRearly_fall2 early_fall2 early_fall3 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
+XRearly_fall3 early_fall3 n16 vss sky130_fd_pr__res_high_po W=0.35 L=9.75 mult=1 m=1
 
 * sense, dummies; the series resistors match the string lag
 XRSfall0 n0 fall_in0 vss sky130_fd_pr__res_high_po W=0.35 L=26.3 mult=1 m=1
@@ -413,4 +436,20 @@ XSfall67 fall_in67 fall_out67 vdd vss gt_sense_inv
 XRSfall68 p17 fall_in68 vss sky130_fd_pr__res_high_po W=0.35 L=26.3 mult=1 m=1
 XSfall68 fall_in68 fall_out68 vdd vss gt_sense_inv
 
+* sense dummies of the early segment, falling side
+XRSearly_fall0 early_p early_fall_in0 vss sky130_fd_pr__res_high_po W=0.35 L=26.3 mult=1 m=1
+XSearly_fall0 early_fall_in0 early_fall_out0 vdd vss gt_sense_inv
+XRSearly_fall1 early_fall1 early_fall_in1 vss sky130_fd_pr__res_high_po W=0.35 L=6.6 mult=1 m=1
+XSearly_fall1 early_fall_in1 early_fall_out1 vdd vss gt_sense_inv
+XSearly_fall2 early_fall2 early_fall_out2 vdd vss gt_sense_inv
+XRSearly_fall3 early_fall3 early_fall_in3 vss sky130_fd_pr__res_high_po W=0.35 L=8.6 mult=1 m=1
+XSearly_fall3 early_fall_in3 early_fall_out3 vdd vss gt_sense_inv
+
+* tap buffer loads on the falling rail
+* The phase detector's buffers load tap0 and tap16 only, so copies on n0 and n16 keep the two rails of E0 and E16
+* equally loaded.
+Xtap_load0 n0 vss vss vdd vdd tap_load_out0 sky130_fd_sc_hd__buf_2
+Xtap_load16 n16 vss vss vdd vdd tap_load_out16 sky130_fd_sc_hd__buf_2
+Cw_tap_load0 tap_load_out0 vss 3f
+Cw_tap_load16 tap_load_out16 vss 3f
 .ends
