@@ -16,7 +16,6 @@ C {devices/lab_pin.sym} -90 -20 0 0 {name=l1 lab=ref_clk}
 C {devices/lab_pin.sym} -90 0 0 0 {name=l2 lab=enable}
 C {devices/lab_pin.sym} -90 20 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 90 -20 2 0 {name=l4 lab=s1}
-T {falling edge, so en_int moves while ref_clk is low} -60 50 0 0 0.15 0.15 {}
 C {sky130_stdcells/dfrtn_1.sym} 400 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 310 -20 0 0 {name=l5 lab=ref_clk}
 C {devices/lab_pin.sym} 310 0 0 0 {name=l6 lab=s1}
@@ -32,42 +31,395 @@ C {devices/lab_pin.sym} 1110 -20 0 0 {name=l13 lab=ref_clk}
 C {devices/lab_pin.sym} 1110 0 0 0 {name=l14 lab=s3}
 C {devices/lab_pin.sym} 1110 20 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1290 -20 2 0 {name=l16 lab=s4}
+T {falling edge, so en_int moves while ref_clk is low} -60 50 0 0 0.15 0.15 {}
+T {second stage of the shift} 340 50 0 0 0.15 0.15 {}
+T {third stage} 740 50 0 0 0.15 0.15 {}
+T {fourth stage} 1140 50 0 0 0.15 0.15 {}
 C {sky130_stdcells/and4_1.sym} 1600 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1540 -60 0 0 {name=l17 lab=s1}
 C {devices/lab_pin.sym} 1540 -20 0 0 {name=l18 lab=s2}
 C {devices/lab_pin.sym} 1540 20 0 0 {name=l19 lab=s3}
 C {devices/lab_pin.sym} 1540 60 0 0 {name=l20 lab=s4}
 C {devices/lab_pin.sym} 1660 0 2 0 {name=l21 lab=en_int}
-T {four highs in a row} 1540 50 0 0 0.15 0.15 {}
+T {four highs in a row} 1540 80 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand2_2.sym} 2000 0 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1940 -20 0 0 {name=l22 lab=ref_clk}
 C {devices/lab_pin.sym} 1940 20 0 0 {name=l23 lab=en_int}
 C {devices/lab_pin.sym} 2060 0 2 0 {name=l24 lab=gated}
-C {sky130_stdcells/inv_2.sym} 0 300 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} -40 300 0 0 {name=l25 lab=gated}
-C {devices/lab_pin.sym} 40 300 2 0 {name=l26 lab=ref_p}
-T {ref_p} -60 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M1 L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 270 2 0 {name=l27 lab=ref_n}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l28 lab=vdd}
-C {devices/lab_pin.sym} 420 330 2 0 {name=l29 lab=gated}
-C {devices/lab_pin.sym} 420 300 2 0 {name=l30 lab=vss}
-T {pass gate matches the ref_p inverter delay} 340 350 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=M2 L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 330 2 0 {name=l31 lab=ref_n}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 820 270 2 0 {name=l33 lab=gated}
-C {devices/lab_pin.sym} 820 300 2 0 {name=l34 lab=vdd}
-C {devices/capa.sym} 1200 300 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l35 lab=ref_p}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l36 lab=vss}
-T {estimate, wire to E0} 1140 350 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1600 300 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 270 0 0 {name=l37 lab=ref_n}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=l38 lab=vss}
-T {estimate, wire to E0} 1540 350 0 0 0.15 0.15 {}
-T {second stage of the shift} 340 50 0 0 0.15 0.15 {}
-T {third stage} 740 50 0 0 0.15 0.15 {}
-T {fourth stage} 1140 50 0 0 0.15 0.15 {}
-T {nand2_2: drives both E0 paths} 1940 50 0 0 0.15 0.15 {}
-T {W 2: pfet of the always-on pass gate, twice the nfet} 740 350 0 0 0.15 0.15 {}
+T {gates ref_clk, so the line rests with ref_p low and ref_n high} 1940 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSN
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 270 2 0 {name=l25 lab=split_p}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=gated}
+C {devices/lab_pin.sym} 20 330 2 0 {name=l27 lab=vss}
+C {devices/lab_pin.sym} 20 300 2 0 {name=l28 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=MSP
+L=0.35
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 370 2 0 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l30 lab=gated}
+C {devices/lab_pin.sym} 20 430 2 0 {name=l31 lab=split_p}
+C {devices/lab_pin.sym} 20 400 2 0 {name=l32 lab=vdd}
+T {split, ref_p side: small inverter, so its delay stays near the pass gate's} 60 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MTN
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 520 2 0 {name=l33 lab=split_n}
+C {devices/lab_pin.sym} -20 550 0 0 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 20 580 2 0 {name=l35 lab=gated}
+C {devices/lab_pin.sym} 20 550 2 0 {name=l36 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 650 0 0 {name=MTP
+L=0.35
+W=1.1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 620 2 0 {name=l37 lab=split_n}
+C {devices/lab_pin.sym} -20 650 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 20 680 2 0 {name=l39 lab=gated}
+C {devices/lab_pin.sym} 20 650 2 0 {name=l40 lab=vdd}
+T {split, ref_n side: always-on pass gate, W 0.5 and 1.1 match the inverter's delay at tt} 60 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MAN1
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 270 2 0 {name=l41 lab=stage_p}
+C {devices/lab_pin.sym} 580 300 0 0 {name=l42 lab=split_p}
+C {devices/lab_pin.sym} 620 330 2 0 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 620 300 2 0 {name=l44 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MAP1
+L=0.35
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 370 2 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 580 400 0 0 {name=l46 lab=split_p}
+C {devices/lab_pin.sym} 620 430 2 0 {name=l47 lab=stage_p}
+C {devices/lab_pin.sym} 620 400 2 0 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=MAN2
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 520 2 0 {name=l49 lab=stage_n}
+C {devices/lab_pin.sym} 580 550 0 0 {name=l50 lab=split_n}
+C {devices/lab_pin.sym} 620 580 2 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 620 550 2 0 {name=l52 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 650 0 0 {name=MAP2
+L=0.35
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 620 2 0 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 580 650 0 0 {name=l54 lab=split_n}
+C {devices/lab_pin.sym} 620 680 2 0 {name=l55 lab=stage_n}
+C {devices/lab_pin.sym} 620 650 2 0 {name=l56 lab=vdd}
+T {stage 1: one inverter a side, fanout about 2 into stage 2} 660 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MLAN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 270 2 0 {name=l57 lab=stage_n}
+C {devices/lab_pin.sym} 1080 300 0 0 {name=l58 lab=stage_p}
+C {devices/lab_pin.sym} 1120 330 2 0 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 1120 300 2 0 {name=l60 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 400 0 0 {name=MLAP1
+L=0.35
+W=1.1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 370 2 0 {name=l61 lab=vdd}
+C {devices/lab_pin.sym} 1080 400 0 0 {name=l62 lab=stage_p}
+C {devices/lab_pin.sym} 1120 430 2 0 {name=l63 lab=stage_n}
+C {devices/lab_pin.sym} 1120 400 2 0 {name=l64 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 550 0 0 {name=MLAN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 520 2 0 {name=l65 lab=stage_p}
+C {devices/lab_pin.sym} 1080 550 0 0 {name=l66 lab=stage_n}
+C {devices/lab_pin.sym} 1120 580 2 0 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 1120 550 2 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 650 0 0 {name=MLAP2
+L=0.35
+W=1.1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 620 2 0 {name=l69 lab=vdd}
+C {devices/lab_pin.sym} 1080 650 0 0 {name=l70 lab=stage_n}
+C {devices/lab_pin.sym} 1120 680 2 0 {name=l71 lab=stage_p}
+C {devices/lab_pin.sym} 1120 650 2 0 {name=l72 lab=vdd}
+T {latch 1 pulls the two sides together and takes out the split's delay difference} 1160 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MBN1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 270 2 0 {name=l73 lab=ref_p}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l74 lab=stage_p}
+C {devices/lab_pin.sym} 1620 330 2 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1620 300 2 0 {name=l76 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MBP1
+L=0.35
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 370 2 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l78 lab=stage_p}
+C {devices/lab_pin.sym} 1620 430 2 0 {name=l79 lab=ref_p}
+C {devices/lab_pin.sym} 1620 400 2 0 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 550 0 0 {name=MBN2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 520 2 0 {name=l81 lab=ref_n}
+C {devices/lab_pin.sym} 1580 550 0 0 {name=l82 lab=stage_n}
+C {devices/lab_pin.sym} 1620 580 2 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 1620 550 2 0 {name=l84 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 650 0 0 {name=MBP2
+L=0.35
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 620 2 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1580 650 0 0 {name=l86 lab=stage_n}
+C {devices/lab_pin.sym} 1620 680 2 0 {name=l87 lab=ref_n}
+C {devices/lab_pin.sym} 1620 650 2 0 {name=l88 lab=vdd}
+T {stage 2 drives E-1, fanout about 2} 1660 300 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MLBN1
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 270 2 0 {name=l89 lab=ref_n}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=l90 lab=ref_p}
+C {devices/lab_pin.sym} 2120 330 2 0 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 2120 300 2 0 {name=l92 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 400 0 0 {name=MLBP1
+L=0.35
+W=2.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 370 2 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 2080 400 0 0 {name=l94 lab=ref_p}
+C {devices/lab_pin.sym} 2120 430 2 0 {name=l95 lab=ref_n}
+C {devices/lab_pin.sym} 2120 400 2 0 {name=l96 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 550 0 0 {name=MLBN2
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 520 2 0 {name=l97 lab=ref_p}
+C {devices/lab_pin.sym} 2080 550 0 0 {name=l98 lab=ref_n}
+C {devices/lab_pin.sym} 2120 580 2 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 2120 550 2 0 {name=l100 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 650 0 0 {name=MLBP2
+L=0.35
+W=2.2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 620 2 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 2080 650 0 0 {name=l102 lab=ref_n}
+C {devices/lab_pin.sym} 2120 680 2 0 {name=l103 lab=ref_p}
+C {devices/lab_pin.sym} 2120 650 2 0 {name=l104 lab=vdd}
+T {latch 2 is twice latch 1, so the two latched stages skew by equal and opposite amounts} 2160 300 0 0 0.15 0.15 {}
+T {lvt PMOS at its least length (0.35): with svt PMOS ref_p rose 20 ps after ref_n fell at ss, 1.62 V, -40 C} 0 720 0 0 0.15 0.15 {}
+T {PMOS widths at 3x NMOS less a quarter: the skew then swings about equally either way from -40 to 85 C} 0 750 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2600 300 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2600 270 0 0 {name=l105 lab=ref_p}
+C {devices/lab_pin.sym} 2600 330 0 0 {name=l106 lab=vss}
+T {estimate, wire to E-1} 2540 350 0 0 0.15 0.15 {}
+C {devices/capa.sym} 2800 300 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2800 270 0 0 {name=l107 lab=ref_n}
+C {devices/lab_pin.sym} 2800 330 0 0 {name=l108 lab=vss}
+T {estimate, wire to E-1} 2740 350 0 0 0.15 0.15 {}
