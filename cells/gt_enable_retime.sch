@@ -414,7 +414,7 @@ C {devices/lab_pin.sym} 2120 680 2 0 {name=l103 lab=ref_p}
 C {devices/lab_pin.sym} 2120 650 2 0 {name=l104 lab=vdd}
 T {latch 2 is twice latch 1, so the two latched stages skew by equal and opposite amounts} 2160 300 0 0 0.15 0.15 {}
 T {lvt PMOS at its least length (0.35): with svt PMOS ref_p rose 20 ps after ref_n fell at ss, 1.62 V, -40 C} 0 720 0 0 0.15 0.15 {}
-T {PMOS widths at 3x NMOS less a quarter: the skew then swings about equally either way from -40 to 85 C} 0 750 0 0 0.15 0.15 {}
+T {PMOS at about 3x NMOS (2.6x in the latches): the skew then swings about equally either way between -40 and 85 C} 0 750 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2600 300 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2600 270 0 0 {name=l105 lab=ref_p}
 C {devices/lab_pin.sym} 2600 330 0 0 {name=l106 lab=vss}

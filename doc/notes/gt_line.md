@@ -38,3 +38,90 @@ in the same run.
 - Below about 75 to 80 uA per element the line does not sustain its waves: the tap ramp takes
   close to half a period at that current and the next edge arrives before the swing completes.
   This sets how low the slow-end clamp may go (see gt_bias.md).
+
+## E-1 and the earlier neighbour of tap 16
+E-1 is one more copy of the element on the same vbp and vbn, placed ahead of E0. ref_p and ref_n
+drive E-1, and E-1's outputs (early_p, early_n) drive E0, so that E0 switches on edges shaped by
+an element rather than by logic gates. Every element inverts, so early_n rises one element ahead
+of tap 0, which at lock is exactly one period before N15 rises. We join early_n to tap16 with
+four string resistors, and early_p to n16 in the same way on the falling string. The three
+intermediate nodes of each segment carry the sense dummies and series resistors of a ring
+interval, and early_p and early_n carry a tap's sense dummy, as the far ends of E17's segment do.
+Tap 16 then has the same string neighbours and loads as tap 0. Away from lock this segment is
+mis-phased by T - 16 d, like the ring's closing segment.
+
+The figures below come from open-loop scratch decks of the schematic (plain ngspice with the
+kit's corner models, not in the repository). The retiming cell takes ref_clk from a buf_4
+behind 200 ohm, the line runs on gt_bias with vctrl from a source, the phases carry
+gt_phase_load and tap0 and tap16 the buf_2 and 3 fF of gt_dll. vctrl was set by a secant search
+of at most two steps, so that t16 - t0 was within 5 ps of T, and the rising edges (P0, N1, P2 ...
+N15, P16) were timed at vdd / 2 on one wave 24 ns after the start. All times are in ps at tt.
+
+| Line | vctrl (V) | t16 - t0 | t1 - t0 | t2 - t1 | d16 | mean |
+|---|---|---|---|---|---|---|
+| E0 on the inverter and pass gate of the first retiming cell | 0.637 | 2496.9 | 165.5 | 152.3 | 149.1 | 156.1 |
+| E-1 and its segment, same retiming cell | 0.644 | 2499.9 | 132.6 | 165.8 | 158.3 | 156.2 |
+| E-1 and its segment, matched drive | 0.640 | 2500.1 | 144.5 | 159.3 | 161.4 | 156.3 |
+| as committed, with tap buffer loads on n0 and n16 | 0.638 | 2500.1 | 150.1 | 155.9 | 161.9 | 156.3 |
+| scratch only, a tap buffer copy on both rails of every ring tap | 0.594 | 2504.1 | 150.3 | 156.9 | 155.3 | 156.5 |
+
+### Skewed drive into E-1
+With E-1 in place but the first retiming cell, t1 - t0 fell to 132.6 ps. ref_p and ref_n were
+47 ps apart at tt with E-1 as their load (scratch deck), and E-1 passed that skew on to E0, so
+tap 0 rose late against N0 falling. The drive is now matched (below).
+
+### Tap buffers load one rail
+The phase detector's buf_2 sits on tap0 and tap16 and nothing of the kind on n0 and n16. We
+timed each tap's falling complement against its rising edge at vdd / 2 (scratch, tt, matched
+drive). Ring taps showed -6 ps, tap 0 -17.2 ps and tap 16 -11.2 ps. With a buf_2 and 3 fF on n0
+and n16 these became -12.4 and -6.2 ps, and t1 - t0 rose from 144.5 to 150.1 ps. The copies are
+in gt_line.
+
+### Still open
+- d16 is 161.9 ps at tt with t16 - t0 on T, 5.6 ps over the mean against a budget of 3 ps for
+  d16 - T/16. Tap 0 and tap 16 each carry one buf_2 input more than any ring tap. A scratch run
+  with a buffer copy on both rails of every ring tap gave d16 = 155.3 ps (-1.2 ps), at the cost
+  of 30 more buffers and about 4% more delay, so it is not in the design. Reaching the tap
+  buffers through a series resistor, as the sense inputs are, would be the cheaper fix, but the
+  buffers belong to gt_dll.
+- t1 - t0 stays about 6 ps under the mean. E-1 sees fast logic edges and comes out with the
+  opposite rail skew to a ring tap (early_p falls 8.6 ps after early_n rises, where ring taps
+  show -6 ps), and E0 carries part of that into tap 0 (-12.4 ps). The ring's own -6 ps comes from
+  the unequal N and P starving currents of gt_bias and should shrink when those are matched.
+- These are open-loop figures. d16 is to be judged in the locked loop, with t16 - t0 within
+  1 ps of T, by the linearity bench.
+
+## Reference drive into E-1 (gt_enable_retime)
+The enable retiming is unchanged: four dfrtn flops on the falling edge of ref_clk, an and4 for
+en_int and the nand2_2 that gates ref_clk. Its output (gated) now splits into an inverter on the
+ref_p side and an always-on pass gate on the ref_n side, followed by two stages of one inverter a
+side. Each stage ends in a cross-coupled latch, and the second stage with its latch is twice the
+first. A pass gate has to stay, because every static CMOS gate inverts, so no two chains of the
+same gates and the same length can give a signal and its complement from one input. Latch 1
+takes out the split's delay difference. A latched stage delays its rising output more than its
+falling one when the PMOS is weak, and two scaled copies in a row cancel that to first order.
+
+### Tries that missed 10 ps
+All from scratch decks of the cell driving E-1, E0 and E1 on gt_bias at vctrl 0.7 V, skew as the
+larger of the two 50% pairs.
+- Latches of kit inv_1 at every stage: 62 ps at ss_cold, -40 C. The inv_1 PMOS is hvt and at
+  1.62 V and -40 C both outputs sat low together on every edge.
+- No latches, svt devices: 40 ps on the falling pair at ss_cold, -40 C. The pass gate and the
+  inverter beside it do not slow alike at 1.62 V and -40 C.
+- svt latched stages: under 2 ps at tt, at ff_hot and -40 C and at ss_cold and 85 C, but 22 ps at
+  ss_cold and -40 C, where svt PMOS is weakest against NMOS.
+- lvt PMOS (least length 0.35 um) at 4x NMOS: 18 ps at ss_cold, 85 C, now with rising edges early.
+  Scaling every PMOS down by a quarter put the -40 and 85 C results on either side of zero.
+
+### Results
+ref_drive loads ref_p and ref_n with the whole gt_line on gt_bias, and en_int with the phase
+detector's clear and hold inputs. Schematic, `signoff sim signoff/gratingtap.toml ref_drive
+--corner CORNER`, limit 10 ps:
+
+| Corner | -40 C | 85 C |
+|---|---|---|
+| tt | 1.51 ps | 5.51 ps |
+| ss_cold | 5.68 ps | 6.14 ps |
+| ff_hot | 0.45 ps | 3.91 ps |
+
+Each run took 1.3 to 1.8 minutes, so the bench adds about 10 CPU-minutes at three corners.
