@@ -65,6 +65,15 @@ N15, P16) were timed at vdd / 2 on one wave 24 ns after the start. All times are
 | as committed, with tap buffer loads on n0 and n16 | 0.638 | 2500.1 | 150.1 | 155.9 | 161.9 | 156.3 |
 | scratch only, a tap buffer copy on both rails of every ring tap | 0.594 | 2504.1 | 150.3 | 156.9 | 155.3 | 156.5 |
 
+At ss_cold (ss, 1.62 V, -40 C) gt_bias does not bring the line down to T even at vctrl = 0
+(3154 ps), so these runs hold vctrl at 0 and add a DC current into vbn (scratch only), searched in
+up to three steps and then interpolated (61 and 58 uA).
+
+| Line at ss_cold | t16 - t0 | t1 - t0 | t2 - t1 | d16 | mean |
+|---|---|---|---|---|---|
+| E0 on the first retiming cell | 2497.2 | 186.2 | 138.2 | 147.7 | 156.1 |
+| as committed | 2498.1 | 163.1 | 151.5 | 165.6 | 156.1 |
+
 ### Skewed drive into E-1
 With E-1 in place but the first retiming cell, t1 - t0 fell to 132.6 ps. ref_p and ref_n were
 47 ps apart at tt with E-1 as their load (scratch deck), and E-1 passed that skew on to E0, so
@@ -78,16 +87,17 @@ and n16 these became -12.4 and -6.2 ps, and t1 - t0 rose from 144.5 to 150.1 ps.
 in gt_line.
 
 ### Still open
-- d16 is 161.9 ps at tt with t16 - t0 on T, 5.6 ps over the mean against a budget of 3 ps for
-  d16 - T/16. Tap 0 and tap 16 each carry one buf_2 input more than any ring tap. A scratch run
-  with a buffer copy on both rails of every ring tap gave d16 = 155.3 ps (-1.2 ps), at the cost
-  of 30 more buffers and about 4% more delay, so it is not in the design. Reaching the tap
-  buffers through a series resistor, as the sense inputs are, would be the cheaper fix, but the
-  buffers belong to gt_dll.
-- t1 - t0 stays about 6 ps under the mean. E-1 sees fast logic edges and comes out with the
-  opposite rail skew to a ring tap (early_p falls 8.6 ps after early_n rises, where ring taps
-  show -6 ps), and E0 carries part of that into tap 0 (-12.4 ps). The ring's own -6 ps comes from
-  the unequal N and P starving currents of gt_bias and should shrink when those are matched.
+- d16 is 161.9 ps at tt and 165.6 ps at ss_cold with t16 - t0 on T, 5.6 and 9.5 ps over the
+  mean, against a budget of 3 ps for d16 - T/16. Tap 0 and tap 16 each carry one buf_2 input
+  more than any ring tap. A scratch run at tt with a buffer copy on both rails of every ring tap
+  gave d16 = 155.3 ps (-1.2 ps), at the cost of 30 more buffers and about 4% more delay, so it is
+  not in the design. Reaching the tap buffers through a series resistor, as the sense inputs
+  are, would be the cheaper fix, but the buffers belong to gt_dll.
+- t1 - t0 stays 6 ps under the mean at tt and 7 ps over it at ss_cold. E-1 sees fast logic
+  edges and comes out with the opposite rail skew to a ring tap (at tt early_p falls 8.6 ps
+  after early_n rises, where ring taps show -6 ps), and E0 carries part of that into tap 0
+  (-12.4 ps). The ring's own -6 ps probably comes from the unequal N and P starving currents of
+  gt_bias and should shrink when those are matched.
 - These are open-loop figures. d16 is to be judged in the locked loop, with t16 - t0 within
   1 ps of T, by the linearity bench.
 
@@ -120,7 +130,7 @@ detector's clear and hold inputs. Schematic, `signoff sim signoff/gratingtap.tom
 
 | Corner | -40 C | 85 C |
 |---|---|---|
-| tt | 1.51 ps | 5.51 ps |
+| tt | 1.51 ps | 5.50 ps |
 | ss_cold | 5.68 ps | 6.14 ps |
 | ff_hot | 0.45 ps | 3.91 ps |
 
