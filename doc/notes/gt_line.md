@@ -98,6 +98,14 @@ in gt_line.
   after early_n rises, where ring taps show -6 ps), and E0 carries part of that into tap 0
   (-12.4 ps). The ring's own -6 ps probably comes from the unequal N and P starving currents of
   gt_bias and should shrink when those are matched.
+- The early segment costs slow-end range. Away from lock it joins two nodes that are far out of
+  phase, and at the slow end the element has little current to spare. `signoff sim
+  signoff/gratingtap.toml range --corner tt` (schematic) now finds no slow-end edges at -40 C,
+  where the line gave 1.446 T before, and the same happens at ff_hot and 85 C (1.201 T at -40 C).
+  In the range deck at tt and -40 C with vctrl set by hand (scratch), the line runs at 1.372 T
+  (vctrl 1.1 V) and stalls from vctrl 1.2 V up, while the same line without the early segment
+  runs at 1.494 T at vctrl = vdd. The slow-end clamp must then stay under about 1.35 T at every
+  corner, which is inside the 1.2 to 1.8 T window but leaves little room.
 - These are open-loop figures. d16 is to be judged in the locked loop, with t16 - t0 within
   1 ps of T, by the linearity bench.
 
