@@ -101,7 +101,8 @@ in gt_line.
 - The early segment costs slow-end range. Away from lock it joins two nodes that are far out of
   phase, and at the slow end the element has little current to spare. `signoff sim
   signoff/gratingtap.toml range --corner tt` (schematic) now finds no slow-end edges at -40 C,
-  where the line gave 1.446 T before, and the same happens at ff_hot and 85 C (1.201 T at -40 C).
+  where the same deck with the line as it was gives 1.446 T (scratch rerun), and `--corner
+  ff_hot` finds none at 85 C (1.201 T at -40 C), where the CI run of commit 390af1c had figures.
   In the range deck at tt and -40 C with vctrl set by hand (scratch), the line runs at 1.372 T
   (vctrl 1.1 V) and stalls from vctrl 1.2 V up, while the same line without the early segment
   runs at 1.494 T at vctrl = vdd. The slow-end clamp must then stay under about 1.35 T at every
