@@ -1,17 +1,23 @@
-* Charge pump up/down ratio over the 16 trim codes, reset overlap and smallest pulse
+* Charge pump up/down ratio over the 16 trim codes, reset overlap, small-lead charge and lock-point step
 
-.param b0=0 b1=0 b2=0 b3=1
+.param b0=0 b1=0 b2=0 b3=1 early=1 events=0 late=0 vc=0.9 top=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* ref, fb, enable and trim through kit buffers
-Vref ref_src 0 PWL(0n 0 2n 0 2.05n {vdd} 2.55n {vdd} 2.6n 0 6.6n 0 6.65n {vdd} 7.15n {vdd} 7.2n 0 8n 0 8.05n {vdd} 8.55n {vdd} 8.6n 0 13n 0 13.05n {vdd} 13.55n {vdd} 13.6n 0 15.5n 0 15.55n {vdd} 16.05n {vdd} 16.1n 0 18n 0 18.05n {vdd} 18.55n {vdd} 18.6n 0 20.5n 0 20.55n {vdd} 21.05n {vdd} 21.1n 0 23n 0 23.05n {vdd} 23.55n {vdd} 23.6n 0 25.5n 0 25.55n {vdd} 26.05n {vdd} 26.1n 0 28n 0 28.05n {vdd} 28.55n {vdd} 28.6n 0 30.5n 0 30.55n {vdd} 31.05n {vdd} 31.1n 0 33n 0 33.05n {vdd} 33.55n {vdd} 33.6n 0)
-Vfb fb_src 0 PWL(0n 0 4n 0 4.05n {vdd} 4.55n {vdd} 4.6n 0 11n 0 11.05n {vdd} 11.55n {vdd} 11.6n 0 13n 0 13.05n {vdd} 13.55n {vdd} 13.6n 0 15.5n 0 15.55n {vdd} 16.05n {vdd} 16.1n 0 17.9975n 0 18.0475n {vdd} 18.5475n {vdd} 18.5975n 0 20.495n 0 20.545n {vdd} 21.045n {vdd} 21.095n 0 22.99n 0 23.04n {vdd} 23.54n {vdd} 23.59n 0 25.48n 0 25.53n {vdd} 26.03n {vdd} 26.08n 0 27.96n 0 28.01n {vdd} 28.51n {vdd} 28.56n 0 30.505n 0 30.555n {vdd} 31.055n {vdd} 31.105n 0 33.02n 0 33.07n {vdd} 33.57n {vdd} 33.62n 0)
+* Three stimulus patterns in series, one or two enabled per run
+Vref_w ref_w 0 PWL(0n 0 2n 0 2.05n {vdd*early} 2.55n {vdd*early} 2.6n 0 5.6n 0 5.65n {vdd*early} 6.15n {vdd*early} 6.2n 0 7n 0 7.05n {vdd*early} 7.55n {vdd*early} 7.6n 0)
+Vref_e ref_e ref_w PWL(0n 0 2n 0 2.05n {vdd*events} 2.55n {vdd*events} 2.6n 0 4.5n 0 4.55n {vdd*events} 5.05n {vdd*events} 5.1n 0 7n 0 7.05n {vdd*events} 7.55n {vdd*events} 7.6n 0 9.5n 0 9.55n {vdd*events} 10.05n {vdd*events} 10.1n 0 12n 0 12.05n {vdd*events} 12.55n {vdd*events} 12.6n 0 14.5n 0 14.55n {vdd*events} 15.05n {vdd*events} 15.1n 0 17n 0 17.05n {vdd*events} 17.55n {vdd*events} 17.6n 0 19.5n 0 19.55n {vdd*events} 20.05n {vdd*events} 20.1n 0 22n 0 22.05n {vdd*events} 22.55n {vdd*events} 22.6n 0 24.5n 0 24.55n {vdd*events} 25.05n {vdd*events} 25.1n 0 27n 0 27.05n {vdd*events} 27.55n {vdd*events} 27.6n 0)
+Vref_l ref_src ref_e PWL(0n 0 32.6n 0 32.65n {vdd*late} 33.15n {vdd*late} 33.2n 0 34n 0 34.05n {vdd*late} 34.55n {vdd*late} 34.6n 0)
+Vfb_w fb_w 0 PWL(0n 0 3n 0 3.05n {vdd*early} 3.55n {vdd*early} 3.6n 0 10n 0 10.05n {vdd*early} 10.55n {vdd*early} 10.6n 0)
+Vfb_e fb_e fb_w PWL(0n 0 4.5n 0 4.55n {vdd*events} 5.05n {vdd*events} 5.1n 0 7n 0 7.05n {vdd*events} 7.55n {vdd*events} 7.6n 0 9.495n 0 9.545n {vdd*events} 10.045n {vdd*events} 10.095n 0 12.005n 0 12.055n {vdd*events} 12.555n {vdd*events} 12.605n 0 14.499n 0 14.549n {vdd*events} 15.049n {vdd*events} 15.099n 0 17.001n 0 17.051n {vdd*events} 17.551n {vdd*events} 17.601n 0 19.4975n 0 19.5475n {vdd*events} 20.0475n {vdd*events} 20.0975n 0 22.0025n 0 22.0525n {vdd*events} 22.5525n {vdd*events} 22.6025n 0 24.49n 0 24.54n {vdd*events} 25.04n {vdd*events} 25.09n 0 27.01n 0 27.06n {vdd*events} 27.56n {vdd*events} 27.61n 0)
+Vfb_l fb_src fb_e PWL(0n 0 30n 0 30.05n {vdd*late} 30.55n {vdd*late} 30.6n 0 37n 0 37.05n {vdd*late} 37.55n {vdd*late} 37.6n 0)
 Ven en_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Vtrim0 trim0_src 0 {vdd*b0}
 Vtrim1 trim1_src 0 {vdd*b1}
 Vtrim2 trim2_src 0 {vdd*b2}
 Vtrim3 trim3_src 0 {vdd*b3}
+
+* ref and fb through tap buffers as in the DLL, enable and trim through kit buffers
 Rref ref_src ref_drv 100
 Xbuf_ref ref_drv vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
 Rfb fb_src fb_drv 100
@@ -26,32 +32,38 @@ Rtrim2 trim2_src trim2_drv 100
 Xbuf_trim2 trim2_drv vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
 Rtrim3 trim3_src trim3_drv 100
 Xbuf_trim3 trim3_drv vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+Cw_ref ref vss 3f
+Cw_fb fb vss 3f
 
 * Pump bias from the bias mirror, its own vctrl at mid-range
 Vctrl_bias vctrl_bias 0 {vdd/2}
-Xbias vctrl_bias vbp vbn ibias vdd vss gt_bias
+Xbias vctrl_bias vbp_line vbn_line ibias vdd vss gt_bias
 
 Xpfd ref fb en up upb dn dnb vdd vss gt_pfd
-Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vdd vss gt_charge_pump
+Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vrep vbp vcp vcn vdd vss gt_charge_pump
+Xbuffer vctrl vrep vrep ibias vbp vcp vcn vdd vss gt_pump_buffer
 Xfilter vctrl vss gt_loop_filter
 
-* vctrl held mid-range, its current is the measurement
-Vctrl vctrl 0 0.9
+* vctrl held, its current is the measurement
+Vctrl vctrl 0 {vc + top*(vdd - vc)}
 
-.save v(up) v(dn) v(vdd) i(vctrl)
+.save v(up) v(upb) v(dn) v(dnb) v(vdd) v(vrep) v(vctrl) i(vctrl)
 
 .control
 set num_threads=1
 
-* one run per code, the trim is static in use
+* Codes without small-lead events: ratio windows only, 5 ps steps
 alterparam b0=0
 alterparam b1=0
 alterparam b2=0
 alterparam b3=0
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup0 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn0 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup0 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn0 avg i(vctrl) from=8.5n to=9.9n
 let ratio0 = 100 * (iup0 / (-idn0) - 1)
 set ratio0 = "$&ratio0"
 echo "code 0 up_a = $&iup0 down_a = $&idn0 ratio_pct = $&ratio0"
@@ -60,10 +72,13 @@ alterparam b0=1
 alterparam b1=0
 alterparam b2=0
 alterparam b3=0
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup1 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn1 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup1 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn1 avg i(vctrl) from=8.5n to=9.9n
 let ratio1 = 100 * (iup1 / (-idn1) - 1)
 set ratio1 = "$&ratio1"
 echo "code 1 up_a = $&iup1 down_a = $&idn1 ratio_pct = $&ratio1"
@@ -72,10 +87,13 @@ alterparam b0=0
 alterparam b1=1
 alterparam b2=0
 alterparam b3=0
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup2 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn2 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup2 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn2 avg i(vctrl) from=8.5n to=9.9n
 let ratio2 = 100 * (iup2 / (-idn2) - 1)
 set ratio2 = "$&ratio2"
 echo "code 2 up_a = $&iup2 down_a = $&idn2 ratio_pct = $&ratio2"
@@ -84,10 +102,13 @@ alterparam b0=1
 alterparam b1=1
 alterparam b2=0
 alterparam b3=0
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup3 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn3 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup3 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn3 avg i(vctrl) from=8.5n to=9.9n
 let ratio3 = 100 * (iup3 / (-idn3) - 1)
 set ratio3 = "$&ratio3"
 echo "code 3 up_a = $&iup3 down_a = $&idn3 ratio_pct = $&ratio3"
@@ -96,10 +117,13 @@ alterparam b0=0
 alterparam b1=0
 alterparam b2=1
 alterparam b3=0
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup4 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn4 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup4 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn4 avg i(vctrl) from=8.5n to=9.9n
 let ratio4 = 100 * (iup4 / (-idn4) - 1)
 set ratio4 = "$&ratio4"
 echo "code 4 up_a = $&iup4 down_a = $&idn4 ratio_pct = $&ratio4"
@@ -108,10 +132,13 @@ alterparam b0=1
 alterparam b1=0
 alterparam b2=1
 alterparam b3=0
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup5 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn5 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup5 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn5 avg i(vctrl) from=8.5n to=9.9n
 let ratio5 = 100 * (iup5 / (-idn5) - 1)
 set ratio5 = "$&ratio5"
 echo "code 5 up_a = $&iup5 down_a = $&idn5 ratio_pct = $&ratio5"
@@ -120,46 +147,28 @@ alterparam b0=0
 alterparam b1=1
 alterparam b2=1
 alterparam b3=0
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup6 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn6 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup6 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn6 avg i(vctrl) from=8.5n to=9.9n
 let ratio6 = 100 * (iup6 / (-idn6) - 1)
 set ratio6 = "$&ratio6"
 echo "code 6 up_a = $&iup6 down_a = $&idn6 ratio_pct = $&ratio6"
-
-alterparam b0=1
-alterparam b1=1
-alterparam b2=1
-alterparam b3=0
-reset
-tran 5p 11.6n 0 5p
-meas tran iup7 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn7 avg i(vctrl) from=9.5n to=10.9n
-let ratio7 = 100 * (iup7 / (-idn7) - 1)
-set ratio7 = "$&ratio7"
-echo "code 7 up_a = $&iup7 down_a = $&idn7 ratio_pct = $&ratio7"
-
-alterparam b0=1
-alterparam b1=0
-alterparam b2=0
-alterparam b3=1
-reset
-tran 5p 11.6n 0 5p
-meas tran iup9 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn9 avg i(vctrl) from=9.5n to=10.9n
-let ratio9 = 100 * (iup9 / (-idn9) - 1)
-set ratio9 = "$&ratio9"
-echo "code 9 up_a = $&iup9 down_a = $&idn9 ratio_pct = $&ratio9"
 
 alterparam b0=0
 alterparam b1=1
 alterparam b2=0
 alterparam b3=1
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup10 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn10 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup10 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn10 avg i(vctrl) from=8.5n to=9.9n
 let ratio10 = 100 * (iup10 / (-idn10) - 1)
 set ratio10 = "$&ratio10"
 echo "code 10 up_a = $&iup10 down_a = $&idn10 ratio_pct = $&ratio10"
@@ -168,10 +177,13 @@ alterparam b0=1
 alterparam b1=1
 alterparam b2=0
 alterparam b3=1
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup11 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn11 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup11 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn11 avg i(vctrl) from=8.5n to=9.9n
 let ratio11 = 100 * (iup11 / (-idn11) - 1)
 set ratio11 = "$&ratio11"
 echo "code 11 up_a = $&iup11 down_a = $&idn11 ratio_pct = $&ratio11"
@@ -180,10 +192,13 @@ alterparam b0=0
 alterparam b1=0
 alterparam b2=1
 alterparam b3=1
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup12 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn12 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup12 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn12 avg i(vctrl) from=8.5n to=9.9n
 let ratio12 = 100 * (iup12 / (-idn12) - 1)
 set ratio12 = "$&ratio12"
 echo "code 12 up_a = $&iup12 down_a = $&idn12 ratio_pct = $&ratio12"
@@ -192,10 +207,13 @@ alterparam b0=1
 alterparam b1=0
 alterparam b2=1
 alterparam b3=1
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup13 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn13 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup13 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn13 avg i(vctrl) from=8.5n to=9.9n
 let ratio13 = 100 * (iup13 / (-idn13) - 1)
 set ratio13 = "$&ratio13"
 echo "code 13 up_a = $&iup13 down_a = $&idn13 ratio_pct = $&ratio13"
@@ -204,10 +222,13 @@ alterparam b0=0
 alterparam b1=1
 alterparam b2=1
 alterparam b3=1
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup14 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn14 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup14 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn14 avg i(vctrl) from=8.5n to=9.9n
 let ratio14 = 100 * (iup14 / (-idn14) - 1)
 set ratio14 = "$&ratio14"
 echo "code 14 up_a = $&iup14 down_a = $&idn14 ratio_pct = $&ratio14"
@@ -216,33 +237,183 @@ alterparam b0=1
 alterparam b1=1
 alterparam b2=1
 alterparam b3=1
+alterparam early=1
+alterparam events=0
+alterparam late=0
 reset
-tran 5p 11.6n 0 5p
-meas tran iup15 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn15 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup15 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn15 avg i(vctrl) from=8.5n to=9.9n
 let ratio15 = 100 * (iup15 / (-idn15) - 1)
 set ratio15 = "$&ratio15"
 echo "code 15 up_a = $&iup15 down_a = $&idn15 ratio_pct = $&ratio15"
 
+* Codes 7 and 9: events first, while vrep is settled, then the ratio windows of a second run
+* The small-lead charge needs a fine step; 1.7 ps also keeps clear of the 5 ps breakpoint pairs.
+alterparam b0=1
+alterparam b1=1
+alterparam b2=1
+alterparam b3=0
+alterparam early=0
+alterparam events=1
+alterparam late=0
+reset
+tran 1p 14.2n 0 1.7p
+meas tran q7_0 integ i(vctrl) from=4.2n to=6.7n
+meas tran q7_1 integ i(vctrl) from=6.7n to=9.2n
+meas tran q7_2 integ i(vctrl) from=9.2n to=11.7n
+meas tran q7_3 integ i(vctrl) from=11.7n to=14.2n
+let slope7 = (q7_2 - q7_3) / 10
+let null7 = -q7_1 / slope7
+set null7 = "$&null7"
+alterparam b0=1
+alterparam b1=1
+alterparam b2=1
+alterparam b3=0
+alterparam early=1
+alterparam events=0
+alterparam late=0
+reset
+tran 5p 10.6n 0 5p
+meas tran iup7 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn7 avg i(vctrl) from=8.5n to=9.9n
+let ratio7 = 100 * (iup7 / (-idn7) - 1)
+set ratio7 = "$&ratio7"
+echo "code 7 up_a = $&iup7 down_a = $&idn7 ratio_pct = $&ratio7"
+
+alterparam b0=1
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=1
+alterparam late=0
+reset
+tran 1p 14.2n 0 1.7p
+meas tran q9_0 integ i(vctrl) from=4.2n to=6.7n
+meas tran q9_1 integ i(vctrl) from=6.7n to=9.2n
+meas tran q9_2 integ i(vctrl) from=9.2n to=11.7n
+meas tran q9_3 integ i(vctrl) from=11.7n to=14.2n
+let slope9 = (q9_2 - q9_3) / 10
+let null9 = -q9_1 / slope9
+set null9 = "$&null9"
+alterparam b0=1
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=1
+alterparam events=0
+alterparam late=0
+reset
+tran 5p 10.6n 0 5p
+meas tran iup9 avg i(vctrl) from=4.5n to=5.5n
+meas tran idn9 avg i(vctrl) from=8.5n to=9.9n
+let ratio9 = 100 * (iup9 / (-idn9) - 1)
+set ratio9 = "$&ratio9"
+echo "code 9 up_a = $&iup9 down_a = $&idn9 ratio_pct = $&ratio9"
+
+* The pump must still pull the right way from either end of the control range
 alterparam b0=0
 alterparam b1=0
 alterparam b2=0
 alterparam b3=1
+alterparam early=1
+alterparam events=0
+alterparam late=0
+alterparam vc=0
+alterparam top=0
 reset
-tran 5p 35.5n 0 5p
-meas tran iup8 avg i(vctrl) from=5.5n to=6.5n
-meas tran idn8 avg i(vctrl) from=9.5n to=10.9n
+tran 5p 10.6n 0 5p
+meas tran iup_low avg i(vctrl) from=4.5n to=5.5n
+let up_at_0v = 1e6 * iup_low
+set up_at_0v = "$&up_at_0v"
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=1
+alterparam events=0
+alterparam late=0
+alterparam vc=0
+alterparam top=1
+reset
+tran 5p 10.6n 0 5p
+meas tran idn_high avg i(vctrl) from=8.5n to=9.9n
+let down_at_vdd = -1e6 * idn_high
+set down_at_vdd = "$&down_at_vdd"
+
+* Code 8: every event, then the late windows in the same run
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=1
+alterparam late=1
+alterparam vc=0.9
+alterparam top=0
+reset
+tran 1p 37.6n 0 1.7p
+meas tran q8_0 integ i(vctrl) from=4.2n to=6.7n
+meas tran q8_1 integ i(vctrl) from=6.7n to=9.2n
+meas tran q8_2 integ i(vctrl) from=9.2n to=11.7n
+meas tran q8_3 integ i(vctrl) from=11.7n to=14.2n
+meas tran q8_4 integ i(vctrl) from=14.2n to=16.7n
+meas tran q8_5 integ i(vctrl) from=16.7n to=19.2n
+meas tran q8_6 integ i(vctrl) from=19.2n to=21.7n
+meas tran q8_7 integ i(vctrl) from=21.7n to=24.2n
+meas tran q8_8 integ i(vctrl) from=24.2n to=26.7n
+meas tran q8_9 integ i(vctrl) from=26.7n to=29.2n
+meas tran iup8 avg i(vctrl) from=31.5n to=32.5n
+meas tran idn8 avg i(vctrl) from=35.5n to=36.9n
 let ratio8 = 100 * (iup8 / (-idn8) - 1)
 set ratio8 = "$&ratio8"
 echo "code 8 up_a = $&iup8 down_a = $&idn8 ratio_pct = $&ratio8"
-
-* both currents must be flat across the window
-meas tran iup8_early avg i(vctrl) from=5.5n to=6.0n
-meas tran iup8_late avg i(vctrl) from=6.0n to=6.5n
-meas tran idn8_early avg i(vctrl) from=9.5n to=10.2n
-meas tran idn8_late avg i(vctrl) from=10.2n to=10.9n
+meas tran iup8_early avg i(vctrl) from=31.5n to=32n
+meas tran iup8_late avg i(vctrl) from=32n to=32.5n
+meas tran idn8_early avg i(vctrl) from=35.5n to=36.2n
+meas tran idn8_late avg i(vctrl) from=36.2n to=36.9n
 let up_drift = 100 * (iup8_late / iup8_early - 1)
 let down_drift = 100 * (idn8_late / idn8_early - 1)
+
+* vrep while the pump runs a whole window on one side
+let vrep_error = abs(v(vrep) - v(vctrl))
+meas tran vrep_peak max vrep_error from=30n to=37.6n
+
+* reset overlap and gate edges at the second zero-lead event
+let half = v(vdd)[0] / 2
+let lo = v(vdd)[0] / 10
+let hi = 9 * v(vdd)[0] / 10
+meas tran wup trig v(up) val=$&half rise=1 from=6.7n targ v(up) val=$&half fall=1 from=6.7n
+meas tran wdn trig v(dn) val=$&half rise=1 from=6.7n targ v(dn) val=$&half fall=1 from=6.7n
+let t_rst = 1e12 * max(wup, wdn)
+meas tran e_up_0 trig v(up) val=$&lo rise=1 from=6.7n targ v(up) val=$&hi rise=1 from=6.7n
+meas tran e_up_1 trig v(up) val=$&hi fall=1 from=6.7n targ v(up) val=$&lo fall=1 from=6.7n
+meas tran e_dn_0 trig v(dn) val=$&lo rise=1 from=6.7n targ v(dn) val=$&hi rise=1 from=6.7n
+meas tran e_dn_1 trig v(dn) val=$&hi fall=1 from=6.7n targ v(dn) val=$&lo fall=1 from=6.7n
+meas tran e_upb_0 trig v(upb) val=$&hi fall=1 from=6.7n targ v(upb) val=$&lo fall=1 from=6.7n
+meas tran e_upb_1 trig v(upb) val=$&lo rise=1 from=6.7n targ v(upb) val=$&hi rise=1 from=6.7n
+meas tran e_dnb_0 trig v(dnb) val=$&hi fall=1 from=6.7n targ v(dnb) val=$&lo fall=1 from=6.7n
+meas tran e_dnb_1 trig v(dnb) val=$&lo rise=1 from=6.7n targ v(dnb) val=$&hi rise=1 from=6.7n
+let gate_edge = 1e12 * max(max(max(e_up_0, e_up_1), max(e_dn_0, e_dn_1)), max(max(e_upb_0, e_upb_1), max(e_dnb_0, e_dnb_1)))
+
+* charge per event against the zero-lead event; fb leads move up charge, ref leads down charge
+let iup = iup8
+let idn = -idn8
+let share_fb_5 = (q8_2 - q8_1) / (iup * 5e-12)
+let share_ref_5 = (q8_1 - q8_3) / (idn * 5e-12)
+let share_fb_1 = (q8_4 - q8_1) / (iup * 1e-12)
+let share_ref_1 = (q8_1 - q8_5) / (idn * 1e-12)
+let share_fb_2p5 = (q8_6 - q8_1) / (iup * 2.5e-12)
+let share_ref_2p5 = (q8_1 - q8_7) / (idn * 2.5e-12)
+let share_fb_10 = (q8_8 - q8_1) / (iup * 10e-12)
+let share_ref_10 = (q8_1 - q8_9) / (idn * 10e-12)
+
+* zero-lead charge and the fb lead that nulls it, from the events at 0 and +-5 ps
+let slope8 = (q8_2 - q8_3) / 10
+let null8 = -q8_1 / slope8
+let zero_q = 1e15 * q8_1
+let lock_step = ($null7 - $null9) / 2
 
 * steps between adjacent codes
 let step0 = $ratio1 - $ratio0
@@ -264,51 +435,23 @@ compose steps values $&step0 $&step1 $&step2 $&step3 $&step4 $&step5 $&step6 $&s
 let least = vecmin(steps)
 let greatest = vecmax(steps)
 
-* reset overlap at zero phase error, second event
-let half = v(vdd)[0] / 2
-meas tran wup trig v(up) val=$&half rise=1 from=15.2n targ v(up) val=$&half fall=1 from=15.2n
-meas tran wdn trig v(dn) val=$&half rise=1 from=15.2n targ v(dn) val=$&half fall=1 from=15.2n
-let t_rst = 1e12 * max(wup, wdn)
-
-* net charge per event against the zero-error event at 15.5 ns
-meas tran q0 integ i(vctrl) from=15.2n to=17.7n
-meas tran q1 integ i(vctrl) from=17.7n to=20.2n
-meas tran q2 integ i(vctrl) from=20.2n to=22.7n
-meas tran q3 integ i(vctrl) from=22.7n to=25.2n
-meas tran q4 integ i(vctrl) from=25.2n to=27.7n
-meas tran q5 integ i(vctrl) from=27.7n to=30.2n
-meas tran q6 integ i(vctrl) from=30.2n to=32.7n
-meas tran q7 integ i(vctrl) from=32.7n to=35.2n
-let gain_up_2p5 = (q1 - q0) / (iup8 * 2.5e-12)
-let gain_up_5 = (q2 - q0) / (iup8 * 5e-12)
-let gain_up_10 = (q3 - q0) / (iup8 * 10e-12)
-let gain_up_20 = (q4 - q0) / (iup8 * 20e-12)
-let gain_up_40 = (q5 - q0) / (iup8 * 40e-12)
-let gain_down_5 = (q6 - q0) / (idn8 * 5e-12)
-let gain_down_20 = (q7 - q0) / (idn8 * 20e-12)
-echo "fb lead 2.5 ps charge_gain = $&gain_up_2p5"
-echo "fb lead 5 ps charge_gain = $&gain_up_5"
-echo "fb lead 10 ps charge_gain = $&gain_up_10"
-echo "fb lead 20 ps charge_gain = $&gain_up_20"
-echo "fb lead 40 ps charge_gain = $&gain_up_40"
-echo "ref lead 5 ps charge_gain = $&gain_down_5"
-echo "ref lead 20 ps charge_gain = $&gain_down_20"
-
-* smallest lead from which every longer up lead, and both down leads, move at least half the charge
-let min_pulse = 1000
-if gain_down_5 > 0.5 & gain_down_20 > 0.5
-  if gain_up_40 > 0.5
-    let min_pulse = 40
-    if gain_up_20 > 0.5
-      let min_pulse = 20
-      if gain_up_10 > 0.5
-        let min_pulse = 10
-        if gain_up_5 > 0.5
-          let min_pulse = 5
-          if gain_up_2p5 > 0.5
-            let min_pulse = 2.5
-          end
-        end
+* Smallest lead from which this and every longer lead, fb and ref, move at least half their charge.
+* Nothing is printed where no lead qualifies, so that the row fails as missing.
+let ok10 = (share_fb_10 >= 0.5) & (share_ref_10 >= 0.5)
+let ok5 = ok10 & (share_fb_5 >= 0.5) & (share_ref_5 >= 0.5)
+let ok2p5 = ok5 & (share_fb_2p5 >= 0.5) & (share_ref_2p5 >= 0.5)
+let ok1 = ok2p5 & (share_fb_1 >= 0.5) & (share_ref_1 >= 0.5)
+if ok1
+  echo "min_pulse_ps = 1"
+else
+  if ok2p5
+    echo "min_pulse_ps = 2.5"
+  else
+    if ok5
+      echo "min_pulse_ps = 5"
+    else
+      if ok10
+        echo "min_pulse_ps = 10"
       end
     end
   end
@@ -319,9 +462,27 @@ echo "highest_pct = $ratio15"
 echo "least_step_pct = $&least"
 echo "greatest_step_pct = $&greatest"
 echo "t_rst_ps = $&t_rst"
-echo "min_pulse_ps = $&min_pulse"
+echo "gate_edge_ps = $&gate_edge"
+echo "charge_share_1 = $&share_fb_1"
+echo "charge_share_2p5 = $&share_fb_2p5"
+echo "charge_share_5 = $&share_fb_5"
+echo "charge_share_10 = $&share_fb_10"
+echo "charge_share_ref_1 = $&share_ref_1"
+echo "charge_share_ref_2p5 = $&share_ref_2p5"
+echo "charge_share_ref_5 = $&share_ref_5"
+echo "charge_share_ref_10 = $&share_ref_10"
+echo "zero_lead_charge_fc = $&zero_q"
+echo "null_lead_ps = $&null8"
+echo "lock_step_ps_per_code = $&lock_step"
+let icp = 1e6 * idn
+echo "icp_ua = $&icp"
+let vrep_mv = 1e3 * vrep_peak
+echo "vrep_window_error_mv = $&vrep_mv"
 echo "up_drift_pct = $&up_drift"
 echo "down_drift_pct = $&down_drift"
+echo "up_at_0v_ua = $up_at_0v"
+echo "down_at_vdd_ua = $down_at_vdd"
+quit
 .endc
 
 .end
