@@ -20,7 +20,7 @@ picoseconds wide, and the loop stops wherever it enters it.
 
 ## Fix
 
-Not done yet. The dummy branches must be held at vctrl (a replica buffer, which is a feedback
-amplifier and needs its own stability run) and the phase detector's outputs must drive the
-wider switches hard enough to switch inside t_rst. The rows that rest on it are listed in
-signoff/pending.
+The idle legs now steer into vrep, which a replica buffer holds at vctrl, and the phase
+detector drives both switch pairs to the rails at zero lead (charge-pump.md). cp_trim moves
+1.3 to 1.8 times the ideal charge for leads from 1 to 10 ps at every corner, so the pump has no
+dead zone. The DLL benches have not been rerun with the new pump.

@@ -1,7 +1,11 @@
 # PFD reset overlap
 
-The PFD is a pair of true single-phase stages (precharge n1, evaluate n2 on the input edge) with a static NOR of the two n2 nodes as the reset. The overlap is set by the chain NOR, n1 pull-down, n2 restore and the output inverter.
+The PFD is a pair of true single-phase stages (precharge n1, evaluate n2 on the input edge). The overlap t_rst is the time from the later edge to the end of both pulses, so it is set by the loop g rising, n1 pulled down, n2 restored and g falling, where g is the first output-stage node of each side.
 
 ## First sizing was 167 ps at tt
 
-The first sizing (1 um evaluate stack, 0.65 um reset pull-down, 1.5 um n2 restore, 3/1.5 um output inverter on n2) gave 167 ps of overlap at tt in the scratch deck pfdd. The slow steps were the NOR (70 ps, two series pmos driven by a slowly falling n2) and the n2 restore (63 ps against the large output inverter). We widened the evaluate stack to 3 um, the reset pull-down to 2 um, the restore pmos to 4 um and the NOR pmos to 5 um, and cut the output inverter to 2/1 um. The scratch runs then gave 99 to 105 ps at tt and 130 to 137 ps at ss_cold, so the 150 ps limit at ss_cold is met but the 65 ps aim at tt is not.
+The first design reset n1 from a static NOR of the two n2 nodes. Its first sizing (1 um evaluate stack, 0.65 um reset pull-down, 1.5 um n2 restore, 3/1.5 um output inverter on n2) gave 167 ps of overlap at tt in a scratch deck. The slow steps were the NOR (70 ps, two series pmos driven by a slowly falling n2) and the n2 restore (63 ps against the large output inverter). Wider devices brought it to 99 to 105 ps at tt and 130 to 137 ps at ss_cold.
+
+## The NOR reset cut the output pulses short
+
+That design's outputs did not reach the rails at zero lead (up peaked at 1.34 of 1.98 V at ff_hot), because the NOR fired as soon as both n2 crossed its threshold. Resetting from the final outputs through the same NOR made full pulses but 200 to 235 ps of t_rst at tt. The NOR is now gone: each n1 is pulled down by two series nmos gated by gr and gf, with a second stack in the other order beside it. With n2 restore pmos of 7 um and 3 um stacks the cp_trim runs give 99 to 104 ps at tt, 145 to 147 ps at ss_cold and 71 to 78 ps at ff_hot (see charge-pump.md for the commands), so the 150 ps limit at ss_cold is met with little margin and the 65 ps aim at tt is not.

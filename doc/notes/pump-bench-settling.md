@@ -8,11 +8,4 @@ Moving the up window from 1.4 to 2.9 ns after the fb edge to 1.0 to 2.5 ns moved
 
 ## Small pulses
 
-The code 8 run now follows the zero-error event at 15.5 ns with fb leads of 2.5, 5, 10, 20 and 40 ps and ref leads of 5 and 20 ps, 2.5 ns apart. The charge gain of each is its extra charge over the zero-error event divided by the steady current times the lead. min_pulse_ps is the shortest up lead from which every longer up lead has a gain over 0.5, provided that both down leads do as well. Otherwise it reads 1000.
-
-With the 16/0.35 up switch and the 8/0.15 down switch, every gain is below 0.5 at every corner up to 20 ps, so min_pulse_ps reads 1000 everywhere. This is still open. Scratch runs of the same pump on the cp_trim stimulus showed two causes:
-
-- The wide switches overload the PFD output inverters, so a pulse of about t_rst barely turns the switch on. At tt the gains rose to 0.77 to 0.98 with 4 um switches and to 0.88 to 1.25 with an 8 um up pair. The 8 um pair drops 0.14 V more at ss_cold, which moves the code 8 ratio there to -1.8 %.
-- While steered away, pc sits near 0.66 V and pn near 1.19 V, against 0.97 V and 0.87 V when on (ff_hot, 85 C, vctrl 0.9 V). At ff_hot t_rst is only 61 to 74 ps, and the first part of each pulse goes into recharging pc and pn from vctrl. The gains there stay negative at every switch width tried.
-
-The next step is a stronger PFD output stage, so that the switches can stay wide, together with dummy branches whose node is held at vctrl by a replica buffer. That buffer is a feedback amplifier, so it needs its own stability check.
+The first small-pulse version followed the ratio windows with fb and ref leads of 2.5 to 40 ps and printed a typed-in 1000 where nothing qualified. Every lead read below half its charge at every corner, which was the pump's dead zone (dll-small-pulse-gain.md). With the replica buffer in place, the events now come before any long window, because a full-current window moves vrep by tens of millivolts and the buffer takes tens of nanoseconds to bring it back, which upset charges of a fraction of a femtocoulomb. min_pulse_ps is the smallest lead of 1, 2.5, 5 and 10 ps from which every longer lead, fb and ref, moves at least half its charge; where none does, nothing is printed.

@@ -42,3 +42,5 @@ From `signoff sim ... cp_trim --corner C --at temp=-40,85`, bench ibias 15 uA, c
 | ff_hot | 85 C | -15.16 % | 14.65 % | 1.97 % | 2.00 % | +0.79 % |
 
 The down current is 93.4 to 93.7 uA everywhere. The ff_hot points sit close to the +0.8 % edge. About half of that is the pmos mirror (0.76 % in a DC run at ff_hot, 85 C), where the up bottom devices run 8 mV further from saturation than the reference.
+
+The switch pairs were later rebuilt as transmission gates with a replica buffer on the idle legs (charge-pump.md), and its results table supersedes the one above.
