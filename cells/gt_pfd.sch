@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} -20 600 0 0 {name=l49 lab=gr}
 C {devices/lab_pin.sym} 20 630 2 0 {name=l50 lab=dnb}
 C {devices/lab_pin.sym} 20 570 2 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 20 600 2 0 {name=l52 lab=vdd}
-T {dnb driver: 25 ps edges into the pump at ff} -60 650 0 0 0.15 0.15 {}
+T {dnb driver, sized for the 25 fF of pump gates} -60 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M12
 L=0.15
 W=8
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l65 lab=hr}
 C {devices/lab_pin.sym} 1620 630 2 0 {name=l66 lab=dn}
 C {devices/lab_pin.sym} 1620 570 2 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 1620 600 2 0 {name=l68 lab=vdd}
-T {dn driver: rises within t_rst / 3 at every corner} 1540 650 0 0 0.15 0.15 {}
+T {dn driver: pmos 14 so that its rise matches the fall of dnb} 1540 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M20
 L=0.15
 W=8
@@ -609,7 +609,7 @@ C {devices/lab_pin.sym} 780 1500 0 0 {name=l125 lab=gf}
 C {devices/lab_pin.sym} 820 1530 2 0 {name=l126 lab=upb}
 C {devices/lab_pin.sym} 820 1470 2 0 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 820 1500 2 0 {name=l128 lab=vdd}
-T {upb driver: 25 ps edges into the pump at ff} 740 1550 0 0 0.15 0.15 {}
+T {upb driver, sized for the 25 fF of pump gates} 740 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=M32
 L=0.15
 W=8
@@ -685,7 +685,7 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l141 lab=hf}
 C {devices/lab_pin.sym} 20 1830 2 0 {name=l142 lab=up}
 C {devices/lab_pin.sym} 20 1770 2 0 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 20 1800 2 0 {name=l144 lab=vdd}
-T {up driver: rises within t_rst / 3 at every corner} -60 1850 0 0 0.15 0.15 {}
+T {up driver: pmos 14 so that its rise matches the fall of upb} -60 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M40
 L=0.15
 W=8
