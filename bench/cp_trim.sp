@@ -39,15 +39,15 @@ Cw_fb fb vss 3f
 Vctrl_bias vctrl_bias 0 {vdd/2}
 Xbias vctrl_bias vbp_line vbn_line ibias vdd vss gt_bias
 
-Xpfd ref fb en up upb dn dnb vdd vss gt_pfd
-Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vrep vbp vcp vcn vdd vss gt_charge_pump
+Xpfd ref fb en upb dnb vdd vss gt_pfd
+Xpump upb dnb trim0 trim1 trim2 trim3 ibias vctrl vrep vbp vcp vcn vdd vss gt_charge_pump
 Xbuffer vctrl vrep vrep ibias vbp vcp vcn vdd vss gt_pump_buffer
 Xfilter vctrl vss gt_loop_filter
 
 * vctrl held, its current is the measurement
 Vctrl vctrl 0 {vc + top*(vdd - vc)}
 
-.save v(up) v(upb) v(dn) v(dnb) v(vdd) v(vrep) v(vctrl) i(vctrl)
+.save v(upb) v(dnb) v(xpump.upn) v(xpump.dnn) v(vdd) v(vrep) v(vctrl) i(vctrl)
 
 .control
 set num_threads=1
@@ -384,18 +384,18 @@ meas tran vrep_peak max vrep_error from=30n to=37.6n
 let half = v(vdd)[0] / 2
 let lo = v(vdd)[0] / 10
 let hi = 9 * v(vdd)[0] / 10
-meas tran wup trig v(up) val=$&half rise=1 from=6.7n targ v(up) val=$&half fall=1 from=6.7n
-meas tran wdn trig v(dn) val=$&half rise=1 from=6.7n targ v(dn) val=$&half fall=1 from=6.7n
+meas tran wup trig v(upb) val=$&half fall=1 from=6.7n targ v(upb) val=$&half rise=1 from=6.7n
+meas tran wdn trig v(dnb) val=$&half fall=1 from=6.7n targ v(dnb) val=$&half rise=1 from=6.7n
 let t_rst = 1e12 * max(wup, wdn)
-meas tran e_up_0 trig v(up) val=$&lo rise=1 from=6.7n targ v(up) val=$&hi rise=1 from=6.7n
-meas tran e_up_1 trig v(up) val=$&hi fall=1 from=6.7n targ v(up) val=$&lo fall=1 from=6.7n
-meas tran e_dn_0 trig v(dn) val=$&lo rise=1 from=6.7n targ v(dn) val=$&hi rise=1 from=6.7n
-meas tran e_dn_1 trig v(dn) val=$&hi fall=1 from=6.7n targ v(dn) val=$&lo fall=1 from=6.7n
 meas tran e_upb_0 trig v(upb) val=$&hi fall=1 from=6.7n targ v(upb) val=$&lo fall=1 from=6.7n
 meas tran e_upb_1 trig v(upb) val=$&lo rise=1 from=6.7n targ v(upb) val=$&hi rise=1 from=6.7n
 meas tran e_dnb_0 trig v(dnb) val=$&hi fall=1 from=6.7n targ v(dnb) val=$&lo fall=1 from=6.7n
 meas tran e_dnb_1 trig v(dnb) val=$&lo rise=1 from=6.7n targ v(dnb) val=$&hi rise=1 from=6.7n
-let gate_edge = 1e12 * max(max(max(e_up_0, e_up_1), max(e_dn_0, e_dn_1)), max(max(e_upb_0, e_upb_1), max(e_dnb_0, e_dnb_1)))
+let gate_edge = 1e12 * max(max(e_upb_0, e_upb_1), max(e_dnb_0, e_dnb_1))
+* the local complements in the pump, as a share of the supply reached during the same event
+meas tran upn_peak max v(xpump.upn) from=6.7n to=7.7n
+meas tran dnn_peak max v(xpump.dnn) from=6.7n to=7.7n
+let complement_peak = 100 * min(upn_peak, dnn_peak) / v(vdd)[0]
 
 * charge per event against the zero-lead event; fb leads move up charge, ref leads down charge
 let iup = iup8
@@ -463,6 +463,7 @@ echo "least_step_pct = $&least"
 echo "greatest_step_pct = $&greatest"
 echo "t_rst_ps = $&t_rst"
 echo "gate_edge_ps = $&gate_edge"
+echo "complement_peak_pct = $&complement_peak"
 echo "charge_share_1 = $&share_fb_1"
 echo "charge_share_2p5 = $&share_fb_2p5"
 echo "charge_share_5 = $&share_fb_5"

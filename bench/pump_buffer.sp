@@ -29,8 +29,8 @@ Xbuf_trim3 trim3_drv vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
 
 Vctrl_bias vctrl_bias 0 {vdd/2}
 Xbias vctrl_bias vbp_line vbn_line ibias vdd vss gt_bias
-Xpfd ref fb en up upb dn dnb vdd vss gt_pfd
-Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vrep vbp vcp vcn vdd vss gt_charge_pump
+Xpfd ref fb en upb dnb vdd vss gt_pfd
+Xpump upb dnb trim0 trim1 trim2 trim3 ibias vctrl vrep vbp vcp vcn vdd vss gt_charge_pump
 Xbuffer vctrl vsense vrep ibias vbp vcp vcn vdd vss gt_pump_buffer
 
 * vctrl from a source; the loop is opened at the sense input for ac only

@@ -4,22 +4,20 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -680 0 0 {name=p1 lab=up}
-C {devices/ipin.sym} -400 -640 0 0 {name=p2 lab=upb}
-C {devices/ipin.sym} -400 -600 0 0 {name=p3 lab=dn}
-C {devices/ipin.sym} -400 -560 0 0 {name=p4 lab=dnb}
-C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=trim0}
-C {devices/ipin.sym} -400 -480 0 0 {name=p6 lab=trim1}
-C {devices/ipin.sym} -400 -440 0 0 {name=p7 lab=trim2}
-C {devices/ipin.sym} -400 -400 0 0 {name=p8 lab=trim3}
-C {devices/iopin.sym} -400 -360 0 0 {name=p9 lab=ibias}
-C {devices/iopin.sym} -400 -320 0 0 {name=p10 lab=vctrl}
-C {devices/iopin.sym} -400 -280 0 0 {name=p11 lab=vrep}
-C {devices/opin.sym} -400 -240 0 0 {name=p12 lab=vbp}
-C {devices/opin.sym} -400 -200 0 0 {name=p13 lab=vcp}
-C {devices/opin.sym} -400 -160 0 0 {name=p14 lab=vcn}
-C {devices/iopin.sym} -400 -120 0 0 {name=p15 lab=vdd}
-C {devices/iopin.sym} -400 -80 0 0 {name=p16 lab=vss}
+C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=upb}
+C {devices/ipin.sym} -400 -560 0 0 {name=p2 lab=dnb}
+C {devices/ipin.sym} -400 -520 0 0 {name=p3 lab=trim0}
+C {devices/ipin.sym} -400 -480 0 0 {name=p4 lab=trim1}
+C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=trim2}
+C {devices/ipin.sym} -400 -400 0 0 {name=p6 lab=trim3}
+C {devices/iopin.sym} -400 -360 0 0 {name=p7 lab=ibias}
+C {devices/iopin.sym} -400 -320 0 0 {name=p8 lab=vctrl}
+C {devices/iopin.sym} -400 -280 0 0 {name=p9 lab=vrep}
+C {devices/opin.sym} -400 -240 0 0 {name=p10 lab=vbp}
+C {devices/opin.sym} -400 -200 0 0 {name=p11 lab=vcp}
+C {devices/opin.sym} -400 -160 0 0 {name=p12 lab=vcn}
+C {devices/iopin.sym} -400 -120 0 0 {name=p13 lab=vdd}
+C {devices/iopin.sym} -400 -80 0 0 {name=p14 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.5
 W=3
@@ -614,9 +612,9 @@ C {sky130_stdcells/inv_1.sym} 2000 1500 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 1960 1500 0 0 {name=l131 lab=trim3}
 C {devices/lab_pin.sym} 2040 1500 2 0 {name=l132 lab=trimb3}
 T {trim complement, static} 1940 1550 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=M33
-L=0.35
-W=8
+C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M39
+L=0.15
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -625,15 +623,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l133 lab=upb}
-C {devices/lab_pin.sym} 20 1830 2 0 {name=l134 lab=vctrl}
-C {devices/lab_pin.sym} 20 1770 2 0 {name=l135 lab=pc}
+C {devices/lab_pin.sym} 20 1830 2 0 {name=l134 lab=upn}
+C {devices/lab_pin.sym} 20 1770 2 0 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 20 1800 2 0 {name=l136 lab=vdd}
-T {up switch, pmos half: 8/0.35, 4 um dropped enough at ss to pull code 15 down to 11.6 %} -60 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M37
+T {local complement of upb: at 2/1 the zero-lead charge drifted least over temperature} -60 1850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M40
 L=0.15
 W=1
 nf=1
@@ -647,14 +645,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 1800 0 0 {name=l137 lab=up}
-C {devices/lab_pin.sym} 420 1770 2 0 {name=l138 lab=vctrl}
-C {devices/lab_pin.sym} 420 1830 2 0 {name=l139 lab=pc}
+C {devices/lab_pin.sym} 380 1800 0 0 {name=l137 lab=upb}
+C {devices/lab_pin.sym} 420 1770 2 0 {name=l138 lab=upn}
+C {devices/lab_pin.sym} 420 1830 2 0 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 420 1800 2 0 {name=l140 lab=vss}
-T {up switch, nmos half: carries the current for vctrl near 0} 340 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=M34
-L=0.35
-W=8
+T {local complement, pull-down} 340 1850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=M41
+L=0.15
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -663,15 +661,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 1800 0 0 {name=l141 lab=up}
-C {devices/lab_pin.sym} 820 1830 2 0 {name=l142 lab=vrep}
-C {devices/lab_pin.sym} 820 1770 2 0 {name=l143 lab=pc}
+C {devices/lab_pin.sym} 780 1800 0 0 {name=l141 lab=dnb}
+C {devices/lab_pin.sym} 820 1830 2 0 {name=l142 lab=dnn}
+C {devices/lab_pin.sym} 820 1770 2 0 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 820 1800 2 0 {name=l144 lab=vdd}
-T {up dummy, as M33} 740 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M38
+T {local complement of dnb, as M39} 740 1850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M42
 L=0.15
 W=1
 nf=1
@@ -685,12 +683,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1180 1800 0 0 {name=l145 lab=upb}
-C {devices/lab_pin.sym} 1220 1770 2 0 {name=l146 lab=vrep}
-C {devices/lab_pin.sym} 1220 1830 2 0 {name=l147 lab=pc}
+C {devices/lab_pin.sym} 1180 1800 0 0 {name=l145 lab=dnb}
+C {devices/lab_pin.sym} 1220 1770 2 0 {name=l146 lab=dnn}
+C {devices/lab_pin.sym} 1220 1830 2 0 {name=l147 lab=vss}
 C {devices/lab_pin.sym} 1220 1800 2 0 {name=l148 lab=vss}
-T {up dummy, as M37} 1140 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=M35
+T {local complement, pull-down} 1140 1850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=M33
 L=0.35
 W=8
 nf=1
@@ -704,12 +702,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 1800 0 0 {name=l149 lab=dnb}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l149 lab=upb}
 C {devices/lab_pin.sym} 1620 1830 2 0 {name=l150 lab=vctrl}
-C {devices/lab_pin.sym} 1620 1770 2 0 {name=l151 lab=pn}
+C {devices/lab_pin.sym} 1620 1770 2 0 {name=l151 lab=pc}
 C {devices/lab_pin.sym} 1620 1800 2 0 {name=l152 lab=vdd}
-T {down switch, pmos half: same device and drive as the up switch} 1540 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=M11
+T {up switch, pmos half: 8/0.35, 4 um dropped enough at ss to pull code 15 down to 11.6 %} 1540 1850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=M37
 L=0.15
 W=1
 nf=1
@@ -723,12 +721,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 1800 0 0 {name=l153 lab=dn}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l153 lab=upn}
 C {devices/lab_pin.sym} 2020 1770 2 0 {name=l154 lab=vctrl}
-C {devices/lab_pin.sym} 2020 1830 2 0 {name=l155 lab=pn}
+C {devices/lab_pin.sym} 2020 1830 2 0 {name=l155 lab=pc}
 C {devices/lab_pin.sym} 2020 1800 2 0 {name=l156 lab=vss}
-T {down switch, nmos half: 1 um drops 40 mV at vctrl 0.3 V, ss} 1940 1850 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=M36
+T {up switch, nmos half: carries the current for vctrl near 0} 1940 1850 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=M34
 L=0.35
 W=8
 nf=1
@@ -742,12 +740,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l157 lab=dn}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l157 lab=upn}
 C {devices/lab_pin.sym} 20 2130 2 0 {name=l158 lab=vrep}
-C {devices/lab_pin.sym} 20 2070 2 0 {name=l159 lab=pn}
+C {devices/lab_pin.sym} 20 2070 2 0 {name=l159 lab=pc}
 C {devices/lab_pin.sym} 20 2100 2 0 {name=l160 lab=vdd}
-T {down dummy, as M35} -60 2150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=M12
+T {up dummy, as M33} -60 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=M38
 L=0.15
 W=1
 nf=1
@@ -761,16 +759,92 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 2100 0 0 {name=l161 lab=dnb}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=l161 lab=upb}
 C {devices/lab_pin.sym} 420 2070 2 0 {name=l162 lab=vrep}
-C {devices/lab_pin.sym} 420 2130 2 0 {name=l163 lab=pn}
+C {devices/lab_pin.sym} 420 2130 2 0 {name=l163 lab=pc}
 C {devices/lab_pin.sym} 420 2100 2 0 {name=l164 lab=vss}
-T {down dummy, as M11} 340 2150 0 0 0.15 0.15 {}
-C {devices/capa.sym} 800 2100 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 800 2070 0 0 {name=l165 lab=pc}
-C {devices/lab_pin.sym} 800 2130 0 0 {name=l166 lab=vss}
-T {estimate, up steering node wire} 740 2150 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1200 2100 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 2070 0 0 {name=l167 lab=pn}
-C {devices/lab_pin.sym} 1200 2130 0 0 {name=l168 lab=vss}
-T {estimate, down steering node wire} 1140 2150 0 0 0.15 0.15 {}
+T {up dummy, as M37} 340 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2100 0 0 {name=M35
+L=0.35
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 2100 0 0 {name=l165 lab=dnb}
+C {devices/lab_pin.sym} 820 2130 2 0 {name=l166 lab=vctrl}
+C {devices/lab_pin.sym} 820 2070 2 0 {name=l167 lab=pn}
+C {devices/lab_pin.sym} 820 2100 2 0 {name=l168 lab=vdd}
+T {down switch, pmos half: twice the up width, because its source is vctrl and not the tail} 740 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=M11
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 2100 0 0 {name=l169 lab=dnn}
+C {devices/lab_pin.sym} 1220 2070 2 0 {name=l170 lab=vctrl}
+C {devices/lab_pin.sym} 1220 2130 2 0 {name=l171 lab=pn}
+C {devices/lab_pin.sym} 1220 2100 2 0 {name=l172 lab=vss}
+T {down switch, nmos half: 1 um drops 40 mV at vctrl 0.3 V, ss} 1140 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2100 0 0 {name=M36
+L=0.35
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 2100 0 0 {name=l173 lab=dnn}
+C {devices/lab_pin.sym} 1620 2130 2 0 {name=l174 lab=vrep}
+C {devices/lab_pin.sym} 1620 2070 2 0 {name=l175 lab=pn}
+C {devices/lab_pin.sym} 1620 2100 2 0 {name=l176 lab=vdd}
+T {down dummy, as M35} 1540 2150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=M12
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 2100 0 0 {name=l177 lab=dnb}
+C {devices/lab_pin.sym} 2020 2070 2 0 {name=l178 lab=vrep}
+C {devices/lab_pin.sym} 2020 2130 2 0 {name=l179 lab=pn}
+C {devices/lab_pin.sym} 2020 2100 2 0 {name=l180 lab=vss}
+T {down dummy, as M11} 1940 2150 0 0 0.15 0.15 {}
+C {devices/capa.sym} 0 2400 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=l181 lab=pc}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=l182 lab=vss}
+T {estimate, up steering node wire} -60 2450 0 0 0.15 0.15 {}
+C {devices/capa.sym} 400 2400 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 400 2370 0 0 {name=l183 lab=pn}
+C {devices/lab_pin.sym} 400 2430 0 0 {name=l184 lab=vss}
+T {estimate, down steering node wire} 340 2450 0 0 0.15 0.15 {}

@@ -4,25 +4,24 @@ The pump steers two cascoded current sources of about 100 uA between vctrl and a
 
 ## Phase detector
 
-Each input has a precharged n1 and an evaluating n2 as before. The reset no longer goes through a NOR gate: n1 of each side is pulled down by two series nmos whose gates are the first output-stage nodes of both sides (gr, gf), so n1 falls once both sides have fired. A second stack in the other order sits beside the first. With one stack only, the side that fired first reset later than the other, and a 2.5 ps lead moved 2 to 4 times its share of charge; with both orders the share is 1.2 to 2.0 at every corner.
+Each input has a precharged n1 and an evaluating n2 as before. The reset no longer goes through a NOR gate: n1 of each side is pulled down by two series nmos whose gates are the first output-stage nodes of both sides (gr, gf), so n1 falls once both sides have fired. A second stack in the other order sits beside the first. With one stack only, the side that fired first reset later than the other, and a 2.5 ps lead moved 2 to 4 times its share of charge; with both orders the share is 1.17 to 1.59 at every corner.
 
-The output stage of each side is n2 -> g (7/3.5) -> L driver (12/8) for the active-low output and g -> h (7/3.5) -> H driver (14/8) for the active-high output. So up and dn have three inversions, upb and dnb two, and the two sides are identical.
+The output stage of each side is n2 -> g (8/4) -> driver (10/7), so upb and dnb have two inversions and the two sides are identical. Their complements are made beside the switches in the pump, by one small inverter each, so they have three inversions on both sides.
 
 | Pin | Dir | Description |
 |---|---|---|
 | ref, fb | in | tap 0 and tap 16 through the tap buffers |
 | en | in | low holds both sides; the first ref edge after en rises is swallowed |
-| up, dn | out | active high, three inversions from n2 |
 | upb, dnb | out | active low, two inversions from n2 |
 | vdd, vss | supply | |
 
 ## Switch pairs
 
-Each switch and each dummy is a transmission gate: an 8/0.35 lvt pmos with a 1/0.15 nmos beside it. The pmos halves carry most of the current and are driven by the same signals on both sides (upb and dnb for the switches, up and dn for the dummies), so the two pairs turn on and off alike. The nmos halves carry the down current near the bottom of the window, where the down pmos has little gate drive. The pmos width is set by the up side's headroom at ss_cold (see the failures below); each gate load is about 25 fF.
+Each switch and each dummy is a transmission gate: an lvt pmos (8/0.35 on the up side, 16/0.35 on the down side) with a 1/0.15 nmos beside it. The pmos halves carry most of the current. Every device of a pair takes its gate from upb (or dnb) or from its local complement upn (dnn), a 2/1 inverter in the pump, so the switch and its dummy change over within one small stage of each other, in the same way on both sides. The nmos halves carry the down current near the bottom of the window, where the down pmos has little gate drive. The down pmos is twice as wide as the up one because its source is vctrl, while the up pmos has the tail, about 0.18 V higher, as its source. The up width is set by the up side's headroom at ss_cold (see the failures below).
 
 | Pin | Dir | Description |
 |---|---|---|
-| up, upb, dn, dnb | in | from gt_pfd |
+| upb, dnb | in | from gt_pfd |
 | trim0 to trim3 | in | ratio -16 % + 2 % x code, static |
 | ibias | in/out | about 18 uA sourced into the pump by the bias mirror |
 | vctrl | in/out | loop filter |
@@ -51,9 +50,12 @@ pump_buffer.offset_max_mv is held to 3 mV. The tails hold about 0.15 pF together
 The pump has four new pins, vrep and its three bias gates, and the buffer is a leaf of its own. At the DLL level the bias gates need nets of their own because the line's bias is already called vbp there:
 
 ```
-Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vrep cp_vbp cp_vcp cp_vcn vdd vss gt_charge_pump
+Xpfd ref_b fb_b en_int upb dnb vdd vss gt_pfd
+Xpump upb dnb trim0 trim1 trim2 trim3 ibias vctrl vrep cp_vbp cp_vcp cp_vcn vdd vss gt_charge_pump
 Xpump_buffer vctrl vrep vrep ibias cp_vbp cp_vcp cp_vcn vdd vss gt_pump_buffer
 ```
+
+The phase detector lost its up and dn pins, and the pump takes upb and dnb only.
 
 ## Results
 
@@ -61,28 +63,29 @@ From `signoff sim signoff/gratingtap.toml cp_trim --corner C -j 2` and `signoff 
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| lowest_pct (code 0) | -15.81 / -15.62 | -15.89 / -15.90 | -15.75 / -15.38 |
-| highest_pct (code 15) | 13.62 / 13.95 | 13.42 / 13.39 | 13.73 / 14.27 |
-| least_step_pct | 1.950 / 1.959 | 1.939 / 1.935 | 1.954 / 1.966 |
-| greatest_step_pct | 1.974 / 1.982 | 1.968 / 1.968 | 1.976 / 1.987 |
-| t_rst_ps | 99.2 / 103.6 | 146.8 / 144.8 | 71.4 / 78.3 |
-| gate_edge_ps (slowest 10-90 % edge) | 31.1 / 36.6 | 41.7 / 45.3 | 26.0 / 31.2 |
+| lowest_pct (code 0) | -15.86 / -15.64 | -16.08 / -15.94 | -15.77 / -15.39 |
+| highest_pct (code 15) | 13.55 / 13.91 | 13.13 / 13.35 | 13.70 / 14.25 |
+| least_step_pct | 1.948 / 1.958 | 1.931 / 1.936 | 1.953 / 1.965 |
+| greatest_step_pct | 1.972 / 1.981 | 1.962 / 1.968 | 1.976 / 1.987 |
+| t_rst_ps (low time of upb, dnb) | 98.8 / 104.9 | 142.0 / 142.3 | 72.5 / 83.2 |
+| gate_edge_ps (slowest 10-90 % edge of upb, dnb) | 39.3 / 43.4 | 55.5 / 54.3 | 31.2 / 37.7 |
+| complement_peak_pct (upn, dnn at zero lead) | 79 / 73 | 80 / 79 | 70 / 62 |
 | min_pulse_ps | 1 / 1 | 1 / 1 | 1 / 1 |
-| charge_share_2p5 (fb lead) | 1.30 / 1.42 | 1.24 / 1.25 | 1.60 / 1.86 |
-| charge_share_ref_2p5 | 1.47 / 1.41 | 1.46 / 1.23 | 1.67 / 1.66 |
-| zero_lead_charge_fc | -1.22 / 0.37 | -3.13 / -0.16 | 0.33 / 1.73 |
-| null_lead_ps | 7.9 / -2.8 | 24.3 / 1.6 | -1.4 / -8.7 |
-| lock_step_ps_per_code | 1.14 / 1.13 | 1.86 / 1.88 | 0.69 / 0.65 |
-| icp_ua | 109.0 / 93.5 | 96.2 / 83.4 | 136.9 / 115.3 |
-| vrep_window_error_mv | 58.8 / 48.9 | 45.3 / 37.5 | 78.3 / 70.2 |
+| charge_share_2p5 (fb lead) | 1.21 / 1.27 | 1.18 / 1.22 | 1.40 / 1.51 |
+| charge_share_ref_2p5 | 1.22 / 1.21 | 1.19 / 1.18 | 1.38 / 1.39 |
+| zero_lead_charge_fc | 0.54 / 0.73 | 0.28 / 0.54 | 0.62 / 0.97 |
+| null_lead_ps | -4.0 / -6.3 | -2.4 / -5.5 | -3.2 / -5.8 |
+| lock_step_ps_per_code | 0.99 / 0.99 | 1.56 / 1.52 | 0.57 / 0.57 |
+| icp_ua | 109.1 / 93.6 | 96.4 / 83.4 | 137.0 / 115.3 |
+| vrep_window_error_mv | 59.0 / 49.2 | 45.2 / 37.1 | 78.5 / 70.2 |
 | up_at_0v_ua, down_at_vdd_ua | 109 / 94 both | 97 / 84 both | 137 / 116 both |
-| phase_margin_deg | 88.2 / 81.9 | 89.4 / 83.1 | 87.5 / 81.2 |
+| phase_margin_deg | 88.0 / 81.7 | 89.4 / 82.9 | 87.3 / 81.0 |
 | offset_max_mv | 0.65 / 0.68 | 1.95 / 0.29 | 0.20 / 1.24 |
 | rout_dc_ohm | 0.58 / 0.79 | 0.95 / 1.02 | 0.42 / 0.65 |
-| rout_400mhz_ohm | 103 / 99 | 92 / 89 | 119 / 113 |
-| rout_peak_ohm (1 kHz to 400 MHz) | 529 / 797 | 580 / 855 | 464 / 700 |
+| rout_400mhz_ohm | 102 / 98 | 91 / 88 | 117 / 112 |
+| rout_peak_ohm (1 kHz to 400 MHz) | 528 / 797 | 579 / 854 | 464 / 700 |
 
-The charge shares at 1, 5 and 10 ps lie within 0.15 of the 2.5 ps ones. A scratch rerun of the code 8 events at tt, -40 C with a 0.85 ps maximum step in place of 1.7 ps gave min_pulse 1 ps again, shares within 5 % and the zero-lead charge within 0.01 fC. cp_trim takes 132 to 142 s a corner and pump_buffer 54 to 79 s, both temperatures in parallel.
+The charge shares at 1, 5 and 10 ps lie within 0.15 of the 2.5 ps ones. A scratch rerun of the code 8 events at tt, -40 C with a 0.85 ps maximum step in place of 1.7 ps gave min_pulse 1 ps again, shares within 5 % and the zero-lead charge within 0.01 fC (run on the previous output stage, whose events were the same). cp_trim takes 110 to 112 s a corner and pump_buffer 51 to 72 s, both temperatures in parallel.
 
 ## Failures and fixes
 
@@ -112,15 +115,19 @@ The first cp_trim runs with the buffer read the code 8 ratio as -1.05 % at tt, -
 
 With 4/0.35 pmos halves (12 fF of gate, chosen for fast edges) cp_trim at ss_cold read trim_highest 12.35 % at -40 C and 11.60 % at 85 C. At 1.62 V the switch dropped about 0.3 V at vctrl 0.9 V, which left the up cascode too little room, and the drop grows with the code. In DC scratch runs at ss_cold, 85 C the code 15 ratio was 12.3 % with 4 um and 13.5 % with 8 um, so the pmos halves are 8/0.35.
 
+### Zero-lead charge drifted with temperature
+
+With the complements made in the phase detector (g -> h -> driver) the active-high outputs lagged upb and dnb by 72 ps at ss_cold, and the cp_trim runs gave a zero-lead charge of -3.13 fC at -40 C and -0.16 fC at 85 C (ss_cold), -1.22 and +0.37 fC (tt), +0.33 and +1.73 fC (ff_hot). At a held code that is 23, 11 and 7 ps of lock point, and at ss_cold, -40 C and ff_hot, 85 C the null lead was out of the trim's reach. During the lag the switch and its dummy were both on or both off for tens of picoseconds, and at ss_cold, -40 C the down pmos, with only vctrl as its source, was too weak to hold pn (0.41 V below vctrl), so the down tail took and gave back charge that the up tail did not. In scratch runs at ss_cold, aligning the dummies to the switches with a local inverter moved the -40 C charge from -3.13 to +3.43 fC, and doubling the down pmos brought it to -0.37 fC, with +0.23 fC at 85 C. With the local inverters at 2/1 and the active-high driver chains taken out of the phase detector, the drift between -40 and 85 C is 0.19 to 0.35 fC at every corner (see the table). Measured on upb and dnb, t_rst then read 156 to 157 ps at ss_cold; 4 um stacks, a 9 um n2 restore pmos, an 8/4 first stage and 10/7 drivers brought it to 142 ps.
+
 ### Time step
 
 A 2 ps maximum step stopped the transient with "timestep too small" at the fb breakpoint of a 5 ps lead. cp_trim runs its event transients at 1.7 ps.
 
 ## Still open
 
-- The zero-lead charge is out of the trim's reach at ss_cold, -40 C (null lead 24.3 ps against 7 codes of 1.86 ps) and at ff_hot, 85 C (-8.7 ps against 8 codes of 0.65 ps), and it drifts with temperature at a held code by 23 ps (ss_cold), 11 ps (tt) and 7 ps (ff_hot), far above the 2 ps budget line for injection drift. It also depends on vctrl: -4.06, -3.13 and +1.57 fC at 0.6, 0.9 and 1.2 V (scratch, ss_cold, -40 C). The active-high outputs lag the active-low ones by 72 ps at ss_cold, and meanwhile the nmos half of the down switch conducts hard because pn sits 0.41 V below vctrl there. Deriving the active-high outputs from the active-low ones halved that lag and moved the charge to -2.46 fC, but put t_rst at 151.7 ps, so it is not in.
-- The slowest gate edge is above t_rst / 3 at tt, 85 C (36.6 against 34.5 ps) and at ff_hot (26.0 against 23.8 ps and 31.2 against 26.1 ps).
-- vrep moves by 37 to 78 mV during a full-current window; the buffer does not hold a few millivolts there, and its closed-loop output impedance peaks at 460 to 860 ohm between its unity-gain frequency and 400 MHz.
-- The charge share near lock is 1.2 to 2.0 times the ideal, so beta is that much above K_dl x I_cp / C_lf, and I_cp itself runs from 83 to 137 uA with the present bias cell.
-- t_rst at ss_cold is 146.8 ps against the 150 ps limit.
-- The DLL level (gt_dll) still has the old pump pins, so the DLL benches do not run until it takes the lines above.
+- upb and dnb take 31 to 55 ps from 10 to 90 %, more than t_rst / 3 at every corner, and the local complements upn and dnn only reach 62 to 80 % of the supply in a zero-lead event. The zero-lead charge is steady because both pairs see the same slow complements, but the dummies do not turn fully off in a short pulse. Larger drivers load g and push t_rst at ss_cold past 150 ps; a 4/2 local inverter doubled the zero-lead charge drift in scratch runs.
+- At ff_hot, 85 C the null lead (-5.8 ps) is just outside what code 0 reaches (8 codes of 0.57 ps); at the other points it is inside. The zero-lead charge moves by 0.19 fC (tt), 0.27 fC (ss_cold) and 0.35 fC (ff_hot) between -40 and 85 C, 1.4 to 2.6 ps of lock point at a held code.
+- trim_highest at ss_cold, -40 C is 13.13 % against 13 %, because of the up side's headroom at 1.62 V.
+- vrep moves by 37 to 79 mV during a full-current window; the buffer does not hold a few millivolts there, and its closed-loop output impedance peaks at 460 to 860 ohm between its unity-gain frequency and 400 MHz.
+- The charge share near lock is 1.17 to 1.59 times the ideal, so beta is that much above K_dl x I_cp / C_lf, and I_cp itself runs from 83 to 137 uA with the present bias cell.
+- The DLL level (gt_dll) still has the old pump and phase detector pins, so the DLL benches do not run until it takes the lines above.
