@@ -20,6 +20,8 @@ Xref_mux early late select 0 0 vdd vdd ref_mux sky130_fd_sc_hd__mux2_1
 Xref_buffer ref_mux 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_4
 
 .ic v(xdll.vctrl)={lock_vctrl}
+* The clamp reference starts settled from .ic, which stands in for the 60 ns of ref_clk before enable.
+.ic v(xdll.xclamp.na)={clamp_na} v(xdll.xclamp.nb)={clamp_nb} v(xdll.xclamp.ng)={clamp_ng}
 .option klu
 .tran 5p 170n 0 10p
 

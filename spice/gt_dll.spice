@@ -11,8 +11,13 @@ Cw_ref ref_b vss 3f
 Cw_fb fb_b vss 3f
 
 * Loop
-Xpfd ref_b fb_b en_int up upb dn dnb vdd vss gt_pfd
-Xpump up upb dn dnb trim0 trim1 trim2 trim3 ibias vctrl vdd vss gt_charge_pump
+* The pump's own bias gates are cp_* here, because vbp is the line's.
+Xpfd ref_b fb_b en_int upb dnb vdd vss gt_pfd
+Xpump upb dnb trim0 trim1 trim2 trim3 ibias vctrl vrep cp_vbp cp_vcp cp_vcn vdd vss gt_charge_pump
+Xpump_buffer vctrl vrep vrep ibias cp_vbp cp_vcp cp_vcn vdd vss gt_pump_buffer
 Xfilter vctrl vss gt_loop_filter
-Xbias vctrl vbp vbn ibias vdd vss gt_bias
+
+* Bias, with the slow-end clamp clocked by ref_clk ahead of the enable gate
+Xclamp ref_clk iclamp vdd vss gt_clamp_ref
+Xbias vctrl iclamp vbp vbn ibias vdd vss gt_bias
 .ends

@@ -22,7 +22,8 @@ PERIOD = 2.5e-9
 STOP = 340.4e-9
 CORNERS = {'tt': 0, 'ss_cold': 1, 'ff_hot': 2}
 # Node in the lock bench, and the parameter that the other benches read
-NODES = [('xdll.vctrl', 'lock_vctrl')]
+NODES = [('xdll.vctrl', 'lock_vctrl'), ('xdll.xclamp.na', 'clamp_na'), ('xdll.xclamp.nb', 'clamp_nb'),
+         ('xdll.xclamp.ng', 'clamp_ng')]
 
 
 def corner_state(folder):

@@ -1,7 +1,6 @@
-* Loop-filter start for benches that begin in lock
-* The lock voltage at each corner, typed in from an open-loop sweep of the line and bias mirror
-* over vctrl (0.5 to 1.5 V) at that corner's process, supply and temperature. That sweep ran on
-* the line before its sense resistors went in, and without the resistor and capacitor corners,
-* so these values are stale. The conversion deck prints the lock error it starts from, and the
-* linearity post script fails a run that has not settled.
-.param lock_vctrl={process_index == 1 ? 0.49 : process_index == 2 ? 1.29 : 0.95}
+* Loop state in lock at code 8, for benches that begin in lock
+* Starting values only, to be replaced by make lock-point (bench/lib/lock_point.py) from lock runs.
+.param lock_vctrl={process_index == 1 ? 0.8 : process_index == 2 ? 0.8 : 0.8}
+.param clamp_na={process_index == 1 ? 0.78 : process_index == 2 ? 0.705 : 0.75}
+.param clamp_nb={process_index == 1 ? 1.445 : process_index == 2 ? 1.27 : 1.36}
+.param clamp_ng={process_index == 1 ? vdd-0.705 : process_index == 2 ? vdd-0.51 : vdd-0.61}
