@@ -181,7 +181,7 @@ XLs63 sph63 vdd 0 gt_phase_load
 .control
 save v(vdd) v(fast_en_int) v(fast_tap0) v(fast_tap16) v(fph16) v(fph32) v(fph48)
 + v(slow_en_int) v(slow_tap0) v(slow_tap16) v(sph16) v(sph32) v(sph48)
-tran 5p 110n 0 20p
+tran 5p 105n 0 20p
 let half = v(vdd)[0] / 2
 
 * one wave from tap 0 through taps 4, 8 and 12 to tap 16, third edge after en_int

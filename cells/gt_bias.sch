@@ -48,6 +48,7 @@ C {devices/lab_pin.sym} 480 -100 0 0 {name=l5 lab=nc}
 C {devices/lab_pin.sym} 520 -130 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 520 -70 0 0 {name=l7 lab=nc}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l8 lab=vdd}
+T {as MR3} 540 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MR1
 L=2
 W=24
@@ -228,6 +229,7 @@ C {devices/lab_pin.sym} 480 150 0 0 {name=l44 lab=iclamp}
 C {devices/lab_pin.sym} 520 120 0 0 {name=l45 lab=kq}
 C {devices/lab_pin.sym} 520 180 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 520 150 0 0 {name=l47 lab=vss}
+T {1x to the pmos side} 540 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 150 0 0 {name=MKR
 L=1
 W=16
@@ -270,7 +272,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 150 0 0 {name=MLA
 L=1
 W=16
 nf=1
-mult=10
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -284,12 +286,12 @@ C {devices/lab_pin.sym} 1380 150 0 0 {name=l56 lab=kq}
 C {devices/lab_pin.sym} 1420 120 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1420 180 0 0 {name=l58 lab=la}
 C {devices/lab_pin.sym} 1420 150 0 0 {name=l59 lab=vdd}
-T {10x limiter: fast end at 2/12 of the slow-end period} 1440 100 0 0 0.2 0.2 {}
+T {6x limiter: fast end at 2/8 of the slow-end period} 1440 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 150 0 0 {name=MLB
 L=1
 W=16
 nf=1
-mult=10
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -306,7 +308,7 @@ C {devices/lab_pin.sym} 1720 150 0 0 {name=l63 lab=vdd}
 T {as MLA, for the P side} 1740 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 150 0 0 {name=MCA
 L=1
-W=16
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -322,10 +324,10 @@ C {devices/lab_pin.sym} 1980 150 0 0 {name=l64 lab=vctrl}
 C {devices/lab_pin.sym} 2020 120 0 0 {name=l65 lab=la}
 C {devices/lab_pin.sym} 2020 180 0 0 {name=l66 lab=vbn}
 C {devices/lab_pin.sym} 2020 150 0 0 {name=l67 lab=vdd}
-T {control device: current falls as vctrl rises, near square law} 2040 100 0 0 0.2 0.2 {}
+T {W 10: reaches its limiter by vctrl 0.3 V at ss, 1.62 V, -40 C; off near vdd - 0.5 V} 2040 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 150 0 0 {name=MCB
 L=1
-W=16
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -360,6 +362,7 @@ C {devices/lab_pin.sym} 2580 150 0 0 {name=l72 lab=vd}
 C {devices/lab_pin.sym} 2620 120 0 0 {name=l73 lab=vd}
 C {devices/lab_pin.sym} 2620 180 0 0 {name=l74 lab=vss}
 C {devices/lab_pin.sym} 2620 150 0 0 {name=l75 lab=vss}
+T {W 8 L 1: diode for up to six units} 2640 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 150 0 0 {name=MVP
 L=1
 W=8

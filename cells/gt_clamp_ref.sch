@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 2580 -100 0 0 {name=l19 lab=p1}
 C {devices/lab_pin.sym} 2620 -130 0 0 {name=l20 lab=topa}
 C {devices/lab_pin.sym} 2620 -70 0 0 {name=l21 lab=na}
 C {devices/lab_pin.sym} 2620 -100 0 0 {name=l22 lab=vss}
-T {W 2: settles its capacitor within a few ps at ss} 2640 -150 0 0 0.2 0.2 {}
+T {W 2: settles its 25 fF within a tenth of the half period at ss} 2640 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=MS2A
 L=0.15
 W=2
@@ -73,10 +73,11 @@ C {devices/lab_pin.sym} 2880 -100 0 0 {name=l23 lab=p2}
 C {devices/lab_pin.sym} 2920 -130 0 0 {name=l24 lab=topa}
 C {devices/lab_pin.sym} 2920 -70 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 2920 -100 0 0 {name=l26 lab=vss}
+T {as MS1A} 2940 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=CscA model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 120 0 0 {name=l27 lab=topa}
 C {devices/lab_pin.sym} 200 180 0 0 {name=l28 lab=vss}
-T {ping-pong pair: I = f (CscA + CscB) V(na), about 20 uA at tt} 230 100 0 0 0.2 0.2 {}
+T {3.5 x 3.5 each: I = f (CscA + CscB) V(na), 19 uA at tt; MIM, like the tap load CLp} 230 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MS1B
 L=0.15
 W=2
@@ -114,6 +115,7 @@ C {devices/lab_pin.sym} 780 150 0 0 {name=l33 lab=p1}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l34 lab=topb}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l36 lab=vss}
+T {as MS1A} 840 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 150 0 0 {name=CscB model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 120 0 0 {name=l37 lab=topb}
 C {devices/lab_pin.sym} 1100 180 0 0 {name=l38 lab=vss}
@@ -182,7 +184,7 @@ C {devices/lab_pin.sym} 2580 150 0 0 {name=l51 lab=nc}
 C {devices/lab_pin.sym} 2620 120 0 0 {name=l52 lab=vdd}
 C {devices/lab_pin.sym} 2620 180 0 0 {name=l53 lab=nb}
 C {devices/lab_pin.sym} 2620 150 0 0 {name=l54 lab=vdd}
-T {W 32: source-gate near threshold, so nc clears na + 0.3 V at ss, -40 C} 2640 100 0 0 0.2 0.2 {}
+T {W 32: source-gate near threshold for headroom; still short at ss, 1.62 V, -40 C} 2640 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 150 0 0 {name=MR4
 L=1
 W=32
@@ -201,6 +203,7 @@ C {devices/lab_pin.sym} 2880 150 0 0 {name=l55 lab=nc}
 C {devices/lab_pin.sym} 2920 120 0 0 {name=l56 lab=vdd}
 C {devices/lab_pin.sym} 2920 180 0 0 {name=l57 lab=nc}
 C {devices/lab_pin.sym} 2920 150 0 0 {name=l58 lab=vdd}
+T {as MR3} 2940 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=MT1
 L=8
 W=0.42
@@ -267,7 +270,7 @@ mult=1}
 C {devices/lab_pin.sym} 1100 370 0 0 {name=l71 lab=nc}
 C {devices/lab_pin.sym} 1100 430 0 0 {name=l72 lab=ng}
 C {devices/lab_pin.sym} 1080 400 0 0 {name=l73 lab=vss}
-T {second pole with Cg, about 10 ns, so the output settles within the 60 ns before enable} 1130 350 0 0 0.2 0.2 {}
+T {second pole with Cg, about 10 ns} 1130 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=Cg model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 370 0 0 {name=l74 lab=ng}
 C {devices/lab_pin.sym} 1400 430 0 0 {name=l75 lab=vdd}

@@ -35,3 +35,69 @@ MO2 was tried in scratch runs afterwards; it is not in the design and not signed
   lines in one run), so K_dl is about 0.15 T/V near the fast end, 1.0 T/V (2.5 ns/V) at lock
   near 1.0 V and 0.3 T/V near the slow end. The limiter flattens the low end and MC's
   threshold the high end.
+
+# Second circuit: matched rails and a clamp that follows the period
+
+The element's starving current is now the sum of two parts, each copied separately into the
+vbn diode (MDN) and out of the vbp diode (MDP), so that no mirror sits between the two rails:
+
+- The slow-end clamp, two units of the clamp reference's current (gt_clamp_ref, into MKD):
+  MKN sources it into MDN and MKP sinks it from MDP.
+- The control current from MCA and MCB (pfet_01v8_lvt, W 10, L 1, gate on vctrl), each
+  limited to six units by its own pmos source (MLA, MLB). MCA feeds MDN directly, and MCB's
+  current reaches MDP through the L 1 mirror MVD/MVP.
+
+The element runs at four times the diode current, so the slow end is 8 units and the fast end
+32 units of the reference. The pump's ibias still comes from the poly reference (MR1 to MR4,
+RREF, MO3), which is unchanged, so the pump sees the same current as before at every corner.
+
+| Pin | Dir | Description |
+|---|---|---|
+| vctrl | in | loop filter voltage; up means longer delay |
+| iclamp | in | unit current from gt_clamp_ref, into the diode MKD |
+| vbp, vbn | out | gates of the element's starving devices |
+| ibias | out | about 18 uA into the pump's nmos diode |
+| vdd, vss | supply | |
+
+The new iclamp pin sits between vctrl and vbp. In gt_dll the bias needs a clamp reference on
+ref_clk beside it:
+
+    Xclamp ref_clk iclamp vdd vss gt_clamp_ref
+    Xbias vctrl iclamp vbp vbn ibias vdd vss gt_bias
+
+## Clamp reference relaxed into oscillation at ff_hot
+
+The first gt_clamp_ref had a 1.8 pF capacitor at na and nothing at nb. In a scratch deck of
+the reference alone at ff_hot it never settled: na swung 0.42 V and iclamp 8.7 uA peak to
+peak around 13.6 uA. The loop through MR2 and MR1 has a damping term gm2 (Cnb - Cna), which
+was negative. We moved most of the capacitance to nb (Cb, 1.8 pF, against Cf, 0.6 pF at na).
+The same deck then settled at every corner with under 0.2% ripple.
+
+## Reference out of regulation at ss, 1.62 V, -40 C
+
+V(na) + VGS(MR2) + VSD(MR3) must fit under the supply. With W 8 lvt mirrors and a W 0.42
+replica, nb sat at the rail at ss_cold and the current was set by MR2 alone (scratch deck of
+the reference, V(na) 0.62 V instead of the replica's 0.8 V). The mirrors are now W 32, MR2 is
+W 48 and the replica MR1 is W 2 (L 0.15), which runs it nearer threshold. That is enough at
+every point except ss_cold at -40 C, where nb sits at 1.52 V and nc only 20 mV above na: MR2
+and MR3 are both close to triode, MR1 carries 16 of the 20 uA, and the current is set by the
+supply less MR4's source-gate voltage instead of by the replica. The range rows still hold
+there, but the clamp does not track as designed at that point. Folding the loop (an nmos
+mirror with a pmos follower) would take MR4 out of the stack under na. This is still open.
+
+## Added tap load left a floor under the fast end at ss_cold
+
+To move the slow end away from the strings we first put 18 fF of MIM on each output with the
+W 2 and W 4 switches. In a scratch sweep at ss, 1.62 V, -40 C (ideal unit current into the
+new gt_bias, line with phase loads) the line did not go under 0.84 T even at 1 mA, because the
+switches then set the delay. With 9 fF and W 3 and W 6 switches the same sweep gave 0.71 T at
+800 uA and 1.57 T at 160 uA.
+
+## Range stalled with the clamp far from its settled point
+
+The first range run of the new bias started the clamp reference at tt's values at every
+corner and raised enable 60 ns later. At ss_cold, -40 C the clamp current was still low, the
+fast end read 0.905 T and no edge reached tap 16 at the slow end (signoff sim range, ss_cold).
+The reference now uses two alternating capacitors and a 10 ns output pole in place of a
+single capacitor and a 37 ns pole, the bench takes its .ic from the process (values in
+gt_clamp_ref.md) and enable rises 80 ns after ref_clk.

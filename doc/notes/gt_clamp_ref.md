@@ -1,0 +1,57 @@
+# gt_clamp_ref: slow-end clamp reference
+
+The clamp reference gives the bias mirror a unit current that follows what sets a starved
+element's delay, C V_trip / I, so that the slow end of the line stays at a similar number of
+periods of ref_clk from corner to corner. Two MIM capacitors (CscA and CscB, 3.5 x 3.5 um
+each) take turns: each one is charged to V(na) for one half of ref_clk and emptied to vss for
+the other half, so together they draw I = f (CscA + CscB) V(na) from na. MR1 is a copy of the
+element's pull-down switch (W 2, L 0.15), and the loop of MR1, the follower MR2 and the
+MR3/MR4 mirror holds V(na) at MR1's gate voltage at the loop current. MO copies the current
+1:1 into the input diode (MKD) of gt_bias. The clocks p1 and p2 come from ref_clk through a
+NOR latch with two gates of non-overlap, so na is never shorted to vss.
+
+| Pin | Dir | Description |
+|---|---|---|
+| ref_clk | in | 400 MHz reference; must run before enable (see below) |
+| iclamp | out | unit current, sourced into gt_bias |
+| vdd, vss | supply | |
+
+## Filtering and loop
+
+The reference has two poles of its own, outside the DLL loop: Cf (0.6 pF) at na and Rf with
+Cg (about 11 k and 0.8 pF, near 10 ns) at the output mirror's gate ng. Because the two
+capacitors alternate, na sees half a packet twice per period, which halves the step and
+doubles the ripple frequency ahead of Rf and Cg.
+
+The loop through MR2 and MR1 has two slow nodes, na and nb. Its damping term is
+gm2 (Cb - Cf), so it only settles while the capacitance at nb exceeds that at na. Cb is
+1.8 pF, three times Cf.
+
+Output current and ripple, from scratch decks of the built cell alone (ref_clk through a kit
+buf_2, iclamp into an nfet L 2 diode), averaged over 1.0 to 1.2 us:
+
+| Corner | Temp | iclamp (uA) | Ripple, pp |
+|---|---|---|---|
+| ss_cold | -40 C | 20.3 | 0.15% |
+| ss_cold | 85 C | 21.6 | 0.08% |
+| tt | -40 C | 19.5 | 0.19% |
+| tt | 85 C | 18.7 | 0.10% |
+| ff_hot | -40 C | 16.5 | 0.20% |
+| ff_hot | 85 C | 15.7 | 0.11% |
+
+## Start-up and the benches' initial conditions
+
+The loop is self-biased. MT1 to MT3 pull nc down until na rises, and startup shows the
+whole bias settling from a supply ramp. Block benches that cannot afford a microsecond of
+ref_clk start na, nb and ng from .ic at the value midway between -40 and 85 C for each
+process, and raise enable 80 ns after ref_clk starts:
+
+| Process | na (V) | nb (V) | ng (V) |
+|---|---|---|---|
+| tt | 0.75 | 1.36 | vdd - 0.61 |
+| ss | 0.78 | 1.445 | vdd - 0.705 |
+| ff | 0.705 | 1.27 | vdd - 0.51 |
+
+From these the output is within 2.2% of its settled value 80 ns later at every corner and
+temperature above, and within 5.8% after 60 ns (ss_cold at 85 C is the slowest). A bench that
+raises enable 60 ns after ref_clk therefore sees the clamp a few percent off.
