@@ -36,7 +36,7 @@ MO2 was tried in scratch runs afterwards; it is not in the design and not signed
   near 1.0 V and 0.3 T/V near the slow end. The limiter flattens the low end and MC's
   threshold the high end.
 
-# Second circuit: matched rails and a clamp that follows the period
+## Second circuit: matched rails and a clamp that follows the period
 
 The element's starving current is now the sum of two parts, each copied separately into the
 vbn diode (MDN) and out of the vbp diode (MDP), so that no mirror sits between the two rails:
@@ -101,3 +101,83 @@ fast end read 0.905 T and no edge reached tap 16 at the slow end (signoff sim ra
 The reference now uses two alternating capacitors and a 10 ns output pole in place of a
 single capacitor and a 37 ns pole, the bench takes its .ic from the process (values in
 gt_clamp_ref.md) and enable rises 80 ns after ref_clk.
+
+## Range of the line (schematic)
+
+Every figure below comes from `signoff sim signoff/gratingtap.toml range --corner CORNER`
+on the schematic, with vctrl held at each rail, the real gt_enable_retime, gt_clamp_ref and
+gt_phase_load on every phase. The rows ask for at most 0.85 T at the fast end and 1.2 to 1.8 T
+at the slow end.
+
+| Corner | Temp | min_delay_periods | max_delay_periods |
+|---|---|---|---|
+| tt | -40 C | 0.539 | 1.334 |
+| tt | 85 C | 0.528 | 1.234 |
+| ss_cold | -40 C | 0.780 | 1.586 |
+| ss_cold | 85 C | 0.715 | 1.287 |
+| ff_hot | -40 C | 0.464 | 1.385 |
+| ff_hot | 85 C | 0.465 | 1.429 |
+
+Both rows hold everywhere, but with little room at the hot end (1.234 T at tt, 85 C). The
+clamp current moves only 4% between -40 and 85 C at tt, so the slow end follows most of the
+line's own temperature drift. The fast end at ff_hot is 0.46 T, under the 0.5 T we aim for, since the fast end is
+a fixed multiple (four) of the slow-end current and the line's own floor falls faster than
+that at ff.
+
+Each opposing string segment draws about vdd / 4R. The slow-end element current is 8 units,
+so it is about 3.9 times the string current at tt, 5 times at ss_cold and only 2.6 times at
+ff_hot (about 130 uA against 51 uA). A scratch sweep of the final line at ff_hot, 85 C (ideal
+unit current into gt_bias) stalled at 13 uA a unit and ran at 16 uA (1.42 T), against the
+clamp's 15.7 uA there, so the stall margin at ff_hot is small. The quarter rule is not met at
+ff_hot and tt. A longer 4R would help but also slows the interpolation, and was not tried.
+
+## Rail balance
+
+The P/N figure is the ratio of one element's MSP and MSN currents with both drains held at
+vdd / 2 and vctrl at vdd (DC scratch deck of the built gt_bias, unit current from a source set
+to the clamp reference's output at that point). The first circuit and element gave 0.82 at ss_cold,
+-40 C in the same kind of deck.
+
+| Corner | Temp | MSP (uA) | MSN (uA) | P/N |
+|---|---|---|---|---|
+| tt | 27 C | 150 | 167 | 0.90 |
+| tt | -40 C | 146 | 168 | 0.87 |
+| tt | 85 C | 152 | 166 | 0.92 |
+| ss_cold | -40 C | 146 | 164 | 0.89 |
+| ss_cold | 85 C | 168 | 181 | 0.93 |
+| ff_hot | -40 C | 129 | 152 | 0.85 |
+| ff_hot | 85 C | 135 | 148 | 0.92 |
+
+The copies into the two diodes now match, and what is left is channel-length modulation in
+the L 0.25 starving devices: the vbp diode sits at its own source-gate voltage (0.9 to 1.1 V)
+while the element's MSP sees about vdd / 2. A 10% larger MSP-to-MDP ratio would centre the
+ratio, but it also speeds the slow end, which has little room at tt, 85 C. This is still
+open.
+
+## Delay gain
+
+K_dl comes from t16 - t0 between neighbouring vctrl points, from scratch decks of the built
+gt_bias and line with phase loads (ref_clk through kit buffers, unit current from a source set
+to the clamp reference's output at that corner).
+
+| Corner | vctrl (V) | t16 - t0 (T) | K_dl to the next point (T/V) |
+|---|---|---|---|
+| tt, 27 C | 0.30 | 0.521 | 0.18 |
+| | 0.68 | 0.591 | 0.99 |
+| | 1.07 | 0.969 | 0.74 |
+| | 1.45 | 1.253 | |
+| ss_cold, -40 C | 0.30 | 0.776 | 0.85 |
+| | 0.62 | 1.049 | 1.44 |
+| | 0.95 | 1.516 | 0.07 |
+| | 1.27 | 1.539 | |
+| ff_hot, 85 C | 0.30 | 0.459 | 0.04 |
+| | 0.74 | 0.477 | 0.49 |
+| | 1.19 | 0.693 | 1.44 |
+| | 1.63 | 1.333 | |
+
+The delay is not yet linear in vctrl. MCA is a square-law device with a fixed threshold, so at
+ff_hot it reaches its limiter early and the gain sits in the top third of the window, while at
+ss_cold it turns off about 0.5 V below vdd and the top third is flat. With one pump current
+beta would still swing by several times between corners and along the range. A control
+transconductor whose span follows the supply and the threshold (a degenerated pair with its
+tail on the clamp current) is the next step. This is still open.
