@@ -1,25 +1,54 @@
-* Gratingtap bias reference start-up from a supply ramp
-Vdd vdd 0 PWL(0 0 1u {vdd})
-Vctrl vctrl 0 PWL(0 0 1u {vdd/2})
-Xbias vctrl vbp vbn ibias vdd 0 gt_bias
+Gratingtap bias and clamp reference start-up from a supply ramp
+.include ../spice/gt_line.spice
 
-* Loads: the charge pump's input diode, and one element's starving pair
+Vdd vdd 0 PWL(0 0 1u {vdd})
+
+* ref_clk from a kit buffer on the ramping supply; enable stays low
+Vref ref_src 0 PULSE(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
+Rref ref_src ref_in 50
+Xclk ref_in 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_2
+Xen 0 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
+Xretime ref_clk enable ref_p ref_n en_int vdd 0 gt_enable_retime
+
+* vctrl at mid-supply, as the loop filter holds it
+Vctrl vctrl 0 PWL(0 0 1u {vdd/2})
+
+Xclamp ref_clk iclamp_out vdd 0 gt_clamp_ref
+Vclamp_sense iclamp_out iclamp 0
+Xbias vctrl iclamp vbp vbn ibias vdd 0 gt_bias
+
+* loads: the whole line and the pump's input diode
+Xline ref_p ref_n vbp vbn tap0 tap16
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
++ ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31
++ ph32 ph33 ph34 ph35 ph36 ph37 ph38 ph39 ph40 ph41 ph42 ph43 ph44 ph45 ph46 ph47
++ ph48 ph49 ph50 ph51 ph52 ph53 ph54 ph55 ph56 ph57 ph58 ph59 ph60 ph61 ph62 ph63
++ vdd 0 gt_line
 Vsense ibias ibias_diode 0
 Xpump_diode ibias_diode ibias_diode 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xstarve_n xn vbn 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.25 nf=8 ad=2.61 as=2.61 pd=20.32 ps=20.32
-Xstarve_p xp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=0.25 nf=8 ad=7.83 as=7.83 pd=55.32 ps=55.32
-Rn xn vdd 2k
-Rp xp 0 2k
 
-.tran 1n 4u 0 1n
-
+.option klu
 .control
-save i(vsense)
-run
-meas tran current_final avg i(vsense) from=3.5u to=4u
-let deviation = abs(i(vsense)/current_final - 1)
-meas tran settle when deviation=0.01 fall=last
-let settle_us = settle*1e6
-print settle_us
+save v(vdd) i(vsense) i(vclamp_sense) v(vbn) v(vbp)
+tran 50p 2.4u 0 250p
+
+* last time any of the pump current, the clamp current, vbn and vdd - vbp leaves 1% of its final value
+meas tran pump_final avg i(vsense) from=2.1u to=2.4u
+meas tran vbn_final avg v(vbn) from=2.1u to=2.4u
+let vsg = v(vdd) - v(vbp)
+meas tran vsg_final avg vsg from=2.1u to=2.4u
+meas tran clamp_final avg i(vclamp_sense) from=2.1u to=2.4u
+let dev_pump = abs(i(vsense) / pump_final - 1)
+let dev_vbn = abs(v(vbn) / vbn_final - 1)
+let dev_vbp = abs(vsg / vsg_final - 1)
+let dev_clamp = abs(i(vclamp_sense) / clamp_final - 1)
+let worst = dev_pump
+let worst = (dev_vbn > worst) * dev_vbn + (dev_vbn <= worst) * worst
+let worst = (dev_vbp > worst) * dev_vbp + (dev_vbp <= worst) * worst
+let worst = (dev_clamp > worst) * dev_clamp + (dev_clamp <= worst) * worst
+meas tran settle when worst=0.01 fall=last
+let settle_us = settle * 1e6
+echo "settle_us = $&settle_us"
+quit
 .endc
 .end
