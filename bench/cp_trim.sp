@@ -37,7 +37,8 @@ Cw_fb fb vss 3f
 
 * Pump bias from the bias mirror, its own vctrl at mid-range
 Vctrl_bias vctrl_bias 0 {vdd/2}
-Xbias vctrl_bias vbp_line vbn_line ibias vdd vss gt_bias
+* Only ibias is used here, and it comes from the bias cell's own reference, so the clamp input is left unfed.
+Xbias vctrl_bias iclamp_unfed vbp_line vbn_line ibias vdd vss gt_bias
 
 Xpfd ref fb en upb dnb vdd vss gt_pfd
 Xpump upb dnb trim0 trim1 trim2 trim3 ibias vctrl vrep vbp vcp vcn vdd vss gt_charge_pump
