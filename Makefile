@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: build netlists rtl test signoff check sim-% lock-point crossed clean
+.PHONY: build netlists rtl test signoff check sim-% lock-point crossed powerup-lock clean
 
 build: netlists rtl
 
@@ -55,6 +55,10 @@ CROSSED := ss_hot_supply_cold,ff_low_supply_hot,ss_passives_low,ff_passives_high
 CROSSED_BENCHES ?= range cp_trim startup
 crossed: build
 	signoff sim bench/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) -j $(JOBS) --out build/crossed
+
+# Lock from a supply ramp at typical, outside CI; see doc/crossed_corners.md
+powerup-lock: build
+	signoff sim bench/crossed_corners.toml powerup_lock --corner tt -j 1 --out build/powerup_lock
 
 clean:
 	rm -rf build

@@ -1,0 +1,35 @@
+* Gratingtap DLL lock from power-up, enable raised as the port table allows
+.include ../spice/gt_line.spice
+.include ../spice/gt_dll.spice
+.include lib/loads.spice
+.param code=8
+
+* Supply ramp over 1 us; enable 2 us after it passes 1.62 V
+.param ramp=1u
+.param enable_at={ramp*1.62/vdd + 2u}
+Vdd vdd 0 PWL(0 0 {ramp} {vdd})
+
+* ref_clk through a kit buffer on the ramping supply, running from the start
+Vref ref_source 0 PULSE(0 {vdd} 1n 50p 50p 1.2n 2.5n)
+Rref ref_source ref_drive 200
+Xref_buffer ref_drive 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_4
+
+Ven enable_source 0 PWL(0 0 {enable_at} 0 '{enable_at}+50p' {vdd})
+Ren enable_source enable_drive 200
+Xen_buffer enable_drive 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
+.include lib/trim_pins.spice
+
+Xdll ref_clk enable trim0 trim1 trim2 trim3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 ph32 ph33 ph34 ph35 ph36 ph37 ph38 ph39 ph40 ph41 ph42 ph43 ph44 ph45 ph46 ph47 ph48 ph49 ph50 ph51 ph52 ph53 ph54 ph55 ph56 ph57 ph58 ph59 ph60 ph61 ph62 ph63 vdd 0 gt_dll
+.include lib/phase_loads.spice
+
+* Every node starts at 0 V, with no .ic; the run ends at least 0.9 us after enable at every supply.
+.option klu
+.tran 5p 3.9u 0 20p uic
+
+.control
+save v(enable) v(xdll.tap0) v(xdll.tap16) v(xdll.vctrl)
+run
+wrdata taps.txt v(enable) v(xdll.tap0) v(xdll.tap16)
+wrdata state.txt v(xdll.vctrl)
+.endc
+.end
