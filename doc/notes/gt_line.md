@@ -50,54 +50,59 @@ interval, and early_p and early_n carry a tap's sense dummy, as the far ends of 
 Tap 16 then has the same string neighbours and loads as tap 0. Away from lock this segment is
 mis-phased by T - 16 d, like the ring's closing segment.
 
-The figures below come from open-loop scratch decks of the schematic (plain ngspice with the
-kit's corner models, not in the repository). The retiming cell takes ref_clk from a buf_4
-behind 200 ohm, the line runs on gt_bias with vctrl from a source, the phases carry
-gt_phase_load and tap0 and tap16 the buf_2 and 3 fF of gt_dll. vctrl was set by a secant search
-of at most two steps, so that t16 - t0 was within 5 ps of T, and the rising edges (P0, N1, P2 ...
-N15, P16) were timed at vdd / 2 on one wave 24 ns after the start. All times are in ps at tt.
+The figures below come from open-loop scratch decks of the schematic (plain ngspice, not in the
+repository). The retiming cell takes ref_clk from a buf_4 behind 200 ohm, the line runs on
+gt_bias with vctrl from a source, the phases carry gt_phase_load and tap0 and tap16 the buf_2
+and 3 fF of gt_dll. vctrl was set by a secant search of at most three steps, so that t16 - t0
+came within 7 ps of T, and the rising edges (P0, N1, P2 ... N15, P16) were timed at vdd / 2 on
+one wave 24 ns after the start. Times are in ps, and mean is (t16 - t0) / 16. With the model
+files that signoff includes (the kit's combined models):
 
-| Line | vctrl (V) | t16 - t0 | t1 - t0 | t2 - t1 | d16 | mean |
-|---|---|---|---|---|---|---|
-| E0 on the inverter and pass gate of the first retiming cell | 0.637 | 2496.9 | 165.5 | 152.3 | 149.1 | 156.1 |
-| E-1 and its segment, same retiming cell | 0.644 | 2499.9 | 132.6 | 165.8 | 158.3 | 156.2 |
-| E-1 and its segment, matched drive | 0.640 | 2500.1 | 144.5 | 159.3 | 161.4 | 156.3 |
-| as committed, with tap buffer loads on n0 and n16 | 0.638 | 2500.1 | 150.1 | 155.9 | 161.9 | 156.3 |
-| scratch only, a tap buffer copy on both rails of every ring tap | 0.594 | 2504.1 | 150.3 | 156.9 | 155.3 | 156.5 |
+| Corner | Line | vctrl (V) | t16 - t0 | t1 - t0 | t2 - t1 | d16 | mean |
+|---|---|---|---|---|---|---|---|
+| tt | first circuit | 0.872 | 2504.8 | 174.3 | 147.5 | 167.7 | 156.6 |
+| tt | as committed | 0.875 | 2499.3 | 144.5 | 157.1 | 159.6 | 156.2 |
+| ss_cold | first circuit | 0.365 | 2493.2 | 177.8 | 145.9 | 163.6 | 155.8 |
+| ss_cold | as committed | 0.376 | 2496.9 | 155.5 | 154.7 | 162.5 | 156.1 |
 
-At ss_cold (ss, 1.62 V, -40 C) gt_bias does not bring the line down to T even at vctrl = 0
-(3154 ps), so these runs hold vctrl at 0 and add a DC current into vbn (scratch only), searched in
-up to three steps and then interpolated (61 and 58 uA).
+The first runs used the kit's older ngspice corner library (libs.tech/ngspice). It runs this
+line about 30% slower at tt (T at vctrl 0.64 V) and cannot bring it down to T at ss_cold even at
+vctrl = 0, and its end-tap errors differ in size and even in sign (first circuit at tt: d16 149.1
+against a mean of 156.1 ps there). Only figures from one model set can be compared. The steps in
+between and the diagnostics below come from that library, at tt:
 
-| Line at ss_cold | t16 - t0 | t1 - t0 | t2 - t1 | d16 | mean |
+| Line (older library, tt) | t16 - t0 | t1 - t0 | t2 - t1 | d16 | mean |
 |---|---|---|---|---|---|
-| E0 on the first retiming cell | 2497.2 | 186.2 | 138.2 | 147.7 | 156.1 |
-| as committed | 2498.1 | 163.1 | 151.5 | 165.6 | 156.1 |
+| first circuit | 2496.9 | 165.5 | 152.3 | 149.1 | 156.1 |
+| E-1 and its segment, first retiming cell | 2499.9 | 132.6 | 165.8 | 158.3 | 156.2 |
+| E-1 and its segment, matched drive | 2500.1 | 144.5 | 159.3 | 161.4 | 156.3 |
+| as committed, with tap buffer loads on n0 and n16 | 2500.1 | 150.1 | 155.9 | 161.9 | 156.3 |
+| scratch only, a tap buffer copy on both rails of every ring tap | 2504.1 | 150.3 | 156.9 | 155.3 | 156.5 |
 
 ### Skewed drive into E-1
 With E-1 in place but the first retiming cell, t1 - t0 fell to 132.6 ps. ref_p and ref_n were
-47 ps apart at tt with E-1 as their load (scratch deck), and E-1 passed that skew on to E0, so
-tap 0 rose late against N0 falling. The drive is now matched (below).
+47 ps apart at tt with E-1 as their load (scratch deck, older library), and E-1 passed that
+skew on to E0, so tap 0 rose late against N0 falling. The drive is now matched (below).
 
 ### Tap buffers load one rail
 The phase detector's buf_2 sits on tap0 and tap16 and nothing of the kind on n0 and n16. We
 timed each tap's falling complement against its rising edge at vdd / 2 (scratch, tt, matched
-drive). Ring taps showed -6 ps, tap 0 -17.2 ps and tap 16 -11.2 ps. With a buf_2 and 3 fF on n0
-and n16 these became -12.4 and -6.2 ps, and t1 - t0 rose from 144.5 to 150.1 ps. The copies are
-in gt_line.
+drive, older library). Ring taps showed -6 ps, tap 0 -17.2 ps and tap 16 -11.2 ps. With a buf_2
+and 3 fF on n0 and n16 these became -12.4 and -6.2 ps, and t1 - t0 rose from 144.5 to 150.1 ps.
+The copies are in gt_line.
 
 ### Still open
-- d16 is 161.9 ps at tt and 165.6 ps at ss_cold with t16 - t0 on T, 5.6 and 9.5 ps over the
-  mean, against a budget of 3 ps for d16 - T/16. Tap 0 and tap 16 each carry one buf_2 input
-  more than any ring tap. A scratch run at tt with a buffer copy on both rails of every ring tap
-  gave d16 = 155.3 ps (-1.2 ps), at the cost of 30 more buffers and about 4% more delay, so it is
-  not in the design. Reaching the tap buffers through a series resistor, as the sense inputs
-  are, would be the cheaper fix, but the buffers belong to gt_dll.
-- t1 - t0 stays 6 ps under the mean at tt and 7 ps over it at ss_cold. E-1 sees fast logic
-  edges and comes out with the opposite rail skew to a ring tap (at tt early_p falls 8.6 ps
-  after early_n rises, where ring taps show -6 ps), and E0 carries part of that into tap 0
-  (-12.4 ps). The ring's own -6 ps probably comes from the unequal N and P starving currents of
-  gt_bias and should shrink when those are matched.
+- d16 is 3.4 ps over the mean at tt and 6.4 ps at ss_cold (combined models, t16 - t0 on T),
+  against a budget of 3 ps for d16 - T/16. Tap 0 and tap 16 each carry one buf_2 input more than
+  any ring tap. With the older library a buffer copy on both rails of every ring tap took d16
+  from 5.6 to -1.2 ps off the mean at tt, at the cost of 30 more buffers and about 4% more delay,
+  so it is not in the design. Reaching the tap buffers through a series resistor, as the sense
+  inputs are, would be the cheaper fix, but the buffers belong to gt_dll.
+- t1 - t0 is 11.7 ps under the mean at tt and within 1 ps of it at ss_cold (combined models).
+  E-1 sees fast logic edges and comes out with the opposite rail skew to a ring tap (older
+  library, tt: early_p falls 8.6 ps after early_n rises, where ring taps show -6 ps), and E0
+  carries part of that into tap 0 (-12.4 ps). The ring's own -6 ps probably comes from the
+  unequal N and P starving currents of gt_bias and should shrink when those are matched.
 - The early segment costs slow-end range. Away from lock it joins two nodes that are far out of
   phase, and at the slow end the element has little current to spare. `signoff sim
   signoff/gratingtap.toml range --corner tt` (schematic) now finds no slow-end edges at -40 C,
@@ -121,8 +126,8 @@ takes out the split's delay difference. A latched stage delays its rising output
 falling one when the PMOS is weak, and two scaled copies in a row cancel that to first order.
 
 ### Tries that missed 10 ps
-All from scratch decks of the cell driving E-1, E0 and E1 on gt_bias at vctrl 0.7 V, skew as the
-larger of the two 50% pairs.
+All from scratch decks with the older ngspice corner library, the cell driving E-1, E0 and E1 on
+gt_bias at vctrl 0.7 V, skew as the larger of the two 50% pairs.
 - Latches of kit inv_1 at every stage: 62 ps at ss_cold, -40 C. The inv_1 PMOS is hvt and at
   1.62 V and -40 C both outputs sat low together on every edge.
 - No latches, svt devices: 40 ps on the falling pair at ss_cold, -40 C. The pass gate and the
