@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 20 620 2 0 {name=l37 lab=split_n}
 C {devices/lab_pin.sym} -20 650 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 20 680 2 0 {name=l39 lab=gated}
 C {devices/lab_pin.sym} 20 650 2 0 {name=l40 lab=vdd}
-T {split, ref_n side: always-on pass gate, W 0.5 and 1.1 match the inverter's delay at tt} 60 550 0 0 0.15 0.15 {}
+T {split, ref_n side: always-on pass gate, about as fast as the inverter; latch 1 takes the rest} 60 550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MAN1
 L=0.15
 W=0.5
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 620 620 2 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 580 650 0 0 {name=l54 lab=split_n}
 C {devices/lab_pin.sym} 620 680 2 0 {name=l55 lab=stage_n}
 C {devices/lab_pin.sym} 620 650 2 0 {name=l56 lab=vdd}
-T {stage 1: one inverter a side, fanout about 2 into stage 2} 660 300 0 0 0.15 0.15 {}
+T {stage 1: one inverter a side, fanout about 3 into stage 2 and latch 1} 660 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MLAN1
 L=0.15
 W=0.42
@@ -339,7 +339,7 @@ C {devices/lab_pin.sym} 1620 620 2 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1580 650 0 0 {name=l86 lab=stage_n}
 C {devices/lab_pin.sym} 1620 680 2 0 {name=l87 lab=ref_n}
 C {devices/lab_pin.sym} 1620 650 2 0 {name=l88 lab=vdd}
-T {stage 2 drives E-1, fanout about 2} 1660 300 0 0 0.15 0.15 {}
+T {stage 2 drives E-1 and latch 2, fanout about 3 like stage 1} 1660 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MLBN1
 L=0.15
 W=0.84
