@@ -94,10 +94,12 @@ The copies are in gt_line.
 ### Still open
 - d16 is 3.4 ps over the mean at tt and 6.4 ps at ss_cold (combined models, t16 - t0 on T),
   against a budget of 3 ps for d16 - T/16. Tap 0 and tap 16 each carry one buf_2 input more than
-  any ring tap. With the older library a buffer copy on both rails of every ring tap took d16
-  from 5.6 to -1.2 ps off the mean at tt, at the cost of 30 more buffers and about 4% more delay,
-  so it is not in the design. Reaching the tap buffers through a series resistor, as the sense
-  inputs are, would be the cheaper fix, but the buffers belong to gt_dll.
+  any ring tap. A buffer copy on both rails of every ring tap took d16 from +3.4 to -3.0 ps off
+  the mean at tt (combined models, vctrl 0.837 V, t16 - t0 = 2500.3 ps), and from +5.6 to -1.2 ps
+  with the older library, so the buffer is about 6 ps of it and the rest has the other sign. That
+  costs 30 more buffers and about 4% more delay and is not in the design. Reaching the tap
+  buffers through a series resistor, as the sense inputs are, would be the cheaper way to take
+  the buffer out of it, but the buffers belong to gt_dll.
 - t1 - t0 is 11.7 ps under the mean at tt and within 1 ps of it at ss_cold (combined models).
   E-1 sees fast logic edges and comes out with the opposite rail skew to a ring tap (older
   library, tt: early_p falls 8.6 ps after early_n rises, where ring taps show -6 ps), and E0
