@@ -30,22 +30,22 @@ Xpump_diode ibias_diode ibias_diode 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 
 .option klu
 .control
 save v(vdd) i(vsense) i(vclamp_sense) v(vbn) v(vbp)
-tran 50p 2.4u 0 250p
+tran 50p 2u 0 250p
 
 * last time any of the pump current, the clamp current, vbn and vdd - vbp leaves 1% of its final value
-meas tran pump_final avg i(vsense) from=2.1u to=2.4u
-meas tran vbn_final avg v(vbn) from=2.1u to=2.4u
+meas tran pump_final avg i(vsense) from=1.7u to=2u
+meas tran vbn_final avg v(vbn) from=1.7u to=2u
 let vsg = v(vdd) - v(vbp)
-meas tran vsg_final avg vsg from=2.1u to=2.4u
-meas tran clamp_final avg i(vclamp_sense) from=2.1u to=2.4u
+meas tran vsg_final avg vsg from=1.7u to=2u
+meas tran clamp_final avg i(vclamp_sense) from=1.7u to=2u
 let dev_pump = abs(i(vsense) / pump_final - 1)
 let dev_vbn = abs(v(vbn) / vbn_final - 1)
 let dev_vbp = abs(vsg / vsg_final - 1)
 let dev_clamp = abs(i(vclamp_sense) / clamp_final - 1)
 let worst = dev_pump
-let worst = (dev_vbn > worst) * dev_vbn + (dev_vbn <= worst) * worst
-let worst = (dev_vbp > worst) * dev_vbp + (dev_vbp <= worst) * worst
-let worst = (dev_clamp > worst) * dev_clamp + (dev_clamp <= worst) * worst
+let worst = (dev_vbn gt worst) * dev_vbn + (dev_vbn le worst) * worst
+let worst = (dev_vbp gt worst) * dev_vbp + (dev_vbp le worst) * worst
+let worst = (dev_clamp gt worst) * dev_clamp + (dev_clamp le worst) * worst
 meas tran settle when worst=0.01 fall=last
 let settle_us = settle * 1e6
 echo "settle_us = $&settle_us"

@@ -181,3 +181,20 @@ ss_cold it turns off about 0.5 V below vdd and the top third is flat. With one p
 beta would still swing by several times between corners and along the range. A control
 transconductor whose span follows the supply and the threshold (a degenerated pair with its
 tail on the clamp current) is the next step. This is still open.
+
+## Start-up
+
+startup ramps the supply from 0 to vdd in 1 us with ref_clk running and enable low, and loads
+the bias with the whole gt_line and the pump's input diode. It reports the last time that any
+of the pump current, the clamp current, vbn and vdd - vbp leaves 1% of its final value (the
+mean over 1.7 to 2 us).
+
+| Command | Corner | settle_us |
+|---|---|---|
+| `signoff sim signoff/gratingtap.toml startup --corner ss_cold --at temp=-40` | ss_cold, -40 C | 1.45 |
+
+A first version compared the four deviations with `>` inside `let`, which ngspice read as an
+output redirection, so only the pump current was judged. The bench now uses gt and le. One
+run takes about 14 minutes on this machine, far over the plan's CPU estimate for this bench.
+Most of it is the clamp reference switching at 400 MHz for 2 us against the whole line's
+matrix.
