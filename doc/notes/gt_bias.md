@@ -192,9 +192,10 @@ mean over 1.7 to 2 us).
 | Command | Corner | settle_us |
 |---|---|---|
 | `signoff sim signoff/gratingtap.toml startup --corner ss_cold --at temp=-40` | ss_cold, -40 C | 1.45 |
+| `signoff sim signoff/gratingtap.toml startup --corner ff_hot --at temp=85` | ff_hot, 85 C | 1.07 |
 
 A first version compared the four deviations with `>` inside `let`, which ngspice read as an
 output redirection, so only the pump current was judged. The bench now uses gt and le. One
-run takes about 14 minutes on this machine, far over the plan's CPU estimate for this bench.
+run takes about 14 to 16 minutes on this machine, far over the plan's CPU estimate for this bench.
 Most of it is the clamp reference switching at 400 MHz for 2 us against the whole line's
 matrix.
