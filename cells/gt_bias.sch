@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 1380 150 0 0 {name=l56 lab=kq}
 C {devices/lab_pin.sym} 1420 120 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 1420 180 0 0 {name=l58 lab=la}
 C {devices/lab_pin.sym} 1420 150 0 0 {name=l59 lab=vdd}
-T {6x limiter: fast end at 2/8 of the slow-end period} 1440 100 0 0 0.2 0.2 {}
+T {6x limiter: fast-end current 4 times the slow end's} 1440 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 150 0 0 {name=MLB
 L=1
 W=16

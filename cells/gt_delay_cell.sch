@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 180 -100 0 0 {name=l1 lab=vbp}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l3 lab=xpp}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l4 lab=vdd}
-T {W 72 nf 8: 4x the vbp diode; sources 900 uA at ss, 1.62 V, -40 C for the fast end} 240 -150 0 0 0.2 0.2 {}
+T {W 72 nf 8: 4x the vbp diode; sources the 650 uA fast end at ss, 1.62 V, -40 C} 240 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MWPp
 L=0.15
 W=6
@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 780 -100 0 0 {name=l9 lab=inp}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l10 lab=outp}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l11 lab=xnp}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l12 lab=vss}
-T {W 3: pull-down switch; W 2 left the fast end at 0.84 T at ss, 1.62 V, -40 C} 840 -150 0 0 0.2 0.2 {}
+T {W 3: pull-down switch; W 2 with 18 fF kept the fast end over 0.84 T at ss, 1.62 V, -40 C} 840 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MSNp
 L=0.25
 W=24
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 1080 -100 0 0 {name=l13 lab=vbn}
 C {devices/lab_pin.sym} 1120 -130 0 0 {name=l14 lab=xnp}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l16 lab=vss}
-T {W 24 nf 8: 4x the vbn diode, about 130 to 900 uA over the range} 1140 -150 0 0 0.2 0.2 {}
+T {W 24 nf 8: 4x the vbn diode, about 130 to 650 uA over the range} 1140 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MSPn
 L=0.25
 W=72
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 1380 -100 0 0 {name=l17 lab=vbp}
 C {devices/lab_pin.sym} 1420 -130 0 0 {name=l18 lab=vdd}
 C {devices/lab_pin.sym} 1420 -70 0 0 {name=l19 lab=xpn}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l20 lab=vdd}
-T {W 72 nf 8: 4x the vbp diode; sources 900 uA at ss, 1.62 V, -40 C for the fast end} 1440 -150 0 0 0.2 0.2 {}
+T {W 72 nf 8: 4x the vbp diode; sources the 650 uA fast end at ss, 1.62 V, -40 C} 1440 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -100 0 0 {name=MWPn
 L=0.15
 W=6
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 1980 -100 0 0 {name=l25 lab=inn}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l26 lab=outn}
 C {devices/lab_pin.sym} 2020 -70 0 0 {name=l27 lab=xnn}
 C {devices/lab_pin.sym} 2020 -100 0 0 {name=l28 lab=vss}
-T {W 3: pull-down switch; W 2 left the fast end at 0.84 T at ss, 1.62 V, -40 C} 2040 -150 0 0 0.2 0.2 {}
+T {W 3: pull-down switch; W 2 with 18 fF kept the fast end over 0.84 T at ss, 1.62 V, -40 C} 2040 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -100 0 0 {name=MSNn
 L=0.25
 W=24
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 2280 -100 0 0 {name=l29 lab=vbn}
 C {devices/lab_pin.sym} 2320 -130 0 0 {name=l30 lab=xnn}
 C {devices/lab_pin.sym} 2320 -70 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 2320 -100 0 0 {name=l32 lab=vss}
-T {W 24 nf 8: 4x the vbn diode, about 130 to 900 uA over the range} 2340 -150 0 0 0.2 0.2 {}
+T {W 24 nf 8: 4x the vbn diode, about 130 to 650 uA over the range} 2340 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -100 0 0 {name=MSLP
 L=0.25
 W=9
