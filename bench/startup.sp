@@ -47,6 +47,12 @@ let worst = (dev_vbn gt worst) * dev_vbn + (dev_vbn le worst) * worst
 let worst = (dev_vbp gt worst) * dev_vbp + (dev_vbp le worst) * worst
 let worst = (dev_clamp gt worst) * dev_clamp + (dev_clamp le worst) * worst
 meas tran settle when worst=0.01 fall=last
+
+* a crossing inside the averaging window means the outputs were still moving at the end
+if settle gt 1.7e-6
+  echo "Error: the bias had not settled before the averaging window"
+  quit 1
+end
 let settle_us = settle * 1e6
 echo "settle_us = $&settle_us"
 quit

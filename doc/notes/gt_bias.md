@@ -193,9 +193,22 @@ mean over 1.7 to 2 us).
 |---|---|---|
 | `signoff sim signoff/gratingtap.toml startup --corner ss_cold --at temp=-40` | ss_cold, -40 C | 1.45 |
 | `signoff sim signoff/gratingtap.toml startup --corner ff_hot --at temp=85` | ff_hot, 85 C | 1.07 |
+| `signoff sim signoff/gratingtap.toml startup --corner ss_cold --at temp=85` | ss_cold, 85 C | not settled |
+| `signoff sim signoff/gratingtap.toml startup --corner tt --at temp=-40` | tt, -40 C | not settled |
 
 A first version compared the four deviations with `>` inside `let`, which ngspice read as an
 output redirection, so only the pump current was judged. The bench now uses gt and le. One
 run takes about 14 to 16 minutes on this machine, far over the plan's CPU estimate for this bench.
 Most of it is the clamp reference switching at 400 MHz for 2 us against the whole line's
 matrix.
+
+## Pump reference still starting at 2 us
+
+At ss_cold, 85 C and at tt, -40 C the startup runs above printed 1.996 and 1.998 us, which is
+the end of the run, not a settled point. The pump current was still rising: 12.8 uA against
+14.6 uA from a DC deck at ss_cold, 85 C, and 15.2 uA against 19.2 uA at tt, -40 C. The clamp
+current, vbn and vbp had settled. The slow part is the poly reference, which is the first
+circuit's and starts from about 1 uA through MS1 and a small kick through MS3. The bench now
+fails, with no figure, when the last 1% crossing falls inside its averaging window. A stronger
+start-up for the poly reference is still open, and tt at 85 C, ss_cold at -40 C in this version
+of the bench and ff_hot at -40 C have not been run.
