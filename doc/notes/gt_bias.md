@@ -209,6 +209,7 @@ the end of the run, not a settled point. The pump current was still rising: 12.8
 14.6 uA from a DC deck at ss_cold, 85 C, and 15.2 uA against 19.2 uA at tt, -40 C. The clamp
 current, vbn and vbp had settled. The slow part is the poly reference, which is the first
 circuit's and starts from about 1 uA through MS1 and a small kick through MS3. The bench now
-fails, with no figure, when the last 1% crossing falls inside its averaging window. A stronger
-start-up for the poly reference is still open, and tt at 85 C, ss_cold at -40 C in this version
-of the bench and ff_hot at -40 C have not been run.
+fails, with no figure, when the last 1% crossing falls inside its averaging window. The 1.45 and 1.07 us
+figures came before that check was added but cross well ahead of the window. A stronger
+start-up for the poly reference is still open, and tt at 85 C and ff_hot at -40 C have not
+been run.
