@@ -82,7 +82,7 @@ that shows where it stands. Status comes from the runs named in the last column.
        and acquisition then takes over 300 cycles.
      - moderate
      - The bias mirror keeps K_dl nearly constant, and the fast end stays at 0.5 T or more at ff.
-     - Built: E0 drives tap 0 (spice/gt_line.spice) and both taps reach the PFD through identical buf_2 cells (spice/gt_dll.spice). linearity prints the DNL of bins 0 to 3 and 60 to 63, but in the CI run of commit 390af1c no linearity run settled, so no figure exists yet. Open (signoff/pending, ``peak_dnl``).0
+     - Not met yet. The second bias mirror takes the fast end to 0.464 T at ff_hot (range), and K_dl still runs from 0.04 to 1.44 T/V along the control window across corners (scratch sweeps in doc/notes/gt_bias.md), because the control device is square-law with a fixed threshold. Both lock benches run from the ends of the range at every corner; their figures are in the README. Open (C4).
    * - 11
      - A 25 MHz readout clock pairs a new start word with the old stop word.
      - moderate
@@ -125,3 +125,133 @@ that shows where it stands. Status comes from the runs named in the last column.
      - The three rows are run on the schematic of gt_line until it is drawn; the drawn line gets
        a configuration of kind analog and its extracted netlist goes into the linearity bench.
      - Open: gt_line is not drawn (signoff/pending, ``line_layout``).
+
+Review of the first circuit
+---------------------------
+
+The first circuit (CI run of commit 390af1c, schematic) was read as netlists and re-simulated a
+block at a time. Each finding below names its failing case, and the last column the run that
+shows where it stands now. Figures marked *sim* come from ``signoff sim`` runs of the named bench
+at the named corners on the schematic; the DLL figures come from the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and status
+   * - C1
+     - Pump dead zone: the steered-away legs sat hundreds of millivolts from vctrl and UP
+       reached 1.34 of 1.98 V at ff_hot, so no lead up to 40 ps moved half its charge.
+     - serious
+     - Idle legs steered into vrep, held at vctrl by the replica buffer gt_pump_buffer; the
+       switch pairs driven rail to rail from matched stages.
+     - cp_trim (*sim*, every corner at -40 and 85 C): ``min_pulse_ps`` 1 ps, a 2.5 ps lead moves
+       1.18 to 1.51 of its ideal charge. pump_buffer: phase margin 81 to 89 degrees, tracking
+       within 1.95 mV over vctrl 0.3 V to vdd - 0.35 V. Closed (rows ``smallest_charging_pulse``,
+       ``buffer_phase_margin``, ``buffer_tracking``). The gates reach the rails in 31 to 56 ps,
+       more than t_rst / 3, and vrep moves 37 to 79 mV in a window of full current
+       (doc/notes/charge-pump.md).
+   * - C2
+     - UP and DN drive paths differed by one inversion, so the zero-lead charge (10.1 fC at
+       ss_cold) was past the trim's reach.
+     - serious
+     - Both pairs are driven from upb and dnb through identical stages, with their complements
+       made in the pump.
+     - cp_trim (*sim*): zero-lead charge 0.28 to 0.97 fC and nulling lead -2.4 to -6.3 ps at code 8
+       over the three corners and both temperatures. The locked loop settles further from T than
+       this; see C13 and the README.
+   * - C3
+     - Slow-end stall: the element's PMOS current was 55 to 87% of its NMOS current and each
+       opposing string segment took about 40 uA, so the line stopped at ss_cold and at tt 85 C.
+     - serious
+     - Matched copies into the N and P diodes, a larger element, and a slow-end clamp from the
+       switched-capacitor reference gt_clamp_ref.
+     - range (*sim*, every corner at -40 and 85 C): slow end 1.234 to 1.586 T, fast end 0.464 to
+       0.780 T, both rows met. P/N current ratio 0.85 to 0.93. The element's slow-end current is 2.6
+       to 5 times a segment's current, short of 4 at ff_hot and tt. Partly open
+       (doc/notes/gt_bias.md).
+   * - C4
+     - Loop gain out of range: K_dl from 0.15 to 1.0 T/V, so beta about 0.03 at ss_cold.
+     - serious
+     - A delay close to linear in vctrl.
+     - Not done: K_dl still runs from 0.04 to 1.44 T/V (doc/notes/gt_bias.md). loop_step's figures
+       are in the README and signoff/pending. Open.
+   * - C5
+     - Tap 16 lacked its earlier string neighbour: d16 about 3.8 ps under the mean.
+     - moderate
+     - E-1 ahead of E0, joined to tap 16 by one segment a rail with ring-interval dummies.
+     - Built. Open loop at T (scratch, doc/notes/gt_line.md) d16 sits 3.4 ps (tt) and 6.4 ps
+       (ss_cold) over the mean. linearity prints ``tap16_spacing_error_ps`` only with t16 - t0
+       within 1 ps of T. Open.
+   * - C6
+     - ref_p and ref_n 58 to 142 ps apart, and E0 driven by them: about -0.6 LSB of INL at tap 1.
+     - serious
+     - E-1 gives E0 a line-shaped input; ref_p and ref_n come from matched latched stages.
+     - ref_drive (*sim*, every corner at -40 and 85 C): skew 0.45 to 6.14 ps, row ``ref_skew``
+       met. linearity prints the DNL of bins 0 to 7 and 60 to 63.
+   * - C7
+     - Figures hung on a stale typed-in lock voltage, and a loop parked in a dead zone passed
+       the settle check.
+     - serious
+     - The lock point is generated from lock runs (``make lock-point``, bench/lib/lock_point.py);
+       conversion fails with no figure beyond 10 ps of lock at the first start; linearity starts
+       25 mV off lock and fails without a pull-in of 1 LSB.
+     - Tests in tests/test_conversion.py and tests/test_linearity.py; the benches at every corner
+       in CI. Built.
+   * - C8
+     - The loop-gain fit ran past the next step and took a baseline while the loop still
+       recovered, so a loop at beta 0.05 read 0.98 and 0.024.
+     - serious
+     - Each fit stops at the next step and fits baseline, amplitude and ratio together.
+     - tests/test_loop_gain.py (beta 0.05 and 0.1 at the bench's 20-cycle spacing, both orders)
+       and tests/cases/loop_step_beta0p05.txt. Closed.
+   * - C9
+     - A file cut at a line boundary passed every post script.
+     - serious
+     - Every post script takes its deck's stop time (``--stop``) and refuses a file that ends
+       earlier.
+     - A cut case for each script in tests/cases, and cuts at 50, 70 and 72% in each script's
+       tests. Closed.
+   * - C10
+     - Bench rules: trim pins from ideal sources, range without the retiming cell, start-up on
+       one starving pair, a typed-in 1000, conversion power from partial periods.
+     - moderate
+     - Trim pins through kit buffers (bench/lib/trim_pins.spice); range through gt_enable_retime
+       with the phase loads; startup on the whole line and the pump's input diode; measured figures or none; power
+       from whole periods, energy averaged over twelve conversions.
+     - The benches as changed. Closed.
+   * - C11
+     - CI took 96 minutes on 8 cores.
+     - serious
+     - Conversion packed into 68 ns, linearity and the loop step started near lock, range on KLU
+       at a 20 ps step.
+     - The CI time is in the README. The added start-up load and the pull-in of the linearity runs
+       cost part of the saving.
+   * - C12
+     - A switched-capacitor clamp I = f C vdd widens the slow-end spread.
+     - serious
+     - gt_clamp_ref takes its voltage from a copy of the element's pull-down switch.
+     - range (*sim*): slow end 1.234 to 1.586 T over corners and temperature. At ss_cold, -40 C the
+       reference runs out of headroom and follows the supply (doc/notes/gt_clamp_ref.md).
+   * - C13
+     - At a few kilohm of buffer output resistance each code step would be 9 to 14 ps.
+     - serious
+     - The buffer holds about 1 ohm at DC and about 100 ohm at 400 MHz, with 4 pF on vrep.
+     - cp_trim (*sim*): 0.57 to 1.56 ps of lock point per code. Between DC and 400 MHz the output
+       resistance peaks at 460 to 860 ohm. Open as far as the locked loop's offset goes (README).
+   * - C14
+     - The clamp reference's ripple and its settling after ref_clk starts.
+     - serious
+     - Two poles on the reference, ripple 0.08 to 0.20% peak to peak; ref_clk runs 60 ns before
+       enable (port table); benches start the reference from .ic.
+     - startup and range (*sim*). The start-up row misses at two points, where the pump's poly
+       reference is still rising at 2 us (signoff/pending).
+   * - C15
+     - The E-1 segment is mis-phased away from lock, lowering the loop gain.
+     - moderate
+     - d16 judged only within 1 ps of T; K_dl for beta read from t16 - t0.
+     - linearity and loop_step in CI (README).

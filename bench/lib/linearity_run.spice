@@ -4,9 +4,9 @@
 .include lock_point.spice
 .param enable_at=5.4n
 
-* The loop starts 50 mV off its lock point, more than 1 LSB of delay at every corner, so that
+* The loop starts 25 mV off its lock point, more than 1 LSB of delay at every corner, so that
 * the settle check of the post script sees a pull-in and not a loop parked short of lock.
-.ic v(xdll.vctrl)={lock_vctrl+0.05}
+.ic v(xdll.vctrl)={lock_vctrl+0.025}
 * The clamp reference starts settled from .ic, which stands in for the 60 ns of ref_clk before enable.
 .ic v(xdll.xclamp.na)={clamp_na} v(xdll.xclamp.nb)={clamp_nb} v(xdll.xclamp.ng)={clamp_ng}
 
