@@ -24,3 +24,28 @@ The idle legs now steer into vrep, which a replica buffer holds at vctrl, and th
 detector drives both switch pairs to the rails at zero lead (charge-pump.md). cp_trim moves
 1.3 to 1.8 times the ideal charge for leads from 1 to 10 ps at every corner, so the pump has no
 dead zone. The DLL benches have not been rerun with the new pump.
+
+## Second attempt: the integrated loop
+
+With the new pump, buffer, bias, clamp reference and line together, the locked loop still
+answers far less than cp_trim promises (`signoff sim signoff/gratingtap.toml lock_min_delay`,
+schematic, code 8):
+
+| Corner | Result after 330 ns |
+|---|---|
+| tt | locked in 0.236 us, but at t16 - t0 = 1.0114 T (28 ps late) |
+| ss_cold | still pulling in, 0.936 to 1.008 T over the last 30 cycles |
+| ff_hot | parked at 1.0574 T with vctrl at 1.416 V |
+
+A probe run at tt (the DLL started at the lock run's vctrl, 70 ns, 5 ps step) showed the
+pulses doing what they should and vctrl not following. upb was low 93 ps a cycle and dnb
+162 ps, a net down pulse of about 69 ps that should take about 5.5 mV from the 1.25 pF filter
+at 100 uA. vctrl fell by 1.15 mV a cycle. Within each cycle vctrl dropped by 14 mV during the
+pulses and came back by 13 mV within 100 ps after them, while vrep sat 5 mV above vctrl
+between pulses. Something returns about 5 fC to vctrl after every pulse pair that cp_trim,
+with vctrl held by an ideal source at 0.9 V, does not show. At ss_cold the loop moves vctrl by
+about a tenth of the pulse charge, the other way round, so it acts as a loss of pump gain
+rather than a fixed offset. At ff_hot the loop stops with the line 143 ps slow at vctrl 1.42 V.
+
+The cause is not found yet. The rows that rest on the locked loop stay in signoff/pending.
+This is the second recorded attempt on them.
