@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 2920 -130 0 0 {name=l24 lab=topa}
 C {devices/lab_pin.sym} 2920 -70 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 2920 -100 0 0 {name=l26 lab=vss}
 T {as MS1A} 2940 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=CscA model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=CscA model=cap_mim_m3_1 W=3.43 L=3.43 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 120 0 0 {name=l27 lab=topa}
 C {devices/lab_pin.sym} 200 180 0 0 {name=l28 lab=vss}
-T {3.5 x 3.5 each: I = f (CscA + CscB) V(na), 19 uA at tt; MIM, like the tap load CLp} 230 100 0 0 0.2 0.2 {}
+T {3.43 x 3.43 each: I = f (CscA + CscB) V(na), about 18.4 uA at tt, set to keep the slow end at 1.2 T or more at tt, 85 C; MIM, like the tap load CLp} 230 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MS1B
 L=0.15
 W=2
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 820 120 0 0 {name=l34 lab=topb}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l36 lab=vss}
 T {as MS1A} 840 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 150 0 0 {name=CscB model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 150 0 0 {name=CscB model=cap_mim_m3_1 W=3.43 L=3.43 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 120 0 0 {name=l37 lab=topb}
 C {devices/lab_pin.sym} 1100 180 0 0 {name=l38 lab=vss}
 T {as CscA} 1130 100 0 0 0.2 0.2 {}

@@ -13,12 +13,22 @@ is a closed ring of 64 nodes whose phases are j LSB: the two rails interlock thr
 Sense inverters regenerate the 64 nodes, two banks of sky130_fd_sc_hd__dfxtp_1 sample them
 on start and on stop, and the decoder subtracts the two phase codes modulo 64.
 
+A copy of the element, E-1, drives E0 from the matched pair ref_p and ref_n, so that tap 0 gets a
+line-shaped edge, and its output joins tap 16 through one more string segment a rail, so that
+tap 16 sees the loads of tap 0. The loop is a tri-state phase detector on tap 0 and tap 16, a
+charge pump whose idle legs are held at vctrl by a replica buffer, a MIM filter and a bias
+mirror. The mirror's slow end is clamped by a switched-capacitor reference clocked by ref_clk.
+
 ```
- ref_clk -> enable retime (falling edge) -> E0 -> tap0 -> E1 ... E16 -> tap16 -> E17 (dummy)
+ ref_clk -> enable retime (falling edge) -> ref_p/ref_n (matched) -> E-1 -> E0 -> tap0 -> E1 ... E16 -> tap16 -> E17
+   E-1 output -> one string segment a rail -> tap16
    taps 0..15 -> rising string (64 R, ring) -> 64 sense inverters -> ph[63:0]
               -> falling string (64 R, ring) -> 64 dummy sense inverters
    tap0 -> buf -> PFD ref      tap16 -> buf -> PFD fb
- PFD -> charge pump (trim[3:0]) -> loop filter (MIM) -> vctrl -> bias mirror -> vbp, vbn -> E0..E17
+ PFD -> charge pump (trim[3:0], idle legs on vrep) -> loop filter (MIM) -> vctrl
+        replica buffer holds vrep at vctrl
+ ref_clk -> clamp reference (switched capacitor) -> iclamp
+ vctrl, iclamp -> bias mirror -> vbp, vbn -> E-1..E17
  ph -> start bank (64 dfxtp + dummy dfrtp) -> start word -+
  ph -> stop bank  (64 dfxtp + toggle dfrtp) -> stop word -+-> decoder -> code[5:0], error
 ```
@@ -89,12 +99,18 @@ make check
 `signoff` comes with the machine and is not part of this repository. `.ci/run` installs make
 and pytest, prints `signoff/pending`, and calls `make check`.
 
+Three targets run outside CI. `make lock-point` reruns lock_min_delay at the three corners and
+regenerates bench/lib/lock_point.spice, the loop state from which the conversion, linearity and
+loop-step benches start; it must be rerun after any change to the line or the loop.
+`make crossed` runs the block benches at the crossed corners of bench/crossed_corners.toml, and
+`make powerup-lock` runs a lock from a supply ramp with enable raised as the pin table allows.
+
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| ref_clk | in | 400 MHz reference |
+| ref_clk | in | 400 MHz reference. It must run for at least 60 ns before enable rises, so that the slow-end clamp has settled |
 | enable | in | starts the DLL. It must stay low until 2 us after the supply reaches 1.62 V, and low for at least 4 periods before each start |
 | trim0 to trim3 | in | charge-pump up/down ratio, -16% + 2% x code, static |
 | start, stop | in | rising edges sample the phases |
@@ -133,7 +149,7 @@ with `quit`, which leaves about 75 (an estimate from the times above, not yet me
 | spice/ | hand-written levels: gt_line, gt_dll, gt_bank, the decoder's cosimulation wrapper, gratingtap |
 | rtl/ | the decoder core in SystemVerilog |
 | bench/ | ngspice testbenches, one a row group, with shared parts in bench/lib |
-| model/ | measurement scripts that the benches run afterwards (DNL/INL extractor, lock detector, loop gain, conversion reading) |
+| measure/ | measurement scripts that the benches run afterwards (DNL/INL extractor, lock detector, loop gain, conversion reading) |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest tests of the measurement scripts and the decoder |
+| tests/ | pytest tests of the measurement scripts and the decoder, with self-made runs in tests/cases |
 | doc/ | the design review and design notes |

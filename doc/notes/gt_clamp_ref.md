@@ -2,7 +2,7 @@
 
 The clamp reference gives the bias mirror a unit current that follows what sets a starved
 element's delay, C V_trip / I, so that the slow end of the line stays at a similar number of
-periods of ref_clk from corner to corner. Two MIM capacitors (CscA and CscB, 3.5 x 3.5 um
+periods of ref_clk from corner to corner. Two MIM capacitors (CscA and CscB, 3.43 x 3.43 um
 each) take turns: each one is charged to V(na) for one half of ref_clk and emptied to vss for
 the other half, so together they draw I = f (CscA + CscB) V(na) from na. MR1 is a copy of the
 element's pull-down switch (W 2, L 0.15), and the loop of MR1, the follower MR2 and the
@@ -55,3 +55,12 @@ process, and raise enable 80 ns after ref_clk starts:
 From these the output is within 2.2% of its settled value 80 ns later at every corner and
 temperature above, and within 5.8% after 60 ns (ss_cold at 85 C is the slowest). A bench that
 raises enable 60 ns after ref_clk therefore sees the clamp a few percent off.
+
+## Slow end at tt, 85 C
+
+With E-1 and its segment to tap 16 in the line, `signoff sim signoff/gratingtap.toml range
+--corner tt,ss_cold,ff_hot` (schematic) gave a slow end of 1.1986 T at tt, 85 C, under the
+1.2 T limit, with CscA and CscB at 3.5 x 3.5 um. The segment is mis-phased away from lock and
+loads the line at the slow end. Both capacitors are now 3.43 x 3.43 um, about 3.5% less
+current, which lengthens the slow end by about as much at every corner. The current and ripple
+table above was taken at 3.5 um.
