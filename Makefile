@@ -44,9 +44,10 @@ check: build test signoff
 sim-%: build
 	signoff sim $(CONFIG) $* --corner $(CORNER) -j 1
 
-# Lock state for the benches that begin in lock, from lock runs at the three corners
+# Lock state for the benches that begin in lock, from lock runs at the three corners.
+# signoff sim exits non-zero on a missed row; lock_point.py judges each run itself.
 lock-point: build
-	signoff sim $(CONFIG) lock_min_delay -j 3 --out build/lock_point
+	-signoff sim $(CONFIG) lock_min_delay -j 3 --out build/lock_point
 	$(PYTHON) bench/lib/lock_point.py build/lock_point > bench/lib/lock_point.spice.new
 	mv bench/lib/lock_point.spice.new bench/lib/lock_point.spice
 
