@@ -47,5 +47,25 @@ with vctrl held by an ideal source at 0.9 V, does not show. At ss_cold the loop 
 about a tenth of the pulse charge, the other way round, so it acts as a loss of pump gain
 rather than a fixed offset. At ff_hot the loop stops with the line 143 ps slow at vctrl 1.42 V.
 
-The cause is not found yet. The rows that rest on the locked loop stay in signoff/pending.
-This is the second recorded attempt on them.
+The rows that rest on the locked loop stay in signoff/pending. This is the second recorded
+attempt on them.
+
+## Third attempt, not yet in the design
+
+Scratch runs of the pump under a steady 400 MHz train at code 8 (tt, vctrl held) found the
+cause of the tt offset in the dummy timing of the switch pairs. Both local complement
+inverters were 2/1, but the down one drives a 16 um dummy and the up one an 8 um dummy, so dnn
+rose in about 100 ps against about 60 ps for upn, and a down pulse moved less charge than an up
+pulse of the same width (about 65 uA in place of 100 uA over the extra 61 ps of a 60 ps lag).
+The train's null lead was -9.4 ps at vctrl 0.9 V and -21.7 ps at 1.08 V, and vrep sat 4 to 6 mV
+above vctrl, which cp_trim's single events never show. The current into vctrl from the buffer's
+input and the bias together was under 0.21 fC a cycle, and the two tap buffers differed by
+about 1 ps.
+
+With the up-side inverter at 0.84/0.42, lock_min_delay at tt settled at 1.00274 T (6.9 ps,
+within the trim's reach) in 0.226 us, and cp_trim's rows stayed met at every corner. The same
+runs show the pump's gain collapsing at high vctrl (30 ps of lag moves -5 to 37 uA at 1.3 V)
+and train null leads of -20 ps (ss_cold) and +18 ps (ff_hot) at 1.1 V and 85 C, so ss_cold and
+ff_hot need a change to the switch pairs as well. The smaller inverter is not in this design
+yet, because the lock point and every DLL bench have to be rerun with it, and cp_trim should
+measure the train at the lock vctrl of each corner so that it catches this class of error.
