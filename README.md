@@ -36,45 +36,50 @@ mirror. The mirror's slow end is clamped by a switched-capacitor reference clock
 ## Results
 
 Every figure below comes from the schematics (xschem leaf cells and the hand-written SPICE
-levels, with estimated wire loads), simulated by `signoff run` in the CI run of commit 390af1c
-at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors
-high) and ff_hot (ff, 1.98 V, 85 C, low). Block rows are also run at -40 and 85 C at each corner.
-Nothing is drawn yet, so no figure comes from an extracted layout. The worst value over the
-corners is given, with its corner.
+levels, with estimated wire loads), simulated by `signoff run` in the CI run of commit 4b8b03d
+on a clean clone, at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
+and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Block rows are also run at -40 and
+85 C at each corner. Nothing is drawn yet, so no figure comes from an extracted layout. Every
+bench runs at trim code 8, because the trim table is not built yet, so the linearity and
+conversion figures are untrimmed. The run ended `SIGNOFF OPEN`: every row that failed is in
+`signoff/pending`.
 
-| Row | Limit | Worst figure | Status |
+| Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | 64 LSB (tt, a reading with error raised) | missed (1) |
-| Reading error, whole circuit | 2.5 LSB | 64 LSB (tt, ss_cold); 3.72 LSB at ff_hot | missed (1) |
-| Power at 10 MS/s | 10 mW | 4.78 mW (tt) | met |
-| Lock time from the minimum-delay end | 0.75 us | 0.080 us (tt) | met |
-| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.894 T (ff_hot), 1.069 T (ss_cold) | missed |
-| Lock time from the maximum-delay end | 0.75 us | 0.133 us (tt) | met, but at a wrong delay |
-| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 2.01 T (tt) | missed |
-| Line delay, fast end of the range | under 0.85 T | 0.43 to 0.58 T at tt -40 C and ff_hot; no figure where the slow end stalls | missed |
-| Line delay, slow end of the range | 1.2 to 1.8 T | no edge at ss_cold and tt 85 C; 1.21 to 1.45 T elsewhere | missed |
-| Trim ratio at code 0 | -17 to -15% | -15.27% (ff_hot, 85 C) | met |
-| Trim ratio at code 15 | 13 to 15% | 13.24% (ss_cold, 85 C) | met |
-| Trim step, least and greatest | 1.5%, 2.5% | 1.956%, 1.994% | met |
-| Loop gain in lock | 0.05 to 0.5 | -0.05 (tt, early step) | missed |
-| Bias start-up, settled within 1% | 2 us | 1.07 us (ff_hot) | met |
-| Static phase error, peak DNL, peak INL | 10 ps, 0.35, 0.6 LSB | no figure: the loop did not settle | missed |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | no figure: the loop did not settle | missed |
-| Reset overlap t_rst (project row) | 150 ps | 141 ps (ss_cold, 85 C) | met |
-| Smallest charging pulse (project row) | 5 ps | none up to 40 ps | missed |
+| Reading error, whole circuit, typical | 2.5 LSB | none: the tt run started 10.07 ps from lock, and the post script refuses a start more than 10 ps away | missed |
+| Reading error, whole circuit | 2.5 LSB | none: ss_cold and ff_hot started 23.5 ps from lock | missed |
+| Power at 10 MS/s | 10 mW | none, from the refused conversion run | missed |
+| Lock time from the minimum-delay end | 0.75 us | 0.231 us at tt; no lock at ss_cold (still pulling in) or ff_hot | missed |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 1.0553 T (ff_hot), 1.0102 T (tt), ss_cold not settled | missed |
+| Lock time from the maximum-delay end | 0.75 us | no lock at any corner (tt 19 of 20 settled cycles) | missed |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 8.0553 T (ff_hot, edges lost), 1.5952 T (ss_cold) | missed |
+| Line delay, fast end of the range | under 0.85 T | 0.470 to 0.782 T | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | 1.227 to 1.608 T | met |
+| Trim ratio at code 0 | -17 to -15% | -16.08 to -15.39% | met |
+| Trim ratio at code 15 | 13 to 15% | 13.13 to 14.25% | met |
+| Trim step, least and greatest | 1.5%, 2.5% | 1.931%, 1.987% | met |
+| Loop gain in lock | 0.05 to 0.5 | 0.0001 (ff_hot, parked), 0.214 and 0.365 (ss_cold), no fit at tt | missed |
+| Bias start-up, settled within 1% | 2 us | not settled at ss_cold 85 C and tt; 1.07 to 1.45 us elsewhere | missed |
+| Static phase error | 10 ps | 38.9 ps (ss_cold); tt and ff_hot not settled | missed |
+| Peak DNL, peak INL | 0.35, 0.6 LSB | 0.338, 0.568 LSB at ss_cold, 38.9 ps from T; tt and ff_hot not settled | missed |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 7 of 10 samples not settled; 1.19 to 2.22 LSB in the other three | missed |
+| Reset overlap t_rst (project row) | 150 ps | 72 to 142 ps | met |
+| Smallest charging pulse (project row) | 5 ps | 1 ps | met |
+| ref_p/ref_n skew (project row) | 10 ps | 1.8 to 6.9 ps | met |
+| Replica buffer phase margin (project row) | 60 deg | 81.0 to 89.4 deg | met |
+| Replica buffer tracking over the control window (project row) | 3 mV | 0.20 to 1.95 mV | met |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
 
-(1) signoff voided the conversion runs of that CI run for a cosimulation warning that came
-from a second, unwanted transient of the deck; the figures are those of model/conversion.py on
-the run's own conversions.txt, and the power figure is from the first transient. The deck now
-ends with `quit`.
-
-The misses have two causes, both written up in doc/notes: the charge pump has a dead zone for
-small phase errors, so the loop stops short of lock and never settles to the 0.2 ps that the
-linearity runs ask for, and the slow-end clamp current of the bias mirror is too small for the
-line at ss_cold and at 85 C, so the line stalls there. Every miss is listed in
-`signoff/pending` with its figure.
+The pump, phase detector and bias now work as blocks, and the line reaches both ends of its
+range at every corner. The locked loop is what still fails. In a probe run at tt the pump moved
+vctrl by about a fifth of what its pulses should move, and the loop settles 26 ps late there.
+From the minimum-delay end it is still pulling in after 330 ns at ss_cold, and at ff_hot it
+stops at 1.055 T. Scratch runs traced the tt offset to the timing of the pump's dummy legs
+(doc/notes/dll-small-pulse-gain.md). The conversion bench also starts too
+soon after enable, while the line's bias is still moving. The power figure waits for a
+conversion run that starts locked; the decoder runs in the cosimulation and its supply current
+is not counted in it.
 
 ## Running it
 
@@ -123,23 +128,25 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit 390af1c on 8 cores, one ngspice thread a run, from each run's
+Measured in the CI run of commit 4b8b03d on 8 cores, one ngspice thread a run, from each run's
 deck to its last output.
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| conversion | 3 | 46 to 55 | 152 |
-| lock_min_delay, lock_max_delay | 6 | 18 to 24 | 123 |
-| linearity | 3 | 9 to 11 | 30 |
-| linearity_untrimmed | 10 | 9 to 11 | 99 |
-| loop_step | 3 | 15 to 16 | 47 |
-| range | 6 | 5 to 7 | 35 |
-| cp_trim | 6 | 2 to 3 | 15 |
-| startup | 6 | under 0.1 | under 1 |
+| conversion | 3 | 22 to 27 | 75 |
+| lock_min_delay, lock_max_delay | 6 | 13 to 18 | 91 |
+| linearity | 3 | 7 to 8 | 23 |
+| linearity_untrimmed | 10 | 7 to 9 | 82 |
+| loop_step | 3 | 8 to 9 | 26 |
+| startup | 6 | 13 to 15 | 84 |
+| range | 6 | 5 to 7 | 32 |
+| ref_drive | 6 | 2 to 3 | 15 |
+| cp_trim | 6 | 2 | 12 |
+| pump_buffer | 6 | 1 to 2 | 7 |
 
-That is about 500 CPU-minutes. In that run each conversion deck ran its transient a second
-time after its control block, which kept `signoff run` going for 96 minutes (98 for the whole `.ci/run`); the deck now ends
-with `quit`, which leaves about 75 (an estimate from the times above, not yet measured) minutes of wall time for the whole CI run.
+That is about 450 CPU-minutes. `signoff run` took 3431 s of spec simulation, and the whole
+`.ci/run` 3475 s (58 minutes), against the 50 minutes aimed at. The start-up bench, which now
+carries the whole line and runs the clamp reference's clock for 2 us, costs 84 of them.
 
 ## Layout of the repository
 
