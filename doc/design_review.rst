@@ -22,14 +22,14 @@ that shows where it stands. Status comes from the runs named in the last column.
      - serious
      - E0, identical to the line's elements and on the same bias, drives tap 0. The PFD takes
        tap 0 and tap 16 through identical buffers.
-     - Built: E0 drives tap 0 (spice/gt_line.spice) and both taps reach the PFD through identical buf_2 cells (spice/gt_dll.spice). linearity prints the DNL of bins 0 to 3 and 60 to 63, but in the CI run of commit 390af1c no linearity run settled, so no figure exists yet. Open (signoff/pending, ``peak_dnl``).
+     - Built: E-1 now drives E0 and both taps reach the PFD through identical buf_2 cells. linearity prints the DNL of bins 0 to 7 and 60 to 63. In the CI run of commit 4b8b03d only ss_cold settled, 38.9 ps from T: bins 0 to 7 read 0.22, -0.10, -0.09, 0.00, 0.19, -0.09, -0.08 and 0.01 LSB, bins 60 to 63 -0.25, -0.34, -0.18 and -0.11 LSB, peak 0.338. Open (signoff/pending, ``peak_dnl``).
    * - 2
      - Enable synchronised on ref_clk's rising edge lets the PFD swallow the wrong reference
        edge, and from the maximum-delay end the line then sits at the clamp.
      - serious
      - Enable is retimed on ref_clk's falling edge and held low at least four periods. The PFD
        compares tap 0 with tap 16, so it only sees launched edges.
-     - Built: gt_enable_retime shifts enable on falling edges. lock_max_delay raises enable at the worst phase of ref_clk and lock_min_delay in the middle of its low phase. In the CI run of commit 390af1c lock_min_delay locked at tt (1.012 T) but lock_max_delay read 2.01 T at tt: the slow-end clamp stalls the line and the first pairing is lost. Open (signoff/pending, ``period_from_max_delay``).
+     - Built: gt_enable_retime shifts enable on falling edges. lock_max_delay raises enable at the worst phase of ref_clk and lock_min_delay in the middle of its low phase. In the CI run of commit 4b8b03d lock_min_delay locked at tt (1.0102 T) but lock_max_delay did not lock at any corner: tt had 19 of the 20 settled cycles needed, ss_cold parked at the slow end and ff_hot lost edges after enable (8.06 T counted edge for edge). Open (signoff/pending, ``period_from_max_delay``).
    * - 3
      - A loop-filter reset clears any .ic, and a start with enable already high leaves the PFD
        in an unknown state.
@@ -44,14 +44,14 @@ that shows where it stands. Status comes from the runs named in the last column.
      - serious
      - Three corners, block rows swept over temperature, bank loads modelled by the D-input
        stage in DLL benches, ``minutes`` set where needed.
-     - Three corners, temperature sweeps only on the block rows, D-input loads in the DLL benches, KLU and a maximum step chosen for each figure (doc/notes/bench-run-time.md). The CI run of commit 390af1c took 98 minutes on 8 cores, of which the conversion decks' unwanted second transient cost about 20 (removed since); each bench's time is in the README.
+     - Three corners, temperature sweeps only on the block rows, D-input loads in the DLL benches, KLU and a maximum step chosen for each figure (doc/notes/bench-run-time.md). The CI run of commit 4b8b03d took 58 minutes (3475 s) on 8 cores, about 450 CPU-minutes; each bench's time is in the README.
    * - 5
      - The reset overlap t_rst scales like a reset path (about 345 ps at ss_cold for 150 ps at
        tt), and ratio drift alone then breaks the 10 ps static phase error.
      - serious
      - t_rst at or under 150 ps at ss_cold with no dead zone at ff_hot; ratio drift held to
        2% over supply and temperature.
-     - cp_trim prints t_rst at every corner and both temperature ends as the project row ``reset_overlap``: 131 and 141 ps at ss_cold, 87 to 101 ps at tt and 61 to 74 ps at ff_hot (CI run of commit 390af1c), so the 150 ps bound is met. The code-8 ratio stays within 0.8% of zero over corners and temperature. The smallest charging pulse (project row ``smallest_charging_pulse``) is not met: no lead up to 40 ps moves its charge. Open.
+     - cp_trim prints t_rst and the smallest charging pulse at every corner and both temperature ends as project rows: t_rst 72 to 142 ps and the smallest pulse 1 ps in the CI run of commit 4b8b03d, both met. Closed for the pump; the static phase error in the locked loop is open (C2).
    * - 6
      - The stop bank's toggle flop loads one clock leaf, making that leaf's bits 12 to 20 ps late
        at ss_cold.
@@ -63,7 +63,7 @@ that shows where it stands. Status comes from the runs named in the last column.
      - After trim the static phase error is d16 - T/16, and tap 16 had only a static dummy load.
      - serious
      - E17, an identical dummy element, gives tap 16 a live neighbour through one string segment.
-     - Built: E17 and one string segment to it. linearity prints t16 - t15 against the mean spacing, but no linearity run settled in the CI run of commit 390af1c. Open.
+     - Built: E17, and since then E-1 with one segment a rail to tap 16 (C5). linearity prints t16 - t15 against the mean spacing only with t16 - t0 within 1 ps of T, which no run reached in the CI run of commit 4b8b03d. Open.
    * - 8
      - The single-shot budget misses at 8 ps per edge, and at a fixed 2.4 ns interval.
      - serious
@@ -76,7 +76,7 @@ that shows where it stands. Status comes from the runs named in the last column.
      - moderate
      - Loop gain in lock held between 0.05 and 0.5. The linearity post script fails unless
        t16 - t0 moves less than 0.2 ps over the last 20 cycles.
-     - The linearity post script fails a run whose t16 - t0 moves 0.2 ps or more over its last 20 cycles, and in the CI run of commit 390af1c it failed all three corners (0.38, 0.82 and 6.5 ps), which is the check doing its job. loop_step measured 0.25 and -0.05 at tt. Open (signoff/pending, ``loop_stability``).
+     - The linearity post script fails a run whose t16 - t0 moves 0.2 ps or more over its last 20 cycles, and now also one with no pull-in of 1 LSB. In the CI run of commit 4b8b03d it failed tt and ff_hot (0.36 and 0.27 ps) and passed ss_cold, settled 38.9 ps from T. loop_step read 0.214 and 0.365 at ss_cold, 0.0001 at ff_hot and gave no fit at tt. Open (signoff/pending, ``loop_stability``).
    * - 10
      - A linear starving current makes the delay gain at the fast end a tenth of that at lock,
        and acquisition then takes over 300 cycles.
@@ -117,7 +117,7 @@ that shows where it stands. Status comes from the runs named in the last column.
      - Tap 16 lacks the earlier string neighbour of a ring tap, so E16 could be about 50 ps late.
      - serious
      - E17 gives tap 16 a live later neighbour. No element ahead of E0 was added.
-     - Still open: d16 - T/16 is printed by linearity, which did not settle in the CI run of commit 390af1c (signoff/pending, ``static_phase_error``).
+     - Built: E-1 gives tap 16 its earlier neighbour (C5). d16 is printed by linearity only within 1 ps of T, which no run reached in the CI run of commit 4b8b03d (signoff/pending, ``static_phase_error``).
    * - R4
      - Static phase error, peak DNL and peak INL can pass on the schematic while the drawn line
        adds 0.1 LSB.
