@@ -34,12 +34,12 @@ crossing.
 
 ## What failed
 
-- The slow end is 1.170 T at ss, 1.98 V, 85 C, under the 1.2 T limit. The clamp reference's
-  current grows with the supply there while the element's trip point does not.
+- The slow end is 1.170 T at ss, 1.98 V, 85 C, under the 1.2 T limit. Not analysed yet: a likely
+  cause is the clamp reference's current rising with the supply faster than the line's delay falls.
 - The slow end is 2.671 T at ss with low passives, 1.62 V, -40 C, past the 1.8 T limit and past
-  two periods, so a loop starting from the slow end there could lock to 2 T. The low MIM
-  capacitance shrinks the clamp reference's packets while the element's load is mostly gate
-  capacitance, so the clamp no longer tracks the line.
+  two periods, so a loop starting from the slow end there could lock to 2 T. Not analysed yet: a likely
+  cause is that low MIM capacitance shrinks the clamp reference's packets while the element's
+  load, mostly gate capacitance, stays slow.
 - The up/down ratio at code 15 is 12.76% and 12.35% at ss with low passives, under the 13%
   limit.
 
