@@ -81,6 +81,10 @@ soon after enable, while the line's bias is still moving. The power figure waits
 conversion run that starts locked; the decoder runs in the cosimulation and its supply current
 is not counted in it.
 
+The block benches range and cp_trim were also run at the crossed corners (doc/crossed_corners.md).
+The slow end misses there at ss, 1.98 V, 85 C (1.170 T) and at ss with low passives, -40 C
+(2.671 T), and code 15 reaches only 12.35 to 12.76% at ss with low passives.
+
 ## Running it
 
 The project needs ngspice, xschem, Icarus Verilog and the SKY130 PDK under `PDK_ROOT`, and
