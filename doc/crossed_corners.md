@@ -44,3 +44,9 @@ crossing.
   limit.
 
 None of these is mended yet. They are listed in signoff/pending under crossed_corners.
+
+## Lock from power-up
+
+`make powerup-lock` runs bench/powerup_lock.sp at tt: a 1 us supply ramp, ref_clk from the
+start, enable 2 us after the supply passes 1.62 V, and the lock detector on the following
+0.9 us or more. It has not been run on this design (signoff/pending, ``powerup_lock``).
