@@ -614,7 +614,7 @@ C {devices/lab_pin.sym} 2040 1500 2 0 {name=l132 lab=trimb3}
 T {trim complement, static} 1940 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M39
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -630,10 +630,10 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l133 lab=upb}
 C {devices/lab_pin.sym} 20 1830 2 0 {name=l134 lab=upn}
 C {devices/lab_pin.sym} 20 1770 2 0 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 20 1800 2 0 {name=l136 lab=vdd}
-T {local complement of upb: at 2/1 the zero-lead charge drifted least over temperature} -60 1850 0 0 0.15 0.15 {}
+T {local complement of upb, half of M41/M42 because it drives half the dummy gate, so both dummies turn off at the same rate} -60 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M40
 L=0.15
-W=1
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -668,7 +668,7 @@ C {devices/lab_pin.sym} 780 1800 0 0 {name=l141 lab=dnb}
 C {devices/lab_pin.sym} 820 1830 2 0 {name=l142 lab=dnn}
 C {devices/lab_pin.sym} 820 1770 2 0 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 820 1800 2 0 {name=l144 lab=vdd}
-T {local complement of dnb, as M39} 740 1850 0 0 0.15 0.15 {}
+T {local complement of dnb: at 2/1 the zero-lead charge drifted least over temperature} 740 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M42
 L=0.15
 W=1
