@@ -1,16 +1,19 @@
 * Charge pump up/down ratio over the 16 trim codes, reset overlap, small-lead charge and lock-point step
 
-.param b0=0 b1=0 b2=0 b3=1 early=1 events=0 late=0 vc=0.9 top=0
+.param b0=0 b1=0 b2=0 b3=1 early=1 events=0 late=0 vc=0.9 top=0 train=0 lag=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * Three stimulus patterns in series, one or two enabled per run
 Vref_w ref_w 0 PWL(0n 0 2n 0 2.05n {vdd*early} 2.55n {vdd*early} 2.6n 0 5.6n 0 5.65n {vdd*early} 6.15n {vdd*early} 6.2n 0 7n 0 7.05n {vdd*early} 7.55n {vdd*early} 7.6n 0)
 Vref_e ref_e ref_w PWL(0n 0 2n 0 2.05n {vdd*events} 2.55n {vdd*events} 2.6n 0 4.5n 0 4.55n {vdd*events} 5.05n {vdd*events} 5.1n 0 7n 0 7.05n {vdd*events} 7.55n {vdd*events} 7.6n 0 9.5n 0 9.55n {vdd*events} 10.05n {vdd*events} 10.1n 0 12n 0 12.05n {vdd*events} 12.55n {vdd*events} 12.6n 0 14.5n 0 14.55n {vdd*events} 15.05n {vdd*events} 15.1n 0 17n 0 17.05n {vdd*events} 17.55n {vdd*events} 17.6n 0 19.5n 0 19.55n {vdd*events} 20.05n {vdd*events} 20.1n 0 22n 0 22.05n {vdd*events} 22.55n {vdd*events} 22.6n 0 24.5n 0 24.55n {vdd*events} 25.05n {vdd*events} 25.1n 0 27n 0 27.05n {vdd*events} 27.55n {vdd*events} 27.6n 0)
-Vref_l ref_src ref_e PWL(0n 0 32.6n 0 32.65n {vdd*late} 33.15n {vdd*late} 33.2n 0 34n 0 34.05n {vdd*late} 34.55n {vdd*late} 34.6n 0)
+Vref_l ref_l ref_e PWL(0n 0 32.6n 0 32.65n {vdd*late} 33.15n {vdd*late} 33.2n 0 34n 0 34.05n {vdd*late} 34.55n {vdd*late} 34.6n 0)
 Vfb_w fb_w 0 PWL(0n 0 3n 0 3.05n {vdd*early} 3.55n {vdd*early} 3.6n 0 10n 0 10.05n {vdd*early} 10.55n {vdd*early} 10.6n 0)
 Vfb_e fb_e fb_w PWL(0n 0 4.5n 0 4.55n {vdd*events} 5.05n {vdd*events} 5.1n 0 7n 0 7.05n {vdd*events} 7.55n {vdd*events} 7.6n 0 9.495n 0 9.545n {vdd*events} 10.045n {vdd*events} 10.095n 0 12.005n 0 12.055n {vdd*events} 12.555n {vdd*events} 12.605n 0 14.499n 0 14.549n {vdd*events} 15.049n {vdd*events} 15.099n 0 17.001n 0 17.051n {vdd*events} 17.551n {vdd*events} 17.601n 0 19.4975n 0 19.5475n {vdd*events} 20.0475n {vdd*events} 20.0975n 0 22.0025n 0 22.0525n {vdd*events} 22.5525n {vdd*events} 22.6025n 0 24.49n 0 24.54n {vdd*events} 25.04n {vdd*events} 25.09n 0 27.01n 0 27.06n {vdd*events} 27.56n {vdd*events} 27.61n 0)
-Vfb_l fb_src fb_e PWL(0n 0 30n 0 30.05n {vdd*late} 30.55n {vdd*late} 30.6n 0 37n 0 37.05n {vdd*late} 37.55n {vdd*late} 37.6n 0)
+Vfb_l fb_l fb_e PWL(0n 0 30n 0 30.05n {vdd*late} 30.55n {vdd*late} 30.6n 0 37n 0 37.05n {vdd*late} 37.55n {vdd*late} 37.6n 0)
+* A steady 400 MHz train, as in the locked DLL, with fb late by lag
+Vref_t ref_src ref_l PULSE(0 {vdd*train} 2n 50p 50p 1.2n 2.5n)
+Vfb_t fb_src fb_l PULSE(0 {vdd*train} {2n + lag} 50p 50p 1.2n 2.5n)
 Ven en_src 0 PWL(0 0 1n 0 1.05n {vdd})
 Vtrim0 trim0_src 0 {vdd*b0}
 Vtrim1 trim1_src 0 {vdd*b1}
@@ -343,6 +346,126 @@ meas tran idn_high avg i(vctrl) from=8.5n to=9.9n
 let down_at_vdd = -1e6 * idn_high
 set down_at_vdd = "$&down_at_vdd"
 
+* Code 8 under a steady train at three control voltages across the lock range.
+* The buffer settles to a few millivolts of dynamic error only after several cycles, and the
+* switch charge depends on vctrl, so the single events at 0.9 V alone miss part of the lock offset.
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
+alterparam vc=0.9
+alterparam top=0
+alterparam train=1
+alterparam lag=0
+reset
+tran 1p 21.5n 0 1.7p
+meas tran qz_0v9 integ i(vctrl) from=19n to=21.5n
+let train_error = v(vrep) - v(vctrl)
+meas tran verr_0v9 avg train_error from=19n to=21.5n
+let verr_mv_0v9 = 1e3 * verr_0v9
+set verr_0v9 = "$&verr_mv_0v9"
+set qz_0v9 = "$&qz_0v9"
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
+alterparam vc=0.9
+alterparam top=0
+alterparam train=1
+alterparam lag=30p
+reset
+tran 1p 21.5n 0 1.7p
+meas tran ql_0v9 integ i(vctrl) from=19n to=21.5n
+let train_gain_0v9 = 1e6 * ($qz_0v9 - ql_0v9) / 30e-12
+set train_gain_0v9 = "$&train_gain_0v9"
+let train_null_0v9 = -30 * $qz_0v9 / ($qz_0v9 - ql_0v9)
+set train_null_0v9 = "$&train_null_0v9"
+
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
+alterparam vc=1.1
+alterparam top=0
+alterparam train=1
+alterparam lag=0
+reset
+tran 1p 21.5n 0 1.7p
+meas tran qz_1v1 integ i(vctrl) from=19n to=21.5n
+let train_error = v(vrep) - v(vctrl)
+meas tran verr_1v1 avg train_error from=19n to=21.5n
+let verr_mv_1v1 = 1e3 * verr_1v1
+set verr_1v1 = "$&verr_mv_1v1"
+set qz_1v1 = "$&qz_1v1"
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
+alterparam vc=1.1
+alterparam top=0
+alterparam train=1
+alterparam lag=30p
+reset
+tran 1p 21.5n 0 1.7p
+meas tran ql_1v1 integ i(vctrl) from=19n to=21.5n
+let train_gain_1v1 = 1e6 * ($qz_1v1 - ql_1v1) / 30e-12
+set train_gain_1v1 = "$&train_gain_1v1"
+let train_null_1v1 = -30 * $qz_1v1 / ($qz_1v1 - ql_1v1)
+set train_null_1v1 = "$&train_null_1v1"
+
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
+alterparam vc=1.3
+alterparam top=0
+alterparam train=1
+alterparam lag=0
+reset
+tran 1p 21.5n 0 1.7p
+meas tran qz_1v3 integ i(vctrl) from=19n to=21.5n
+let train_error = v(vrep) - v(vctrl)
+meas tran verr_1v3 avg train_error from=19n to=21.5n
+let verr_mv_1v3 = 1e3 * verr_1v3
+set verr_1v3 = "$&verr_mv_1v3"
+set qz_1v3 = "$&qz_1v3"
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
+alterparam vc=1.3
+alterparam top=0
+alterparam train=1
+alterparam lag=30p
+reset
+tran 1p 21.5n 0 1.7p
+meas tran ql_1v3 integ i(vctrl) from=19n to=21.5n
+let train_gain_1v3 = 1e6 * ($qz_1v3 - ql_1v3) / 30e-12
+set train_gain_1v3 = "$&train_gain_1v3"
+let train_null_1v3 = -30 * $qz_1v3 / ($qz_1v3 - ql_1v3)
+set train_null_1v3 = "$&train_null_1v3"
+
+alterparam train=0
+alterparam lag=0
+
 * Code 8: every event, then the late windows in the same run
 alterparam b0=0
 alterparam b1=0
@@ -484,6 +607,22 @@ echo "up_drift_pct = $&up_drift"
 echo "down_drift_pct = $&down_drift"
 echo "up_at_0v_ua = $up_at_0v"
 echo "down_at_vdd_ua = $down_at_vdd"
+* A null lead is printed only where 30 ps of lag moves at least 25 uA x 30 ps, since a flat slope gives no null.
+echo "train_gain_0v9_ua = $train_gain_0v9"
+echo "train_gain_1v1_ua = $train_gain_1v1"
+echo "train_gain_1v3_ua = $train_gain_1v3"
+if $train_gain_0v9 >= 25
+  echo "null_lead_train_0v9_ps = $train_null_0v9"
+end
+if $train_gain_1v1 >= 25
+  echo "null_lead_train_1v1_ps = $train_null_1v1"
+end
+if $train_gain_1v3 >= 25
+  echo "null_lead_train_1v3_ps = $train_null_1v3"
+end
+echo "vrep_train_error_0v9_mv = $verr_0v9"
+echo "vrep_train_error_1v1_mv = $verr_1v1"
+echo "vrep_train_error_1v3_mv = $verr_1v3"
 quit
 .endc
 
