@@ -614,7 +614,7 @@ C {devices/lab_pin.sym} 2040 1500 2 0 {name=l132 lab=trimb3}
 T {trim complement, static} 1940 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M39
 L=0.15
-W=1
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -630,10 +630,10 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l133 lab=upb}
 C {devices/lab_pin.sym} 20 1830 2 0 {name=l134 lab=upn}
 C {devices/lab_pin.sym} 20 1770 2 0 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 20 1800 2 0 {name=l136 lab=vdd}
-T {local complement of upb, half of M41/M42 because it drives half the dummy gate, so both dummies turn off at the same rate} -60 1850 0 0 0.15 0.15 {}
+T {local complement of upb, smallest nmos: the up dummy has half the gate of the down one, and at 1/0.5 the up pair still moved 0.46 fC more than the down pair at vctrl 1.08 V} -60 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M40
 L=0.15
-W=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
