@@ -63,28 +63,28 @@ From `signoff sim signoff/gratingtap.toml cp_trim --corner C -j 1` with the 0.84
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| lowest_pct (code 0) | -15.86 / -15.64 | none / -15.97 | -15.77 / -15.39 |
-| highest_pct (code 15) | 13.55 / 13.91 | none / 13.28 | 13.70 / 14.26 |
-| least_step_pct | 1.948 / 1.958 | none / 1.933 | 1.953 / 1.965 |
-| greatest_step_pct | 1.972 / 1.981 | none / 1.966 | 1.976 / 1.987 |
-| t_rst_ps (low time of upb, dnb) | 98.6 / 104.9 | none / 142.4 | 72.6 / 83.2 |
-| gate_edge_ps (slowest 10-90 % edge of upb, dnb) | 39.3 / 43.3 | none / 54.3 | 31.2 / 37.7 |
-| complement_peak_pct (upn, dnn at zero lead) | 53 / 44 | none / 46 | 45 / 41 |
-| min_pulse_ps | 1 / 1 | none / 1 | 1 / 1 |
-| charge_share_2p5 (fb lead) | 1.13 / 1.11 | none / 1.17 | 1.14 / 1.06 |
-| charge_share_ref_2p5 | 1.17 / 1.17 | none / 1.13 | 1.24 / 1.16 |
-| zero_lead_charge_fc | -0.30 / -0.48 | none / -0.60 | -0.46 / -0.65 |
-| null_lead_ps | 2.3 / 4.5 | none / 6.3 | 2.9 / 5.1 |
-| lock_step_ps_per_code | 0.96 / 1.04 | none / 1.52 | 0.67 / 0.77 |
-| icp_ua | 109.1 / 93.5 | none / 83.4 | 137.0 / 115.3 |
-| vrep_window_error_mv | 58.7 / 48.9 | none / 37.0 | 77.9 / 69.5 |
-| train_gain_0v9_ua | 120 / 95 | none / 88 | 149 / 107 |
-| train_gain_1v1_ua | 100 / 47 | none / 53 | 107 / 47 |
-| train_gain_1v3_ua | 20 / -2 | none / 14 | 6 / -5 |
-| null_lead_train_0v9_ps | 0.2 / -0.5 | none / 0.7 | 1.4 / 1.7 |
-| null_lead_train_1v1_ps | -1.0 / 2.0 | none / -20.2 | 5.0 / 17.6 |
-| null_lead_train_1v3_ps | none / none | none / none | none / none |
-| vrep_train_error_1v1_mv | 3.8 / 6.1 | none / 4.1 | 3.0 / 6.3 |
+| lowest_pct (code 0) | -15.86 / -15.64 | -16.08 / -15.97 | -15.77 / -15.39 |
+| highest_pct (code 15) | 13.55 / 13.91 | 13.12 / 13.28 | 13.70 / 14.26 |
+| least_step_pct | 1.948 / 1.958 | 1.931 / 1.933 | 1.953 / 1.965 |
+| greatest_step_pct | 1.972 / 1.981 | 1.961 / 1.966 | 1.976 / 1.987 |
+| t_rst_ps (low time of upb, dnb) | 98.6 / 104.9 | 141.6 / 142.4 | 72.6 / 83.2 |
+| gate_edge_ps (slowest 10-90 % edge of upb, dnb) | 39.3 / 43.3 | 55.5 / 54.3 | 31.2 / 37.7 |
+| complement_peak_pct (upn, dnn at zero lead) | 53 / 44 | 52 / 46 | 45 / 41 |
+| min_pulse_ps | 1 / 1 | 1 / 1 | 1 / 1 |
+| charge_share_2p5 (fb lead) | 1.13 / 1.11 | 1.12 / 1.17 | 1.14 / 1.06 |
+| charge_share_ref_2p5 | 1.17 / 1.17 | 1.17 / 1.13 | 1.24 / 1.16 |
+| zero_lead_charge_fc | -0.30 / -0.48 | -0.64 / -0.60 | -0.46 / -0.65 |
+| null_lead_ps | 2.3 / 4.5 | 5.8 / 6.3 | 2.9 / 5.1 |
+| lock_step_ps_per_code | 0.96 / 1.04 | 1.48 / 1.52 | 0.67 / 0.77 |
+| icp_ua | 109.1 / 93.5 | 96.4 / 83.4 | 137.0 / 115.3 |
+| vrep_window_error_mv | 58.7 / 48.9 | 45.1 / 37.0 | 77.9 / 69.5 |
+| train_gain_0v9_ua | 120 / 95 | 106 / 88 | 149 / 107 |
+| train_gain_1v1_ua | 100 / 47 | 95 / 53 | 107 / 47 |
+| train_gain_1v3_ua | 20 / -2 | 37 / 14 | 6 / -5 |
+| null_lead_train_0v9_ps | 0.2 / -0.5 | 3.8 / 0.7 | 1.4 / 1.7 |
+| null_lead_train_1v1_ps | -1.0 / 2.0 | -4.7 / -20.2 | 5.0 / 17.6 |
+| null_lead_train_1v3_ps | none / none | -69.5 / none | none / none |
+| vrep_train_error_1v1_mv | 3.8 / 6.1 | 3.4 / 4.1 | 3.0 / 6.3 |
 | up_at_0v_ua, down_at_vdd_ua | 109 / 94 both | 97 / 84 both | 137 / 116 both |
 | phase_margin_deg | 88.0 / 81.7 | 89.4 / 82.9 | 87.3 / 81.0 |
 | offset_max_mv | 0.65 / 0.68 | 1.95 / 0.29 | 0.20 / 1.24 |
@@ -92,7 +92,7 @@ From `signoff sim signoff/gratingtap.toml cp_trim --corner C -j 1` with the 0.84
 | rout_400mhz_ohm | 102 / 98 | 91 / 88 | 117 / 112 |
 | rout_peak_ohm (1 kHz to 400 MHz) | 528 / 797 | 579 / 854 | 464 / 700 |
 
-The charge shares at 1, 5 and 10 ps lie within 0.15 of the 2.5 ps ones. A scratch rerun of the code 8 events at tt, -40 C with a 0.85 ps maximum step in place of 1.7 ps gave min_pulse 1 ps again, shares within 5 % and the zero-lead charge within 0.01 fC (run on the previous output stage, whose events were the same). With the train runs cp_trim takes about 4 minutes a temperature at tt with one job at a time. pump_buffer takes 51 to 72 s, both temperatures in parallel.
+The charge shares at 1, 5 and 10 ps lie within 0.13 of the 2.5 ps ones, except the ref-lead shares at ff_hot, -40 C (within 0.21). A scratch rerun of the code 8 events at tt, -40 C with a 0.85 ps maximum step in place of 1.7 ps gave min_pulse 1 ps again, shares within 5 % and the zero-lead charge within 0.01 fC (run on the previous output stage, whose events were the same). With the train runs cp_trim takes about 4 minutes a temperature at tt with one job at a time. pump_buffer takes 51 to 72 s, both temperatures in parallel.
 
 ## Failures and fixes
 
@@ -152,7 +152,7 @@ cp_trim now runs code 8 under a steady train at vctrl 0.9, 1.1 and 1.3 V, with f
 - The pump's charge gain falls at high vctrl. Under the steady train at code 8, 30 ps of fb lag moves charge at 100 to 120 uA at vctrl 0.9 and 1.1 V at tt, but only about 20 uA at 1.3 V (see train_gain_1v3_ua in the table). The likely cause is the down dummy, driven by the slow dnn, which has not fully turned off when the lag is added, but this has not been measured. A corner that locks above about 1.2 V would see a weak loop and a lock point that moves with vctrl. The stronger local inverters that would fix this moved the zero-lag charge the wrong way (see above).
 - The steady-train figures of cp_trim are printed but not judged by a row.
 - upb and dnb take 31 to 55 ps from 10 to 90 %, more than t_rst / 3 at every corner, and the local complements reach only 41 to 53 % of the supply in a zero-lead event (upn, from the smallest inverter, is the lower one). The dummies do not turn fully off in a short pulse. Larger drivers load g and push t_rst at ss_cold past 150 ps, and stronger local inverters move the zero-lag charge the wrong way.
-- The lock point now depends on vctrl. Under the steady train the null lead at 1.1 V is -20.2 ps at ss_cold, 85 C and +17.6 ps at ff_hot, 85 C, where the gain has fallen to about 50 uA, against 0.2 to 1.7 ps at 0.9 V. The DLL lock has been rerun at tt only, so whether ss_cold and ff_hot lock within the trim's reach is not known. The single-event null lead at 0.9 V is +2.3 to +6.3 ps at every corner, inside the trim's reach (code 0 takes 8 codes of 0.67 to 1.52 ps).
+- The lock point now depends on vctrl. Under the steady train the null lead at 1.1 V is -20.2 ps at ss_cold, 85 C and +17.6 ps at ff_hot, 85 C, where the gain has fallen to about 50 uA, against -0.5 to +3.8 ps at 0.9 V. The DLL lock has been rerun at tt only, so whether ss_cold and ff_hot lock within the trim's reach is not known. The single-event null lead at 0.9 V is +2.3 to +6.3 ps at every corner, inside the trim's reach, but at ff_hot, 85 C it takes 6.6 of the 7 codes above code 8.
 - trim_highest at ss_cold, -40 C is 13.13 % against 13 %, because of the up side's headroom at 1.62 V.
 - vrep moves by 37 to 79 mV during a full-current window; the buffer does not hold a few millivolts there, and its closed-loop output impedance peaks at 460 to 860 ohm between its unity-gain frequency and 400 MHz.
 - The charge share near lock is 1.17 to 1.59 times the ideal, so beta is that much above K_dl x I_cp / C_lf, and I_cp itself runs from 83 to 137 uA with the present bias cell.
