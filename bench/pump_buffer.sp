@@ -34,8 +34,12 @@ Xpfd ref fb en upb dnb vdd vss gt_pfd
 Xpump upb dnb trim0 trim1 trim2 trim3 ibias vctrl vrep vbp vcp vcn vdd vss gt_charge_pump
 Xbuffer vctrl vsense vrep ibias vbp vcp vcn vdd vss gt_pump_buffer
 
-* vctrl from a source; the loop is opened at the sense input for ac only
-Vctrl vctrl 0 {vc}
+* vctrl from a source; the loop is opened at the sense input for ac only.
+* The transient ramps vctrl up the window at 25 mV/ns, about what a whole-period UP pulse
+* gives the 1.25 pF filter during acquisition, and back down.
+.param ramp_low=0.4 ramp_high={vdd-0.45}
+.param ramp_time={(ramp_high-ramp_low)/25e6}
+Vctrl vctrl 0 dc {vc} pwl(0 {ramp_low} 5n {ramp_low} {5n+ramp_time} {ramp_high} {10n+ramp_time} {ramp_high} {10n+2*ramp_time} {ramp_low})
 Vinj vsense vrep dc 0 ac 0
 Iout vss vrep dc 0 ac 0
 
@@ -204,6 +208,25 @@ echo "offset_max_mv = $&offset"
 echo "rout_dc_ohm = $&z_dc"
 echo "rout_400mhz_ohm = $&z_400m"
 echo "rout_peak_ohm = $&z_peak"
+
+* Large-signal following of a vctrl ramp, code 8, once the first 10 ns of each ramp are past
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+reset
+alter Vinj ac = 0
+alter Iout ac = 0
+tran 20p 110n
+let ramp_end = 5e-9 + ($top - 0.1 - 0.4) / 25e6
+let rise_from = 15e-9
+let fall_from = ramp_end + 15e-9
+let fall_to = 2 * ramp_end
+let lag = abs(v(vrep) - v(vctrl))
+meas tran lag_rising max lag from=$&rise_from to=$&ramp_end
+meas tran lag_falling max lag from=$&fall_from to=$&fall_to
+let ramp_lag = 1e3 * max(lag_rising, lag_falling)
+echo "ramp_lag_mv = $&ramp_lag"
 quit
 .endc
 

@@ -17,7 +17,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MN1
 L=1
 W=4
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -36,7 +36,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN2
 L=1
 W=4
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -55,7 +55,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MTN
 L=1.0
 W=1.5
 nf=1
-mult=3
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -69,12 +69,12 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=ibias}
 C {devices/lab_pin.sym} 820 -30 2 0 {name=l10 lab=tn}
 C {devices/lab_pin.sym} 820 30 2 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 820 0 2 0 {name=l12 lab=vss}
-T {tail, 3 pump units (about 6 uA)} 740 50 0 0 0.15 0.15 {}
+T {tail, 9 pump units (about 18 uA): at 3 units the loop's unity gain was 4 to 17 MHz and vrep fell 0.5 V behind an acquisition ramp} 740 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP1
 L=1
 W=4
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -93,7 +93,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=MP2
 L=1
 W=4
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -112,7 +112,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MTP
 L=4.0
 W=4.0
 nf=1
-mult=3
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -126,12 +126,12 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l21 lab=vbp}
 C {devices/lab_pin.sym} 2020 30 2 0 {name=l22 lab=tp}
 C {devices/lab_pin.sym} 2020 -30 2 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 2020 0 2 0 {name=l24 lab=vdd}
-T {tail, 3 pump units} 1940 50 0 0 0.15 0.15 {}
+T {tail, 9 pump units} 1940 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MS1
 L=4.0
 W=4.0
 nf=1
-mult=5
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -145,12 +145,12 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 20 330 2 0 {name=l26 lab=f1p}
 C {devices/lab_pin.sym} 20 270 2 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 20 300 2 0 {name=l28 lab=vdd}
-T {fold source, 5 units: more than a whole tail} -60 350 0 0 0.15 0.15 {}
+T {fold source, 15 units: more than a whole tail} -60 350 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MS2
 L=4.0
 W=4.0
 nf=1
-mult=5
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -169,7 +169,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 300 0 0 {name=MC1
 L=1.0
 W=4.0
 nf=1
-mult=2
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -188,7 +188,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 300 0 0 {name=MC2
 L=1.0
 W=4.0
 nf=1
-mult=2
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -207,7 +207,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MD1
 L=0.5
 W=3
 nf=1
-mult=2
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -226,7 +226,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MD2
 L=0.5
 W=3
 nf=1
-mult=2
+mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -245,7 +245,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MB1
 L=1.0
 W=1.5
 nf=1
-mult=5
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -264,7 +264,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MB2
 L=1.0
 W=1.5
 nf=1
-mult=5
+mult=15
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -302,7 +302,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MON
 L=1.0
 W=1.5
 nf=1
-mult=55
+mult=100
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -316,12 +316,12 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l61 lab=ibias}
 C {devices/lab_pin.sym} 1220 570 2 0 {name=l62 lab=xs}
 C {devices/lab_pin.sym} 1220 630 2 0 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1220 600 2 0 {name=l64 lab=vss}
-T {output sink, 55 units (about 115 uA): sinks the whole up current} 1140 650 0 0 0.15 0.15 {}
+T {output sink, 100 units (about 210 uA): sinks the whole up current and pulls vrep's 4 pF down faster than a falling acquisition ramp} 1140 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MNC
 L=0.5
 W=3
 nf=1
-mult=28
+mult=50
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
