@@ -117,8 +117,8 @@ C {devices/lab_pin.sym} 1720 -70 0 0 {name=l22 lab=ns}
 C {devices/lab_pin.sym} 1720 -100 0 0 {name=l23 lab=vdd}
 T {weak pull-up, about 1 uA} 1740 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=MS2
-L=1
-W=2
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 1980 -100 0 0 {name=l24 lab=na}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l25 lab=ns}
 C {devices/lab_pin.sym} 2020 -70 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 2020 -100 0 0 {name=l27 lab=vss}
-T {W 2: turns the start-up off once na rises} 2040 -150 0 0 0.2 0.2 {}
+T {W 4 L 0.5: holds ns near vss once na is up, so MS3 is off at ff, 85 C too} 2040 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -100 0 0 {name=MS3
 L=10
 W=0.42
@@ -420,3 +420,7 @@ C {devices/lab_pin.sym} 520 370 0 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l86 lab=vbp}
 C {devices/lab_pin.sym} 520 400 0 0 {name=l87 lab=vdd}
 T {a quarter of MSP, same 9 um fingers} 540 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 370 0 0 {name=l88 lab=nb}
+C {devices/lab_pin.sym} 800 430 0 0 {name=l89 lab=vss}
+T {about 0.2 pF: dominant pole at nb; without it the reference relaxes at tt, -40 C and ss, 85 C} 830 350 0 0 0.2 0.2 {}
