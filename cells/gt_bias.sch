@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 780 150 0 0 {name=l48 lab=kq}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l50 lab=kq}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l51 lab=vdd}
-T {turns the unit current into a pmos gate line for the N side and the limiters} 840 100 0 0 0.2 0.2 {}
+T {turns the unit current into a pmos gate line for the N side and the pmos tails} 840 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 150 0 0 {name=MKN
 L=1
 W=16
@@ -268,120 +268,6 @@ C {devices/lab_pin.sym} 1120 120 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1120 180 0 0 {name=l54 lab=vbn}
 C {devices/lab_pin.sym} 1120 150 0 0 {name=l55 lab=vdd}
 T {2x into the vbn diode: slow-end current, N side} 1140 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 150 0 0 {name=MLA
-L=1
-W=16
-nf=1
-mult=6
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1380 150 0 0 {name=l56 lab=kq}
-C {devices/lab_pin.sym} 1420 120 0 0 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 1420 180 0 0 {name=l58 lab=la}
-C {devices/lab_pin.sym} 1420 150 0 0 {name=l59 lab=vdd}
-T {6x limiter: fast-end current 4 times the slow end's} 1440 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 150 0 0 {name=MLB
-L=1
-W=16
-nf=1
-mult=6
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1680 150 0 0 {name=l60 lab=kq}
-C {devices/lab_pin.sym} 1720 120 0 0 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 1720 180 0 0 {name=l62 lab=lb}
-C {devices/lab_pin.sym} 1720 150 0 0 {name=l63 lab=vdd}
-T {as MLA, for the P side} 1740 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 150 0 0 {name=MCA
-L=1
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 150 0 0 {name=l64 lab=vctrl}
-C {devices/lab_pin.sym} 2020 120 0 0 {name=l65 lab=la}
-C {devices/lab_pin.sym} 2020 180 0 0 {name=l66 lab=vbn}
-C {devices/lab_pin.sym} 2020 150 0 0 {name=l67 lab=vdd}
-T {W 10: reaches its limiter by vctrl 0.3 V at ss, 1.62 V, -40 C; off near vdd - 0.5 V} 2040 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 150 0 0 {name=MCB
-L=1
-W=10
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2280 150 0 0 {name=l68 lab=vctrl}
-C {devices/lab_pin.sym} 2320 120 0 0 {name=l69 lab=lb}
-C {devices/lab_pin.sym} 2320 180 0 0 {name=l70 lab=vd}
-C {devices/lab_pin.sym} 2320 150 0 0 {name=l71 lab=vdd}
-T {copy of MCA for the P side, so no mirror sits between the rails} 2340 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 150 0 0 {name=MVD
-L=1
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2580 150 0 0 {name=l72 lab=vd}
-C {devices/lab_pin.sym} 2620 120 0 0 {name=l73 lab=vd}
-C {devices/lab_pin.sym} 2620 180 0 0 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 2620 150 0 0 {name=l75 lab=vss}
-T {W 8 L 1: diode for up to six units} 2640 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 150 0 0 {name=MVP
-L=1
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2880 150 0 0 {name=l76 lab=vd}
-C {devices/lab_pin.sym} 2920 120 0 0 {name=l77 lab=vbp}
-C {devices/lab_pin.sym} 2920 180 0 0 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 2920 150 0 0 {name=l79 lab=vss}
-T {L 1 copy of MCB's current out of the vbp diode} 2940 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MDN
 L=0.25
 W=6
@@ -424,3 +310,356 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CB model=cap_mim_m3_1 W=10 L
 C {devices/lab_pin.sym} 800 370 0 0 {name=l88 lab=nb}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l89 lab=vss}
 T {about 0.2 pF: dominant pole at nb; without it the reference relaxes at tt, -40 C and ss, 85 C} 830 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 650 0 0 {name=MO4
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 650 0 0 {name=l91 lab=nc}
+C {devices/lab_pin.sym} 220 620 0 0 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 220 680 0 0 {name=l93 lab=t3}
+C {devices/lab_pin.sym} 220 650 0 0 {name=l94 lab=vdd}
+T {copy of the poly reference into the tap string, so the taps are V(na) times a resistor ratio} 240 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 650 0 0 {name=RT3
+W=0.35
+L=18
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 500 620 0 0 {name=l95 lab=t3}
+C {devices/lab_pin.sym} 500 680 0 0 {name=l96 lab=t2}
+C {devices/lab_pin.sym} 480 650 0 0 {name=l97 lab=vss}
+T {RT1 to RT3 set t1, t2, t3 at 0.70, 1.14 and 1.62 V(na)} 530 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 650 0 0 {name=RT2
+W=0.35
+L=16
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 800 620 0 0 {name=l98 lab=t2}
+C {devices/lab_pin.sym} 800 680 0 0 {name=l99 lab=t1}
+C {devices/lab_pin.sym} 780 650 0 0 {name=l100 lab=vss}
+T {tap string} 830 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 650 0 0 {name=RT1
+W=0.35
+L=26
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1100 620 0 0 {name=l101 lab=t1}
+C {devices/lab_pin.sym} 1100 680 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1080 650 0 0 {name=l103 lab=vss}
+T {tap string} 1130 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 650 0 0 {name=MT1
+L=1
+W=16
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 650 0 0 {name=l104 lab=kq}
+C {devices/lab_pin.sym} 1420 620 0 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 1420 680 0 0 {name=l106 lab=s1}
+C {devices/lab_pin.sym} 1420 650 0 0 {name=l107 lab=vdd}
+T {4x tail: first segment, from 8 down to 4 units at the vbn diode} 1440 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 650 0 0 {name=MP1A
+L=1
+W=16
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 650 0 0 {name=l108 lab=vctrl}
+C {devices/lab_pin.sym} 1720 620 0 0 {name=l109 lab=s1}
+C {devices/lab_pin.sym} 1720 680 0 0 {name=l110 lab=cn}
+C {devices/lab_pin.sym} 1720 650 0 0 {name=l111 lab=vdd}
+T {W 48: steers about 0.3 V wide around t1} 1740 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 650 0 0 {name=MP1B
+L=1
+W=16
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 650 0 0 {name=l112 lab=t1}
+C {devices/lab_pin.sym} 2020 620 0 0 {name=l113 lab=s1}
+C {devices/lab_pin.sym} 2020 680 0 0 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 2020 650 0 0 {name=l115 lab=vdd}
+T {as MP1A; dumps the tail} 2040 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 650 0 0 {name=MT2
+L=1
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 650 0 0 {name=l116 lab=kq}
+C {devices/lab_pin.sym} 2320 620 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 2320 680 0 0 {name=l118 lab=s2}
+C {devices/lab_pin.sym} 2320 650 0 0 {name=l119 lab=vdd}
+T {1.5x tail: second segment} 2340 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 650 0 0 {name=MP2A
+L=1
+W=15
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 650 0 0 {name=l120 lab=vctrl}
+C {devices/lab_pin.sym} 2620 620 0 0 {name=l121 lab=s2}
+C {devices/lab_pin.sym} 2620 680 0 0 {name=l122 lab=cn}
+C {devices/lab_pin.sym} 2620 650 0 0 {name=l123 lab=vdd}
+T {W 45: a little wider in vctrl than the first pair} 2640 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 650 0 0 {name=MP2B
+L=1
+W=15
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2880 650 0 0 {name=l124 lab=t2}
+C {devices/lab_pin.sym} 2920 620 0 0 {name=l125 lab=s2}
+C {devices/lab_pin.sym} 2920 680 0 0 {name=l126 lab=vss}
+C {devices/lab_pin.sym} 2920 650 0 0 {name=l127 lab=vdd}
+T {as MP2A} 2940 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MT3
+L=2
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 900 0 0 {name=l128 lab=iclamp}
+C {devices/lab_pin.sym} 220 870 0 0 {name=l129 lab=s3}
+C {devices/lab_pin.sym} 220 930 0 0 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 220 900 0 0 {name=l131 lab=vss}
+T {0.75x tail: last segment; nmos pair, since t3 leaves no room under a pmos tail at 1.62 V} 240 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 900 0 0 {name=MN3A
+L=1
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l132 lab=vctrl}
+C {devices/lab_pin.sym} 520 870 0 0 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 520 930 0 0 {name=l134 lab=s3}
+C {devices/lab_pin.sym} 520 900 0 0 {name=l135 lab=vss}
+T {dumps the tail once vctrl passes t3} 540 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MN3B
+L=1
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l136 lab=t3}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l137 lab=cp}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l138 lab=s3}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l139 lab=vss}
+T {as MN3A; feeds the diode MCP} 840 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 900 0 0 {name=MCP
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l140 lab=cp}
+C {devices/lab_pin.sym} 1120 870 0 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 1120 930 0 0 {name=l142 lab=cp}
+C {devices/lab_pin.sym} 1120 900 0 0 {name=l143 lab=vdd}
+T {turns the last segment around} 1140 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 900 0 0 {name=MCQ
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 900 0 0 {name=l144 lab=cp}
+C {devices/lab_pin.sym} 1420 870 0 0 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 1420 930 0 0 {name=l146 lab=cn}
+C {devices/lab_pin.sym} 1420 900 0 0 {name=l147 lab=vdd}
+T {adds it to the sum at cn} 1440 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 900 0 0 {name=MVD
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 900 0 0 {name=l148 lab=cn}
+C {devices/lab_pin.sym} 1720 870 0 0 {name=l149 lab=cn}
+C {devices/lab_pin.sym} 1720 930 0 0 {name=l150 lab=vss}
+C {devices/lab_pin.sym} 1720 900 0 0 {name=l151 lab=vss}
+T {sum diode; lvt keeps cn low enough for MP1A with vctrl at 0} 1740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 900 0 0 {name=MVP
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l152 lab=cn}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l153 lab=vbp}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l154 lab=vss}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l155 lab=vss}
+T {1x out of the vbp diode} 2040 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 900 0 0 {name=MVQ
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 900 0 0 {name=l156 lab=cn}
+C {devices/lab_pin.sym} 2320 870 0 0 {name=l157 lab=cq}
+C {devices/lab_pin.sym} 2320 930 0 0 {name=l158 lab=vss}
+C {devices/lab_pin.sym} 2320 900 0 0 {name=l159 lab=vss}
+T {1x to the pmos side} 2340 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 900 0 0 {name=MVR
+L=1
+W=16
+nf=1
+mult=6
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 900 0 0 {name=l160 lab=cq}
+C {devices/lab_pin.sym} 2620 870 0 0 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 2620 930 0 0 {name=l162 lab=cq}
+C {devices/lab_pin.sym} 2620 900 0 0 {name=l163 lab=vdd}
+T {W 96: up to six units} 2640 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 900 0 0 {name=MVN
+L=1
+W=16
+nf=1
+mult=6
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2880 900 0 0 {name=l164 lab=cq}
+C {devices/lab_pin.sym} 2920 870 0 0 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 2920 930 0 0 {name=l166 lab=vbn}
+C {devices/lab_pin.sym} 2920 900 0 0 {name=l167 lab=vdd}
+T {1x into the vbn diode} 2940 850 0 0 0.2 0.2 {}
