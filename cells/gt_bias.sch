@@ -328,20 +328,20 @@ C {devices/lab_pin.sym} 180 650 0 0 {name=l91 lab=nc}
 C {devices/lab_pin.sym} 220 620 0 0 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 220 680 0 0 {name=l93 lab=t3}
 C {devices/lab_pin.sym} 220 650 0 0 {name=l94 lab=vdd}
-T {copy of the poly reference into the tap string, so the taps are V(na) times a resistor ratio} 240 600 0 0 0.2 0.2 {}
+T {copy of the poly reference into the tap string} 240 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 650 0 0 {name=RT3
 W=0.35
-L=18
+L=19
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 620 0 0 {name=l95 lab=t3}
 C {devices/lab_pin.sym} 500 680 0 0 {name=l96 lab=t2}
 C {devices/lab_pin.sym} 480 650 0 0 {name=l97 lab=vss}
-T {RT1 to RT3 set t1, t2, t3 at 0.70, 1.14 and 1.62 V(na)} 530 600 0 0 0.2 0.2 {}
+T {RT1 to RT3 put t1, t2 and t3 at 0.76, 1.22 and 1.73 V(na)} 530 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 650 0 0 {name=RT2
 W=0.35
-L=16
+L=17
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -351,7 +351,7 @@ C {devices/lab_pin.sym} 780 650 0 0 {name=l100 lab=vss}
 T {tap string} 830 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 650 0 0 {name=RT1
 W=0.35
-L=26
+L=28
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 1100 620 0 0 {name=l101 lab=t1}
 C {devices/lab_pin.sym} 1100 680 0 0 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1080 650 0 0 {name=l103 lab=vss}
 T {tap string} 1130 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 650 0 0 {name=MT1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 650 0 0 {name=MT1N
 L=1
 W=16
 nf=1
@@ -375,10 +375,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1380 650 0 0 {name=l104 lab=kq}
 C {devices/lab_pin.sym} 1420 620 0 0 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 1420 680 0 0 {name=l106 lab=s1}
+C {devices/lab_pin.sym} 1420 680 0 0 {name=l106 lab=s1n}
 C {devices/lab_pin.sym} 1420 650 0 0 {name=l107 lab=vdd}
-T {4x tail: first segment, from 8 down to 4 units at the vbn diode} 1440 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 650 0 0 {name=MP1A
+T {4x tail, N side: first segment} 1440 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 650 0 0 {name=MP1N
 L=1
 W=16
 nf=1
@@ -393,11 +393,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1680 650 0 0 {name=l108 lab=vctrl}
-C {devices/lab_pin.sym} 1720 620 0 0 {name=l109 lab=s1}
-C {devices/lab_pin.sym} 1720 680 0 0 {name=l110 lab=cn}
+C {devices/lab_pin.sym} 1720 620 0 0 {name=l109 lab=s1n}
+C {devices/lab_pin.sym} 1720 680 0 0 {name=l110 lab=vbn}
 C {devices/lab_pin.sym} 1720 650 0 0 {name=l111 lab=vdd}
-T {W 48: steers about 0.3 V wide around t1} 1740 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 650 0 0 {name=MP1B
+T {W 48: steers over about 0.3 V around t1} 1740 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 650 0 0 {name=MP1X
 L=1
 W=16
 nf=1
@@ -412,11 +412,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1980 650 0 0 {name=l112 lab=t1}
-C {devices/lab_pin.sym} 2020 620 0 0 {name=l113 lab=s1}
+C {devices/lab_pin.sym} 2020 620 0 0 {name=l113 lab=s1n}
 C {devices/lab_pin.sym} 2020 680 0 0 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 2020 650 0 0 {name=l115 lab=vdd}
-T {as MP1A; dumps the tail} 2040 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 650 0 0 {name=MT2
+T {as MP1N} 2040 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 650 0 0 {name=MT2N
 L=1
 W=24
 nf=1
@@ -432,10 +432,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2280 650 0 0 {name=l116 lab=kq}
 C {devices/lab_pin.sym} 2320 620 0 0 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} 2320 680 0 0 {name=l118 lab=s2}
+C {devices/lab_pin.sym} 2320 680 0 0 {name=l118 lab=s2n}
 C {devices/lab_pin.sym} 2320 650 0 0 {name=l119 lab=vdd}
 T {1.5x tail: second segment} 2340 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 650 0 0 {name=MP2A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 650 0 0 {name=MP2N
 L=1
 W=15
 nf=1
@@ -450,11 +450,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2580 650 0 0 {name=l120 lab=vctrl}
-C {devices/lab_pin.sym} 2620 620 0 0 {name=l121 lab=s2}
-C {devices/lab_pin.sym} 2620 680 0 0 {name=l122 lab=cn}
+C {devices/lab_pin.sym} 2620 620 0 0 {name=l121 lab=s2n}
+C {devices/lab_pin.sym} 2620 680 0 0 {name=l122 lab=vbn}
 C {devices/lab_pin.sym} 2620 650 0 0 {name=l123 lab=vdd}
 T {W 45: a little wider in vctrl than the first pair} 2640 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 650 0 0 {name=MP2B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 650 0 0 {name=MP2X
 L=1
 W=15
 nf=1
@@ -469,11 +469,11 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2880 650 0 0 {name=l124 lab=t2}
-C {devices/lab_pin.sym} 2920 620 0 0 {name=l125 lab=s2}
+C {devices/lab_pin.sym} 2920 620 0 0 {name=l125 lab=s2n}
 C {devices/lab_pin.sym} 2920 680 0 0 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 2920 650 0 0 {name=l127 lab=vdd}
-T {as MP2A} 2940 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MT3
+T {as MP2N} 2940 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=MT3N
 L=2
 W=3
 nf=1
@@ -488,11 +488,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 180 900 0 0 {name=l128 lab=iclamp}
-C {devices/lab_pin.sym} 220 870 0 0 {name=l129 lab=s3}
+C {devices/lab_pin.sym} 220 870 0 0 {name=l129 lab=s3n}
 C {devices/lab_pin.sym} 220 930 0 0 {name=l130 lab=vss}
 C {devices/lab_pin.sym} 220 900 0 0 {name=l131 lab=vss}
-T {0.75x tail: last segment; nmos pair, since t3 leaves no room under a pmos tail at 1.62 V} 240 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 900 0 0 {name=MN3A
+T {0.75x tail: last segment; nmos, as t3 leaves no room for a pmos tail at 1.62 V} 240 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 900 0 0 {name=MN3N
 L=1
 W=3
 nf=1
@@ -506,12 +506,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 900 0 0 {name=l132 lab=vctrl}
-C {devices/lab_pin.sym} 520 870 0 0 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 520 930 0 0 {name=l134 lab=s3}
+C {devices/lab_pin.sym} 480 900 0 0 {name=l132 lab=t3}
+C {devices/lab_pin.sym} 520 870 0 0 {name=l133 lab=cpn}
+C {devices/lab_pin.sym} 520 930 0 0 {name=l134 lab=s3n}
 C {devices/lab_pin.sym} 520 900 0 0 {name=l135 lab=vss}
-T {dumps the tail once vctrl passes t3} 540 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MN3B
+T {passes the tail while vctrl is under t3} 540 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MN3X
 L=1
 W=3
 nf=1
@@ -525,16 +525,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 780 900 0 0 {name=l136 lab=t3}
-C {devices/lab_pin.sym} 820 870 0 0 {name=l137 lab=cp}
-C {devices/lab_pin.sym} 820 930 0 0 {name=l138 lab=s3}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l136 lab=vctrl}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l138 lab=s3n}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l139 lab=vss}
-T {as MN3A; feeds the diode MCP} 840 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 900 0 0 {name=MCP
+T {as MN3N} 840 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 900 0 0 {name=MT1P
 L=1
 W=16
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -544,16 +544,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1080 900 0 0 {name=l140 lab=cp}
+C {devices/lab_pin.sym} 1080 900 0 0 {name=l140 lab=kq}
 C {devices/lab_pin.sym} 1120 870 0 0 {name=l141 lab=vdd}
-C {devices/lab_pin.sym} 1120 930 0 0 {name=l142 lab=cp}
+C {devices/lab_pin.sym} 1120 930 0 0 {name=l142 lab=s1p}
 C {devices/lab_pin.sym} 1120 900 0 0 {name=l143 lab=vdd}
-T {turns the last segment around} 1140 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 900 0 0 {name=MCQ
+T {4x tail, P side: first segment} 1140 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 900 0 0 {name=MP1P
 L=1
 W=16
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -563,73 +563,35 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 900 0 0 {name=l144 lab=cp}
-C {devices/lab_pin.sym} 1420 870 0 0 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 1380 900 0 0 {name=l144 lab=vctrl}
+C {devices/lab_pin.sym} 1420 870 0 0 {name=l145 lab=s1p}
 C {devices/lab_pin.sym} 1420 930 0 0 {name=l146 lab=cn}
 C {devices/lab_pin.sym} 1420 900 0 0 {name=l147 lab=vdd}
-T {adds it to the sum at cn} 1440 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 900 0 0 {name=MVD
+T {W 48: steers over about 0.3 V around t1} 1440 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 900 0 0 {name=MP1Y
 L=1
 W=16
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1680 900 0 0 {name=l148 lab=cn}
-C {devices/lab_pin.sym} 1720 870 0 0 {name=l149 lab=cn}
+C {devices/lab_pin.sym} 1680 900 0 0 {name=l148 lab=t1}
+C {devices/lab_pin.sym} 1720 870 0 0 {name=l149 lab=s1p}
 C {devices/lab_pin.sym} 1720 930 0 0 {name=l150 lab=vss}
-C {devices/lab_pin.sym} 1720 900 0 0 {name=l151 lab=vss}
-T {sum diode; lvt keeps cn low enough for MP1A with vctrl at 0} 1740 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 900 0 0 {name=MVP
+C {devices/lab_pin.sym} 1720 900 0 0 {name=l151 lab=vdd}
+T {as MP1P} 1740 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MT2P
 L=1
-W=16
+W=24
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l152 lab=cn}
-C {devices/lab_pin.sym} 2020 870 0 0 {name=l153 lab=vbp}
-C {devices/lab_pin.sym} 2020 930 0 0 {name=l154 lab=vss}
-C {devices/lab_pin.sym} 2020 900 0 0 {name=l155 lab=vss}
-T {1x out of the vbp diode} 2040 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 900 0 0 {name=MVQ
-L=1
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2280 900 0 0 {name=l156 lab=cn}
-C {devices/lab_pin.sym} 2320 870 0 0 {name=l157 lab=cq}
-C {devices/lab_pin.sym} 2320 930 0 0 {name=l158 lab=vss}
-C {devices/lab_pin.sym} 2320 900 0 0 {name=l159 lab=vss}
-T {1x to the pmos side} 2340 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 900 0 0 {name=MVR
-L=1
-W=16
-nf=1
-mult=6
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -639,16 +601,149 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2580 900 0 0 {name=l160 lab=cq}
-C {devices/lab_pin.sym} 2620 870 0 0 {name=l161 lab=vdd}
-C {devices/lab_pin.sym} 2620 930 0 0 {name=l162 lab=cq}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l152 lab=kq}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l154 lab=s2p}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l155 lab=vdd}
+T {1.5x tail: second segment} 2040 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 900 0 0 {name=MP2P
+L=1
+W=15
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 900 0 0 {name=l156 lab=vctrl}
+C {devices/lab_pin.sym} 2320 870 0 0 {name=l157 lab=s2p}
+C {devices/lab_pin.sym} 2320 930 0 0 {name=l158 lab=cn}
+C {devices/lab_pin.sym} 2320 900 0 0 {name=l159 lab=vdd}
+T {W 45: a little wider in vctrl than the first pair} 2340 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 900 0 0 {name=MP2Y
+L=1
+W=15
+nf=1
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 900 0 0 {name=l160 lab=t2}
+C {devices/lab_pin.sym} 2620 870 0 0 {name=l161 lab=s2p}
+C {devices/lab_pin.sym} 2620 930 0 0 {name=l162 lab=vss}
 C {devices/lab_pin.sym} 2620 900 0 0 {name=l163 lab=vdd}
-T {W 96: up to six units} 2640 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 900 0 0 {name=MVN
+T {as MP2P} 2640 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 900 0 0 {name=MT3P
+L=2
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2880 900 0 0 {name=l164 lab=iclamp}
+C {devices/lab_pin.sym} 2920 870 0 0 {name=l165 lab=s3p}
+C {devices/lab_pin.sym} 2920 930 0 0 {name=l166 lab=vss}
+C {devices/lab_pin.sym} 2920 900 0 0 {name=l167 lab=vss}
+T {0.75x tail: last segment; nmos, as t3 leaves no room for a pmos tail at 1.62 V} 2940 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1150 0 0 {name=MN3P
+L=1
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 1150 0 0 {name=l168 lab=t3}
+C {devices/lab_pin.sym} 220 1120 0 0 {name=l169 lab=cpp}
+C {devices/lab_pin.sym} 220 1180 0 0 {name=l170 lab=s3p}
+C {devices/lab_pin.sym} 220 1150 0 0 {name=l171 lab=vss}
+T {passes the tail while vctrl is under t3} 240 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1150 0 0 {name=MN3Y
+L=1
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 1150 0 0 {name=l172 lab=vctrl}
+C {devices/lab_pin.sym} 520 1120 0 0 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 520 1180 0 0 {name=l174 lab=s3p}
+C {devices/lab_pin.sym} 520 1150 0 0 {name=l175 lab=vss}
+T {as MN3P} 540 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1150 0 0 {name=MVD
 L=1
 W=16
 nf=1
-mult=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 1150 0 0 {name=l176 lab=cn}
+C {devices/lab_pin.sym} 820 1120 0 0 {name=l177 lab=cn}
+C {devices/lab_pin.sym} 820 1180 0 0 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 820 1150 0 0 {name=l179 lab=vss}
+T {P-side diode for the first two segments; lvt keeps cn low enough for MP1P} 840 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1150 0 0 {name=MVP
+L=1
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 1150 0 0 {name=l180 lab=cn}
+C {devices/lab_pin.sym} 1120 1120 0 0 {name=l181 lab=vbp}
+C {devices/lab_pin.sym} 1120 1180 0 0 {name=l182 lab=vss}
+C {devices/lab_pin.sym} 1120 1150 0 0 {name=l183 lab=vss}
+T {1x out of the vbp diode} 1140 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1150 0 0 {name=MCP
+L=2
+W=8
+nf=1
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -658,8 +753,65 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2880 900 0 0 {name=l164 lab=cq}
-C {devices/lab_pin.sym} 2920 870 0 0 {name=l165 lab=vdd}
-C {devices/lab_pin.sym} 2920 930 0 0 {name=l166 lab=vbn}
-C {devices/lab_pin.sym} 2920 900 0 0 {name=l167 lab=vdd}
-T {1x into the vbn diode} 2940 850 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1380 1150 0 0 {name=l184 lab=cpn}
+C {devices/lab_pin.sym} 1420 1120 0 0 {name=l185 lab=vdd}
+C {devices/lab_pin.sym} 1420 1180 0 0 {name=l186 lab=cpn}
+C {devices/lab_pin.sym} 1420 1150 0 0 {name=l187 lab=vdd}
+T {N-side diode for the last segment} 1440 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1150 0 0 {name=MCN
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 1150 0 0 {name=l188 lab=cpn}
+C {devices/lab_pin.sym} 1720 1120 0 0 {name=l189 lab=vdd}
+C {devices/lab_pin.sym} 1720 1180 0 0 {name=l190 lab=vbn}
+C {devices/lab_pin.sym} 1720 1150 0 0 {name=l191 lab=vdd}
+T {1x into the vbn diode} 1740 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1150 0 0 {name=MCQ
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 1150 0 0 {name=l192 lab=cpp}
+C {devices/lab_pin.sym} 2020 1120 0 0 {name=l193 lab=vdd}
+C {devices/lab_pin.sym} 2020 1180 0 0 {name=l194 lab=cpp}
+C {devices/lab_pin.sym} 2020 1150 0 0 {name=l195 lab=vdd}
+T {P-side diode for the last segment; sits high, so MN3P never conducts backwards} 2040 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1150 0 0 {name=MCR
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 1150 0 0 {name=l196 lab=cpp}
+C {devices/lab_pin.sym} 2320 1120 0 0 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 2320 1180 0 0 {name=l198 lab=cn}
+C {devices/lab_pin.sym} 2320 1150 0 0 {name=l199 lab=vdd}
+T {1x into cn} 2340 1100 0 0 0.2 0.2 {}
