@@ -338,7 +338,7 @@ mult=1}
 C {devices/lab_pin.sym} 500 620 0 0 {name=l95 lab=t3}
 C {devices/lab_pin.sym} 500 680 0 0 {name=l96 lab=t2}
 C {devices/lab_pin.sym} 480 650 0 0 {name=l97 lab=vss}
-T {RT1 to RT3 put t1, t2 and t3 at 0.76, 1.22 and 1.73 V(na)} 530 600 0 0 0.2 0.2 {}
+T {RT1 to RT3: t1, t2, t3 near 0.49, 0.80 and 1.14 V at every corner} 530 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 650 0 0 {name=RT2
 W=0.35
 L=17
