@@ -25,7 +25,7 @@ starts from vctrl at vdd, reads 2.01 T at tt and 9.07 T at ss_cold because edges
 stalled line before the loop pulls it out. A smaller RREF (33 um, about 19 uA) with four units in
 MO2 was tried in scratch runs afterwards; it is not in the design and not signed off yet.
 
-## Still open
+## Left open by the first circuit
 - The fast end is 0.36 T at ff, 1.98 V, -40 C and 0.40 T at 85 C (signoff sim range, ff_hot),
   under the 0.5 T that the plan aims for at ff. The limiter (MO2, 4x) is sized for 0.85 T at
   ss, 1.62 V, -40 C, and the reference gives its highest current at ff, so both ends cannot be
@@ -45,11 +45,13 @@ vbn diode (MDN) and out of the vbp diode (MDP), so that no mirror sits between t
   MKN sources it into MDN and MKP sinks it from MDP.
 - The control current from MCA and MCB (pfet_01v8_lvt, W 10, L 1, gate on vctrl), each
   limited to six units by its own pmos source (MLA, MLB). MCA feeds MDN directly, and MCB's
-  current reaches MDP through the L 1 mirror MVD/MVP.
+  current reaches MDP through the L 1 mirror MVD/MVP. These have since been replaced by
+  steering pairs (below).
 
 The element runs at four times the diode current, so the slow end is 8 units and the fast end
-32 units of the reference. The pump's ibias still comes from the poly reference (MR1 to MR4,
-RREF, MO3), which is unchanged, so the pump sees the same current as before at every corner.
+32 units of the reference (33 with the steering pairs). The pump's ibias still comes from the
+poly reference (MR1 to MR4, RREF, MO3). Only its start-up and a compensation capacitor have
+changed since (below).
 
 | Pin | Dir | Description |
 |---|---|---|
@@ -64,6 +66,38 @@ ref_clk beside it:
 
     Xclamp ref_clk iclamp vdd vss gt_clamp_ref
     Xbias vctrl iclamp vbp vbn ibias vdd vss gt_bias
+
+## Control current from steering pairs
+
+The square-law control devices (MCA, MCB and their limiters MLA, MLB) are replaced by three
+differential pairs. Each pair compares vctrl with one tap of a resistor string and steers its
+tail, a multiple of the clamp unit, either into the element's diodes or into a dump. A pair
+gives its whole tail while vctrl is well below its tap and none of it once vctrl is well above,
+over about 0.3 V. The three tails fall off one after the other, large first and small last, so
+the diode current drops quickly at low vctrl and slowly near the top. That is the shape a
+linear delay needs, since the delay goes roughly as 1/I.
+
+| Segment | Tail (units) | Tap | Devices, N side / P side |
+|---|---|---|---|
+| 1 | 4 | t1, 0.49 V | MT1N, MP1N, MP1X / MT1P, MP1P, MP1Y (pmos lvt, W 48, L 1) |
+| 2 | 1.5 | t2, 0.80 V | MT2N, MP2N, MP2X / MT2P, MP2P, MP2Y (pmos lvt, W 45, L 1) |
+| 3 | 0.75 | t3, 1.14 V | MT3N, MN3N, MN3X / MT3P, MN3P, MN3Y (nmos lvt, W 3, L 1) |
+
+With vctrl at 0 each diode carries the 2 clamp units plus 6.25 units of control current, and
+with vctrl at vdd only the clamp units. The pmos tails are copies of the kq line, the nmos tails
+copies of the iclamp diode. Segment 3 is an nmos pair because t3 sits too close to the supply
+at 1.62 V for a pmos tail.
+
+Each rail has its own set of pairs, so no mirror sits in front of only one diode. On the N side
+the pmos pairs source straight into the vbn diode and the nmos pair reaches it through MCP and
+MCN. On the P side the pmos pairs feed the lvt diode MVD, which MVP copies out of the vbp
+diode, and the nmos pair reaches MVD through MCQ and MCR.
+
+The taps come from MO4, a copy of the poly reference current, through RT1 to RT3 (res_high_po,
+W 0.35 as RREF), so they do not follow vdd. They sit within 0.02 V of 0.49, 0.80 and 1.14 V at
+tt, 27 C, ss_cold, -40 C and ff_hot, 85 C (DC operating point of the built cell). We tried a
+divider across the supply first. It put the ss_cold curve 0.15 to 0.2 V lower in vctrl than the
+ff_hot one, while the line wants the two at about the same place (see the lock points below).
 
 ## Clamp reference relaxed into oscillation at ff_hot
 
@@ -105,24 +139,27 @@ gt_clamp_ref.md) and enable rises 80 ns after ref_clk.
 ## Range of the line (schematic)
 
 Every figure below comes from `signoff sim signoff/gratingtap.toml range --corner CORNER`
-on the schematic, with vctrl held at each rail, the real gt_enable_retime, gt_clamp_ref and
-gt_phase_load on every phase. The rows ask for at most 0.85 T at the fast end and 1.2 to 1.8 T
-at the slow end.
+on the schematic of the steering-pair bias, with vctrl held at each rail, the real
+gt_enable_retime, gt_clamp_ref and gt_phase_load on every phase. The rows ask for at most
+0.85 T at the fast end and 1.2 to 1.8 T at the slow end.
 
 | Corner | Temp | min_delay_periods | max_delay_periods |
 |---|---|---|---|
-| tt | -40 C | 0.539 | 1.334 |
-| tt | 85 C | 0.528 | 1.234 |
-| ss_cold | -40 C | 0.780 | 1.586 |
-| ss_cold | 85 C | 0.715 | 1.287 |
-| ff_hot | -40 C | 0.464 | 1.385 |
-| ff_hot | 85 C | 0.465 | 1.429 |
+| tt | -40 C | 0.532 | 1.334 |
+| tt | 85 C | 0.524 | 1.228 |
+| ss_cold | -40 C | 0.768 | 1.608 |
+| ss_cold | 85 C | 0.708 | 1.285 |
+| ff_hot | -40 C | 0.455 | 1.374 |
+| ff_hot | 85 C | 0.459 | 1.427 |
 
-Both rows hold everywhere, but with little room at the hot end (1.234 T at tt, 85 C). The
+Both rows hold everywhere, but with little room at the hot end (1.228 T at tt, 85 C). The
+slow end is the clamp part alone and is within 1.5% of the square-law circuit's figures. The
+fast end now carries 8.25 units in each diode in place of 8, which moves it up to 0.012 T
+faster. The
 clamp current moves only 4% between -40 and 85 C at tt, so the slow end follows most of the
-line's own temperature drift. The fast end at ff_hot is 0.46 T, under the 0.5 T we aim for, since the fast end is
-a fixed multiple (four) of the slow-end current and the line's own floor falls faster than
-that at ff.
+line's own temperature drift. The fast end at ff_hot is 0.46 T, under the 0.5 T we aim for,
+since the fast end is a fixed multiple of the slow-end current and the line's own floor falls
+faster than that at ff.
 
 Each opposing string segment draws about vdd / 4R. The slow-end element current is 8 units,
 so it is about 3.9 times the string current at tt, 5 times at ss_cold and only 2.6 times at
@@ -134,82 +171,140 @@ ff_hot and tt. A longer 4R would help but also slows the interpolation, and was 
 ## Rail balance
 
 The P/N figure is the ratio of one element's MSP and MSN currents with both drains held at
-vdd / 2 and vctrl at vdd (DC scratch deck of the built gt_bias, unit current from a source set
-to the clamp reference's output at that point). The first circuit and element gave 0.82 at ss_cold,
--40 C in the same kind of deck.
+vdd / 2 (DC scratch deck of the built gt_bias, unit current from a source set to the clamp
+reference's output at that point). The first circuit and element gave 0.82 at ss_cold, -40 C
+in the same kind of deck. With vctrl at vdd the steering pairs carry nothing, and the figures
+are those of the clamp part alone:
 
 | Corner | Temp | MSP (uA) | MSN (uA) | P/N |
 |---|---|---|---|---|
 | tt | 27 C | 150 | 167 | 0.90 |
 | tt | -40 C | 146 | 168 | 0.87 |
 | tt | 85 C | 152 | 166 | 0.92 |
-| ss_cold | -40 C | 146 | 164 | 0.89 |
+| ss_cold | -40 C | 147 | 165 | 0.89 |
 | ss_cold | 85 C | 168 | 181 | 0.93 |
 | ff_hot | -40 C | 129 | 152 | 0.85 |
 | ff_hot | 85 C | 135 | 148 | 0.92 |
 
-The copies into the two diodes now match, and what is left is channel-length modulation in
-the L 0.25 starving devices: the vbp diode sits at its own source-gate voltage (0.9 to 1.1 V)
-while the element's MSP sees about vdd / 2. A 10% larger MSP-to-MDP ratio would centre the
-ratio, but it also speeds the slow end, which has little room at tt, 85 C. This is still
-open.
+With vctrl at 0, 0.5, 0.8 and 1.1 V the ratio is higher at every point, so vctrl at vdd is the
+worst case. The lowest figure with vctrl at 0.5 to 1.1 V is 0.89, at ff_hot, -40 C with vctrl
+at 1.1 V. What is left is channel-length modulation in the L 0.25 starving devices: the vbp
+diode sits at its own source-gate voltage (0.9 to 1.1 V) while the element's MSP sees about
+vdd / 2. A 10% larger MSP-to-MDP ratio would centre the ratio, but it also speeds the slow end,
+which has little room at tt, 85 C. This is still open.
 
 ## Delay gain
 
 K_dl comes from t16 - t0 between neighbouring vctrl points, from scratch decks of the built
-gt_bias and line with phase loads (ref_clk through kit buffers, unit current from a source set
-to the clamp reference's output at that corner).
+gt_bias and line with phase loads (ref_clk through kit buffers, one line for each vctrl, unit
+current from a source set to the clamp reference's output at that corner: 19.1, 20.25 and
+15.7 uA). The five points split the window from 0.4 V to vdd - 0.45 V into quarters.
 
 | Corner | vctrl (V) | t16 - t0 (T) | K_dl to the next point (T/V) |
 |---|---|---|---|
-| tt, 27 C | 0.30 | 0.521 | 0.18 |
-| | 0.68 | 0.591 | 0.99 |
-| | 1.07 | 0.969 | 0.74 |
-| | 1.45 | 1.253 | |
-| ss_cold, -40 C | 0.30 | 0.776 | 0.85 |
-| | 0.62 | 1.049 | 1.44 |
-| | 0.95 | 1.516 | 0.07 |
-| | 1.27 | 1.539 | |
-| ff_hot, 85 C | 0.30 | 0.459 | 0.04 |
-| | 0.74 | 0.477 | 0.49 |
-| | 1.19 | 0.693 | 1.44 |
-| | 1.63 | 1.333 | |
+| tt, 27 C | 0.400 | 0.542 | 0.66 |
+| | 0.638 | 0.699 | 0.97 |
+| | 0.875 | 0.930 | 0.63 |
+| | 1.113 | 1.078 | 0.57 |
+| | 1.350 | 1.213 | |
+| ss_cold, -40 C | 0.400 | 0.771 | 0.77 |
+| | 0.593 | 0.919 | 1.03 |
+| | 0.785 | 1.117 | 0.71 |
+| | 0.978 | 1.254 | 0.88 |
+| | 1.170 | 1.423 | |
+| ff_hot, 85 C | 0.400 | 0.494 | 0.87 |
+| | 0.683 | 0.741 | 1.14 |
+| | 0.965 | 1.063 | 0.92 |
+| | 1.248 | 1.324 | 0.15 |
+| | 1.530 | 1.366 | |
 
-The delay is not yet linear in vctrl. MCA is a square-law device with a fixed threshold, so at
-ff_hot it reaches its limiter early and the gain sits in the top third of the window, while at
-ss_cold it turns off about 0.5 V below vdd and the top third is flat. With one pump current
-beta would still swing by several times between corners and along the range. A control
-transconductor whose span follows the supply and the threshold (a degenerated pair with its
-tail on the clamp current) is the next step. This is still open.
+A sixth line in each deck, at the lock point predicted from DC sweeps, gives the vctrl for
+1.0 T:
+
+| Corner | Line at | t16 - t0 (T) | vctrl at 1.0 T (V) | Place in the window |
+|---|---|---|---|---|
+| tt, 27 C | 0.982 V | 0.999 | 0.98 | 0.61 |
+| ss_cold, -40 C | 0.669 V | 0.993 | 0.68 | 0.36 |
+| ff_hot, 85 C | 0.886 V | 0.995 | 0.89 | 0.43 |
+
+From the window's lower end up to 1.2 T, K_dl stays between 0.57 and 1.14 T/V at all three
+corners, so with about 100 uA of pump current and 1.25 pF beta is between about 0.11 and 0.23.
+Outside that span the delay flattens. Below about 0.3 V all three pairs are fully steered and
+the line sits at its fast end (0.51 T at tt, 0.75 T at ss_cold and 0.45 T at ff_hot with vctrl
+at 0, from the same DC sweeps mapped onto the line's delay). At ff_hot the last pair has let go
+by about 1.35 V, so the top quarter of the window is flat (0.15 T/V between 1.25 and 1.53 V,
+beta about 0.03), and the slow end is reached before the window's upper end.
+
+The lock point is not in the middle at every corner. In clamp units, each diode needs about
+2.7 units for 1.0 T at tt, 27 C, 3.9 at ss_cold, -40 C and 3.1 at ff_hot, 85 C (scratch runs of
+the line with vctrl at vdd and the unit current swept from 1 to 4 times its value). The clamp
+reference gives too little current at ss_cold, -40 C, where it is out of regulation (above),
+and a little too much at tt. One set of taps cannot put all three in the middle, so they are
+placed to split the spread about it. A clamp that tracks at ss_cold, -40 C would close most of
+the gap.
 
 ## Start-up
 
 startup ramps the supply from 0 to vdd in 1 us with ref_clk running and enable low, and loads
 the bias with the whole gt_line and the pump's input diode. It reports the last time that any
 of the pump current, the clamp current, vbn and vdd - vbp leaves 1% of its final value (the
-mean over 1.7 to 2 us).
+mean over 1.7 to 2 us), and fails with no figure when that crossing falls inside the averaging
+window. The two points that did not settle before now do, with CB and the stronger MS2
+described below:
 
-| Command | Corner | settle_us |
-|---|---|---|
-| `signoff sim signoff/gratingtap.toml startup --corner ss_cold --at temp=-40` | ss_cold, -40 C | 1.45 |
-| `signoff sim signoff/gratingtap.toml startup --corner ff_hot --at temp=85` | ff_hot, 85 C | 1.07 |
-| `signoff sim signoff/gratingtap.toml startup --corner ss_cold --at temp=85` | ss_cold, 85 C | not settled |
-| `signoff sim signoff/gratingtap.toml startup --corner tt --at temp=-40` | tt, -40 C | not settled |
+| Command | Corner | settle_us | Pump current (uA) |
+|---|---|---|---|
+| `signoff sim signoff/gratingtap.toml startup --corner tt --at temp=-40` | tt, -40 C | 1.19 | 19.15 |
+| `signoff sim signoff/gratingtap.toml startup --corner ss_cold --at temp=85` | ss_cold, 85 C | 1.43 | 14.63 |
+
+The pump currents now match the DC operating points (19.1 and 14.6 uA). The runs at
+ss_cold, -40 C and ff_hot, 85 C were not repeated with this circuit; they settled at 1.45 and
+1.07 us before, and the scratch deck below settles at every corner. One run takes about
+15 minutes on this machine. Most of it is the clamp reference switching at 400 MHz for 2 us
+against the whole line's matrix.
 
 A first version compared the four deviations with `>` inside `let`, which ngspice read as an
-output redirection, so only the pump current was judged. The bench now uses gt and le. One
-run takes about 14 to 16 minutes on this machine, far over the plan's CPU estimate for this bench.
-Most of it is the clamp reference switching at 400 MHz for 2 us against the whole line's
-matrix.
+output redirection, so only the pump current was judged. The bench uses gt and le.
 
-## Pump reference still starting at 2 us
+## Poly reference relaxed at tt, -40 C and ss_cold, 85 C
 
-At ss_cold, 85 C and at tt, -40 C the startup runs above printed 1.996 and 1.998 us, which is
-the end of the run, not a settled point. The pump current was still rising: 12.8 uA against
-14.6 uA from a DC deck at ss_cold, 85 C, and 15.2 uA against 19.2 uA at tt, -40 C. The clamp
-current, vbn and vbp had settled. The slow part is the poly reference, which is the first
-circuit's and starts from about 1 uA through MS1 and a small kick through MS3. The bench now
-fails, with no figure, when the last 1% crossing falls inside its averaging window. The 1.45 and 1.07 us
-figures came before that check was added but cross well ahead of the window. A stronger
-start-up for the poly reference is still open, and tt at 85 C and ff_hot at -40 C have not
-been run.
+The two startup runs that never settled were not a slow start. A scratch deck of gt_bias
+alone (supply ramp of 1 us, vctrl at vdd / 2, unit current from a source, ibias into the pump's
+W 2, L 1 diode) showed the poly reference oscillating for as long as it ran: ibias swung from
+1.0 to 84 uA at tt, -40 C and from 3.6 to 45 uA at ss_cold, 85 C between 2.5 and 3 us, while
+a DC operating point of the same deck gives 19.1 and 14.6 uA. The startup bench averaged this
+into the 15.2 and 12.8 uA it reported. The loop through MR1, MR2 and the MR3/MR4 mirror had no
+dominant pole, because nb only carries junction and gate capacitance. CB (cap_mim_m3_1,
+10 x 10 um, about 0.2 pF) from nb to vss fixes it. With CB the same deck settles to 1% by
+0.94 to 0.97 us at tt, ss_cold and ff_hot, each at -40 and 85 C.
+
+## Start-up device left on at ff_hot
+
+In the DC operating point of the same deck, ns sat at 1.04 V at ff_hot, 85 C and 1.10 V at
+ff_hot, -40 C, so MS3 kept pulling on nc and added about 1.3 uA (85 C) and 1.9 uA (-40 C) to
+ibias. MS2 (W 2, L 1) could not hold ns against MS1 there. MS2 is now W 4, L 0.5, which leaves
+ns between 13 and 35 mV at every corner and temperature. The pump's ibias at ff_hot drops from
+20.3 to 19.0 uA at 85 C and from 24.1 to 22.2 uA at -40 C (6% and 8%). It is unchanged at
+the other points.
+
+## Control mirror in front of the vbn diode
+
+The first version of the steering pairs summed all three segments in one lvt diode (cn) and
+copied it to the P side with one nmos mirror and to the N side through a second pmos mirror
+(W 16, L 1 devices). The P/N ratio (element currents at vdd / 2, DC scratch deck as in the
+rail balance section) fell to 0.81 at ff_hot, -40 C with vctrl at 0.8 V, against 0.85 with
+vctrl at vdd. At the low currents near lock the nmos copy into the pmos diode ran in weak
+inversion with 1.1 V more drain voltage than its own diode, and its DIBL added up to 35% to the
+N side's control current at ff_hot, -40 C (vctrl at 1.1 V). Longer mirrors (L 4 nmos, L 2 pmos)
+brought the ratio back to 0.84 to 0.85, but put 6 pF or more on the mirror gates, a pole near
+10 ns at the currents near lock, inside the DLL loop. Each rail now has its own pairs instead. The ratio is then 0.85 or better
+at every vctrl, corner and temperature (rail balance above).
+
+## Last segment conducting backwards into vbp
+
+The P-side nmos pair first sank its current straight from the vbp diode. At ss_cold, -40 C the
+P-side diode current with vctrl at vdd fell from 1.93 to 1.80 units with t3 at about 1.2 V, one
+of the tap settings tried (DC sweep of the scratch cell). With vctrl at vdd, MN3Y pulls the tail node up to
+vctrl less one gate-source voltage, about 1.1 V, above vbp, and MN3P then conducts from its
+tail node into vbp with t3 on its gate. The P-side pair now feeds the pmos diode MCQ, which sits
+within a threshold of vdd, and MCR copies the current into MVD.

@@ -64,3 +64,13 @@ With E-1 and its segment to tap 16 in the line, `signoff sim signoff/gratingtap.
 loads the line at the slow end. Both capacitors are now 3.43 x 3.43 um, about 3.5% less
 current, which lengthens the slow end by about as much at every corner. The current and ripple
 table above was taken at 3.5 um.
+
+## Tracking and the DLL's lock point
+
+With the steering-pair bias the line's lock point moves across the control window from corner
+to corner, and the clamp's tracking sets how far. In clamp units, each of gt_bias's diodes needs
+about 2.7 units for 1.0 T at tt, 27 C, 3.9 at ss_cold, -40 C and 3.1 at ff_hot, 85 C (scratch
+runs of the line with vctrl at vdd and the unit current swept, doc/notes/gt_bias.md). The
+ss_cold, -40 C figure is the odd one and comes from the reference being out of regulation there
+(doc/notes/gt_bias.md). Lock then lands at 0.36 of the window at ss_cold, -40 C against 0.61 at
+tt, 27 C. A reference that regulates at 1.62 V, -40 C would bring the three closer together.
