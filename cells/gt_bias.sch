@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 180 650 0 0 {name=l91 lab=nc}
 C {devices/lab_pin.sym} 220 620 0 0 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 220 680 0 0 {name=l93 lab=t3}
 C {devices/lab_pin.sym} 220 650 0 0 {name=l94 lab=vdd}
-T {copy of the poly reference into the tap string} 240 600 0 0 0.2 0.2 {}
+T {1x copy of the poly reference into the tap string} 240 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 650 0 0 {name=RT3
 W=0.35
 L=19
@@ -510,7 +510,7 @@ C {devices/lab_pin.sym} 480 900 0 0 {name=l132 lab=t3}
 C {devices/lab_pin.sym} 520 870 0 0 {name=l133 lab=cpn}
 C {devices/lab_pin.sym} 520 930 0 0 {name=l134 lab=s3n}
 C {devices/lab_pin.sym} 520 900 0 0 {name=l135 lab=vss}
-T {passes the tail while vctrl is under t3} 540 850 0 0 0.2 0.2 {}
+T {W 3: passes the tail while vctrl is under t3, over about 0.3 V} 540 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=MN3X
 L=1
 W=3
@@ -681,7 +681,7 @@ C {devices/lab_pin.sym} 180 1150 0 0 {name=l168 lab=t3}
 C {devices/lab_pin.sym} 220 1120 0 0 {name=l169 lab=cpp}
 C {devices/lab_pin.sym} 220 1180 0 0 {name=l170 lab=s3p}
 C {devices/lab_pin.sym} 220 1150 0 0 {name=l171 lab=vss}
-T {passes the tail while vctrl is under t3} 240 1100 0 0 0.2 0.2 {}
+T {W 3: passes the tail while vctrl is under t3, over about 0.3 V} 240 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1150 0 0 {name=MN3Y
 L=1
 W=3
@@ -719,7 +719,7 @@ C {devices/lab_pin.sym} 780 1150 0 0 {name=l176 lab=cn}
 C {devices/lab_pin.sym} 820 1120 0 0 {name=l177 lab=cn}
 C {devices/lab_pin.sym} 820 1180 0 0 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 820 1150 0 0 {name=l179 lab=vss}
-T {P-side diode for the first two segments; lvt keeps cn low enough for MP1P} 840 1100 0 0 0.2 0.2 {}
+T {W 16 lvt: P-side diode for up to 5.5 units; lvt keeps cn low enough for MP1P} 840 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1150 0 0 {name=MVP
 L=1
 W=16
@@ -757,7 +757,7 @@ C {devices/lab_pin.sym} 1380 1150 0 0 {name=l184 lab=cpn}
 C {devices/lab_pin.sym} 1420 1120 0 0 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 1420 1180 0 0 {name=l186 lab=cpn}
 C {devices/lab_pin.sym} 1420 1150 0 0 {name=l187 lab=vdd}
-T {N-side diode for the last segment} 1440 1100 0 0 0.2 0.2 {}
+T {W 8 L 2: N-side diode for the last segment; L 2 keeps the copy's drain-voltage error small} 1440 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1150 0 0 {name=MCN
 L=2
 W=8
@@ -795,7 +795,7 @@ C {devices/lab_pin.sym} 1980 1150 0 0 {name=l192 lab=cpp}
 C {devices/lab_pin.sym} 2020 1120 0 0 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 2020 1180 0 0 {name=l194 lab=cpp}
 C {devices/lab_pin.sym} 2020 1150 0 0 {name=l195 lab=vdd}
-T {P-side diode for the last segment; sits high, so MN3P never conducts backwards} 2040 1100 0 0 0.2 0.2 {}
+T {as MCP, for the P side; sits high, so MN3P never conducts backwards} 2040 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1150 0 0 {name=MCR
 L=2
 W=8
