@@ -250,17 +250,18 @@ the bias with the whole gt_line and the pump's input diode. It reports the last 
 of the pump current, the clamp current, vbn and vdd - vbp leaves 1% of its final value (the
 mean over 1.7 to 2 us), and fails with no figure when that crossing falls inside the averaging
 window. The two points that did not settle before now do, with CB and the stronger MS2
-described below:
+described below. All four runs are of the steering-pair circuit:
 
 | Command | Corner | settle_us | Pump current (uA) |
 |---|---|---|---|
 | `signoff sim signoff/gratingtap.toml startup --corner tt --at temp=-40` | tt, -40 C | 1.19 | 19.15 |
 | `signoff sim signoff/gratingtap.toml startup --corner ss_cold --at temp=85` | ss_cold, 85 C | 1.43 | 14.63 |
+| `signoff sim signoff/gratingtap.toml startup --corner ss_cold --at temp=-40` | ss_cold, -40 C | 1.45 | 16.89 |
+| `signoff sim signoff/gratingtap.toml startup --corner ff_hot --at temp=85` | ff_hot, 85 C | 1.02 | 18.97 |
 
-The pump currents now match the DC operating points (19.1 and 14.6 uA). The runs at
-ss_cold, -40 C and ff_hot, 85 C were not repeated with this circuit; they settled at 1.45 and
-1.07 us before, and the scratch deck below settles at every corner. One run takes about
-15 minutes on this machine. Most of it is the clamp reference switching at 400 MHz for 2 us
+The pump currents match the DC operating points of the bias. tt at 85 C and ff_hot at -40 C
+have not been run with the bench; the scratch deck below settles there too. One run takes
+about 15 minutes on this machine. Most of it is the clamp reference switching at 400 MHz for 2 us
 against the whole line's matrix.
 
 A first version compared the four deviations with `>` inside `let`, which ngspice read as an
