@@ -1,6 +1,6 @@
 * Charge pump up/down ratio over the 16 trim codes, reset overlap, small-lead charge and lock-point step
 
-.param b0=0 b1=0 b2=0 b3=1 early=1 events=0 late=0 vc=0.9 top=0 train=0 lag=0
+.param b0=0 b1=0 b2=0 b3=1 early=1 events=0 late=0 vc=0.9 top=0 edge=0 train=0 lag=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
@@ -49,7 +49,7 @@ Xbuffer vctrl vrep vrep ibias vbp vcp vcn vdd vss gt_pump_buffer
 Xfilter vctrl vss gt_loop_filter
 
 * vctrl held, its current is the measurement
-Vctrl vctrl 0 {vc + top*(vdd - vc)}
+Vctrl vctrl 0 {vc + top*(vdd - vc) + edge*(vdd - 0.45 - vc)}
 
 .save v(upb) v(dnb) v(xpump.upn) v(xpump.dnn) v(vdd) v(vrep) v(vctrl) i(vctrl)
 
@@ -346,7 +346,7 @@ meas tran idn_high avg i(vctrl) from=8.5n to=9.9n
 let down_at_vdd = -1e6 * idn_high
 set down_at_vdd = "$&down_at_vdd"
 
-* Code 8 under a steady train at three control voltages across the lock range.
+* Code 8 under a steady train across the loop window, up to vdd - 0.45 V.
 * The buffer settles to a few millivolts of dynamic error only after several cycles, and the
 * switch charge depends on vctrl, so the single events at 0.9 V alone miss part of the lock offset.
 alterparam b0=0
@@ -356,8 +356,49 @@ alterparam b3=1
 alterparam early=0
 alterparam events=0
 alterparam late=0
+alterparam vc=0.5
+alterparam top=0
+alterparam edge=0
+alterparam train=1
+alterparam lag=0
+reset
+tran 1p 21.5n 0 1.7p
+meas tran qz_0v5 integ i(vctrl) from=19n to=21.5n
+let train_error = v(vrep) - v(vctrl)
+meas tran verr_0v5 avg train_error from=19n to=21.5n
+let verr_mv_0v5 = 1e3 * verr_0v5
+set verr_0v5 = "$&verr_mv_0v5"
+set qz_0v5 = "$&qz_0v5"
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
+alterparam vc=0.5
+alterparam top=0
+alterparam edge=0
+alterparam train=1
+alterparam lag=30p
+reset
+tran 1p 21.5n 0 1.7p
+meas tran ql_0v5 integ i(vctrl) from=19n to=21.5n
+let train_gain_0v5 = 1e6 * ($qz_0v5 - ql_0v5) / 30e-12
+set train_gain_0v5 = "$&train_gain_0v5"
+let train_null_0v5 = -30 * $qz_0v5 / ($qz_0v5 - ql_0v5)
+set train_null_0v5 = "$&train_null_0v5"
+
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
 alterparam vc=0.9
 alterparam top=0
+alterparam edge=0
 alterparam train=1
 alterparam lag=0
 reset
@@ -377,6 +418,7 @@ alterparam events=0
 alterparam late=0
 alterparam vc=0.9
 alterparam top=0
+alterparam edge=0
 alterparam train=1
 alterparam lag=30p
 reset
@@ -394,46 +436,9 @@ alterparam b3=1
 alterparam early=0
 alterparam events=0
 alterparam late=0
-alterparam vc=1.1
-alterparam top=0
-alterparam train=1
-alterparam lag=0
-reset
-tran 1p 21.5n 0 1.7p
-meas tran qz_1v1 integ i(vctrl) from=19n to=21.5n
-let train_error = v(vrep) - v(vctrl)
-meas tran verr_1v1 avg train_error from=19n to=21.5n
-let verr_mv_1v1 = 1e3 * verr_1v1
-set verr_1v1 = "$&verr_mv_1v1"
-set qz_1v1 = "$&qz_1v1"
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=1
-alterparam early=0
-alterparam events=0
-alterparam late=0
-alterparam vc=1.1
-alterparam top=0
-alterparam train=1
-alterparam lag=30p
-reset
-tran 1p 21.5n 0 1.7p
-meas tran ql_1v1 integ i(vctrl) from=19n to=21.5n
-let train_gain_1v1 = 1e6 * ($qz_1v1 - ql_1v1) / 30e-12
-set train_gain_1v1 = "$&train_gain_1v1"
-let train_null_1v1 = -30 * $qz_1v1 / ($qz_1v1 - ql_1v1)
-set train_null_1v1 = "$&train_null_1v1"
-
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=1
-alterparam early=0
-alterparam events=0
-alterparam late=0
 alterparam vc=1.3
 alterparam top=0
+alterparam edge=0
 alterparam train=1
 alterparam lag=0
 reset
@@ -453,6 +458,7 @@ alterparam events=0
 alterparam late=0
 alterparam vc=1.3
 alterparam top=0
+alterparam edge=0
 alterparam train=1
 alterparam lag=30p
 reset
@@ -463,6 +469,47 @@ set train_gain_1v3 = "$&train_gain_1v3"
 let train_null_1v3 = -30 * $qz_1v3 / ($qz_1v3 - ql_1v3)
 set train_null_1v3 = "$&train_null_1v3"
 
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
+alterparam vc=0
+alterparam top=0
+alterparam edge=1
+alterparam train=1
+alterparam lag=0
+reset
+tran 1p 21.5n 0 1.7p
+meas tran qz_top integ i(vctrl) from=19n to=21.5n
+let train_error = v(vrep) - v(vctrl)
+meas tran verr_top avg train_error from=19n to=21.5n
+let verr_mv_top = 1e3 * verr_top
+set verr_top = "$&verr_mv_top"
+set qz_top = "$&qz_top"
+alterparam b0=0
+alterparam b1=0
+alterparam b2=0
+alterparam b3=1
+alterparam early=0
+alterparam events=0
+alterparam late=0
+alterparam vc=0
+alterparam top=0
+alterparam edge=1
+alterparam train=1
+alterparam lag=30p
+reset
+tran 1p 21.5n 0 1.7p
+meas tran ql_top integ i(vctrl) from=19n to=21.5n
+let train_gain_top = 1e6 * ($qz_top - ql_top) / 30e-12
+set train_gain_top = "$&train_gain_top"
+let train_null_top = -30 * $qz_top / ($qz_top - ql_top)
+set train_null_top = "$&train_null_top"
+
+alterparam edge=0
 alterparam train=0
 alterparam lag=0
 
@@ -608,21 +655,42 @@ echo "down_drift_pct = $&down_drift"
 echo "up_at_0v_ua = $up_at_0v"
 echo "down_at_vdd_ua = $down_at_vdd"
 * A null lead is printed only where 30 ps of lag moves at least 25 uA x 30 ps, since a flat slope gives no null.
+echo "train_gain_0v5_ua = $train_gain_0v5"
 echo "train_gain_0v9_ua = $train_gain_0v9"
-echo "train_gain_1v1_ua = $train_gain_1v1"
 echo "train_gain_1v3_ua = $train_gain_1v3"
+echo "train_gain_top_ua = $train_gain_top"
+if $train_gain_0v5 >= 25
+  echo "null_lead_train_0v5_ps = $train_null_0v5"
+end
 if $train_gain_0v9 >= 25
   echo "null_lead_train_0v9_ps = $train_null_0v9"
-end
-if $train_gain_1v1 >= 25
-  echo "null_lead_train_1v1_ps = $train_null_1v1"
 end
 if $train_gain_1v3 >= 25
   echo "null_lead_train_1v3_ps = $train_null_1v3"
 end
+if $train_gain_top >= 25
+  echo "null_lead_train_top_ps = $train_null_top"
+end
+echo "vrep_train_error_0v5_mv = $verr_0v5"
 echo "vrep_train_error_0v9_mv = $verr_0v9"
-echo "vrep_train_error_1v1_mv = $verr_1v1"
 echo "vrep_train_error_1v3_mv = $verr_1v3"
+echo "vrep_train_error_top_mv = $verr_top"
+
+* Worst over the loop window, 0.5 V to vdd - 0.45 V; the 1.3 V point counts only where it lies inside.
+let gain_worst = min(min($train_gain_0v5, $train_gain_0v9), $train_gain_top)
+if 1.3 <= v(vdd)[0] - 0.45
+  let gain_worst = min(gain_worst, $train_gain_1v3)
+end
+echo "train_gain_worst_ua = $&gain_worst"
+* The spread against the single-event null needs a null at every point, so it is left out where any gain is under 25 uA.
+if gain_worst >= 25
+  let offset_worst = max(abs($train_null_0v5 - null8), abs($train_null_0v9 - null8))
+  let offset_worst = max(offset_worst, abs($train_null_top - null8))
+  if 1.3 <= v(vdd)[0] - 0.45
+    let offset_worst = max(offset_worst, abs($train_null_1v3 - null8))
+  end
+  echo "train_null_offset_ps = $&offset_worst"
+end
 quit
 .endc
 
