@@ -614,7 +614,7 @@ C {devices/lab_pin.sym} 2040 1500 2 0 {name=l132 lab=trimb3}
 T {trim complement, static} 1940 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M39
 L=0.15
-W=0.84
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -630,10 +630,10 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l133 lab=upb}
 C {devices/lab_pin.sym} 20 1830 2 0 {name=l134 lab=upn}
 C {devices/lab_pin.sym} 20 1770 2 0 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 20 1800 2 0 {name=l136 lab=vdd}
-T {local complement of upb, smallest nmos: the up dummy has half the gate of the down one, and at 1/0.5 the up pair still moved 0.46 fC more than the down pair at vctrl 1.08 V} -60 1850 0 0 0.15 0.15 {}
+T {local complement of upb, 4/2: fast enough to turn the up dummy fully off at vctrl vdd - 0.45 V, where the smallest size left it half on} -60 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M40
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -668,7 +668,7 @@ C {devices/lab_pin.sym} 780 1800 0 0 {name=l141 lab=dnb}
 C {devices/lab_pin.sym} 820 1830 2 0 {name=l142 lab=dnn}
 C {devices/lab_pin.sym} 820 1770 2 0 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 820 1800 2 0 {name=l144 lab=vdd}
-T {local complement of dnb: at 2/1 the zero-lead charge drifted least over temperature} 740 1850 0 0 0.15 0.15 {}
+T {local complement of dnb, 2/1, the same drive per gate area as the up one} 740 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M42
 L=0.15
 W=1
@@ -709,7 +709,7 @@ C {devices/lab_pin.sym} 1620 1800 2 0 {name=l152 lab=vdd}
 T {up switch, pmos half: 8/0.35, 4 um dropped enough at ss to pull code 15 down to 11.6 %} 1540 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=M37
 L=0.15
-W=1
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -725,7 +725,7 @@ C {devices/lab_pin.sym} 1980 1800 0 0 {name=l153 lab=upn}
 C {devices/lab_pin.sym} 2020 1770 2 0 {name=l154 lab=vctrl}
 C {devices/lab_pin.sym} 2020 1830 2 0 {name=l155 lab=pc}
 C {devices/lab_pin.sym} 2020 1800 2 0 {name=l156 lab=vss}
-T {up switch, nmos half: carries the current for vctrl near 0} 1940 1850 0 0 0.15 0.15 {}
+T {up switch, nmos half: 1.5 um, which balances the down nmos half at the bottom of the window (1 um left the train null 7 ps off at vctrl 0.5 V, tt, -40 C)} 1940 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2100 0 0 {name=M34
 L=0.35
 W=8
@@ -747,7 +747,7 @@ C {devices/lab_pin.sym} 20 2100 2 0 {name=l160 lab=vdd}
 T {up dummy, as M33} -60 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2100 0 0 {name=M38
 L=0.15
-W=1
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -766,7 +766,7 @@ C {devices/lab_pin.sym} 420 2100 2 0 {name=l164 lab=vss}
 T {up dummy, as M37} 340 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2100 0 0 {name=M35
 L=0.35
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -781,11 +781,11 @@ spiceprefix=X
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l165 lab=dnb}
 C {devices/lab_pin.sym} 820 2130 2 0 {name=l166 lab=vctrl}
 C {devices/lab_pin.sym} 820 2070 2 0 {name=l167 lab=pn}
-C {devices/lab_pin.sym} 820 2100 2 0 {name=l168 lab=vdd}
-T {down switch, pmos half: twice the up width, because its source is vctrl and not the tail} 740 2150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 2100 2 0 {name=l168 lab=vctrl}
+T {down switch, pmos half: 4 um, half the up width, body on vctrl in its own well: with the body at vdd the pmos was weak at mid-window at ss_cold and the train null moved by 9 ps} 740 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 2100 0 0 {name=M11
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -801,10 +801,10 @@ C {devices/lab_pin.sym} 1180 2100 0 0 {name=l169 lab=dnn}
 C {devices/lab_pin.sym} 1220 2070 2 0 {name=l170 lab=vctrl}
 C {devices/lab_pin.sym} 1220 2130 2 0 {name=l171 lab=pn}
 C {devices/lab_pin.sym} 1220 2100 2 0 {name=l172 lab=vss}
-T {down switch, nmos half: 1 um drops 40 mV at vctrl 0.3 V, ss} 1140 2150 0 0 0.15 0.15 {}
+T {down switch, nmos half: 2 um, so it carries the down current near the bottom of the window, where the body-tied pmos is weakest} 1140 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2100 0 0 {name=M36
 L=0.35
-W=16
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -819,11 +819,11 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1580 2100 0 0 {name=l173 lab=dnn}
 C {devices/lab_pin.sym} 1620 2130 2 0 {name=l174 lab=vrep}
 C {devices/lab_pin.sym} 1620 2070 2 0 {name=l175 lab=pn}
-C {devices/lab_pin.sym} 1620 2100 2 0 {name=l176 lab=vdd}
-T {down dummy, as M35} 1540 2150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1620 2100 2 0 {name=l176 lab=vrep}
+T {down dummy, as M35, body on vrep in its own well} 1540 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=M12
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
