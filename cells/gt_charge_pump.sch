@@ -614,7 +614,7 @@ C {devices/lab_pin.sym} 2040 1500 2 0 {name=l132 lab=trimb3}
 T {trim complement, static} 1940 1550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=M39
 L=0.15
-W=4
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -630,10 +630,10 @@ C {devices/lab_pin.sym} -20 1800 0 0 {name=l133 lab=upb}
 C {devices/lab_pin.sym} 20 1830 2 0 {name=l134 lab=upn}
 C {devices/lab_pin.sym} 20 1770 2 0 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 20 1800 2 0 {name=l136 lab=vdd}
-T {local complement of upb, 4/2: fast enough to turn the up dummy fully off at vctrl vdd - 0.45 V, where the smallest size left it half on} -60 1850 0 0 0.15 0.15 {}
+T {local complement of upb, 2.5/1.25: the smallest size left the up dummy half on at vctrl vdd - 0.45 V, and 4/2 put the null lead at -8.6 ps (tt, -40 C), past the trim's reach} -60 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=M40
 L=0.15
-W=2
+W=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -652,7 +652,7 @@ C {devices/lab_pin.sym} 420 1800 2 0 {name=l140 lab=vss}
 T {local complement, pull-down} 340 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=M41
 L=0.15
-W=2
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -668,10 +668,10 @@ C {devices/lab_pin.sym} 780 1800 0 0 {name=l141 lab=dnb}
 C {devices/lab_pin.sym} 820 1830 2 0 {name=l142 lab=dnn}
 C {devices/lab_pin.sym} 820 1770 2 0 {name=l143 lab=vdd}
 C {devices/lab_pin.sym} 820 1800 2 0 {name=l144 lab=vdd}
-T {local complement of dnb, 2/1, the same drive per gate area as the up one} 740 1850 0 0 0.15 0.15 {}
+T {local complement of dnb, 2.5/1.25: at 2/1 the down dummy closed late in the middle of the window} 740 1850 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=M42
 L=0.15
-W=1
+W=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
