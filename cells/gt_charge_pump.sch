@@ -801,7 +801,7 @@ C {devices/lab_pin.sym} 1180 2100 0 0 {name=l169 lab=dnn}
 C {devices/lab_pin.sym} 1220 2070 2 0 {name=l170 lab=vctrl}
 C {devices/lab_pin.sym} 1220 2130 2 0 {name=l171 lab=pn}
 C {devices/lab_pin.sym} 1220 2100 2 0 {name=l172 lab=vss}
-T {down switch, nmos half: 2 um, so it carries the down current near the bottom of the window, where the body-tied pmos is weakest} 1140 2150 0 0 0.15 0.15 {}
+T {down switch, nmos half: 2 um; with 1 um the train null at vctrl 0.5 V sat 11 ps from the one at 0.9 V (ss_cold, -40 C)} 1140 2150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2100 0 0 {name=M36
 L=0.35
 W=4

@@ -17,7 +17,7 @@ The output stage of each side is n2 -> g (8/4) -> driver (10/7), so upb and dnb 
 
 ## Switch pairs
 
-Each switch and each dummy is a transmission gate: an lvt pmos (8/0.35 on the up side, 16/0.35 on the down side) with a 1/0.15 nmos beside it. The pmos halves carry most of the current. Every device of a pair takes its gate from upb (or dnb) or from its local complement upn (dnn), a small inverter in the pump, so the switch and its dummy change over within one small stage of each other. The down inverter is 2/1 and the up inverter 0.84/0.42, the smallest size, because the up dummy has half the gate of the down one and the two pairs must move the same charge at the lock vctrl (see the failures below). The nmos halves carry the down current near the bottom of the window, where the down pmos has little gate drive. The down pmos is twice as wide as the up one because its source is vctrl, while the up pmos has the tail, about 0.18 V higher, as its source. The up width is set by the up side's headroom at ss_cold (see the failures below).
+Each switch and each dummy is a transmission gate: an lvt pmos (8/0.35 on the up side, 4/0.35 on the down side) with an nmos beside it (1.5/0.15 up, 2/0.15 down). The pmos halves carry most of the current, and the nmos halves take over near the bottom of the window. Every device of a pair takes its gate from upb (or dnb) or from its local complement upn (dnn), an inverter in the pump, so the switch and its dummy change over within one stage of each other. Both inverters are 2.5/1.25, strong enough to turn the dummy fully off at the top of the window. Their size also sets where the two sides balance, so they were chosen to put the null lead near zero (see the failures below). The down pmos halves sit in wells of their own, the switch's tied to vctrl and the dummy's to vrep, because with the body at vdd they lost so much drive at mid-window at ss_cold that the lock point moved with vctrl. The up width is set by the up side's headroom at ss_cold, and the down width by the charge that each switch returns to vctrl when it opens (see the failures below).
 
 | Pin | Dir | Description |
 |---|---|---|
@@ -59,40 +59,46 @@ The phase detector lost its up and dn pins, and the pump takes upb and dnb only.
 
 ## Results
 
-From `signoff sim signoff/gratingtap.toml cp_trim --corner C -j 1` with the 0.84/0.42 up inverter, schematic, ibias from gt_bias, vctrl 0.9 V in cp_trim except for the train rows, whose vctrl is in the name. The up_at_0v row and the buffer rows (phase margin to rout_peak) are from `signoff sim signoff/gratingtap.toml pump_buffer --corner C -j 2` and the cp_trim runs before that change, which does not touch the buffer. Each cell gives -40 C / 85 C, and "none" means the bench printed no figure (a train null is printed only where the gain is at least 25 uA).
+From `signoff sim signoff/gratingtap.toml cp_trim --corner C -j 1` (ff_hot with -j 2) with the switch pairs described above, schematic, ibias from gt_bias, vctrl 0.9 V except for the train rows, whose vctrl is in the name. The top point is vdd - 0.45 V, which is 1.35 V at tt, 1.17 V at ss_cold and 1.53 V at ff_hot, and the 1.3 V point lies outside the window at ss_cold, so train_gain_worst_ua and train_null_offset_ps leave it out there. The buffer rows (phase_margin_deg to rout_peak_ohm) are from `signoff sim signoff/gratingtap.toml pump_buffer --corner C -j 2` with the same pump. Each cell gives -40 C / 85 C, and "none" means the bench printed no figure (a train null is printed only where the gain is at least 25 uA).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| lowest_pct (code 0) | -15.86 / -15.64 | -16.08 / -15.97 | -15.77 / -15.39 |
-| highest_pct (code 15) | 13.55 / 13.91 | 13.12 / 13.28 | 13.70 / 14.26 |
-| least_step_pct | 1.948 / 1.958 | 1.931 / 1.933 | 1.953 / 1.965 |
-| greatest_step_pct | 1.972 / 1.981 | 1.961 / 1.966 | 1.976 / 1.987 |
-| t_rst_ps (low time of upb, dnb) | 98.6 / 104.9 | 141.6 / 142.4 | 72.6 / 83.2 |
-| gate_edge_ps (slowest 10-90 % edge of upb, dnb) | 39.3 / 43.3 | 55.5 / 54.3 | 31.2 / 37.7 |
-| complement_peak_pct (upn, dnn at zero lead) | 53 / 44 | 52 / 46 | 45 / 41 |
+| lowest_pct (code 0) | -15.81 / -15.60 | -15.91 / -15.84 | -15.75 / -15.38 |
+| highest_pct (code 15) | 13.64 / 13.98 | 13.42 / 13.50 | 13.74 / 14.29 |
+| least_step_pct | 1.951 / 1.961 | 1.940 / 1.939 | 1.954 / 1.967 |
+| greatest_step_pct | 1.974 / 1.983 | 1.969 / 1.971 | 1.977 / 1.988 |
+| t_rst_ps (low time of upb, dnb) | 99.0 / 103.4 | 142.6 / 141.3 | 72.4 / 81.4 |
+| gate_edge_ps (slowest 10-90 % edge of upb, dnb) | 35.8 / 40.1 | 49.2 / 50.1 | 29.1 / 34.9 |
+| complement_peak_pct (upn, dnn at zero lead) | 103 / 102 | 103 / 104 | 100 / 100 |
 | min_pulse_ps | 1 / 1 | 1 / 1 | 1 / 1 |
-| charge_share_2p5 (fb lead) | 1.13 / 1.11 | 1.12 / 1.17 | 1.14 / 1.06 |
-| charge_share_ref_2p5 | 1.17 / 1.17 | 1.17 / 1.13 | 1.24 / 1.16 |
-| zero_lead_charge_fc | -0.30 / -0.48 | -0.64 / -0.60 | -0.46 / -0.65 |
-| null_lead_ps | 2.3 / 4.5 | 5.8 / 6.3 | 2.9 / 5.1 |
-| lock_step_ps_per_code | 0.96 / 1.04 | 1.48 / 1.52 | 0.67 / 0.77 |
-| icp_ua | 109.1 / 93.5 | 96.4 / 83.4 | 137.0 / 115.3 |
-| vrep_window_error_mv | 58.7 / 48.9 | 45.1 / 37.0 | 77.9 / 69.5 |
-| train_gain_0v9_ua | 120 / 95 | 106 / 88 | 149 / 107 |
-| train_gain_1v1_ua | 100 / 47 | 95 / 53 | 107 / 47 |
-| train_gain_1v3_ua | 20 / -2 | 37 / 14 | 6 / -5 |
-| null_lead_train_0v9_ps | 0.2 / -0.5 | 3.8 / 0.7 | 1.4 / 1.7 |
-| null_lead_train_1v1_ps | -1.0 / 2.0 | -4.7 / -20.2 | 5.0 / 17.6 |
-| null_lead_train_1v3_ps | none / none | -69.5 / none | none / none |
-| vrep_train_error_1v1_mv | 3.8 / 6.1 | 3.4 / 4.1 | 3.0 / 6.3 |
-| up_at_0v_ua, down_at_vdd_ua | 109 / 94 both | 97 / 84 both | 137 / 116 both |
-| phase_margin_deg | 88.0 / 81.7 | 89.4 / 82.9 | 87.3 / 81.0 |
-| offset_max_mv | 0.65 / 0.68 | 1.95 / 0.29 | 0.20 / 1.24 |
+| charge_share_2p5 (fb lead) | 1.55 / 1.61 | 1.43 / 1.39 | 2.04 / 2.09 |
+| charge_share_ref_2p5 | 1.65 / 1.65 | 1.50 / 1.39 | 2.05 / 2.04 |
+| zero_lead_charge_fc | -0.01 / -0.10 | -0.45 / -0.33 | -0.29 / 0.21 |
+| null_lead_ps | 0.0 / 0.6 | 3.2 / 2.9 | 1.1 / -0.9 |
+| lock_step_ps_per_code | 0.82 / 0.82 | 1.33 / 1.42 | 0.43 / 0.43 |
+| icp_ua | 109.0 / 93.5 | 96.2 / 83.3 | 136.9 / 115.2 |
+| vrep_window_error_mv | 59.5 / 49.2 | 45.8 / 37.9 | 78.7 / 70.2 |
+| train_gain_0v5_ua | 191 / 154 | 180 / 137 | 230 / 190 |
+| train_gain_0v9_ua | 169 / 142 | 142 / 113 | 237 / 201 |
+| train_gain_1v3_ua | 126 / 108 | 107 / 90 | 165 / 147 |
+| train_gain_top_ua | 125 / 105 | 114 / 96 | 148 / 124 |
+| null_lead_train_0v5_ps | 6.2 / -3.2 | 14.0 / 11.8 | -2.5 / -10.1 |
+| null_lead_train_0v9_ps | -1.1 / -2.0 | 1.4 / 0.0 | 0.5 / -2.9 |
+| null_lead_train_1v3_ps | -2.7 / -1.6 | 0.6 / 5.0 | -3.3 / -4.4 |
+| null_lead_train_top_ps | -2.7 / -1.8 | 2.2 / -0.3 | 0.1 / -1.0 |
+| train_gain_worst_ua | 125 / 105 | 114 / 96 | 148 / 124 |
+| train_null_offset_ps | 6.2 / 3.9 | 10.8 / 8.9 | 4.3 / 9.2 |
+| up_at_0v_ua | 109 / 94 | 96 / 84 | 137 / 116 |
+| down_at_vdd_ua | 109 / 94 | 97 / 84 | 137 / 116 |
+| vrep_train_error_0v9_mv | 3.5 / 6.1 | 3.6 / 5.1 | 2.9 / 6.1 |
+| vrep_train_error_top_mv | 4.0 / 5.4 | 3.5 / 4.0 | 4.0 / 6.1 |
+| phase_margin_deg | 88.4 / 82.0 | 89.4 / 83.3 | 87.6 / 81.3 |
+| offset_max_mv | 0.65 / 0.66 | 1.95 / 0.31 | 0.20 / 1.22 |
 | rout_dc_ohm | 0.58 / 0.79 | 0.95 / 1.02 | 0.42 / 0.65 |
-| rout_400mhz_ohm | 102 / 98 | 91 / 88 | 117 / 112 |
-| rout_peak_ohm (1 kHz to 400 MHz) | 528 / 797 | 579 / 854 | 464 / 700 |
+| rout_400mhz_ohm | 104 / 100 | 92 / 90 | 120 / 114 |
+| rout_peak_ohm | 530 / 797 | 580 / 856 | 465 / 701 |
 
-The charge shares at 1, 5 and 10 ps lie within 0.13 of the 2.5 ps ones, except the ref-lead shares at ff_hot, -40 C (within 0.21). A scratch rerun of the code 8 events at tt, -40 C with a 0.85 ps maximum step in place of 1.7 ps gave min_pulse 1 ps again, shares within 5 % and the zero-lead charge within 0.01 fC (run on the previous output stage, whose events were the same). With the train runs cp_trim takes about 4 minutes a temperature at tt with one job at a time. pump_buffer takes 51 to 72 s, both temperatures in parallel.
+A scratch rerun of the code 8 events at tt, -40 C with a 0.85 ps maximum step in place of 1.7 ps gave min_pulse 1 ps again, shares within 5 % and the zero-lead charge within 0.01 fC (run on an earlier output stage, whose events were the same). With four train points cp_trim takes about 5.5 minutes a temperature at tt with one job at a time. pump_buffer takes 51 to 72 s, both temperatures in parallel.
 
 ## Failures and fixes
 
@@ -147,12 +153,26 @@ Making the up inverter 1/0.5, so that both inverters see the same load per unit 
 
 cp_trim now runs code 8 under a steady train at vctrl 0.9, 1.1 and 1.3 V, with fb on time and 30 ps late, and prints null_lead_train_*_ps and vrep_train_error_*_mv, so the bench shows the lock offset that the DLL sees.
 
+### Charge gain lost at the top of the window
+
+With the 0.84/0.42 up inverter, `signoff sim signoff/gratingtap.toml cp_trim --corner C -j 1` (schematic, code 8) gave a steady-train gain of -5 to 37 uA at vctrl 1.3 V at every corner, against 88 to 149 uA at 0.9 V. It fell at 1.98 V as well, so supply headroom was not the cause.
+
+We split the current into vctrl by device in a scratch deck of the pump, phase detector, buffer and bias with vctrl held (tt, 27 C, code 8, 400 MHz train), with the switch and the dummy of each side on a zero-volt source of their own. At 1.3 V the down switch moved 4.97 fC a cycle with fb on time and 4.35 fC with fb 30 ps late, although dnb was then low for 141 ps in place of 112 ps. At 0.9 V the same step took it from 5.69 to 8.17 fC. The local complements reached only 0.49 V (upn) and 0.65 V (dnn) at 1.3 V, against 0.86 V and 1.38 V at 0.9 V. A dummy's pmos turns off only when its gate comes within a threshold of vrep, and at high vctrl the inverter must carry the dummy's whole channel capacitance over a larger swing, so the dummies stayed partly on through the pulse and the extra width went into vrep. The up tail never lacked headroom (xu stayed at 1.48 V and pc under 1.44 V).
+
+Stronger inverters fixed the gain and exposed a second error. With 4/2 up and 8/4 down on the old 8 and 16 um switches the dummies swung fully (upn 1.90 V) and the gain at 1.3 V was 116 uA, but the zero-lag charge was 6.55 fC, a null lead of -56 ps. The down switch now gave back nearly all of its channel charge to vctrl when it opened (1.44 fC net a cycle against 8.0 fC from the up switch). A switch opens one inverter delay before its dummy closes, so for that moment its tail floats and the channel charge leaves through vctrl, while at closing the dummy is still on and supplies part of it. The error grows with the switch width and with vctrl. In the same deck, with the up switch at 8 um and each inverter sized to its dummy, a down pmos of 12, 10, 8, 5 and 4 um put the null at 1.35 V at -42.3, -31.3, -21.4, -9.6 and -6.5 ps, while 0.5 V and 0.9 V stayed within 1.2 ps of zero.
+
+A drive that closes the dummy before the switch opens at both edges (a local two-stage buffer for each switch and a NOR of upb and the buffered gate for its dummy) did not work at a t_rst of 100 ps. The NOR output never rose above 0.35 V in a zero-lag cycle, so the dummies never turned off, and the train null still moved by 12 ps over the window at tt, 27 C and by 21 ps at ss_cold, -40 C.
+
+With the down pmos at 4 um, cp_trim gave train_null_offset_ps of 10.3 at tt, -40 C, 9.7 at ss_cold, -40 C and 6.2 at ss_cold, 85 C. At ss_cold, -40 C the single-event null was 10.8 ps and the train null 9.1 ps at 0.9 V against 1.1 ps at 1.17 V. There the down pmos, with its body at vdd and its source at vctrl, had little drive at mid-window, and pn sat 0.45 V below vctrl. Tying the bodies of the down switch and dummy to vctrl and vrep, in wells of their own, moved the train null at ss_cold, -40 C to -2.4 ps (0.9 V) and -0.4 ps (1.17 V), but to -13.0 ps at 0.5 V. A 2 um down nmos half brought that back to -5.0 ps, and a 1.5 um up nmos half took the 0.5 V null at tt, -40 C from -1.25 to -8.0 ps, next to -9.6 ps at 0.9 V (scratch deck).
+
+With those halves and 4/2 and 2/1 inverters, cp_trim put the train null within 1.4 ps of the single-event null at tt, -40 C and within 5.3 ps at ss_cold, -40 C, but the single-event null lead at tt, -40 C was -8.6 ps at 0.77 ps a code, 11 codes below code 8 where the trim has 8. The sizes of the inverters move the whole curve. In the scratch deck at tt, -40 C a 3/1.5 down inverter moved the train null at 0.9 V from -9.6 to -0.3 ps but left 1.35 V at -7.1 ps, and a 2.5/1.25 up inverter moved 0.9 V to -6.8 ps and 1.35 V to -2.8 ps. Both inverters are now 2.5/1.25.
+
 ## Still open
 
-- The pump's charge gain falls at high vctrl. Under the steady train at code 8, 30 ps of fb lag moves charge at 100 to 120 uA at vctrl 0.9 and 1.1 V at tt, but only about 20 uA at 1.3 V (see train_gain_1v3_ua in the table). The likely cause is the down dummy, driven by the slow dnn, which has not fully turned off when the lag is added, but this has not been measured. A corner that locks above about 1.2 V would see a weak loop and a lock point that moves with vctrl. The stronger local inverters that would fix this moved the zero-lag charge the wrong way (see above).
-- The steady-train figures of cp_trim are printed but not judged by a row.
-- upb and dnb take 31 to 55 ps from 10 to 90 %, more than t_rst / 3 at every corner, and the local complements reach only 41 to 53 % of the supply in a zero-lead event (upn, from the smallest inverter, is the lower one). The dummies do not turn fully off in a short pulse. Larger drivers load g and push t_rst at ss_cold past 150 ps, and stronger local inverters move the zero-lag charge the wrong way.
-- The lock point now depends on vctrl. Under the steady train the null lead at 1.1 V is -20.2 ps at ss_cold, 85 C and +17.6 ps at ff_hot, 85 C, where the gain has fallen to about 50 uA, against -0.5 to +3.8 ps at 0.9 V. The DLL lock has been rerun at tt only, so whether ss_cold and ff_hot lock within the trim's reach is not known. The single-event null lead at 0.9 V is +2.3 to +6.3 ps at every corner, inside the trim's reach, but at ff_hot, 85 C it takes 6.6 of the 7 codes above code 8.
-- trim_highest at ss_cold, -40 C is 13.13 % against 13 %, because of the up side's headroom at 1.62 V.
+- The steady-train null still moves with vctrl near the bottom of the window. train_null_offset_ps is 10.8 and 8.9 ps at ss_cold, 9.2 ps at ff_hot, 85 C and 6.2 ps at tt, -40 C against the 6 ps that we hold it to, and 3.9 and 4.3 ps at tt, 85 C and ff_hot, -40 C. The worst point is 0.5 V every time (+14.0 ps at ss_cold, -40 C against a single-event null of +3.2 ps), while 0.9 V to the top of the window stays within 5 ps of the single-event null at every corner. The 0.5 V point follows the nmos halves and the inverters, which pull it in opposite directions at tt and ss_cold (see the failures above), and no setting tried so far meets 6 ps at every corner. The train rows are therefore not in signoff/gratingtap.toml yet, and cp_trim prints train_gain_worst_ua (95 uA or more at every corner) and train_null_offset_ps for them.
+- The DLL benches have not been rerun with these switch pairs, so the lock results in the failures above are those of the previous switch pairs.
+- The down switch and dummy need n-wells of their own in the layout (tied to vctrl and vrep).
+- upb and dnb take 29 to 50 ps from 10 to 90 %, more than t_rst / 3 at every corner. The local complements now swing fully (100 to 104 % of the supply in a zero-lead event), but larger drivers in the phase detector would load g and push t_rst at ss_cold past 150 ps.
+- trim_highest at ss_cold, -40 C is 13.42 % against 13 %, the smallest margin of the trim rows, because of the up side's headroom at 1.62 V.
 - vrep moves by 37 to 79 mV during a full-current window; the buffer does not hold a few millivolts there, and its closed-loop output impedance peaks at 460 to 860 ohm between its unity-gain frequency and 400 MHz.
-- The charge share near lock is 1.17 to 1.59 times the ideal, so beta is that much above K_dl x I_cp / C_lf, and I_cp itself runs from 83 to 137 uA with the present bias cell.
+- The charge share near lock is 1.39 to 2.09 times the ideal (2.0 at ff_hot), so beta is that much above K_dl x I_cp / C_lf, and I_cp itself runs from 83 to 137 uA with the present bias cell.
