@@ -159,11 +159,11 @@ With the 0.84/0.42 up inverter, `signoff sim signoff/gratingtap.toml cp_trim --c
 
 We split the current into vctrl by device in a scratch deck of the pump, phase detector, buffer and bias with vctrl held (tt, 27 C, code 8, 400 MHz train), with the switch and the dummy of each side on a zero-volt source of their own. At 1.3 V the down switch moved 4.97 fC a cycle with fb on time and 4.35 fC with fb 30 ps late, although dnb was then low for 141 ps in place of 112 ps. At 0.9 V the same step took it from 5.69 to 8.17 fC. The local complements reached only 0.49 V (upn) and 0.65 V (dnn) at 1.3 V, against 0.86 V and 1.38 V at 0.9 V. A dummy's pmos turns off only when its gate comes within a threshold of vrep, and at high vctrl the inverter must carry the dummy's whole channel capacitance over a larger swing, so the dummies stayed partly on through the pulse and the extra width went into vrep. The up tail never lacked headroom (xu stayed at 1.48 V and pc under 1.44 V).
 
-Stronger inverters fixed the gain and exposed a second error. With 4/2 up and 8/4 down on the old 8 and 16 um switches the dummies swung fully (upn 1.90 V) and the gain at 1.3 V was 116 uA, but the zero-lag charge was 6.55 fC, a null lead of -56 ps. The down switch now gave back nearly all of its channel charge to vctrl when it opened (1.44 fC net a cycle against 8.0 fC from the up switch). A switch opens one inverter delay before its dummy closes, so for that moment its tail floats and the channel charge leaves through vctrl, while at closing the dummy is still on and supplies part of it. The error grows with the switch width and with vctrl. In the same deck, with the up switch at 8 um and each inverter sized to its dummy, a down pmos of 12, 10, 8, 5 and 4 um put the null at 1.35 V at -42.3, -31.3, -21.4, -9.6 and -6.5 ps, while 0.5 V and 0.9 V stayed within 1.2 ps of zero.
+Stronger inverters fixed the gain and exposed a second error. With 4/2 up and 8/4 down on the old 8 and 16 um switches the dummies swung fully (upn 1.90 V) and the gain at 1.3 V was 116 uA, but the zero-lag charge was 6.55 fC, a null lead of -56 ps. The down switch now gave back nearly all of its channel charge to vctrl when it opened (1.44 fC net a cycle against 8.0 fC from the up switch). A switch opens one inverter delay before its dummy closes, so for that moment its tail floats and the channel charge leaves through vctrl, while at closing the dummy is still on and supplies part of it. The error grows with the switch width and with vctrl. In the same deck, with the up switch at 8 um and each inverter sized to its dummy, a down pmos of 12, 10, 8, 5 and 4 um put the null at 1.35 V at -42.3, -31.3, -21.4, -9.6 and -6.5 ps, while the null at 0.5 V stayed within 1.1 ps of zero and the one at 0.9 V went from -8.9 to -0.8 ps.
 
 A drive that closes the dummy before the switch opens at both edges (a local two-stage buffer for each switch and a NOR of upb and the buffered gate for its dummy) did not work at a t_rst of 100 ps. The NOR output never rose above 0.35 V in a zero-lag cycle, so the dummies never turned off, and the train null still moved by 12 ps over the window at tt, 27 C and by 21 ps at ss_cold, -40 C.
 
-With the down pmos at 4 um, cp_trim gave train_null_offset_ps of 10.3 at tt, -40 C, 9.7 at ss_cold, -40 C and 6.2 at ss_cold, 85 C. At ss_cold, -40 C the single-event null was 10.8 ps and the train null 9.1 ps at 0.9 V against 1.1 ps at 1.17 V. There the down pmos, with its body at vdd and its source at vctrl, had little drive at mid-window, and pn sat 0.45 V below vctrl. Tying the bodies of the down switch and dummy to vctrl and vrep, in wells of their own, moved the train null at ss_cold, -40 C to -2.4 ps (0.9 V) and -0.4 ps (1.17 V), but to -13.0 ps at 0.5 V. A 2 um down nmos half brought that back to -5.0 ps, and a 1.5 um up nmos half took the 0.5 V null at tt, -40 C from -1.25 to -8.0 ps, next to -9.6 ps at 0.9 V (scratch deck).
+With the down pmos at 4 um, cp_trim gave train_null_offset_ps of 10.3 at tt, -40 C, 9.7 at ss_cold, -40 C and 6.2 at ss_cold, 85 C. At ss_cold, -40 C the single-event null was 10.8 ps and the train null 9.1 ps at 0.9 V against 1.1 ps at 1.17 V. There the down pmos, with its body at vdd and its source at vctrl, had little drive at mid-window, and pn sat 0.45 V below vctrl. Tying the bodies of the down switch and dummy to vctrl and vrep, in wells of their own, moved the train null at ss_cold, -40 C to -2.4 ps (0.9 V) and -0.4 ps (1.17 V), but to -13.0 ps at 0.5 V. A 2 um down nmos half brought that back to -5.0 ps, and a 1.5 um up nmos half took the 0.5 V null at tt, -40 C from -1.25 ps (cp_trim) to -8.0 ps, next to -9.6 ps at 0.9 V (scratch deck). The scratch figures in this section come from that deck, with the corner models of the signoff corners.
 
 With those halves and 4/2 and 2/1 inverters, cp_trim put the train null within 1.4 ps of the single-event null at tt, -40 C and within 5.3 ps at ss_cold, -40 C, but the single-event null lead at tt, -40 C was -8.6 ps at 0.77 ps a code, 11 codes below code 8 where the trim has 8. The sizes of the inverters move the whole curve. In the scratch deck at tt, -40 C a 3/1.5 down inverter moved the train null at 0.9 V from -9.6 to -0.3 ps but left 1.35 V at -7.1 ps, and a 2.5/1.25 up inverter moved 0.9 V to -6.8 ps and 1.35 V to -2.8 ps. Both inverters are now 2.5/1.25.
 
