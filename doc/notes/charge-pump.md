@@ -59,7 +59,7 @@ The phase detector lost its up and dn pins, and the pump takes upb and dnb only.
 
 ## Results
 
-From `signoff sim signoff/gratingtap.toml cp_trim --corner C -j 1` (ff_hot with -j 2) with the switch pairs described above, schematic, ibias from gt_bias, vctrl 0.9 V except for the train rows, whose vctrl is in the name. The top point is vdd - 0.45 V, which is 1.35 V at tt, 1.17 V at ss_cold and 1.53 V at ff_hot, and the 1.3 V point lies outside the window at ss_cold, so train_gain_worst_ua and train_null_offset_ps leave it out there. The buffer rows (phase_margin_deg to rout_peak_ohm) are from `signoff sim signoff/gratingtap.toml pump_buffer --corner C -j 2` with the same pump. Each cell gives -40 C / 85 C, and "none" means the bench printed no figure (a train null is printed only where the gain is at least 25 uA).
+From `signoff sim signoff/gratingtap.toml cp_trim --corner C -j 1` (ff_hot with -j 2) with the switch pairs described above, schematic, ibias from gt_bias, vctrl 0.9 V except for the train rows, whose vctrl is in the name. The top point is vdd - 0.45 V, which is 1.35 V at tt, 1.17 V at ss_cold and 1.53 V at ff_hot, and the 1.3 V point lies outside the window at ss_cold, so train_gain_worst_ua and train_null_offset_ps leave it out there. The buffer rows (phase_margin_deg to rout_peak_ohm) are from `signoff sim signoff/gratingtap.toml pump_buffer --corner C -j 2` with the same pump and the first-cut buffer; the faster buffer of pump-buffer-acquisition.md has its own figures there. The cp_trim figures were taken with the first-cut buffer and the first-cut bias cell too. Each cell gives -40 C / 85 C, and "none" means the bench printed no figure (a train null is printed only where the gain is at least 25 uA).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
