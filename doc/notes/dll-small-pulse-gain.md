@@ -69,3 +69,30 @@ and train null leads of -20 ps (ss_cold) and +18 ps (ff_hot) at 1.1 V and 85 C, 
 ff_hot need a change to the switch pairs as well. The smaller inverter is not in this design
 yet, because the lock point and every DLL bench have to be rerun with it, and cp_trim should
 measure the train at the lock vctrl of each corner so that it catches this class of error.
+
+## Third attempt, in the design
+
+Three changes went in together:
+
+- The pump's switch pairs of charge-pump.md (both local complements at 2.5/1.25, 4 um down pmos
+  halves in wells of their own), which keep at least 95 uA of charge gain under the steady train
+  over the whole window at every corner.
+- The faster replica buffer of pump-buffer-acquisition.md. With the first-cut buffer, vrep lagged
+  vctrl by up to 0.8 V during acquisition, and the tail dumps cancelled the UP pulses until it
+  caught up.
+- The steering-pair bias of gt_bias.md, which puts lock at vctrl 0.62 to 0.88 V in place of 0.57
+  to 1.40 V.
+
+`make lock-point` (`signoff sim signoff/gratingtap.toml lock_min_delay -j 3`, schematic, code 8)
+then locked at every corner:
+
+| Corner | delay_periods | lock_time_us | lock vctrl (V) |
+|---|---|---|---|
+| tt | 0.99927 | 0.144 | 0.885 |
+| ss_cold | 0.99633 | 0.161 | 0.624 |
+| ff_hot | 1.00110 | 0.141 | 0.818 |
+
+Between the steps, lock_min_delay at tt read 1.00209 T in 0.224 us with the new switch timing
+alone, and 1.00181 T in 0.121 us with the faster buffer added. With the faster buffer on the
+first-cut bias ss_cold locked at 1.01468 T in 0.156 us and ff_hot stopped at 1.0491 T.
+Every figure is from the schematic.
