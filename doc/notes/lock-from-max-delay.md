@@ -1,0 +1,54 @@
+# Lock from the maximum-delay end
+
+lock_max_delay starts the loop filter at vdd, so the line begins at the slow end of its range
+(1.2 to 1.8 T), and the phase detector must give DN from the first compared pair. With a delay D
+between T and 2T, fb edge k arrives (D - T) after ref edge k + 1 and (2T - D) before ref edge
+k + 2. The start state pairs fb k with ref k + 1, which gives DN. Pairing fb k with ref k + 2 would
+give UP for (2T - D) every cycle and hold the line at the slow end, and nothing in the detector
+itself tells the two pairings apart once it is running.
+
+## Runs
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| First circuit | no lock | no lock | no lock |
+| CI run of commit 4b8b03d | 19 of 20 settled cycles | parked at 1.5952 T | 8.06 T, edges lost |
+| Present loop (`signoff sim signoff/gratingtap.toml lock_max_delay -j 3`) | 0.142 us, 0.99889 T | parked at 1.5957 T | 9.0012 T, edges lost |
+
+Every figure is from the schematic at code 8. The third row is the third recorded attempt on
+lock_from_max_delay and period_from_max_delay. Both rows stay in signoff/pending with it.
+
+## ss_cold: a missed reference edge at the slow end
+
+A probe run of the same deck at ss_cold (40 ns after enable, upb, dnb, ref_b, fb_b, vrep and the
+pump's tail nodes saved) shows the first pair right and the second one lost:
+
+| Time (ns) | Event |
+|---|---|
+| 22.342 | ref_b rises, dnb falls at 22.546 |
+| 23.974 | fb_b rises (D = 1.64 T) |
+| 24.319, 24.326 | dnb and upb rise: reset ends |
+| 24.662 | ref_b rises, no DN follows |
+| 26.388 | fb_b rises, upb falls at 26.574 until the next ref edge |
+
+The reference edge at 24.662 ns came 336 ps after the reset ended. The ref side of the phase
+detector only re-arms while ref is low and its n1 node is free of the reset stack, and at
+ss_cold, -40 C that takes longer than 336 ps. The gap was short because the line's first edges
+do not yet come a period apart (tap 0 rose 2.46 ns and then 2.32 ns after the edge before, see
+conversion-start.md), and because the phase detector's reset takes 350 ps from the fb edge. From
+then on the detector paired fb k with ref k + 2 and gave about 1 ns of UP a cycle. vctrl rose back
+from 1.54 V to 1.573 V and stayed there with the line at 1.5957 T.
+
+The fix is not in the design yet. Either the phase detector must re-arm within a shorter time
+after its reset at ss_cold, or the loop needs a guard that forces DN when it sees two fb edges
+without a ref edge between them, or the slow end at ss_cold must sit lower than 1.6 T (the row
+allows 1.2 T, and tt at 85 C is at 1.228 T, so the clamp's spread over corners limits this).
+
+## ff_hot: edges lost at the slow end
+
+At ff_hot the loop did reach the lock point (vctrl 0.818 V after 100 ns, the same as the
+lock_min_delay run), but tap 16 rose 121 times against 130 for tap 0, so edges were lost while the
+line was at the slow end, and the lock detector, which counts edge for edge, read 9.0 T. The line
+at ff_hot runs only 2.6 times the string current at its slow end (gt_bias.md), and the first edges
+through a line at rest are the weakest. Raising the element's slow-end current against the
+string current (the string_current item in signoff/pending) is the fix, and it is not done yet.
