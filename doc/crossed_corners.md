@@ -32,6 +32,30 @@ start-up bench (13 to 15 minutes a run) and the DLL benches were not run at the 
 The smallest charging pulse was 1 ps and every trim step lay between 1.88 and 1.99% at every
 crossing.
 
+## Range with the steering-pair bias
+
+`make crossed CROSSED_BENCHES=range JOBS=2` ran `signoff sim bench/crossed_corners.toml range
+--corner ... -j 2 --out build/crossed` again on commit 854c39f, with the steering-pair control of
+gt_bias.md (schematic). cp_trim and the start-up bench were not rerun at the crossings.
+
+| Corner | Temp | range min / max (T) |
+|---|---|---|
+| ss_hot_supply_cold | -40 | 0.507 / 1.239 |
+| | 85 | 0.520 / **1.170** |
+| ff_low_supply_hot | -40 | 0.574 / 1.506 |
+| | 85 | 0.546 / 1.306 |
+| ss_passives_low | -40 | 0.741 / **2.673** |
+| | 85 | 0.679 / 1.347 |
+| ff_passives_high | -40 | 0.436 / 1.268 |
+| | 85 | 0.442 / 1.243 |
+| tt_low_supply | -40 | 0.645 / 1.488 |
+| | 85 | 0.609 / 1.263 |
+| tt_high_supply | -40 | 0.470 / 1.268 |
+| | 85 | 0.474 / 1.244 |
+
+The slow end is set by the clamp part alone, which the new control did not change, so both
+slow-end misses stand within 0.003 T of the first table. The fast ends moved by up to 0.017 T.
+
 ## What failed
 
 - The slow end is 1.170 T at ss, 1.98 V, 85 C, under the 1.2 T limit. Not analysed yet: a likely
