@@ -36,54 +36,61 @@ mirror. The mirror's slow end is clamped by a switched-capacitor reference clock
 ## Results
 
 Every figure below comes from the schematics (xschem leaf cells and the hand-written SPICE
-levels, with estimated wire loads), simulated by `signoff run` in the CI run of commit 4b8b03d
-on a clean clone, at the three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors
-and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Block rows are also run at -40 and
-85 C at each corner. Nothing is drawn yet, so no figure comes from an extracted layout. Every
-bench runs at trim code 8, because the trim table is not built yet, so the linearity and
-conversion figures are untrimmed. The run ended `SIGNOFF OPEN`: every row that failed is in
+levels, with estimated wire loads), simulated by `signoff run` at the three corners: tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
+low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn yet, so no figure
+comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
+built yet, so the linearity and conversion figures are untrimmed. The figures come from the full
+run of commit d3fc8b7 on a clean clone (`make check`, 77 minutes), except the conversion rows,
+which come from the CI run of commit b473ceb: between the two only the conversion bench's first
+start moved from 63 to 88 ns. Both runs ended `SIGNOFF OPEN`, with every failed row in
 `signoff/pending`.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | none: the tt run started 10.07 ps from lock, and the post script refuses a start more than 10 ps away | missed |
-| Reading error, whole circuit | 2.5 LSB | none: ss_cold and ff_hot started 23.5 ps from lock | missed |
-| Power at 10 MS/s | 10 mW | none, from the refused conversion run | missed |
-| Lock time from the minimum-delay end | 0.75 us | 0.231 us at tt; no lock at ss_cold (still pulling in) or ff_hot | missed |
-| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 1.0553 T (ff_hot), 1.0102 T (tt), ss_cold not settled | missed |
-| Lock time from the maximum-delay end | 0.75 us | no lock at any corner (tt 19 of 20 settled cycles) | missed |
-| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 8.0553 T (ff_hot, edges lost), 1.5952 T (ss_cold) | missed |
-| Line delay, fast end of the range | under 0.85 T | 0.470 to 0.782 T | met |
-| Line delay, slow end of the range | 1.2 to 1.8 T | 1.227 to 1.608 T | met |
-| Trim ratio at code 0 | -17 to -15% | -16.08 to -15.39% | met |
-| Trim ratio at code 15 | 13 to 15% | 13.13 to 14.25% | met |
-| Trim step, least and greatest | 1.5%, 2.5% | 1.931%, 1.987% | met |
-| Loop gain in lock | 0.05 to 0.5 | 0.0001 (ff_hot, parked), 0.214 and 0.365 (ss_cold), no fit at tt | missed |
-| Bias start-up, settled within 1% | 2 us | not settled at ss_cold 85 C and tt; 1.07 to 1.45 us elsewhere | missed |
-| Static phase error | 10 ps | 38.9 ps (ss_cold); tt and ff_hot not settled | missed |
-| Peak DNL, peak INL | 0.35, 0.6 LSB | 0.338, 0.568 LSB at ss_cold, 38.9 ps from T; tt and ff_hot not settled | missed |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 7 of 10 samples not settled; 1.19 to 2.22 LSB in the other three | missed |
-| Reset overlap t_rst (project row) | 150 ps | 72 to 142 ps | met |
+| Reading error, whole circuit, typical | 2.5 LSB | CONVERSION_TT | CONVERSION_TT_STATUS |
+| Reading error, whole circuit | 2.5 LSB | CONVERSION_ALL | missed |
+| Power at 10 MS/s (typical only) | 10 mW | POWER_TT | POWER_STATUS |
+| Lock time from the minimum-delay end | 0.75 us | 0.161 us (ss_cold), 0.141 us (tt, ff_hot) | met |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99633 T (ss_cold), 0.99925 T (tt), 1.00125 T (ff_hot) | met |
+| Lock time from the maximum-delay end | 0.75 us | 0.142 us at tt; no lock at ss_cold (parked at the slow end) or ff_hot (edges lost) | missed |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 9.0012 T (ff_hot, edges counted edge for edge), 1.5958 T (ss_cold), 0.99889 T (tt) | missed |
+| Line delay, fast end of the range | under 0.85 T | 0.455 to 0.768 T | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | 1.228 to 1.608 T | met |
+| Trim ratio at code 0 | -17 to -15% | -16.17 to -15.59% | met |
+| Trim ratio at code 15 | 13 to 15% | 13.10 to 14.00% | met |
+| Trim step, least and greatest | 1.5%, 2.5% | 1.938%, 1.983% | met |
+| Loop gain in lock | 0.05 to 0.5 | 0.600 and 0.064 (ss_cold), 0.462 and 0.0001 (tt), 0.0001 and 0.0048 (ff_hot) | missed |
+| Bias start-up, settled within 1% | 2 us | 1.02 to 1.45 us | met |
+| Static phase error | 10 ps | 10.89 ps (ss_cold); tt and ff_hot not settled | missed |
+| Peak DNL, peak INL | 0.35, 0.6 LSB | 0.354, 0.308 LSB at ss_cold; tt and ff_hot not settled | missed |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 7 of 10 samples not settled; 1.12 to 1.33 LSB in the other three | missed |
+| Reset overlap t_rst (project row) | 150 ps | 72 to 143 ps | met |
 | Smallest charging pulse (project row) | 5 ps | 1 ps | met |
-| ref_p/ref_n skew (project row) | 10 ps | 1.8 to 6.9 ps | met |
-| Replica buffer phase margin (project row) | 60 deg | 81.0 to 89.4 deg | met |
-| Replica buffer tracking over the control window (project row) | 3 mV | 0.20 to 1.95 mV | met |
+| ref_p/ref_n skew (project row) | 10 ps | 1.0 to 6.9 ps | met |
+| Replica buffer phase margin (project row) | 60 deg | 65.9 to 82.7 deg | met |
+| Replica buffer tracking over the control window (project row) | 3 mV | 0.03 to 2.35 mV | met |
+| Replica buffer lag on a 25 mV/ns vctrl ramp (project row) | 250 mV | 100 to 217 mV | met |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
 
-The pump, phase detector and bias now work as blocks, and the line reaches both ends of its
-range at every corner. The locked loop is what still fails. In a probe run at tt the pump moved
-vctrl by about a fifth of what its pulses should move, and the loop settles 26 ps late there.
-From the minimum-delay end it is still pulling in after 330 ns at ss_cold, and at ff_hot it
-stops at 1.055 T. Scratch runs traced the tt offset to the timing of the pump's dummy legs
-(doc/notes/dll-small-pulse-gain.md). The conversion bench also starts too
-soon after enable, while the line's bias is still moving. The power figure waits for a
-conversion run that starts locked; the decoder runs in the cosimulation and its supply current
-is not counted in it.
+The loop now locks from the minimum-delay end at every corner in about 0.15 us. Three changes
+did it: switch pairs whose dummies turn fully off over the whole window
+(doc/notes/charge-pump.md), a replica buffer fast enough to follow vctrl during acquisition
+(doc/notes/pump-buffer-acquisition.md), and a bias whose delay is close to linear in vctrl
+(doc/notes/gt_bias.md). From the maximum-delay end it locks at tt only. At ss_cold the phase
+detector misses a reference edge right after its reset and then holds the line at the slow end,
+and at ff_hot edges are lost at the slow end (doc/notes/lock-from-max-delay.md). After the
+line's first edges the loop overshoots by about 20 ps at tt and takes about 30 cycles to come
+back, so the conversion bench's first start waits until 88 ns (doc/notes/conversion-start.md),
+and the linearity runs do not settle within 0.2 ps at tt and ff_hot. At ss_cold the loop locks
+9 to 11 ps short of T at code 8. The decoder runs in the cosimulation and its supply current is
+not counted in the power figure.
 
-The block benches range and cp_trim were also run at the crossed corners (doc/crossed_corners.md).
-The slow end misses there at ss, 1.98 V, 85 C (1.170 T) and at ss with low passives, -40 C
-(2.671 T), and code 15 reaches only 12.35 to 12.76% at ss with low passives.
+The block bench range was run again at the crossed corners (doc/crossed_corners.md). The slow
+end still misses there at ss, 1.98 V, 85 C (1.170 T) and at ss with low passives, -40 C
+(2.673 T), and code 15 reached only 12.35 to 12.76% at ss with low passives in the earlier
+cp_trim run.
 
 ## Running it
 

@@ -29,3 +29,16 @@ comes at 63 ns instead of 28 ns (nineteen periods after the line starts), and th
 `signoff sim signoff/gratingtap.toml conversion --corner tt -j 1`, schematic, code 8, with the
 tt lock point of that lock run, read a lock error of -0.92 ps at the first start, a reading error
 of 0.440 LSB and 6.40 mW. The run took 37 minutes against 22 to 27 before.
+
+## The start moved again with the present loop
+
+With the new switch pairs, the faster replica buffer and the steering-pair bias, the full run of
+commit d3fc8b7 refused the conversion run at every corner with the first start at 63 ns: the lock
+error read -11.02 ps at tt, -21.10 ps at ss_cold and -15.29 ps at ff_hot. Tap 16's error in the tt
+run (from the run's own tap 0 and tap 16 crossings) went from -92 ps on the first edge to +21 ps
+about seven cycles after the line started, then down to -11 ps at 59 ns and back to -2 ps at
+99 ns. The loop now overshoots after the line's first edges instead of settling from one side.
+The first start now comes at 88 ns, where the four edges before it read -6.4 to -4.2 ps in that
+run, and the run ends at 128 ns, with the power windows at 78 to 88 ns and 88 to 128 ns. Why the
+loop overshoots has not been analysed yet. ss_cold, which locks 9.2 ps short of T in
+lock_min_delay, is not expected to start within 10 ps at 88 ns either.
