@@ -149,11 +149,13 @@ at the named corners on the schematic; the DLL figures come from the CI run name
      - serious
      - Idle legs steered into vrep, held at vctrl by the replica buffer gt_pump_buffer; the
        switch pairs driven rail to rail from matched stages.
-     - cp_trim (*sim*, every corner at -40 and 85 C): ``min_pulse_ps`` 1 ps, a 2.5 ps lead moves
-       1.18 to 1.51 of its ideal charge. pump_buffer: phase margin 81 to 89 degrees, tracking
-       within 1.95 mV over vctrl 0.3 V to vdd - 0.35 V. Closed (rows ``smallest_charging_pulse``,
-       ``buffer_phase_margin``, ``buffer_tracking``). The gates reach the rails in 31 to 56 ps,
-       more than t_rst / 3, and vrep moves 37 to 79 mV in a window of full current
+     - cp_trim (*sim*, every corner at -40 and 85 C, full run of commit d3fc8b7): ``min_pulse_ps``
+       1 ps; under a steady 400 MHz train the pump moves at least 95 uA for 30 ps of lag over the
+       whole window. pump_buffer: phase margin 65.9 to 82.7 degrees, tracking within 2.35 mV,
+       and vrep within 217 mV of a 25 mV/ns vctrl ramp (row ``buffer_ramp_lag``, added with the
+       faster buffer of doc/notes/pump-buffer-acquisition.md). Closed (rows
+       ``smallest_charging_pulse``, ``buffer_phase_margin``, ``buffer_tracking``,
+       ``buffer_ramp_lag``). upb and dnb take 29 to 50 ps from 10 to 90%, more than t_rst / 3
        (doc/notes/charge-pump.md).
    * - C2
      - UP and DN drive paths differed by one inversion, so the zero-lead charge (10.1 fC at
@@ -161,9 +163,10 @@ at the named corners on the schematic; the DLL figures come from the CI run name
      - serious
      - Both pairs are driven from upb and dnb through identical stages, with their complements
        made in the pump.
-     - cp_trim (*sim*): zero-lead charge 0.28 to 0.97 fC and nulling lead -2.4 to -6.3 ps at code 8
-       over the three corners and both temperatures. The locked loop settles further from T than
-       this; see C13 and the README.
+     - cp_trim (*sim*): single-event null lead -0.9 to 3.2 ps at code 8 over the three corners and
+       both temperatures. The steady-train null still moves by up to 10.8 ps against it at 0.5 V
+       (doc/notes/charge-pump.md). lock_min_delay locks within 9.2 ps of T at every corner. Open
+       for ss_cold, which sits 9 to 11 ps short of T.
    * - C3
      - Slow-end stall: the element's PMOS current was 55 to 87% of its NMOS current and each
        opposing string segment took about 40 uA, so the line stopped at ss_cold and at tt 85 C.
@@ -178,8 +181,10 @@ at the named corners on the schematic; the DLL figures come from the CI run name
      - Loop gain out of range: K_dl from 0.15 to 1.0 T/V, so beta about 0.03 at ss_cold.
      - serious
      - A delay close to linear in vctrl.
-     - Not done: K_dl still runs from 0.04 to 1.44 T/V (doc/notes/gt_bias.md). loop_step's figures
-       are in the README and signoff/pending. Open.
+     - Three steering pairs on a tap string replace the square-law control devices
+       (doc/notes/gt_bias.md): 0.57 to 1.14 T/V from the bottom of the window to 1.2 T at the three
+       corners, flat below about 0.3 V and above 1.35 V at ff_hot. loop_step still reads beta
+       outside 0.05 to 0.5 (README, signoff/pending). Open.
    * - C5
      - Tap 16 lacked its earlier string neighbour: d16 about 3.8 ps under the mean.
      - moderate
@@ -229,8 +234,9 @@ at the named corners on the schematic; the DLL figures come from the CI run name
      - serious
      - Conversion packed into 68 ns, linearity and the loop step started near lock, range on KLU
        at a 20 ps step.
-     - The CI time is in the README. The added start-up load and the pull-in of the linearity runs
-       cost part of the saving.
+     - The CI time is in the README. The added start-up load, the pull-in of the linearity runs,
+       the pump's train points and the conversion bench's longer start cost more than the saving.
+       Open.
    * - C12
      - A switched-capacitor clamp I = f C vdd widens the slow-end spread.
      - serious
@@ -241,15 +247,18 @@ at the named corners on the schematic; the DLL figures come from the CI run name
      - At a few kilohm of buffer output resistance each code step would be 9 to 14 ps.
      - serious
      - The buffer holds about 1 ohm at DC and about 100 ohm at 400 MHz, with 4 pF on vrep.
-     - cp_trim (*sim*): 0.57 to 1.56 ps of lock point per code. Between DC and 400 MHz the output
-       resistance peaks at 460 to 860 ohm. Open as far as the locked loop's offset goes (README).
+     - cp_trim (*sim*): 0.43 to 1.42 ps of lock point per code. Between DC and 400 MHz the output
+       resistance peaks at 450 to 860 ohm. The locked loop sits within 3 ps of T at tt and ff_hot
+       and 9.2 ps short at ss_cold (lock_min_delay). Open for ss_cold.
    * - C14
      - The clamp reference's ripple and its settling after ref_clk starts.
      - serious
      - Two poles on the reference, ripple 0.08 to 0.20% peak to peak; ref_clk runs 60 ns before
        enable (port table); benches start the reference from .ic.
-     - startup and range (*sim*). The start-up row misses at two points, where the pump's poly
-       reference is still rising at 2 us (signoff/pending).
+     - startup and range (*sim*, full run of commit d3fc8b7): settled in 1.02 to 1.45 us at every
+       corner and both temperatures, row met. The pump's poly reference was oscillating, not slow;
+       a capacitor at its nb node and a start-up that turns fully off mended it
+       (doc/notes/gt_bias.md). Closed.
    * - C15
      - The E-1 segment is mis-phased away from lock, lowering the loop gain.
      - moderate
