@@ -83,7 +83,9 @@ detector misses a reference edge right after its reset and then holds the line a
 and at ff_hot edges are lost at the slow end (doc/notes/lock-from-max-delay.md). After the
 line's first edges the loop overshoots by about 20 ps at tt and takes about 30 cycles to come
 back, so the conversion bench's first start waits until 88 ns (doc/notes/conversion-start.md),
-and the linearity runs do not settle within 0.2 ps at tt and ff_hot. At ss_cold the loop locks
+and the linearity runs do not settle within 0.2 ps at tt and ff_hot. The overshoot comes from the bias
+path: in an ac run at tt vbp follows vctrl with a 16 MHz pole, near the loop's crossover
+(doc/notes/loop-ringing.md). At ss_cold the loop locks
 9 to 11 ps short of T at code 8. The decoder runs in the cosimulation and its supply current is
 not counted in the power figure.
 
