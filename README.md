@@ -48,9 +48,9 @@ start moved from 63 to 88 ns. Both runs ended `SIGNOFF OPEN`, with every failed 
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | CONVERSION_TT | CONVERSION_TT_STATUS |
-| Reading error, whole circuit | 2.5 LSB | CONVERSION_ALL | missed |
-| Power at 10 MS/s (typical only) | 10 mW | POWER_TT | POWER_STATUS |
+| Reading error, whole circuit, typical | 2.5 LSB | 0.441 LSB at tt, started 5.8 ps from lock | met |
+| Reading error, whole circuit | 2.5 LSB | 0.880 LSB (ff_hot, started 8.7 ps from lock), 0.441 LSB (tt); none at ss_cold, whose run started 11.6 ps from lock and was refused | missed |
+| Power at 10 MS/s (typical only) | 10 mW | 7.06 mW at tt (7.00 mW idle, 6.28 pJ a conversion) | met |
 | Lock time from the minimum-delay end | 0.75 us | 0.161 us (ss_cold), 0.141 us (tt, ff_hot) | met |
 | Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99633 T (ss_cold), 0.99925 T (tt), 1.00125 T (ff_hot) | met |
 | Lock time from the maximum-delay end | 0.75 us | 0.142 us at tt; no lock at ss_cold (parked at the slow end) or ff_hot (edges lost) | missed |
