@@ -141,25 +141,27 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit 4b8b03d on 8 cores, one ngspice thread a run, from each run's
+Measured in the CI run of commit b473ceb on 8 cores, one ngspice thread a run, from each run's
 deck to its last output.
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| conversion | 3 | 22 to 27 | 75 |
-| lock_min_delay, lock_max_delay | 6 | 13 to 18 | 91 |
-| linearity | 3 | 7 to 8 | 23 |
-| linearity_untrimmed | 10 | 7 to 9 | 82 |
-| loop_step | 3 | 8 to 9 | 26 |
-| startup | 6 | 13 to 15 | 84 |
-| range | 6 | 5 to 7 | 32 |
-| ref_drive | 6 | 2 to 3 | 15 |
-| cp_trim | 6 | 2 | 12 |
-| pump_buffer | 6 | 1 to 2 | 7 |
+| conversion | 3 | 50 to 63 | 172 |
+| lock_min_delay | 3 | 17 to 22 | 59 |
+| lock_max_delay | 3 | 17 to 21 | 57 |
+| linearity | 3 | 10 to 11 | 31 |
+| linearity_untrimmed | 10 | 9 to 11 | 102 |
+| loop_step | 3 | 11 to 13 | 37 |
+| startup | 6 | 19 to 24 | 131 |
+| range | 6 | 6 to 9 | 45 |
+| ref_drive | 6 | 2 to 3 | 16 |
+| cp_trim | 6 | 6 to 7 | 38 |
+| pump_buffer | 6 | 1 to 2 | 8 |
 
-That is about 450 CPU-minutes. `signoff run` took 3431 s of spec simulation, and the whole
-`.ci/run` 3475 s (58 minutes), against the 50 minutes aimed at. The start-up bench, which now
-carries the whole line and runs the clamp reference's clock for 2 us, costs 84 of them.
+That is about 690 CPU-minutes. `signoff run` took 5311 s of spec simulation, and the whole
+`.ci/run` 5347 s (89 minutes), against the 50 minutes aimed at. The conversion bench
+costs the most: its first start now waits until 88 ns for the loop to come back from the line's
+first edges, and each run carries both banks and the decoder's cosimulation.
 
 ## Layout of the repository
 
