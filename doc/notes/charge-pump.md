@@ -173,6 +173,7 @@ With those halves and 4/2 and 2/1 inverters, cp_trim put the train null within 1
 - The DLL benches have not been rerun with these switch pairs, so the lock results in the failures above are those of the previous switch pairs.
 - The down switch and dummy need n-wells of their own in the layout (tied to vctrl and vrep).
 - upb and dnb take 29 to 50 ps from 10 to 90 %, more than t_rst / 3 at every corner. The local complements now swing fully (100 to 104 % of the supply in a zero-lead event), but larger drivers in the phase detector would load g and push t_rst at ss_cold past 150 ps.
+  Two more inverters on each output, outside the reset loop (10/7 -> 8/5 -> 24/16 into upb and dnb), were tried in a scratch copy (`signoff sim signoff/gratingtap.toml cp_trim --corner ss_cold,ff_hot`, schematic, code 8). The edges came down to 22 to 38 ps, but t_rst as seen on upb and dnb came down with them, from 72 to 143 ps to 53 to 113 ps, so the edges still took more than a third of it (21.7 ps against 17.6 ps at ff_hot, -40 C, 35.9 against 34.6 ps at ss_cold, -40 C). The train null moved too, to 16.1 ps from the single-event null at ss_cold, -40 C. The 8/5 stage is slow into the 24/16 gates, and a third of the shorter t_rst asks for about 15 ps edges at ff_hot. The change was not kept.
 - trim_highest at ss_cold, -40 C is 13.42 % against 13 %, the smallest margin of the trim rows, because of the up side's headroom at 1.62 V.
 - vrep moves by 37 to 79 mV during a full-current window; the buffer does not hold a few millivolts there, and its closed-loop output impedance peaks at 460 to 860 ohm between its unity-gain frequency and 400 MHz.
 - The charge share near lock is 1.39 to 2.09 times the ideal (2.0 at ff_hot), so beta is that much above K_dl x I_cp / C_lf, and I_cp itself runs from 83 to 137 uA with the present bias cell.

@@ -29,10 +29,36 @@ and 57 deg of lag there leaves a phase margin of well under 45 deg.
 
 ## Fix
 
-Not done yet. Either the bias path must be faster (more current in MVD, MVP and the vbp diode,
-or a smaller mirror ratio into the elements, which the power row leaves room for), or the loop's
-crossover must move below about 5 MHz (a smaller pump current or a larger filter capacitor, which
-also lowers beta toward the 0.05 to 0.5 of the loop_stability row), or the filter needs a
-stabilising zero. A plain series resistor would make each pump pulse step vctrl by I R, so a zero
-would need a second capacitor as well. loop_stability, static_phase_error, peak_dnl, peak_inl
-and peak_inl_mismatch stay in signoff/pending until this is mended.
+The filter capacitor is now 35 x 35 um (about 2.5 pF, twice the old one), which halves the
+loop gain, and the bias path is faster. The vbp diode carries three times its old current, with
+MVP and the slow-end mirror MKP scaled to match, and the vbn diode twice its old current, with
+its steering pairs, MCN and MKN scaled to match. Each diode keeps its current density, so the
+lock point did not move. The same ac deck gives:
+
+| Gate | -3 dB from vctrl, before | after |
+|---|---|---|
+| vbn | 42 MHz | 73 MHz |
+| vbp | 16 MHz | 36 MHz |
+
+vbp's lag at 20 MHz fell from 57 to 34 deg. Three scratch variants were run with loop_step
+(`signoff sim signoff/gratingtap.toml loop_step --corner C -j 1`, schematic, code 8):
+
+| Variant | Peak after the late step at ff_hot | loop_gain_late at tt |
+|---|---|---|
+| 25 x 25 um, diodes as before (CI run of commit b473ceb) | ringing, about 60 ns a period, no fit | 0.462 |
+| 2x capacitor, vbp diode 3x | +10.3 ps | 0.272 |
+| and vbn diode 2x (built) | +7.3 ps | 0.214 |
+| vbp diode 4x, vbn diode 3x | +4.6 ps | 0.158 |
+
+We kept the third row, which costs less supply current than the fourth. In its scratch
+linearity run at ff_hot the loop settled (0.08 ps over the last 20 cycles) and read a static
+phase error of 1.53 ps, a peak DNL of 0.133 LSB and a peak INL of 0.243 LSB.
+
+## Still open
+
+At tt the loop still creeps toward its final lock point over about 20 cycles after the fast
+part of the pull-in, so the scratch linearity run at tt moved 1.13 ps over its last 20 cycles,
+and the early-step fit of loop_step finds no geometric recovery. The creep is slower than the
+loop gain that the late step shows (0.21), so the pump's gain near its null lead seems lower
+than its gain at 39 ps. This was not measured further. This change is the fourth recorded attempt on
+the rows that rest on the locked loop, after the three of dll-small-pulse-gain.md.
