@@ -196,7 +196,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=MKP
 L=2
 W=4
 nf=1
-mult=6
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 180 150 0 0 {name=l40 lab=iclamp}
 C {devices/lab_pin.sym} 220 120 0 0 {name=l41 lab=vbp}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l43 lab=vss}
-T {6x sunk from the vbp diode: slow-end current, P side} 240 100 0 0 0.2 0.2 {}
+T {2x sunk from the vbp diode: slow-end current, P side} 240 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MKQ
 L=2
 W=4
@@ -253,7 +253,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 150 0 0 {name=MKN
 L=1
 W=16
 nf=1
-mult=4
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -267,12 +267,12 @@ C {devices/lab_pin.sym} 1080 150 0 0 {name=l52 lab=kq}
 C {devices/lab_pin.sym} 1120 120 0 0 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 1120 180 0 0 {name=l54 lab=vbn}
 C {devices/lab_pin.sym} 1120 150 0 0 {name=l55 lab=vdd}
-T {4x into the vbn diode: slow-end current, N side} 1140 100 0 0 0.2 0.2 {}
+T {2x into the vbn diode: slow-end current, N side} 1140 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MDN
 L=0.25
 W=6
 nf=2
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -286,12 +286,12 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l80 lab=vbn}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l81 lab=vbn}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l83 lab=vss}
-T {twice a quarter of MSN, same 3 um fingers: twice the current puts vbn's pole near 70 MHz} 240 350 0 0 0.2 0.2 {}
+T {a quarter of MSN, same 3 um fingers} 240 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MDP
 L=0.25
 W=18
 nf=2
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -305,7 +305,7 @@ C {devices/lab_pin.sym} 480 400 0 0 {name=l84 lab=vbp}
 C {devices/lab_pin.sym} 520 370 0 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 520 430 0 0 {name=l86 lab=vbp}
 C {devices/lab_pin.sym} 520 400 0 0 {name=l87 lab=vdd}
-T {three times a quarter of MSP, same 9 um fingers: three times the current moves vbp's pole from 16 to about 36 MHz, clear of the loop's crossover} 540 350 0 0 0.2 0.2 {}
+T {a quarter of MSP, same 9 um fingers} 540 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l88 lab=nb}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l89 lab=vss}
@@ -363,7 +363,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 650 0 0 {name=MT1N
 L=1
 W=16
 nf=1
-mult=8
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -377,12 +377,12 @@ C {devices/lab_pin.sym} 1380 650 0 0 {name=l104 lab=kq}
 C {devices/lab_pin.sym} 1420 620 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1420 680 0 0 {name=l106 lab=s1n}
 C {devices/lab_pin.sym} 1420 650 0 0 {name=l107 lab=vdd}
-T {8x tail, N side: first segment, twice the P side's for the doubled vbn diode} 1440 600 0 0 0.2 0.2 {}
+T {4x tail, N side: first segment} 1440 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 650 0 0 {name=MP1N
 L=1
 W=16
 nf=1
-mult=6
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -396,12 +396,12 @@ C {devices/lab_pin.sym} 1680 650 0 0 {name=l108 lab=vctrl}
 C {devices/lab_pin.sym} 1720 620 0 0 {name=l109 lab=s1n}
 C {devices/lab_pin.sym} 1720 680 0 0 {name=l110 lab=vbn}
 C {devices/lab_pin.sym} 1720 650 0 0 {name=l111 lab=vdd}
-T {W 96: steers over about 0.3 V around t1} 1740 600 0 0 0.2 0.2 {}
+T {W 48: steers over about 0.3 V around t1} 1740 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 650 0 0 {name=MP1X
 L=1
 W=16
 nf=1
-mult=6
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -420,7 +420,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 650 0 0 {name=MT2N
 L=1
 W=24
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -434,12 +434,12 @@ C {devices/lab_pin.sym} 2280 650 0 0 {name=l116 lab=kq}
 C {devices/lab_pin.sym} 2320 620 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 2320 680 0 0 {name=l118 lab=s2n}
 C {devices/lab_pin.sym} 2320 650 0 0 {name=l119 lab=vdd}
-T {3x tail: second segment} 2340 600 0 0 0.2 0.2 {}
+T {1.5x tail: second segment} 2340 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 650 0 0 {name=MP2N
 L=1
 W=15
 nf=1
-mult=6
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -453,12 +453,12 @@ C {devices/lab_pin.sym} 2580 650 0 0 {name=l120 lab=vctrl}
 C {devices/lab_pin.sym} 2620 620 0 0 {name=l121 lab=s2n}
 C {devices/lab_pin.sym} 2620 680 0 0 {name=l122 lab=vbn}
 C {devices/lab_pin.sym} 2620 650 0 0 {name=l123 lab=vdd}
-T {W 90: a little wider in vctrl than the first pair} 2640 600 0 0 0.2 0.2 {}
+T {W 45: a little wider in vctrl than the first pair} 2640 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 650 0 0 {name=MP2X
 L=1
 W=15
 nf=1
-mult=6
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -724,7 +724,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1150 0 0 {name=MVP
 L=1
 W=16
 nf=1
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -738,7 +738,7 @@ C {devices/lab_pin.sym} 1080 1150 0 0 {name=l180 lab=cn}
 C {devices/lab_pin.sym} 1120 1120 0 0 {name=l181 lab=vbp}
 C {devices/lab_pin.sym} 1120 1180 0 0 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 1120 1150 0 0 {name=l183 lab=vss}
-T {3x, to match the vbp diode} 1140 1100 0 0 0.2 0.2 {}
+T {1x out of the vbp diode} 1140 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1150 0 0 {name=MCP
 L=2
 W=8
@@ -762,7 +762,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1150 0 0 {name=MCN
 L=2
 W=8
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -776,7 +776,7 @@ C {devices/lab_pin.sym} 1680 1150 0 0 {name=l188 lab=cpn}
 C {devices/lab_pin.sym} 1720 1120 0 0 {name=l189 lab=vdd}
 C {devices/lab_pin.sym} 1720 1180 0 0 {name=l190 lab=vbn}
 C {devices/lab_pin.sym} 1720 1150 0 0 {name=l191 lab=vdd}
-T {2x into the vbn diode, to match it} 1740 1100 0 0 0.2 0.2 {}
+T {1x into the vbn diode} 1740 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1150 0 0 {name=MCQ
 L=2
 W=8

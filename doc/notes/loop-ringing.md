@@ -27,13 +27,13 @@ diode), and its diode drives the gates of all 19 elements' pmos starving devices
 slower of the two. With beta of 0.3 to 0.6 a cycle the loop crosses over at roughly 20 to 40 MHz,
 and 57 deg of lag there leaves a phase margin of well under 45 deg.
 
-## Fix
+## A larger filter and faster bias diodes, tried and not kept
 
-The filter capacitor is now 35 x 35 um (about 2.5 pF, twice the old one), which halves the
-loop gain, and the bias path is faster. The vbp diode carries three times its old current, with
-MVP and the slow-end mirror MKP scaled to match, and the vbn diode twice its old current, with
-its steering pairs, MCN and MKN scaled to match. Each diode keeps its current density, so the
-lock point did not move. The same ac deck gives:
+We doubled the filter capacitor (35 x 35 um, about 2.5 pF), which halves the loop gain, and
+made the bias path faster. The vbp diode carried three times its current, with MVP and the
+slow-end mirror MKP scaled to match, and the vbn diode twice its current, with its steering
+pairs, MCN and MKN scaled to match. Each diode kept its current density, so the lock point
+moved by 0.2 mV at most. The same ac deck gave:
 
 | Gate | -3 dB from vctrl, before | after |
 |---|---|---|
@@ -47,18 +47,37 @@ vbp's lag at 20 MHz fell from 57 to 34 deg. Three scratch variants were run with
 |---|---|---|
 | 25 x 25 um, diodes as before (CI run of commit b473ceb) | ringing, about 60 ns a period, no fit | 0.462 |
 | 2x capacitor, vbp diode 3x | +10.3 ps | 0.272 |
-| and vbn diode 2x (built) | +7.3 ps | 0.214 |
+| and vbn diode 2x | +7.3 ps | 0.214 |
 | vbp diode 4x, vbn diode 3x | +4.6 ps | 0.158 |
 
-We kept the third row, which costs less supply current than the fourth. In its scratch
-linearity run at ff_hot the loop settled (0.08 ps over the last 20 cycles) and read a static
-phase error of 1.53 ps, a peak DNL of 0.133 LSB and a peak INL of 0.243 LSB.
+The third row went into commit 3e3c04b. Its lock run at tt no longer overshot (the error came
+from -930 ps to -0.6 ps and then crept to -2.1 ps), and ff_hot overshot by 48 ps after a 700 ps
+pull-in, against 126 ps before. The full signoff run of that commit on a clean clone, stopped
+after the DLL benches, gave:
 
-## Still open
+| Row | Corner | Before (CI run of commit b473ceb) | With the change |
+|---|---|---|---|
+| conversion_typical | tt | 0.441 LSB, started 5.8 ps from lock | refused, 11.01 ps from lock at the first start |
+| conversion | ff_hot | 0.880 LSB, 8.65 ps from lock | 0.880 LSB, 1.69 ps from lock |
+| conversion | ss_cold | refused at 11.60 ps | refused at 17.45 ps |
+| linearity settle | tt, ss_cold | moved 0.54 ps; settled 10.9 ps short | moved 1.13 and 1.16 ps |
+| lock_from_min_delay | three corners | 0.141 to 0.161 us | 0.131 to 0.211 us |
 
-At tt the loop still creeps toward its final lock point over about 20 cycles after the fast
-part of the pull-in, so the scratch linearity run at tt moved 1.13 ps over its last 20 cycles,
-and the early-step fit of loop_step finds no geometric recovery. The creep is slower than the
-loop gain that the late step shows (0.21), so the pump's gain near its null lead seems lower
-than its gain at 39 ps. This was not measured further. This change is the fourth recorded attempt on
-the rows that rest on the locked loop, after the three of dll-small-pulse-gain.md.
+In a scratch linearity run at ff_hot the loop settled (0.08 ps over the last 20 cycles), with a
+static phase error of 1.53 ps, a peak DNL of 0.133 LSB and a peak INL of 0.243 LSB.
+
+The ringing was gone, but the loop now came back too slowly. At tt the fast part of the pull-in
+overshot by about 6 ps and the rest returned with a time constant of about 10 cycles, so the
+small-signal loop gain near lock was about 0.1, half the 0.21 that the late step showed. The
+conversion bench's first start at 88 ns came before the loop was back within 10 ps, and
+conversion_typical, met before, failed. The change was taken out again, and the design is the
+one of commit b473ceb. This is the fourth recorded attempt on the rows that rest on the locked
+loop, after the three of dll-small-pulse-gain.md.
+
+## What is left to try
+
+The bias poles must move up without halving the loop gain: the faster diodes with the old
+25 x 25 um capacitor were not run. The slow return near lock also needs a cause. The pump's
+charge for small leads near its null is the first suspect (dll-small-pulse-gain.md). A
+linearity run of about 250 ns would settle at every corner with the slower loop, at about
+half as much again of that bench's CPU time.
