@@ -155,7 +155,8 @@ at the named corners on the schematic; the DLL figures come from the CI run name
        and vrep within 217 mV of a 25 mV/ns vctrl ramp (row ``buffer_ramp_lag``, added with the
        faster buffer of doc/notes/pump-buffer-acquisition.md). Closed (rows
        ``smallest_charging_pulse``, ``buffer_phase_margin``, ``buffer_tracking``,
-       ``buffer_ramp_lag``). upb and dnb take 29 to 50 ps from 10 to 90%, more than t_rst / 3
+       ``buffer_ramp_lag``). upb and dnb take 29 to 50 ps from 10 to 90%, more than t_rst / 3.
+       Two more inverters on each output shortened t_rst along with the edges and were not kept
        (doc/notes/charge-pump.md).
    * - C2
      - UP and DN drive paths differed by one inversion, so the zero-lead charge (10.1 fC at
@@ -184,7 +185,10 @@ at the named corners on the schematic; the DLL figures come from the CI run name
      - Three steering pairs on a tap string replace the square-law control devices
        (doc/notes/gt_bias.md): 0.57 to 1.14 T/V from the bottom of the window to 1.2 T at the three
        corners, flat below about 0.3 V and above 1.35 V at ff_hot. loop_step still reads beta
-       outside 0.05 to 0.5 (README, signoff/pending). Open.
+       outside 0.05 to 0.5 (README, signoff/pending), because the loop rings through the bias
+       path's 16 MHz pole. A doubled filter with faster bias diodes stopped the ringing but
+       slowed the return to lock, and was not kept (full run of commit 3e3c04b,
+       doc/notes/loop-ringing.md). Open.
    * - C5
      - Tap 16 lacked its earlier string neighbour: d16 about 3.8 ps under the mean.
      - moderate

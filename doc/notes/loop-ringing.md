@@ -76,8 +76,13 @@ loop, after the three of dll-small-pulse-gain.md.
 
 ## What is left to try
 
-The bias poles must move up without halving the loop gain: the faster diodes with the old
-25 x 25 um capacitor were not run. The slow return near lock also needs a cause. The pump's
-charge for small leads near its null is the first suspect (dll-small-pulse-gain.md). A
-linearity run of about 250 ns would settle at every corner with the slower loop, at about
-half as much again of that bench's CPU time.
+The faster diodes with the old 25 x 25 um capacitor were run afterwards in a scratch copy
+(`signoff sim signoff/gratingtap.toml loop_step --corner tt` and `--corner ff_hot`, schematic,
+code 8, lock point of the 3e3c04b runs). At tt the late step came back within about 6 cycles
+(loop_gain_late 0.4815), but after the early step the error still fell to -8.4 ps over 5 cycles
+and took about 15 more to return. At ff_hot the loop still rang, with a 45 ns period and
++11.2 ps after the late step (fits 0.0638 and 0.0425). In every variant the early step recovers
+more slowly than the late one, so the slow return depends on the sign of the correction more
+than on the bias poles. The pump's charge for small pulses in one direction, near its null, is
+the next suspect (dll-small-pulse-gain.md). A linearity run of about 250 ns would settle at
+every corner even with the slower loop, at about half as much again of that bench's CPU time.
