@@ -40,11 +40,10 @@ levels, with estimated wire loads), simulated by `signoff run` at the three corn
 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
 low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn yet, so no figure
 comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
-built yet, so the linearity and conversion figures are untrimmed. The figures come from the full
-run of commit d3fc8b7 on a clean clone (`make check`, 77 minutes), except the conversion rows,
-which come from the CI run of commit b473ceb: between the two only the conversion bench's first
-start moved from 63 to 88 ns. Both runs ended `SIGNOFF OPEN`, with every failed row in
-`signoff/pending`.
+built yet, so the linearity and conversion figures are untrimmed. The figures come from the CI
+run of commit ce2e8ec on a clean clone (`.ci/run`, 91 minutes), which ended `SIGNOFF OPEN` with
+every failed row in `signoff/pending`. Its circuits and benches are those of commit b473ceb, and
+each figure in the table reads as it did in the runs of commits d3fc8b7 and b473ceb.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
@@ -143,26 +142,27 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit b473ceb on 8 cores, one ngspice thread a run, from each run's
-deck to its last output.
+Measured in the CI run of commit ce2e8ec on 8 cores, one ngspice thread a run, from each run's
+deck to its last output. Two scratch simulations shared the cores for the first 17 minutes of
+that run.
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| conversion | 3 | 50 to 63 | 172 |
-| lock_min_delay | 3 | 17 to 22 | 59 |
-| lock_max_delay | 3 | 17 to 21 | 57 |
-| linearity | 3 | 10 to 11 | 31 |
-| linearity_untrimmed | 10 | 9 to 11 | 102 |
-| loop_step | 3 | 11 to 13 | 37 |
-| startup | 6 | 19 to 24 | 131 |
-| range | 6 | 6 to 9 | 45 |
-| ref_drive | 6 | 2 to 3 | 16 |
-| cp_trim | 6 | 6 to 7 | 38 |
-| pump_buffer | 6 | 1 to 2 | 8 |
+| conversion | 3 | 51 to 66 | 178 |
+| lock_min_delay | 3 | 18 to 21 | 60 |
+| lock_max_delay | 3 | 18 to 20 | 56 |
+| linearity | 3 | 11 to 12 | 34 |
+| linearity_untrimmed | 10 | 8 to 11 | 89 |
+| loop_step | 3 | 13 to 14 | 39 |
+| startup | 6 | 22 to 27 | 151 |
+| range | 6 | 5 to 8 | 39 |
+| ref_drive | 6 | 2 | 12 |
+| cp_trim | 6 | 6 to 7 | 39 |
+| pump_buffer | 6 | 1 | 6 |
 
-That is about 690 CPU-minutes. `signoff run` took 5311 s of spec simulation, and the whole
-`.ci/run` 5347 s (89 minutes), against the 50 minutes aimed at. The conversion bench
-costs the most: its first start now waits until 88 ns for the loop to come back from the line's
+That is about 700 CPU-minutes. `signoff run` took 5423 s of spec simulation, and the whole
+`.ci/run` 5456 s (91 minutes), against the 48 minutes aimed at. The conversion bench
+costs the most: its first start waits until 88 ns for the loop to come back from the line's
 first edges, and each run carries both banks and the decoder's cosimulation.
 
 ## Layout of the repository
