@@ -50,10 +50,11 @@ vbp's lag at 20 MHz fell from 57 to 34 deg. Three scratch variants were run with
 | and vbn diode 2x | +7.3 ps | 0.214 |
 | vbp diode 4x, vbn diode 3x | +4.6 ps | 0.158 |
 
-The third row went into commit 3e3c04b. Its lock run at tt no longer overshot (the error came
-from -930 ps to -0.6 ps and then crept to -2.1 ps), and ff_hot overshot by 48 ps after a 700 ps
-pull-in, against 126 ps before. The full signoff run of that commit on a clean clone, stopped
-after the DLL benches, gave:
+The third row went into commit 3e3c04b. In its `make lock-point` runs the error at tt came from
+-970 ps to +0.2 ps and then crept to -2.4 ps (it had overshot to +28.6 ps before), and ff_hot
+overshot to +44 ps after an 800 ps pull-in (+126 ps before). The full signoff run of that commit
+on a clean clone was stopped before its ff_hot linearity run, its mismatch samples and the
+ref_drive and pump_buffer benches had finished. It gave:
 
 | Row | Corner | Before (CI run of commit b473ceb) | With the change |
 |---|---|---|---|
@@ -78,7 +79,7 @@ loop, after the three of dll-small-pulse-gain.md.
 
 The faster diodes with the old 25 x 25 um capacitor were run afterwards in a scratch copy
 (`signoff sim signoff/gratingtap.toml loop_step --corner tt` and `--corner ff_hot`, schematic,
-code 8, lock point of the 3e3c04b runs). At tt the late step came back within about 6 cycles
+code 8, lock point from the scratch variant of the second row). At tt the late step came back within about 6 cycles
 (loop_gain_late 0.4815), but after the early step the error still fell to -8.4 ps over 5 cycles
 and took about 15 more to return. At ff_hot the loop still rang, with a 45 ns period and
 +11.2 ps after the late step (fits 0.0638 and 0.0425). In every variant the early step recovers
