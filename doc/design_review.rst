@@ -186,7 +186,7 @@ at the named corners on the schematic; the DLL figures come from the CI run name
        (doc/notes/gt_bias.md): 0.57 to 1.14 T/V from the bottom of the window to 1.2 T at the three
        corners, flat below about 0.3 V and above 1.35 V at ff_hot. loop_step still reads beta
        outside 0.05 to 0.5 (README, signoff/pending), because the loop rings through the bias
-       path's 16 MHz pole. A doubled filter with faster bias diodes stopped the ringing but
+       path's 16 MHz pole. A doubled filter with faster bias diodes damped the ringing but
        slowed the return to lock, and was not kept (full run of commit 3e3c04b,
        doc/notes/loop-ringing.md). Open.
    * - C5

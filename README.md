@@ -84,7 +84,7 @@ line's first edges the loop overshoots by about 20 ps at tt and takes about 30 c
 back, so the conversion bench's first start waits until 88 ns (doc/notes/conversion-start.md),
 and the linearity runs do not settle within 0.2 ps at tt and ff_hot. The overshoot comes from the bias
 path: in an ac run at tt vbp follows vctrl with a 16 MHz pole, near the loop's crossover
-(doc/notes/loop-ringing.md). A filter of twice the capacitance with faster bias diodes stopped
+(doc/notes/loop-ringing.md). A filter of twice the capacitance with faster bias diodes damped
 the ringing, but the loop then came back so slowly that conversion_typical's run at tt started
 11 ps from lock and was refused, so that change was taken out again. At ss_cold the loop locks
 9 to 11 ps short of T at code 8. The decoder runs in the cosimulation and its supply current is

@@ -67,7 +67,7 @@ ref_drive and pump_buffer benches had finished. It gave:
 In a scratch linearity run at ff_hot the loop settled (0.08 ps over the last 20 cycles), with a
 static phase error of 1.53 ps, a peak DNL of 0.133 LSB and a peak INL of 0.243 LSB.
 
-The ringing was gone, but the loop now came back too slowly. At tt the fast part of the pull-in
+The ringing was much smaller, but the loop now came back too slowly. At tt the fast part of the pull-in
 overshot by about 6 ps and the rest returned with a time constant of about 10 cycles, so the
 small-signal loop gain near lock was about 0.1, half the 0.21 that the late step showed. The
 conversion bench's first start at 88 ns came before the loop was back within 10 ps, and
