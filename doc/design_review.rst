@@ -187,7 +187,7 @@ at the named corners on the schematic; the DLL figures come from the CI run name
        corners, flat below about 0.3 V and above 1.35 V at ff_hot. loop_step still reads beta
        outside 0.05 to 0.5 (README, signoff/pending), because the loop rings through the bias
        path's 16 MHz pole. A doubled filter with faster bias diodes damped the ringing but
-       slowed the return to lock, and was not kept (full run of commit 3e3c04b,
+       slowed the return to lock, and was not kept (signoff run of commit 3e3c04b, stopped early,
        doc/notes/loop-ringing.md). Open.
    * - C5
      - Tap 16 lacked its earlier string neighbour: d16 about 3.8 ps under the mean.
