@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from waveform import WaveformError, crossings, midpoint, read_wrdata
+from waveform import WaveformError, crossings, finite, midpoint, read_wrdata
 
 PERIOD = 2.5e-9
 NAMES = ['start', 'stop'] + [f'code{bit}' for bit in range(6)] + ['error', 'tap0', 'tap16']
@@ -30,11 +30,19 @@ class ConversionError(ValueError):
 
 
 def level(time, value, at):
+    time = finite(time, 'the time', ConversionError)
+    value = finite(value, 'the signal', ConversionError)
+    at = finite(at, 'the reading time', ConversionError)
     return float(np.interp(at, time, value))
 
 
 def conversions(time, signals, period=PERIOD):
     """One record per start edge: interval in LSB, code read back, error flag, reading error."""
+    time = finite(time, 'the time', ConversionError)
+    signals = dict(signals)
+    for name in NAMES[:-2]:
+        signals[name] = finite(signals[name], name, ConversionError)
+    period = finite(period, 'the period', ConversionError)
     lsb = period / 64
     threshold = midpoint(signals['start'])
     if np.max(signals['start']) - np.min(signals['start']) < 0.5 * np.max(signals['start']):
@@ -66,8 +74,16 @@ def conversions(time, signals, period=PERIOD):
 
 def lock_error(time, signals, before, period=PERIOD, cycles=4):
     """Mean t16 - t0 - T of the last launched edges before the first start."""
-    tap0 = crossings(time, signals['tap0'], midpoint(signals['tap0']), 'rise')
-    tap16 = crossings(time, signals['tap16'], midpoint(signals['tap16']), 'rise')
+    time = finite(time, 'the time', ConversionError)
+    tap0, tap16 = (finite(signals[name], name, ConversionError) for name in ('tap0', 'tap16'))
+    before = finite(before, 'the first start', ConversionError)
+    period = finite(period, 'the period', ConversionError)
+    cycles = finite(cycles, 'the cycle count', ConversionError)
+    if cycles != int(cycles):
+        raise ConversionError(f'the cycle count is {cycles}, not a whole number')
+    cycles = int(cycles)
+    tap0 = crossings(time, tap0, midpoint(tap0), 'rise')
+    tap16 = crossings(time, tap16, midpoint(tap16), 'rise')
     count = min(tap0.size, tap16.size)
     delay = tap16[:count] - tap0[:count]
     chosen = delay[tap16[:count] < before][-cycles:]
@@ -84,6 +100,8 @@ def main(argv=None):
     parser.add_argument('--count', type=int, default=12, help='conversions the bench makes')
     args = parser.parse_args(argv)
     try:
+        finite(args.stop, '--stop', ConversionError)
+        finite(args.period, '--period', ConversionError)
         time, values = read_wrdata(args.file, NAMES, args.stop)
         signals = dict(zip(NAMES, values))
         records = conversions(time, signals, args.period)

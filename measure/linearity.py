@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from waveform import WaveformError, crossings, midpoint, read_wrdata
+from waveform import WaveformError, crossings, finite, midpoint, read_wrdata
 
 PERIOD = 2.5e-9
 BINS = 64
@@ -34,9 +34,9 @@ class LinearityError(ValueError):
 
 def from_widths(widths):
     """DNL and INL in LSB from bin widths in any unit."""
-    widths = np.asarray(widths, dtype=float)
-    if widths.shape != (BINS,):
-        raise LinearityError(f'{BINS} bin widths expected, got {widths.size}')
+    widths = finite(widths, 'the bin widths', LinearityError)
+    if np.shape(widths) != (BINS,):
+        raise LinearityError(f'{BINS} bin widths expected, got {np.size(widths)}')
     lsb = widths.sum() / BINS
     if lsb <= 0:
         raise LinearityError('bin widths sum to zero or less')
@@ -56,16 +56,17 @@ def from_widths(widths):
 
 def from_crossings(times, period):
     """DNL and INL from the crossing times t0..t63 of one period."""
-    times = np.asarray(times, dtype=float)
-    if times.shape != (BINS,):
-        raise LinearityError(f'{BINS} crossing times expected, got {times.size}')
+    times = finite(times, 'the crossing times', LinearityError)
+    period = finite(period, 'the period', LinearityError)
+    if np.shape(times) != (BINS,):
+        raise LinearityError(f'{BINS} crossing times expected, got {np.size(times)}')
     widths = np.append(np.diff(times), times[0] + period - times[-1])
     return from_widths(widths)
 
 
 def from_histogram(counts):
     """DNL and INL from a code-density histogram (counts per code)."""
-    counts = np.asarray(counts, dtype=float)
+    counts = finite(counts, 'the histogram', LinearityError)
     if np.any(counts < 0):
         raise LinearityError('negative count in histogram')
     return from_widths(counts)
@@ -73,6 +74,9 @@ def from_histogram(counts):
 
 def launched_pairs(tap0, tap16, period):
     """Pairs each tap-16 edge with the tap-0 edge that launched it one period earlier."""
+    tap0 = finite(tap0, 'the tap-0 edges', LinearityError)
+    tap16 = finite(tap16, 'the tap-16 edges', LinearityError)
+    period = finite(period, 'the period', LinearityError)
     pairs = []
     for edge in tap16:
         index = int(np.argmin(np.abs(tap0 - (edge - period))))
@@ -83,6 +87,10 @@ def launched_pairs(tap0, tap16, period):
 
 def phase_crossings(time, phases, start, period):
     """Falling crossings of ph0..ph63 for the period that starts at tap-0 edge start."""
+    time = finite(time, 'the time', LinearityError)
+    phases = [finite(phase, f'ph{j}', LinearityError) for j, phase in enumerate(phases)]
+    start = finite(start, 'the start', LinearityError)
+    period = finite(period, 'the period', LinearityError)
     lsb = period / BINS
     falls = [crossings(time, phase, midpoint(phase), 'fall') for phase in phases]
     for j, fall in enumerate(falls):
@@ -108,6 +116,8 @@ def phase_crossings(time, phases, start, period):
 
 
 def analyse(path, stop, period=PERIOD):
+    stop = finite(stop, 'the stop time', LinearityError)
+    period = finite(period, 'the period', LinearityError)
     names = ['tap0', 'tap15', 'tap16'] + [f'ph{j}' for j in range(BINS)]
     time, values = read_wrdata(path, names, stop)
     tap0, tap15, tap16 = (crossings(time, v, midpoint(v), 'rise') for v in values[:3])
@@ -172,6 +182,8 @@ def main(argv=None):
     parser.add_argument('--period', type=float, default=PERIOD, help='reference period in s')
     args = parser.parse_args(argv)
     try:
+        finite(args.stop, '--stop', LinearityError)
+        finite(args.period, '--period', LinearityError)
         figures = analyse(args.file, args.stop, args.period)
     except (WaveformError, LinearityError) as error:
         print(f'linearity: {error}', file=sys.stderr)

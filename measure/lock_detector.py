@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from waveform import WaveformError, crossings, midpoint, read_wrdata
+from waveform import WaveformError, crossings, finite, midpoint, read_wrdata
 
 PERIOD = 2.5e-9
 LSB_FRACTION = 0.25
@@ -34,8 +34,10 @@ def lock(enable_time, tap0, tap16, period=PERIOD):
     when enable rises. Lock is the tap-0 edge of the first cycle after which every delay stays
     within a quarter LSB of the final one.
     """
-    tap0 = np.asarray(tap0, dtype=float)
-    tap16 = np.asarray(tap16, dtype=float)
+    enable_time = finite(enable_time, 'the enable time', LockError)
+    tap0 = np.atleast_1d(finite(tap0, 'the tap-0 edges', LockError))
+    tap16 = np.atleast_1d(finite(tap16, 'the tap-16 edges', LockError))
+    period = finite(period, 'the period', LockError)
     tap0 = tap0[tap0 > enable_time]
     tap16 = tap16[tap16 > enable_time]
     cycles = min(tap0.size, tap16.size)
@@ -63,6 +65,8 @@ def lock(enable_time, tap0, tap16, period=PERIOD):
 
 
 def analyse(path, stop, period=PERIOD):
+    stop = finite(stop, 'the stop time', LockError)
+    period = finite(period, 'the period', LockError)
     time, values = read_wrdata(path, ['enable', 'tap0', 'tap16'], stop)
     enable, tap0, tap16 = values
     rises = crossings(time, enable, midpoint(enable), 'rise')
@@ -86,6 +90,8 @@ def main(argv=None):
     parser.add_argument('--period', type=float, default=PERIOD, help='reference period in s')
     args = parser.parse_args(argv)
     try:
+        finite(args.stop, '--stop', LockError)
+        finite(args.period, '--period', LockError)
         figures = analyse(args.file, args.stop, args.period)
     except (WaveformError, LockError) as error:
         print(f'lock_detector: {error}', file=sys.stderr)

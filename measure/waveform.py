@@ -11,6 +11,21 @@ class WaveformError(ValueError):
     pass
 
 
+def finite(value, name, error=WaveformError):
+    """value as a float or float array, refused with error when any of it is nan or inf."""
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError):
+        raise error(f'{name} is not a number or an array of numbers') from None
+    if array.ndim == 0:
+        if not np.isfinite(array):
+            raise error(f'{name} is {value}, not a finite number')
+        return float(array)
+    if not np.all(np.isfinite(array)):
+        raise error(f'{name} holds nan or inf')
+    return array
+
+
 def read_wrdata(path, names, stop=None):
     """Time and one row of values per name from a header-less wrdata file.
 
@@ -20,6 +35,8 @@ def read_wrdata(path, names, stop=None):
     given, a file that ends before it is refused as well.
     """
     count = len(names)
+    if stop is not None:
+        stop = finite(stop, 'the stop time')
     try:
         with open(path) as handle:
             text = handle.read()
@@ -64,13 +81,15 @@ def read_wrdata(path, names, stop=None):
 
 def midpoint(value):
     """Middle of a signal's own swing."""
+    value = finite(value, 'the signal')
     return 0.5 * (float(np.min(value)) + float(np.max(value)))
 
 
 def crossings(time, value, threshold, edge='rise'):
     """Times at which value crosses threshold, by linear interpolation."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
+    time = finite(time, 'the time')
+    value = finite(value, 'the signal')
+    threshold = finite(threshold, 'the threshold')
     above = value >= threshold
     if edge == 'rise':
         index = np.nonzero(~above[:-1] & above[1:])[0]

@@ -23,7 +23,11 @@ def run_main(main, path, *extra):
     """A script's main in this process, which saves starting Python for every case."""
     out, err = io.StringIO(), io.StringIO()
     with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        code = main([str(path), *extra])
+        try:
+            code = main([str(path), *extra])
+        except SystemExit as stop:
+            # argparse exits by itself on an option it cannot convert
+            code = stop.code
     return subprocess.CompletedProcess([], code, out.getvalue(), err.getvalue())
 
 

@@ -2,6 +2,7 @@
 
 import pathlib
 
+import numpy as np
 import pytest
 
 import conversion
@@ -9,6 +10,7 @@ import linearity
 import lock_detector
 import loop_gain
 from synthetic import figures, run_main
+from waveform import WaveformError, crossings, midpoint
 
 CASES = pathlib.Path(__file__).resolve().parent / 'cases'
 T = 2.5e-9
@@ -43,6 +45,7 @@ def test_loop_step_at_the_bench_spacing():
     got = figures(result.stdout)
     assert got['loop_gain_late'] == pytest.approx(0.05, abs=0.002)
     assert got['loop_gain_early'] == pytest.approx(0.05, abs=0.002)
+    assert got['overshoot'] == 0.0
 
 
 @pytest.mark.parametrize('name, main', [
@@ -56,3 +59,44 @@ def test_run_cut_at_a_line_boundary_fails(name, main):
     assert result.returncode != 0
     assert result.stdout == ''
     assert 'before the deck' in result.stderr
+
+
+# values that are not finite
+
+MAINS = {'conversion': conversion.main, 'linearity': linearity.main,
+         'lock_detector': lock_detector.main, 'loop_gain': loop_gain.main}
+ARGUMENTS = [line.split() for line in (CASES / 'nonfinite_arguments.txt').read_text().splitlines()]
+
+
+def last_option(options):
+    return options[-1].split('=') if '=' in options[-1] else options[-2:]
+
+
+def test_every_script_has_an_argument_case():
+    assert {line[0] for line in ARGUMENTS} == set(MAINS)
+
+
+@pytest.mark.parametrize('line', ARGUMENTS, ids=[' '.join([line[0], *last_option(line[1:-1])]) for line in ARGUMENTS])
+def test_option_that_is_not_finite_fails(line):
+    script, *options, name = line
+    option, value = last_option(options)
+    result = run_main(MAINS[script], CASES / name, *options)
+    assert result.returncode not in (0, None)
+    assert result.stdout == ''
+    assert option in result.stderr and value in result.stderr
+
+
+def test_histogram_count_that_is_not_a_number():
+    counts = (CASES / 'histogram_nan.txt').read_text().split()
+    assert len(counts) == 64 and 'nan' in counts
+    with pytest.raises(linearity.LinearityError, match='nan or inf'):
+        linearity.from_histogram(np.array(counts, dtype=float))
+
+
+def test_edge_sample_that_is_not_a_number():
+    time, value = np.loadtxt(CASES / 'crossings_nan.txt', unpack=True)
+    assert np.isnan(value).sum() == 1
+    with pytest.raises(WaveformError, match='nan or inf'):
+        midpoint(value)
+    with pytest.raises(WaveformError, match='nan or inf'):
+        crossings(time, value, 0.9)

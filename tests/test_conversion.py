@@ -160,3 +160,59 @@ def test_garbled_file_fails(tmp_path, capsys):
     lines[100] = lines[100].replace('e', 'x', 1)
     path.write_text(''.join(lines))
     assert conversion.main(['--stop', stop, str(path)]) == 1
+
+
+# values that are not finite
+
+def signals_of(path):
+    time, values = conversion.read_wrdata(path, conversion.NAMES)
+    return time, dict(zip(conversion.NAMES, values))
+
+
+def test_functions_refuse_nan_and_inf(tmp_path):
+    path = tmp_path / 'conversions.txt'
+    write_run(path, INTERVALS, ideal_codes())
+    time, signals = signals_of(path)
+    first = conversion.conversions(time, signals)[0]['start']
+
+    spoilt = dict(signals)
+    spoilt['code3'] = signals['code3'].copy()
+    spoilt['code3'][100] = np.nan
+    spoilt_tap = dict(signals)
+    spoilt_tap['tap16'] = signals['tap16'].copy()
+    spoilt_tap['tap16'][100] = np.inf
+    calls = [
+        lambda: conversion.level(time, signals['start'], np.nan),
+        lambda: conversion.level(time, np.full(time.shape, np.inf), 1e-9),
+        lambda: conversion.conversions(time, spoilt),
+        lambda: conversion.conversions(time, signals, np.nan),
+        lambda: conversion.lock_error(time, signals, np.inf),
+        lambda: conversion.lock_error(time, spoilt_tap, first),
+        lambda: conversion.lock_error(time, signals, first, -np.inf),
+        lambda: conversion.lock_error(time, signals, first, cycles=np.nan),
+    ]
+    for call in calls:
+        with pytest.raises(conversion.ConversionError, match='nan|inf'):
+            call()
+    assert conversion.lock_error(time, signals, first) == pytest.approx(3e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize('option', [['--stop', 'inf'], ['--period', 'nan']])
+def test_options_refuse_nan_and_inf(tmp_path, capsys, option):
+    path = tmp_path / 'conversions.txt'
+    write_run(path, INTERVALS, ideal_codes())
+    assert conversion.main(['--stop', stop_time(path), *option, str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ''
+    assert 'not a finite number' in captured.err
+
+
+def test_count_option_refuses_nan(tmp_path, capsys):
+    path = tmp_path / 'conversions.txt'
+    write_run(path, INTERVALS, ideal_codes())
+    with pytest.raises(SystemExit) as stop:
+        conversion.main(['--stop', stop_time(path), '--count', 'nan', str(path)])
+    assert stop.value.code != 0
+    captured = capsys.readouterr()
+    assert captured.out == ''
+    assert "--count: invalid int value: 'nan'" in captured.err

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 import linearity
 from synthetic import figures, run_main
-from waveform import WaveformError, crossings, read_wrdata
+from waveform import WaveformError, crossings, midpoint, read_wrdata
 
 T = 2.5e-9
 LSB = T / 64
@@ -348,3 +348,68 @@ def test_script_stuck_phase_fails(tmp_path):
     result = run_script(path)
     assert result.returncode != 0
     assert 'ph17 never falls' in result.stderr
+
+
+# values that are not finite
+
+@pytest.mark.parametrize('bad', [np.nan, np.inf, -np.inf])
+def test_histogram_refuses_a_count_that_is_not_finite(bad):
+    counts = np.full(64, 1000.0)
+    counts[17] = bad
+    with pytest.raises(linearity.LinearityError, match='nan or inf'):
+        linearity.from_histogram(counts)
+
+
+def test_histogram_refuses_a_count_that_is_not_a_number():
+    with pytest.raises(linearity.LinearityError, match='not a number'):
+        linearity.from_histogram(['1000'] * 63 + ['many'])
+
+
+@pytest.mark.parametrize('call', [
+    lambda: linearity.from_widths(np.append(np.ones(63), np.inf)),
+    lambda: linearity.from_crossings(np.append(np.arange(63) * LSB, np.nan), T),
+    lambda: linearity.from_crossings(np.arange(64) * LSB, np.nan),
+    lambda: linearity.launched_pairs(np.array([0.0, T, np.nan]), np.array([T, 2 * T]), T),
+    lambda: linearity.launched_pairs(np.array([0.0, T]), np.array([T, 2 * T]), np.inf),
+    lambda: linearity.phase_crossings(np.arange(10.0), np.ones((64, 10)), np.nan, T),
+    lambda: linearity.phase_crossings(np.arange(10.0), np.full((64, 10), np.inf), 0.0, T),
+    lambda: linearity.analyse('missing.txt', np.nan),
+    lambda: linearity.analyse('missing.txt', 1e-7, -np.inf),
+], ids=['from_widths', 'from_crossings times', 'from_crossings period', 'launched_pairs edge',
+        'launched_pairs period', 'phase_crossings start', 'phase_crossings phase', 'analyse stop',
+        'analyse period'])
+def test_functions_refuse_nan_and_inf(call):
+    with pytest.raises(linearity.LinearityError, match='nan|inf'):
+        call()
+
+
+@pytest.mark.parametrize('option', [['--stop', 'inf'], ['--period', 'nan']])
+def test_options_refuse_nan_and_inf(tmp_path, option):
+    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB)
+    result = run_script(path, *option)
+    assert result.returncode == 1
+    assert result.stdout == ''
+    assert 'not a finite number' in result.stderr
+
+
+def test_reader_refuses_a_stop_time_that_is_not_finite(tmp_path):
+    good = tmp_path / 'good.txt'
+    good.write_text('0 0 0 1\n1e-9 1 1e-9 0\n2e-9 0 2e-9 1\n')
+    for stop in (np.nan, np.inf):
+        with pytest.raises(WaveformError, match='stop time'):
+            read_wrdata(good, ['a', 'b'], stop)
+
+
+@pytest.mark.parametrize('time, value, threshold', [
+    ([0, 1, np.nan], [0, 1, 2], 1.0),
+    ([0, 1, 2], [0, np.inf, 2], 1.0),
+    ([0, 1, 2], [0, 1, 2], np.nan),
+])
+def test_crossings_refuse_nan_and_inf(time, value, threshold):
+    with pytest.raises(WaveformError, match='nan|inf'):
+        crossings(time, value, threshold)
+
+
+def test_midpoint_refuses_nan():
+    with pytest.raises(WaveformError, match='nan or inf'):
+        midpoint([0.0, np.nan, 1.8])

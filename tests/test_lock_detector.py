@@ -219,3 +219,31 @@ def test_command_line(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert 'lock_detector:' in result.stderr
+
+
+# values that are not finite
+
+EDGES = FIRST + T * np.arange(40)
+
+
+@pytest.mark.parametrize('call', [
+    lambda: lock_detector.lock(np.nan, EDGES, EDGES + T),
+    lambda: lock_detector.lock(ENABLE, np.append(EDGES, np.inf), EDGES + T),
+    lambda: lock_detector.lock(ENABLE, EDGES, np.append(EDGES + T, np.nan)),
+    lambda: lock_detector.lock(ENABLE, EDGES, EDGES + T, np.nan),
+    lambda: lock_detector.analyse('missing.txt', np.inf),
+    lambda: lock_detector.analyse('missing.txt', 1e-7, -np.inf),
+], ids=['enable', 'tap0', 'tap16', 'period', 'analyse stop', 'analyse period'])
+def test_functions_refuse_nan_and_inf(call):
+    with pytest.raises(lock_detector.LockError, match='nan|inf'):
+        call()
+
+
+@pytest.mark.parametrize('option', [['--stop', 'nan'], ['--period', 'inf']])
+def test_options_refuse_nan_and_inf(tmp_path, option):
+    delays = np.full(60, T)
+    path = write_run(tmp_path / 'run.txt', delays)
+    result = run_script(path, *option)
+    assert result.returncode == 1
+    assert result.stdout == ''
+    assert 'not a finite number' in result.stderr

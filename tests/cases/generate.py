@@ -7,6 +7,8 @@ Every .txt file in this folder is generated here; rerun after changing a writer.
 coarser than in the tests (decimated) and ramps slower, which still puts two samples on every
 edge ramp, so crossings come out exact. Each *_cut file ends on a whole line short of its
 run's stop time (in stop_times.txt), as ngspice writes a file when a transient stops early.
+The nonfinite_arguments, histogram_nan and crossings_nan files hold a nan or inf for every
+script to refuse.
 """
 
 import functools
@@ -73,6 +75,33 @@ def main():
     decimate(path, 3)
     cut(path, 0.3)
     path.unlink()
+
+    # values that are not finite: an argument set for each script, a histogram and an edge
+    stops = dict(STOPS)
+    for name in ('lock_locked.txt', 'loop_step_beta0p05.txt'):
+        stops[name] = (HERE / name).read_text().splitlines()[-1].split()[0]
+    arguments = [
+        ('conversion', 'conversion_cut.txt', '--period nan'),
+        ('conversion', 'conversion_cut.txt', '--stop inf'),
+        ('conversion', 'conversion_cut.txt', '--count nan'),
+        ('linearity', 'linearity_cut.txt', '--stop nan'),
+        ('linearity', 'linearity_cut.txt', '--period=-inf'),
+        ('lock_detector', 'lock_locked.txt', '--period inf'),
+        ('lock_detector', 'lock_locked.txt', '--stop=-inf'),
+        ('loop_gain', 'loop_step_beta0p05.txt', '--period nan'),
+        ('loop_gain', 'loop_step_beta0p05.txt', '--stop inf'),
+    ]
+    lines = []
+    for script, name, option in arguments:
+        stop = '' if option.startswith('--stop') else f'--stop {stops[name]} '
+        lines.append(f'{script} {stop}{option} {name}\n')
+    (HERE / 'nonfinite_arguments.txt').write_text(''.join(lines))
+    counts = [str(1000 + (37 * code) % 11 - 5) for code in range(64)]
+    counts[17] = 'nan'
+    (HERE / 'histogram_nan.txt').write_text(''.join(f'{count}\n' for count in counts))
+    edge = [f'{index * 10e-12:.3e} {min(max((index - 4) / 6, 0), 1) * 1.8:.3f}' for index in range(16)]
+    edge[7] = edge[7].split()[0] + ' nan'
+    (HERE / 'crossings_nan.txt').write_text(''.join(f'{line}\n' for line in edge))
 
     (HERE / 'stop_times.txt').write_text(''.join(f'{name} {stop}\n' for name, stop in sorted(STOPS.items())))
 
