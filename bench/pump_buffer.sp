@@ -30,7 +30,8 @@ Xbuf_trim3 trim3_drv vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
 Vctrl_bias vctrl_bias 0 {vdd/2}
 * Only ibias is used here, and it comes from the bias cell's own reference, so the clamp input is left unfed.
 Xbias vctrl_bias iclamp_unfed vbp_line vbn_line ibias vdd vss gt_bias
-Xpfd ref fb en upb dnb vdd vss gt_pfd
+* The pump runs whenever the detector is enabled here; the idle count is the retiming cell's.
+Xpfd ref fb en en upb dnb vdd vss gt_pfd
 Xpump upb dnb trim0 trim1 trim2 trim3 ibias vctrl vrep vbp vcp vcn vdd vss gt_charge_pump
 Xbuffer vctrl vsense vrep ibias vbp vcp vcn vdd vss gt_pump_buffer
 

@@ -18,7 +18,7 @@ Vfast fast_ctrl 0 0
 Vslow slow_ctrl 0 {vdd}
 
 * minimum-delay end
-Xfretime ref_clk enable fast_ref_p fast_ref_n fast_en_int vdd 0 gt_enable_retime
+Xfretime ref_clk enable fast_ref_p fast_ref_n fast_en_int fast_run vdd 0 gt_enable_retime
 Xfclamp ref_clk fast_iclamp vdd 0 gt_clamp_ref
 Xfbias fast_ctrl fast_iclamp fast_vbp fast_vbn fast_ibias vdd 0 gt_bias
 Xfline fast_ref_p fast_ref_n fast_vbp fast_vbn fast_tap0 fast_tap16
@@ -94,7 +94,7 @@ XLf62 fph62 vdd 0 gt_phase_load
 XLf63 fph63 vdd 0 gt_phase_load
 
 * maximum-delay end
-Xsretime ref_clk enable slow_ref_p slow_ref_n slow_en_int vdd 0 gt_enable_retime
+Xsretime ref_clk enable slow_ref_p slow_ref_n slow_en_int slow_run vdd 0 gt_enable_retime
 Xsclamp ref_clk slow_iclamp vdd 0 gt_clamp_ref
 Xsbias slow_ctrl slow_iclamp slow_vbp slow_vbn slow_ibias vdd 0 gt_bias
 Xsline slow_ref_p slow_ref_n slow_vbp slow_vbn slow_tap0 slow_tap16

@@ -12,7 +12,7 @@ Ven enable_source 0 PWL(0 0 10.5n 0 10.55n {vdd})
 Ren enable_source enable_drive 200
 Xen_buffer enable_drive 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 
-Xretime ref_clk enable ref_p ref_n en_int vdd 0 gt_enable_retime
+Xretime ref_clk enable ref_p ref_n en_int run vdd 0 gt_enable_retime
 
 * en_int as the phase detector's clear and hold inputs load it
 Xclear ref_b vdd en_int 0 0 vdd vdd armed sky130_fd_sc_hd__dfrtp_1

@@ -9,6 +9,7 @@ C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=enable}
 C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=ref_p}
 C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=ref_n}
 C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=en_int}
+C {devices/opin.sym} -400 -220 0 0 {name=p8 lab=run}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
 C {sky130_stdcells/dfrtn_1.sym} 0 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -423,3 +424,43 @@ C {devices/capa.sym} 2800 300 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 2800 270 0 0 {name=l107 lab=ref_n}
 C {devices/lab_pin.sym} 2800 330 0 0 {name=l108 lab=vss}
 T {estimate, wire to E-1} 2740 350 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfrbp_1.sym} 0 -800 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} -90 -820 0 0 {name=l301 lab=ref_clk}
+C {devices/lab_pin.sym} -90 -800 0 0 {name=l302 lab=q0b}
+C {devices/lab_pin.sym} -90 -780 0 0 {name=l303 lab=count_rb}
+C {devices/lab_pin.sym} 90 -820 2 0 {name=l304 lab=q0}
+C {devices/lab_pin.sym} 90 -800 2 0 {name=l305 lab=q0b}
+T {idle count: ripple counter of the line's first 16 periods} -60 -750 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfrbp_1.sym} 400 -800 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 310 -820 0 0 {name=l306 lab=q0b}
+C {devices/lab_pin.sym} 310 -800 0 0 {name=l307 lab=q1b}
+C {devices/lab_pin.sym} 310 -780 0 0 {name=l308 lab=count_rb}
+C {devices/lab_pin.sym} 490 -820 2 0 {name=l309 lab=q1}
+C {devices/lab_pin.sym} 490 -800 2 0 {name=l310 lab=q1b}
+T {second bit} 340 -750 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfrbp_1.sym} 800 -800 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 710 -820 0 0 {name=l311 lab=q1b}
+C {devices/lab_pin.sym} 710 -800 0 0 {name=l312 lab=q2b}
+C {devices/lab_pin.sym} 710 -780 0 0 {name=l313 lab=count_rb}
+C {devices/lab_pin.sym} 890 -820 2 0 {name=l314 lab=q2}
+C {devices/lab_pin.sym} 890 -800 2 0 {name=l315 lab=q2b}
+T {third bit} 740 -750 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfrbp_1.sym} 1200 -800 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1110 -820 0 0 {name=l316 lab=q2b}
+C {devices/lab_pin.sym} 1110 -800 0 0 {name=l317 lab=q3b}
+C {devices/lab_pin.sym} 1110 -780 0 0 {name=l318 lab=count_rb}
+C {devices/lab_pin.sym} 1290 -820 2 0 {name=l319 lab=q3}
+C {devices/lab_pin.sym} 1290 -800 2 0 {name=l320 lab=q3b}
+T {fourth bit: q3b rises on the 16th edge} 1140 -750 0 0 0.15 0.15 {}
+C {sky130_stdcells/dfrbp_1.sym} 1600 -800 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1510 -820 0 0 {name=l321 lab=q3b}
+C {devices/lab_pin.sym} 1510 -800 0 0 {name=l322 lab=vdd}
+C {devices/lab_pin.sym} 1510 -780 0 0 {name=l323 lab=en_int}
+C {devices/lab_pin.sym} 1690 -820 2 0 {name=l324 lab=run}
+C {devices/lab_pin.sym} 1690 -800 2 0 {name=l325 lab=run_b}
+T {run: the pump may move charge} 1540 -750 0 0 0.15 0.15 {}
+C {sky130_stdcells/and2_1.sym} 2000 -800 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1940 -820 0 0 {name=l326 lab=en_int}
+C {devices/lab_pin.sym} 1940 -780 0 0 {name=l327 lab=run_b}
+C {devices/lab_pin.sym} 2060 -800 2 0 {name=l328 lab=count_rb}
+T {counter held cleared once run is set, so it stops toggling} 1940 -750 0 0 0.15 0.15 {}

@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} -400 -320 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=fb}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=en}
+C {devices/ipin.sym} -400 -220 0 0 {name=p8 lab=run}
 C {devices/opin.sym} -400 -200 0 0 {name=p4 lab=upb}
 C {devices/opin.sym} -400 -160 0 0 {name=p5 lab=dnb}
 C {devices/iopin.sym} -400 -120 0 0 {name=p6 lab=vdd}
@@ -274,7 +275,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 380 600 0 0 {name=l53 lab=gr}
 C {devices/lab_pin.sym} 420 570 2 0 {name=l54 lab=dnb}
-C {devices/lab_pin.sym} 420 630 2 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 420 630 2 0 {name=l55 lab=dnr}
 C {devices/lab_pin.sym} 420 600 2 0 {name=l56 lab=vss}
 T {dnb driver pull-down} 340 650 0 0 0.15 0.15 {}
 C {devices/capa.sym} 800 600 0 0 {name=Cw1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
@@ -544,7 +545,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l111 lab=gf}
 C {devices/lab_pin.sym} 1620 1170 2 0 {name=l112 lab=upb}
-C {devices/lab_pin.sym} 1620 1230 2 0 {name=l113 lab=vss}
+C {devices/lab_pin.sym} 1620 1230 2 0 {name=l113 lab=upr}
 C {devices/lab_pin.sym} 1620 1200 2 0 {name=l114 lab=vss}
 T {upb driver pull-down} 1540 1250 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2000 1200 0 0 {name=Cw2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
@@ -571,3 +572,79 @@ C {sky130_stdcells/inv_1.sym} 1200 1500 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VP
 C {devices/lab_pin.sym} 1160 1500 0 0 {name=l127 lab=en}
 C {devices/lab_pin.sym} 1240 1500 2 0 {name=l128 lab=hold_f}
 T {minimum: holds the fb side while en is low} 1140 1550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=M40
+L=0.15
+W=28
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l200 lab=run}
+C {devices/lab_pin.sym} 20 1870 2 0 {name=l201 lab=dnr}
+C {devices/lab_pin.sym} 20 1930 2 0 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 20 1900 2 0 {name=l203 lab=vss}
+T {idle hold, dnb side: 4x the driver, so it adds little to the pull-down} -60 1950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=M41
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 1900 0 0 {name=l210 lab=run}
+C {devices/lab_pin.sym} 420 1870 2 0 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 420 1930 2 0 {name=l212 lab=dnb}
+C {devices/lab_pin.sym} 420 1900 2 0 {name=l213 lab=vdd}
+T {holds dnb high while the pump is idle} 340 1950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1900 0 0 {name=M42
+L=0.15
+W=28
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 1900 0 0 {name=l220 lab=run}
+C {devices/lab_pin.sym} 820 1870 2 0 {name=l221 lab=upr}
+C {devices/lab_pin.sym} 820 1930 2 0 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 820 1900 2 0 {name=l223 lab=vss}
+T {idle hold, upb side: as M40} 740 1950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1900 0 0 {name=M43
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 1900 0 0 {name=l230 lab=run}
+C {devices/lab_pin.sym} 1220 1870 2 0 {name=l231 lab=vdd}
+C {devices/lab_pin.sym} 1220 1930 2 0 {name=l232 lab=upb}
+C {devices/lab_pin.sym} 1220 1900 2 0 {name=l233 lab=vdd}
+T {as M41} 1140 1950 0 0 0.15 0.15 {}

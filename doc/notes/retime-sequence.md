@@ -9,3 +9,22 @@ In the scratch deck ret (enable rising at 4.3 ns, a low glitch of one sample at 
 In the first cell ref_p came from the NAND through an inverter and ref_n through an always-on pass gate, and the two did not track on both edges. At tt ref_p rose 58 ps after ref_n fell and fell 7 ps after ref_n rose (142 ps and -45 ps at ss_cold).
 
 The split is now followed by two inverter stages a side, each closed by a cross-coupled latch, which take out the split's difference. The tries and the ref_drive figures (6.2 ps at worst against 10 ps) are in gt_line.md.
+
+## Idle count for the pump
+
+A line that starts from rest runs its first edges early (tap 16 65, 50 and 13 ps early at tt with
+vctrl held, settled after about seven periods, conversion-start.md), and its bias nodes are kicked
+when it starts. A loop that integrates those edges overshoots by 20 to 30 ps and takes tens of
+periods to come back. So the pump moves no charge for the first 16 reference periods after the line
+starts, while the phase detector runs and pairs its edges as usual.
+
+The count is a four-bit ripple counter of dfrbp_1 flops (x7 to x10) on ref_clk's rising edge, cleared
+while en_int is low. q3 falls on the 16th rising edge after en_int, which is the 16th edge the line
+launches, and its complement clocks the run flop x11 (D tied high, cleared by en_int). Once run is
+set, the and2 x12 holds the counter cleared, so it stops toggling. The phase detector gates its two
+output drivers with run: a wide series nmos (M40, M42, 28 um against the driver's 7 um) and a 1 um
+pmos pull-up hold upb and dnb high, so both pump legs stay on vrep. Both sides get the same gate, so
+UP and DN keep the same number of stages and matched edges.
+
+Sixteen periods is twice the line's own settling at tt, so the run flop sets at about 55 ns in a
+bench that raises enable at 5.4 ns (line starting at 16 ns).
