@@ -196,7 +196,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=MKP
 L=2
 W=4
 nf=1
-mult=2
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -210,12 +210,12 @@ C {devices/lab_pin.sym} 180 150 0 0 {name=l40 lab=iclamp}
 C {devices/lab_pin.sym} 220 120 0 0 {name=l41 lab=vbp}
 C {devices/lab_pin.sym} 220 180 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 220 150 0 0 {name=l43 lab=vss}
-T {2x sunk from the vbp diode: slow-end current, P side} 240 100 0 0 0.2 0.2 {}
+T {8x sunk from the vbp diode: slow-end current, P side} 240 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MKQ
 L=2
 W=4
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -229,137 +229,8 @@ C {devices/lab_pin.sym} 480 150 0 0 {name=l44 lab=iclamp}
 C {devices/lab_pin.sym} 520 120 0 0 {name=l45 lab=kq}
 C {devices/lab_pin.sym} 520 180 0 0 {name=l46 lab=vss}
 C {devices/lab_pin.sym} 520 150 0 0 {name=l47 lab=vss}
-T {1x to the pmos side} 540 100 0 0 0.2 0.2 {}
+T {4x to the pmos side: a stiffer kq line for the tails} 540 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 150 0 0 {name=MKR
-L=1
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 780 150 0 0 {name=l48 lab=kq}
-C {devices/lab_pin.sym} 820 120 0 0 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 820 180 0 0 {name=l50 lab=kq}
-C {devices/lab_pin.sym} 820 150 0 0 {name=l51 lab=vdd}
-T {turns the unit current into a pmos gate line for the N side and the pmos tails} 840 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 150 0 0 {name=MKN
-L=1
-W=16
-nf=1
-mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1080 150 0 0 {name=l52 lab=kq}
-C {devices/lab_pin.sym} 1120 120 0 0 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 1120 180 0 0 {name=l54 lab=vbn}
-C {devices/lab_pin.sym} 1120 150 0 0 {name=l55 lab=vdd}
-T {2x into the vbn diode: slow-end current, N side} 1140 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MDN
-L=0.25
-W=6
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l80 lab=vbn}
-C {devices/lab_pin.sym} 220 370 0 0 {name=l81 lab=vbn}
-C {devices/lab_pin.sym} 220 430 0 0 {name=l82 lab=vss}
-C {devices/lab_pin.sym} 220 400 0 0 {name=l83 lab=vss}
-T {a quarter of MSN, same 3 um fingers} 240 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MDP
-L=0.25
-W=18
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l84 lab=vbp}
-C {devices/lab_pin.sym} 520 370 0 0 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 520 430 0 0 {name=l86 lab=vbp}
-C {devices/lab_pin.sym} 520 400 0 0 {name=l87 lab=vdd}
-T {a quarter of MSP, same 9 um fingers} 540 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 370 0 0 {name=l88 lab=nb}
-C {devices/lab_pin.sym} 800 430 0 0 {name=l89 lab=vss}
-T {about 0.2 pF: dominant pole at nb; without it the reference relaxes at tt, -40 C and ss, 85 C} 830 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 650 0 0 {name=MO4
-L=1
-W=16
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 180 650 0 0 {name=l91 lab=nc}
-C {devices/lab_pin.sym} 220 620 0 0 {name=l92 lab=vdd}
-C {devices/lab_pin.sym} 220 680 0 0 {name=l93 lab=t3}
-C {devices/lab_pin.sym} 220 650 0 0 {name=l94 lab=vdd}
-T {1x copy of the poly reference into the tap string} 240 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 650 0 0 {name=RT3
-W=0.35
-L=19
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 500 620 0 0 {name=l95 lab=t3}
-C {devices/lab_pin.sym} 500 680 0 0 {name=l96 lab=t2}
-C {devices/lab_pin.sym} 480 650 0 0 {name=l97 lab=vss}
-T {RT1 to RT3: t1, t2, t3 near 0.49, 0.80 and 1.14 V at every corner} 530 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 650 0 0 {name=RT2
-W=0.35
-L=17
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 800 620 0 0 {name=l98 lab=t2}
-C {devices/lab_pin.sym} 800 680 0 0 {name=l99 lab=t1}
-C {devices/lab_pin.sym} 780 650 0 0 {name=l100 lab=vss}
-T {tap string} 830 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 650 0 0 {name=RT1
-W=0.35
-L=28
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1100 620 0 0 {name=l101 lab=t1}
-C {devices/lab_pin.sym} 1100 680 0 0 {name=l102 lab=vss}
-C {devices/lab_pin.sym} 1080 650 0 0 {name=l103 lab=vss}
-T {tap string} 1130 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 650 0 0 {name=MT1N
 L=1
 W=16
 nf=1
@@ -373,16 +244,145 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
+C {devices/lab_pin.sym} 780 150 0 0 {name=l48 lab=kq}
+C {devices/lab_pin.sym} 820 120 0 0 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 820 180 0 0 {name=l50 lab=kq}
+C {devices/lab_pin.sym} 820 150 0 0 {name=l51 lab=vdd}
+T {kq diode at four units, so the tails see a line with a pole near 25 MHz} 840 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 150 0 0 {name=MKN
+L=1
+W=16
+nf=1
+mult=6
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 150 0 0 {name=l52 lab=kq}
+C {devices/lab_pin.sym} 1120 120 0 0 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 1120 180 0 0 {name=l54 lab=vbn}
+C {devices/lab_pin.sym} 1120 150 0 0 {name=l55 lab=vdd}
+T {6x into the vbn diode: slow-end current, N side} 1140 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MDN
+L=0.25
+W=6
+nf=2
+mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 400 0 0 {name=l80 lab=vbn}
+C {devices/lab_pin.sym} 220 370 0 0 {name=l81 lab=vbn}
+C {devices/lab_pin.sym} 220 430 0 0 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 220 400 0 0 {name=l83 lab=vss}
+T {three times a quarter of MSN, same 3 um fingers: three times the current keeps vbn pole over three times the crossover} 240 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MDP
+L=0.25
+W=18
+nf=2
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 400 0 0 {name=l84 lab=vbp}
+C {devices/lab_pin.sym} 520 370 0 0 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 520 430 0 0 {name=l86 lab=vbp}
+C {devices/lab_pin.sym} 520 400 0 0 {name=l87 lab=vdd}
+T {four times a quarter of MSP, same 9 um fingers: four times the current keeps vbp pole over three times the crossover} 540 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 370 0 0 {name=l88 lab=nb}
+C {devices/lab_pin.sym} 800 430 0 0 {name=l89 lab=vss}
+T {about 0.2 pF: dominant pole at nb; without it the reference relaxes at tt, -40 C and ss, 85 C} 830 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 650 0 0 {name=MO4
+L=1
+W=16
+nf=1
+mult=4
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 650 0 0 {name=l91 lab=nc}
+C {devices/lab_pin.sym} 220 620 0 0 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 220 680 0 0 {name=l93 lab=t3}
+C {devices/lab_pin.sym} 220 650 0 0 {name=l94 lab=vdd}
+T {4x copy of the poly reference into the tap string: with four strings in parallel the taps settle in about 6 ns after the pairs kick them} 240 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 650 0 0 {name=RT3
+W=0.35
+L=19
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {devices/lab_pin.sym} 500 620 0 0 {name=l95 lab=t3}
+C {devices/lab_pin.sym} 500 680 0 0 {name=l96 lab=t2}
+C {devices/lab_pin.sym} 480 650 0 0 {name=l97 lab=vss}
+T {RT1 to RT3: t1, t2, t3 near 0.49, 0.80 and 1.14 V at every corner} 530 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 650 0 0 {name=RT2
+W=0.35
+L=17
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {devices/lab_pin.sym} 800 620 0 0 {name=l98 lab=t2}
+C {devices/lab_pin.sym} 800 680 0 0 {name=l99 lab=t1}
+C {devices/lab_pin.sym} 780 650 0 0 {name=l100 lab=vss}
+T {tap string} 830 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 650 0 0 {name=RT1
+W=0.35
+L=28
+model=res_high_po
+spiceprefix=X
+mult=4}
+C {devices/lab_pin.sym} 1100 620 0 0 {name=l101 lab=t1}
+C {devices/lab_pin.sym} 1100 680 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1080 650 0 0 {name=l103 lab=vss}
+T {tap string} 1130 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 650 0 0 {name=MT1N
+L=1
+W=16
+nf=1
+mult=12
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 1380 650 0 0 {name=l104 lab=kq}
 C {devices/lab_pin.sym} 1420 620 0 0 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1420 680 0 0 {name=l106 lab=s1n}
 C {devices/lab_pin.sym} 1420 650 0 0 {name=l107 lab=vdd}
-T {4x tail, N side: first segment} 1440 600 0 0 0.2 0.2 {}
+T {12x tail, N side: first segment, three times the P side for the vbn diode} 1440 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 650 0 0 {name=MP1N
 L=1
 W=16
 nf=1
-mult=3
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -396,12 +396,12 @@ C {devices/lab_pin.sym} 1680 650 0 0 {name=l108 lab=vctrl}
 C {devices/lab_pin.sym} 1720 620 0 0 {name=l109 lab=s1n}
 C {devices/lab_pin.sym} 1720 680 0 0 {name=l110 lab=vbn}
 C {devices/lab_pin.sym} 1720 650 0 0 {name=l111 lab=vdd}
-T {W 48: steers over about 0.3 V around t1} 1740 600 0 0 0.2 0.2 {}
+T {W 144: steers over about 0.3 V around t1} 1740 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 650 0 0 {name=MP1X
 L=1
 W=16
 nf=1
-mult=3
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -420,7 +420,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 650 0 0 {name=MT2N
 L=1
 W=24
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -434,12 +434,12 @@ C {devices/lab_pin.sym} 2280 650 0 0 {name=l116 lab=kq}
 C {devices/lab_pin.sym} 2320 620 0 0 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 2320 680 0 0 {name=l118 lab=s2n}
 C {devices/lab_pin.sym} 2320 650 0 0 {name=l119 lab=vdd}
-T {1.5x tail: second segment} 2340 600 0 0 0.2 0.2 {}
+T {4.5x tail: second segment} 2340 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 650 0 0 {name=MP2N
 L=1
 W=15
 nf=1
-mult=3
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -453,12 +453,12 @@ C {devices/lab_pin.sym} 2580 650 0 0 {name=l120 lab=vctrl}
 C {devices/lab_pin.sym} 2620 620 0 0 {name=l121 lab=s2n}
 C {devices/lab_pin.sym} 2620 680 0 0 {name=l122 lab=vbn}
 C {devices/lab_pin.sym} 2620 650 0 0 {name=l123 lab=vdd}
-T {W 45: a little wider in vctrl than the first pair} 2640 600 0 0 0.2 0.2 {}
+T {W 135: a little wider in vctrl than the first pair} 2640 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 650 0 0 {name=MP2X
 L=1
 W=15
 nf=1
-mult=3
+mult=9
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -534,7 +534,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 900 0 0 {name=MT1P
 L=1
 W=16
 nf=1
-mult=4
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -548,12 +548,12 @@ C {devices/lab_pin.sym} 1080 900 0 0 {name=l140 lab=kq}
 C {devices/lab_pin.sym} 1120 870 0 0 {name=l141 lab=vdd}
 C {devices/lab_pin.sym} 1120 930 0 0 {name=l142 lab=s1p}
 C {devices/lab_pin.sym} 1120 900 0 0 {name=l143 lab=vdd}
-T {4x tail, P side: first segment} 1140 850 0 0 0.2 0.2 {}
+T {16x tail, P side: first segment, four times the old unit so that cn runs at the vbp diode current} 1140 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 900 0 0 {name=MP1P
 L=1
 W=16
 nf=1
-mult=3
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -567,12 +567,12 @@ C {devices/lab_pin.sym} 1380 900 0 0 {name=l144 lab=vctrl}
 C {devices/lab_pin.sym} 1420 870 0 0 {name=l145 lab=s1p}
 C {devices/lab_pin.sym} 1420 930 0 0 {name=l146 lab=cn}
 C {devices/lab_pin.sym} 1420 900 0 0 {name=l147 lab=vdd}
-T {W 48: steers over about 0.3 V around t1} 1440 850 0 0 0.2 0.2 {}
+T {W 192: steers over about 0.3 V around t1} 1440 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 900 0 0 {name=MP1Y
 L=1
 W=16
 nf=1
-mult=3
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -591,7 +591,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 900 0 0 {name=MT2P
 L=1
 W=24
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -605,12 +605,12 @@ C {devices/lab_pin.sym} 1980 900 0 0 {name=l152 lab=kq}
 C {devices/lab_pin.sym} 2020 870 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l154 lab=s2p}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l155 lab=vdd}
-T {1.5x tail: second segment} 2040 850 0 0 0.2 0.2 {}
+T {6x tail, P side: second segment} 2040 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 900 0 0 {name=MP2P
 L=1
 W=15
 nf=1
-mult=3
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -624,12 +624,12 @@ C {devices/lab_pin.sym} 2280 900 0 0 {name=l156 lab=vctrl}
 C {devices/lab_pin.sym} 2320 870 0 0 {name=l157 lab=s2p}
 C {devices/lab_pin.sym} 2320 930 0 0 {name=l158 lab=cn}
 C {devices/lab_pin.sym} 2320 900 0 0 {name=l159 lab=vdd}
-T {W 45: a little wider in vctrl than the first pair} 2340 850 0 0 0.2 0.2 {}
+T {W 180: a little wider in vctrl than the first pair} 2340 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 900 0 0 {name=MP2Y
 L=1
 W=15
 nf=1
-mult=3
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -705,7 +705,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1150 0 0 {name=MVD
 L=1
 W=16
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -719,12 +719,12 @@ C {devices/lab_pin.sym} 780 1150 0 0 {name=l176 lab=cn}
 C {devices/lab_pin.sym} 820 1120 0 0 {name=l177 lab=cn}
 C {devices/lab_pin.sym} 820 1180 0 0 {name=l178 lab=vss}
 C {devices/lab_pin.sym} 820 1150 0 0 {name=l179 lab=vss}
-T {W 16 lvt: P-side diode for up to 5.5 units; lvt keeps cn low enough for MP1P} 840 1100 0 0 0.2 0.2 {}
+T {lvt diode at four units: its gm puts cn near 150 MHz, clear of the vbp pole} 840 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 1150 0 0 {name=MVP
 L=1
 W=16
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -738,7 +738,7 @@ C {devices/lab_pin.sym} 1080 1150 0 0 {name=l180 lab=cn}
 C {devices/lab_pin.sym} 1120 1120 0 0 {name=l181 lab=vbp}
 C {devices/lab_pin.sym} 1120 1180 0 0 {name=l182 lab=vss}
 C {devices/lab_pin.sym} 1120 1150 0 0 {name=l183 lab=vss}
-T {1x out of the vbp diode} 1140 1100 0 0 0.2 0.2 {}
+T {1:1 out of MVD into the vbp diode} 1140 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1150 0 0 {name=MCP
 L=2
 W=8
@@ -762,7 +762,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1150 0 0 {name=MCN
 L=2
 W=8
 nf=1
-mult=1
+mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -776,7 +776,7 @@ C {devices/lab_pin.sym} 1680 1150 0 0 {name=l188 lab=cpn}
 C {devices/lab_pin.sym} 1720 1120 0 0 {name=l189 lab=vdd}
 C {devices/lab_pin.sym} 1720 1180 0 0 {name=l190 lab=vbn}
 C {devices/lab_pin.sym} 1720 1150 0 0 {name=l191 lab=vdd}
-T {1x into the vbn diode} 1740 1100 0 0 0.2 0.2 {}
+T {3x into the vbn diode, to match it} 1740 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1150 0 0 {name=MCQ
 L=2
 W=8
@@ -800,7 +800,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 1150 0 0 {name=MCR
 L=2
 W=8
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -814,4 +814,4 @@ C {devices/lab_pin.sym} 2280 1150 0 0 {name=l196 lab=cpp}
 C {devices/lab_pin.sym} 2320 1120 0 0 {name=l197 lab=vdd}
 C {devices/lab_pin.sym} 2320 1180 0 0 {name=l198 lab=cn}
 C {devices/lab_pin.sym} 2320 1150 0 0 {name=l199 lab=vdd}
-T {1x into cn} 2340 1100 0 0 0.2 0.2 {}
+T {4x into cn, to match MVD} 2340 1100 0 0 0.2 0.2 {}
