@@ -19,40 +19,39 @@ Ven enable_source 0 PWL(0 0 {enable_at} 0 '{enable_at}+50p' {vdd})
 Ren enable_source enable_drive 200
 Xen_buffer enable_drive 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 
-* The first edges through the line at rest run up to 90 ps early and push the loop off lock,
-* and at tt it overshoots and comes back within 6 ps of its lock point about 29 cycles after
-* the line starts, so the first start waits that long.
+* The line starts at 16 ns and the pump moves no charge for its first 16 periods, while the
+* line's own first edges settle, so the loop is at its lock point when the pump starts at 55 ns.
 * Start and stop: 0.2, 1.3 and 2.4 ns, each at four start phases a quarter bin apart.
-* Starts follow 88 ns + group + k (p T + LSB/4), with groups at 0, 4 T and 8 T and p = 1, 1, 2,
+* Starts follow 60 ns + group + k (p T + LSB/4), with groups at 0, 4 T and 8 T and p = 1, 1, 2,
 * so that every code can be read before the next start moves the start word.
 Vstart start_source 0 PWL(0 0
-+ 8.800000e-08 0 8.805000e-08 {vdd} 8.900000e-08 {vdd} 8.905000e-08 0
-+ 9.050977e-08 0 9.055977e-08 {vdd} 9.150977e-08 {vdd} 9.155977e-08 0
-+ 9.301953e-08 0 9.306953e-08 {vdd} 9.401953e-08 {vdd} 9.406953e-08 0
-+ 9.552930e-08 0 9.557930e-08 {vdd} 9.652930e-08 {vdd} 9.657930e-08 0
-+ 9.800000e-08 0 9.805000e-08 {vdd} 9.900000e-08 {vdd} 9.905000e-08 0
-+ 1.005098e-07 0 1.005598e-07 {vdd} 1.015098e-07 {vdd} 1.015598e-07 0
-+ 1.030195e-07 0 1.030695e-07 {vdd} 1.040195e-07 {vdd} 1.040695e-07 0
-+ 1.055293e-07 0 1.055793e-07 {vdd} 1.065293e-07 {vdd} 1.065793e-07 0
-+ 1.080000e-07 0 1.080500e-07 {vdd} 1.090000e-07 {vdd} 1.090500e-07 0
-+ 1.130098e-07 0 1.130598e-07 {vdd} 1.140098e-07 {vdd} 1.140598e-07 0
-+ 1.180195e-07 0 1.180695e-07 {vdd} 1.190195e-07 {vdd} 1.190695e-07 0
-+ 1.230293e-07 0 1.230793e-07 {vdd} 1.240293e-07 {vdd} 1.240793e-07 0)
++ 6.000000e-08 0 6.005000e-08 {vdd} 6.100000e-08 {vdd} 6.105000e-08 0
++ 6.250977e-08 0 6.255977e-08 {vdd} 6.350977e-08 {vdd} 6.355977e-08 0
++ 6.501953e-08 0 6.506953e-08 {vdd} 6.601953e-08 {vdd} 6.606953e-08 0
++ 6.752930e-08 0 6.757930e-08 {vdd} 6.852930e-08 {vdd} 6.857930e-08 0
++ 7.000000e-08 0 7.005000e-08 {vdd} 7.100000e-08 {vdd} 7.105000e-08 0
++ 7.250980e-08 0 7.255980e-08 {vdd} 7.350980e-08 {vdd} 7.355980e-08 0
++ 7.501950e-08 0 7.506950e-08 {vdd} 7.601950e-08 {vdd} 7.606950e-08 0
++ 7.752930e-08 0 7.757930e-08 {vdd} 7.852930e-08 {vdd} 7.857930e-08 0
++ 8.000000e-08 0 8.005000e-08 {vdd} 8.100000e-08 {vdd} 8.105000e-08 0
++ 8.500980e-08 0 8.505980e-08 {vdd} 8.600980e-08 {vdd} 8.605980e-08 0
++ 9.001950e-08 0 9.006950e-08 {vdd} 9.101950e-08 {vdd} 9.106950e-08 0
++ 9.502930e-08 0 9.507930e-08 {vdd} 9.602930e-08 {vdd} 9.607930e-08 0)
 Rstart start_source start_drive 200
 Xstart_buffer start_drive 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
 Vstop stop_source 0 PWL(0 0
-+ 8.820000e-08 0 8.825000e-08 {vdd} 8.920000e-08 {vdd} 8.925000e-08 0
-+ 9.070977e-08 0 9.075977e-08 {vdd} 9.170977e-08 {vdd} 9.175977e-08 0
-+ 9.321953e-08 0 9.326953e-08 {vdd} 9.421953e-08 {vdd} 9.426953e-08 0
-+ 9.572930e-08 0 9.577930e-08 {vdd} 9.672930e-08 {vdd} 9.677930e-08 0
-+ 9.930000e-08 0 9.935000e-08 {vdd} 1.003000e-07 {vdd} 1.003500e-07 0
-+ 1.018098e-07 0 1.018598e-07 {vdd} 1.028098e-07 {vdd} 1.028598e-07 0
-+ 1.043195e-07 0 1.043695e-07 {vdd} 1.053195e-07 {vdd} 1.053695e-07 0
-+ 1.068293e-07 0 1.068793e-07 {vdd} 1.078293e-07 {vdd} 1.078793e-07 0
-+ 1.104000e-07 0 1.104500e-07 {vdd} 1.114000e-07 {vdd} 1.114500e-07 0
-+ 1.154098e-07 0 1.154598e-07 {vdd} 1.164098e-07 {vdd} 1.164598e-07 0
-+ 1.204195e-07 0 1.204695e-07 {vdd} 1.214195e-07 {vdd} 1.214695e-07 0
-+ 1.254293e-07 0 1.254793e-07 {vdd} 1.264293e-07 {vdd} 1.264793e-07 0)
++ 6.020000e-08 0 6.025000e-08 {vdd} 6.120000e-08 {vdd} 6.125000e-08 0
++ 6.270977e-08 0 6.275977e-08 {vdd} 6.370977e-08 {vdd} 6.375977e-08 0
++ 6.521953e-08 0 6.526953e-08 {vdd} 6.621953e-08 {vdd} 6.626953e-08 0
++ 6.772930e-08 0 6.777930e-08 {vdd} 6.872930e-08 {vdd} 6.877930e-08 0
++ 7.130000e-08 0 7.135000e-08 {vdd} 7.230000e-08 {vdd} 7.235000e-08 0
++ 7.380980e-08 0 7.385980e-08 {vdd} 7.480980e-08 {vdd} 7.485980e-08 0
++ 7.631950e-08 0 7.636950e-08 {vdd} 7.731950e-08 {vdd} 7.736950e-08 0
++ 7.882930e-08 0 7.887930e-08 {vdd} 7.982930e-08 {vdd} 7.987930e-08 0
++ 8.240000e-08 0 8.245000e-08 {vdd} 8.340000e-08 {vdd} 8.345000e-08 0
++ 8.740980e-08 0 8.745980e-08 {vdd} 8.840980e-08 {vdd} 8.845980e-08 0
++ 9.241950e-08 0 9.246950e-08 {vdd} 9.341950e-08 {vdd} 9.346950e-08 0
++ 9.742930e-08 0 9.747930e-08 {vdd} 9.842930e-08 {vdd} 9.847930e-08 0)
 Rstop stop_source stop_drive 200
 Xstop_buffer stop_drive 0 0 vdd vdd stop sky130_fd_sc_hd__buf_4
 
@@ -80,13 +79,13 @@ Cerror error 0 2f
 .ic v(xtdc.xdll.xclamp.na)={clamp_na} v(xtdc.xdll.xclamp.nb)={clamp_nb} v(xtdc.xdll.xclamp.ng)={clamp_ng}
 * The reading error is judged in whole bins, so a 20 ps step is fine enough.
 .option klu
-.tran 5p 128n 0 20p
+.tran 5p 100n 0 20p
 
 * Power from whole periods: the DLL idle over the four periods before the first start, and the
 * twelve conversions over the sixteen periods from it, averaged. The decoder runs in the
 * cosimulation and draws nothing from vdd_macro, so its supply current is not counted.
-.meas tran charge_idle integ i(vdd_macro) from=78n to=88n
-.meas tran charge_converting integ i(vdd_macro) from=88n to=128n
+.meas tran charge_idle integ i(vdd_macro) from=50n to=60n
+.meas tran charge_converting integ i(vdd_macro) from=60n to=100n
 .meas tran power_idle_mw param='-charge_idle*vdd/10e-9*1e3'
 .meas tran energy_conversion_pj param='(-charge_converting*vdd - power_idle_mw*1e-3*40e-9)/12*1e12'
 .meas tran power_mw param='power_idle_mw + energy_conversion_pj*1e-12*10e6*1e3'

@@ -1,5 +1,5 @@
 Gratingtap bias and clamp reference start-up from a supply ramp
-.include ../spice/gt_line.spice
+.include lib/bias_rest_load.spice
 
 Vdd vdd 0 PWL(0 0 1u {vdd})
 
@@ -8,7 +8,7 @@ Vref ref_src 0 PULSE(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
 Rref ref_src ref_in 50
 Xclk ref_in 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_2
 Xen 0 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
-Xretime ref_clk enable ref_p ref_n en_int vdd 0 gt_enable_retime
+Xretime ref_clk enable ref_p ref_n en_int run vdd 0 gt_enable_retime
 
 * vctrl at mid-supply, as the loop filter holds it
 Vctrl vctrl 0 PWL(0 0 1u {vdd/2})
@@ -17,13 +17,8 @@ Xclamp ref_clk iclamp_out vdd 0 gt_clamp_ref
 Vclamp_sense iclamp_out iclamp 0
 Xbias vctrl iclamp vbp vbn ibias vdd 0 gt_bias
 
-* loads: the whole line and the pump's input diode
-Xline ref_p ref_n vbp vbn tap0 tap16
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-+ ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31
-+ ph32 ph33 ph34 ph35 ph36 ph37 ph38 ph39 ph40 ph41 ph42 ph43 ph44 ph45 ph46 ph47
-+ ph48 ph49 ph50 ph51 ph52 ph53 ph54 ph55 ph56 ph57 ph58 ph59 ph60 ph61 ph62 ph63
-+ vdd 0 gt_line
+* loads: the starving devices of the resting line, and the pump's input diode
+Xload vbp vbn vdd 0 gt_bias_rest_load
 Vsense ibias ibias_diode 0
 Xpump_diode ibias_diode ibias_diode 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -55,6 +50,10 @@ if settle gt 1.7e-6
 end
 let settle_us = settle * 1e6
 echo "settle_us = $&settle_us"
+
+* final bias, for comparing loads
+echo "vsg_final_v = $&vsg_final"
+echo "vbn_final_v = $&vbn_final"
 quit
 .endc
 .end
