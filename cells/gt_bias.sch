@@ -314,7 +314,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 650 0 0 {name=MO4
 L=1
 W=16
 nf=1
-mult=4
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -328,13 +328,13 @@ C {devices/lab_pin.sym} 180 650 0 0 {name=l91 lab=nc}
 C {devices/lab_pin.sym} 220 620 0 0 {name=l92 lab=vdd}
 C {devices/lab_pin.sym} 220 680 0 0 {name=l93 lab=t3}
 C {devices/lab_pin.sym} 220 650 0 0 {name=l94 lab=vdd}
-T {4x copy of the poly reference into the tap string: with four strings in parallel the taps settle in about 6 ns after the pairs kick them} 240 600 0 0 0.2 0.2 {}
+T {8x copy of the poly reference into the tap string: with eight strings in parallel the taps settle in about 6 ns after the pairs kick them} 240 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 650 0 0 {name=RT3
 W=0.35
 L=19
 model=res_high_po
 spiceprefix=X
-mult=4}
+mult=8}
 C {devices/lab_pin.sym} 500 620 0 0 {name=l95 lab=t3}
 C {devices/lab_pin.sym} 500 680 0 0 {name=l96 lab=t2}
 C {devices/lab_pin.sym} 480 650 0 0 {name=l97 lab=vss}
@@ -344,7 +344,7 @@ W=0.35
 L=17
 model=res_high_po
 spiceprefix=X
-mult=4}
+mult=8}
 C {devices/lab_pin.sym} 800 620 0 0 {name=l98 lab=t2}
 C {devices/lab_pin.sym} 800 680 0 0 {name=l99 lab=t1}
 C {devices/lab_pin.sym} 780 650 0 0 {name=l100 lab=vss}
@@ -354,7 +354,7 @@ W=0.35
 L=28
 model=res_high_po
 spiceprefix=X
-mult=4}
+mult=8}
 C {devices/lab_pin.sym} 1100 620 0 0 {name=l101 lab=t1}
 C {devices/lab_pin.sym} 1100 680 0 0 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1080 650 0 0 {name=l103 lab=vss}
