@@ -268,3 +268,101 @@ at the named corners on the schematic; the DLL figures come from the CI run name
      - moderate
      - d16 judged only within 1 ps of T; K_dl for beta read from t16 - t0.
      - linearity and loop_step in CI (README).
+
+The second circuit (the DLL repaired as above) was reviewed again from its netlists, notes and
+lock transients, and the plan was read once more against the specification. The findings of
+that review and of the reading after it (C16 to C29) are below. Where a later change to the
+slow end or to the line's netlist covers a finding, it is marked open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and status
+   * - C16
+     - Start kick: the line's first edges from rest run early and kick its bias, the loop
+       integrates them, overshoots by about 20 ps and is back within 5 ps only about 29 periods
+       after the line starts, so conversion waited until 88 ns.
+     - serious
+     - The pump stays idle, both legs on vrep, for the first 16 periods after the line starts,
+       counted by a ripple counter of kit flops on ref_clk in gt_enable_retime; the detector
+       pairs edges as before (doc/notes/retime-sequence.md).
+     - [[C16]]
+   * - C17
+     - The loop rang: vbp's 16 MHz pole sat near the crossover of beta 0.46 at tt.
+     - serious
+     - Filter doubled, bias diodes at four (vbp) and three (vbn) times their current, cn at the
+       vbp diode's current, tap string at eight times its current; the loop worked out per corner
+       in doc/notes/loop-ringing.md. loop_step prints the overshoot (row ``loop_overshoot``) and
+       bias_ac the poles (row ``bias_pole``).
+     - [[C17]]
+   * - C18
+     - Phase detector blind zone: a reference edge 336 ps after a reset was lost at ss_cold,
+       -40 C, and the line held at 1.5958 T.
+     - serious
+     - Taken up with the slow end.
+     - lock_max_delay at ss_cold. Open.
+   * - C19
+     - Edges lost at the slow end: at ff_hot tap 16 rose 121 times against 130 for tap 0.
+     - serious
+     - Taken up with the slow end.
+     - lock_max_delay at ff_hot. Open.
+   * - C20
+     - The clamp's MIM packets follow the passives' corner, not a tap's load: 2.671 T at ss with
+       low passives, 1.62 V, -40 C and 1.170 T at ss, 1.98 V, 85 C.
+     - serious
+     - Taken up with the slow end.
+     - range at the crossed corners. Open.
+   * - C21
+     - Mismatch: the settled samples read 1.12 to 1.33 LSB of peak INL against a mean of 0.8.
+     - serious
+     - Taken up with the line's final netlist.
+     - [[C21]]
+   * - C22
+     - CI took 91 minutes on 8 cores, most of it start-up on the whole line and conversion
+       waiting out the start kick.
+     - serious
+     - startup loads the bias with the starving gates alone (doc/notes/startup-load.md), and
+       conversion's first start is at 60 ns.
+     - [[C22]]
+   * - C23
+     - The extractor's histogram entry took a count that is not a number.
+     - moderate
+     - Every entry point of the measurement scripts refuses a value that is not finite.
+     - tests/cases/nonfinite_arguments.txt, histogram_nan.txt and crossings_nan.txt with their
+       tests, in the pytest run of CI. Closed.
+   * - C24
+     - The blind-time limit alone does not save the slow end: fb k comes 500 ps before ref k+2 at
+       1.8 T.
+     - serious
+     - Taken up with the slow end.
+     - A re-arm bench on the slow-end pattern. Open.
+   * - C25
+     - More slow-end current shortens the slow end.
+     - serious
+     - Taken up with the slow end.
+     - range at ff_hot. Open.
+   * - C26
+     - MOS packets alone cannot close the crossed-corner spread.
+     - serious
+     - Taken up with the slow end.
+     - range split runs at the crossings. Open.
+   * - C27
+     - d16 could not be judged within 1 ps of T.
+     - moderate
+     - Taken up with the line's final netlist.
+     - linearity. Open.
+   * - C28
+     - The CPU budget did not close at the second circuit's rates.
+     - moderate
+     - The budget in the plan; the crossings run outside CI.
+     - [[C28]]
+   * - C29
+     - Minimum-size sense inverters on nodes slewing about 1 mV/ps move phases by up to 70 ps.
+     - serious
+     - Taken up with the line's final netlist.
+     - linearity_untrimmed, peak DNL beside peak INL. Open.

@@ -18,14 +18,19 @@ line-shaped edge, and its output joins tap 16 through one more string segment a 
 tap 16 sees the loads of tap 0. The loop is a tri-state phase detector on tap 0 and tap 16, a
 charge pump whose idle legs are held at vctrl by a replica buffer, a MIM filter and a bias
 mirror. The mirror's slow end is clamped by a switched-capacitor reference clocked by ref_clk.
+A line that starts from rest runs its first edges early and kicks its bias, so the pump moves no
+charge for the line's first 16 periods. A ripple counter on ref_clk in the retiming cell holds
+the detector's output drivers off meanwhile, while the detector itself pairs its edges from the
+first one.
 
 ```
  ref_clk -> enable retime (falling edge) -> ref_p/ref_n (matched) -> E-1 -> E0 -> tap0 -> E1 ... E16 -> tap16 -> E17
+         -> idle count (16 periods) -> run
    E-1 output -> one string segment a rail -> tap16
    taps 0..15 -> rising string (64 R, ring) -> 64 sense inverters -> ph[63:0]
               -> falling string (64 R, ring) -> 64 dummy sense inverters
    tap0 -> buf -> PFD ref      tap16 -> buf -> PFD fb
- PFD -> charge pump (trim[3:0], idle legs on vrep) -> loop filter (MIM) -> vctrl
+ PFD (outputs held off until run) -> charge pump (trim[3:0], idle legs on vrep) -> loop filter (MIM) -> vctrl
         replica buffer holds vrep at vctrl
  ref_clk -> clamp reference (switched capacitor) -> iclamp
  vctrl, iclamp -> bias mirror -> vbp, vbn -> E-1..E17

@@ -44,41 +44,44 @@ figures is printed, and signoff then takes no value from the run.
 
 ## Results
 
-All figures are on the schematic of the tree as it stands, with the bias diodes at MDP mult 4
-and MDN mult 3 and the tap string at four times its first current (MO4 mult 4, RT1 to RT3 mult
-4). Each line comes from one of these commands, which sweep -40 and 85 C through the row's
-`at`:
+All figures are on the schematic of the bias as it stands (MDP at four times and MDN at three
+times their first current, cn at four units, tap string at eight units). Each comes from
+`signoff sim signoff/gratingtap.toml bias_ac --corner tt,ss_cold,ff_hot --at temp=T -j 3`,
+with T at -40 and at 85:
 
-    signoff sim signoff/gratingtap.toml bias_ac --corner tt -j 1 --out build/helper_bias_ac_tt
-    signoff sim signoff/gratingtap.toml bias_ac --corner ss_cold -j 1 --out build/helper_bias_ac_ss_cold
-    signoff sim signoff/gratingtap.toml bias_ac --corner ff_hot -j 1 --out build/helper_bias_ac_ff_hot
+| Corner | Temp | pole_vbn (MHz) | pole_vbp (MHz) | Lag at 16 MHz, vbn / vbp (deg) | 48 MHz |
+|---|---|---|---|---|---|
+| tt | -40 C | 152.2 | 65.4 | 7.9 / 17.1 | met |
+| tt | 85 C | 72.6 | 38.7 | 14.6 / 27.0 | missed by 9.3 MHz |
+| ss_cold | -40 C | 244.7 | 83.8 | 5.7 / 12.7 | met |
+| ss_cold | 85 C | 114.3 | 50.9 | 11.0 / 18.6 | met |
+| ff_hot | -40 C | 153.2 | 65.3 | 7.5 / 15.9 | met |
+| ff_hot | 85 C | 94.2 | 45.9 | 11.7 / 23.1 | missed by 2.1 MHz |
 
-| Corner | Temp | vctrl (V) | iclamp (uA) | pole_vbn (MHz) | pole_vbp (MHz) | Lag at 16 MHz, vbn / vbp | 48 MHz |
-|---|---|---|---|---|---|---|---|
-| tt | -40 C | 0.885 | 18.84 | 151.0 | 54.8 | 8.0 / 21.3 deg | met |
-| tt | 85 C | 0.885 | 18.06 | 71.1 | 38.6 | 14.8 / 30.7 deg | missed by 9.4 MHz (20%) |
-| ss_cold | -40 C | 0.624 | 19.64 | 242.9 | 73.5 | 5.6 / 15.2 deg | met |
-| ss_cold | 85 C | 0.624 | 20.89 | 112.2 | 44.8 | 11.2 / 22.0 deg | missed by 3.2 MHz (7%) |
-| ff_hot | -40 C | 0.817 | 15.93 | 151.4 | 56.3 | 7.7 / 19.6 deg | met |
-| ff_hot | 85 C | 0.817 | 15.13 | 92.3 | 39.8 | 12.0 / 28.2 deg | missed by 8.2 MHz (17%) |
+vbn clears 48 MHz everywhere. vbp misses at 85 C at tt and ff_hot, so the row stays in
+signoff/pending. lock_vctrl comes from the lock run at each corner's own temperature, so the
+other temperature of each corner runs a little off its own lock point.
 
-vbn clears 48 MHz everywhere (71 MHz at worst). vbp misses at 85 C at all three corners. Note
-that lock_vctrl comes from the lock run at each corner's own temperature (27, -40 and 85 C),
-so the other temperature of each corner runs at a vctrl that is a little off its own lock point.
+Each run is one ngspice process on one thread. `/usr/bin/time` gave 283 to 378 s of user time
+for the two runs of one corner. Almost all of it is the 200 ns transient of the clamp reference
+next to the whole line. The ac analysis alone takes about 15 s.
 
-The tap string was changed in gt_bias while these runs were being made. The same commands on
-the cell with the 1x tap string gave pole_vbp of 49.4, 66.7 and 48.2 MHz at -40 C and 33.2,
-31.9 and 30.0 MHz at 85 C (tt, ss_cold, ff_hot), with lock_vctrl within 1 mV of the values
-above. The lag at 16 MHz moved by less than 2 degrees between the two cells, because the droop
-described below is mostly a step in magnitude with little phase.
+## Attempts on the row
 
-Each run is one ngspice process on one thread at about 99% CPU. On this shared machine a run
-took 120 to 230 s, and `/usr/bin/time` gave 283 to 378 s of user time for the two runs of one
-corner. Almost all of it is the 200 ns transient of the clamp reference next to the whole line.
-The ac analysis alone takes about 15 s.
+| Bias | pole_vbp at 85 C, tt / ss_cold / ff_hot (MHz) | Run |
+|---|---|---|
+| diodes at 4x and 3x, first tap string | 33.2 / 31.9 / 30.0 | bias_ac at each corner |
+| and four strings | 38.6 / 44.8 / 39.8 | bias_ac at each corner |
+| and cn at four units | 34.5 / 41.9 / 38.9 | bias_ac at each corner |
+| and eight strings (the design) | 38.7 / 50.9 / 45.9 | bias_ac at 85 C |
+
+cn at four units lowered the lag at 16 MHz by 2 to 3 deg at every corner and temperature but
+moved the -3 dB point down at 85 C, because its wider P-side pairs hang more gate on the taps
+(below). It was kept for the phase, which is what the loop's margin rests on.
 
 ## What sets the vbp pole
 
+The split below was taken on the second row of the table above (four strings, cn at one unit).
 The vbp path has three parts in series. We split it with scratch decks built from each run's
 run.sp (clamp replaced by a source at that run's iclamp_ua, ac current injected at vbp,
 operating points read from the BSIM4 devices). They reproduce the bench's pole_vbp to within 1%.

@@ -1,5 +1,24 @@
 # gt_bias: failures and fixes
 
+The bias as it stands turns vctrl into the element's starving current through three steering
+pairs on a tap string, with the slow-end clamp current from gt_clamp_ref added on each rail
+(sections below). The parts that sit inside the DLL loop are sized for speed
+(loop-ringing.md, bias-poles.md):
+
+| Part | Size | Why |
+|---|---|---|
+| MDP (vbp diode) | four times a quarter of MSP | vbp's node near 65 MHz at tt, 85 C with 5.4 pF of starving gates |
+| MDN (vbn diode) | three times a quarter of MSN | vbn near 70 MHz or more |
+| MVD, MVP | four units each, 1:1 | cn runs at the vbp diode's current, about 150 MHz |
+| N-side pairs, MCN | three times their first size | feed the larger vbn diode at the same density |
+| P-side pairs, MCR | four times their first size | feed MVD at four units |
+| MKQ, MKR | four units | a stiffer kq line for the pmos tails |
+| MO4, RT1 to RT3 | eight units into eight strings in parallel | the taps settle in about 6 ns after the pairs kick them |
+
+Every copy keeps its current density, so the DC currents and tap voltages are those of the
+first sizes. The faster diodes took the power at tt from 7.06 to 7.91 mW (conversion-start.md), and
+the eight strings add about 0.24 mW more.
+
 ## Start-up held the reference in a false state
 With a W 1, L 0.5 start-up pull-down on nc, the mirror ran with na at 0.2 V and the start-up
 never turned off (DC operating point, tt, 27 C). The start-up device stole the current that the

@@ -1,89 +1,83 @@
-# Loop overshoot after acquisition and after the line's start
+# The DLL loop
 
-## What failed
+The loop is first order and sampled once a period. The detector compares fb edge k with ref edge
+k+1, the pump moves a charge G x lead into the filter, and the bias turns the new vctrl into a
+new line delay. The per-cycle gain is beta = K_dl G / C_lf, less the E-1 segment's share
+(1 - 2a) / (1 - a), about 0.86 at a = 0.12. An error then decays as (1 - beta)^n, and the loop
+crosses over at beta f_ref / 2 pi. A sampled integrator lags by 90 deg plus beta / 2 rad at
+crossover, so the phase margin is what the bias path leaves of the remaining 90 deg.
 
-The present loop overshoots. In the tt run of `make lock-point` (`signoff sim
-signoff/gratingtap.toml lock_min_delay -j 3`, schematic, code 8, on commit 854c39f) tap 16's error crossed zero at 117 ns after about 20 cycles of pull-in, went on
-to +28 ps at 129 ns, came back through zero at 160 ns, reached -4.1 ps at 177 ns and settled at
--2.0 ps. The conversion run at tt in the full run of commit d3fc8b7 showed the same ringing after
-the line's first edges (+21 ps, then -11 ps, about 60 ns apart), and the linearity runs at tt and
-ff_hot did not settle within 0.2 ps in their last 20 cycles. A first-order sampled loop with the
-beta that loop_step reads (0.46 at tt) does not ring like this. Its error would fall by about half
-each cycle.
+The design as it stands:
 
-## Cause
+| Part | Value |
+|---|---|
+| Filter | cap_mim_m3_1, 35 x 35 um: 2.45 pF typical, 2.73 pF high (ss_cold), 2.18 pF low (ff_hot) |
+| vbp diode | MDP at four times its first current, fed 1:1 from MVD at four units (node cn) |
+| vbn diode | MDN at three times its first current, with the N-side pairs scaled to match |
+| Tap string | MO4 at eight units into RT1 to RT3, eight strings in parallel |
+| Start | pump idle for the line's first 16 periods (retime-sequence.md) |
 
-The bias path from vctrl to the element's gates has poles near the loop's crossover. An ac run of
-the built gt_bias with the whole gt_line at rest as its load (scratch deck, tt, 27 C, vctrl
-0.885 V, a 19 uA unit current in place of gt_clamp_ref, the pump's diode on ibias) gives:
+## On paper
 
-| Gate | -3 dB from vctrl | Phase lag at 20 MHz |
-|---|---|---|
-| vbn | 42 MHz | 25 deg |
-| vbp | 16 MHz | 57 deg |
+K_dl is from open lines at the lock vctrl plus and minus 15 mV (scratch copy of the range deck,
+eighth edge after enable, `signoff sim` at each corner, schematic). G is the slope of the charge
+per cycle against the lead of a steady 400 MHz train at the lock vctrl, code 8, between -4 and
++4 ps around the null (scratch copy of cp_trim with vctrl held; tt, ss_cold and ff_hot at their own
+temperature). The poles are the -3 dB points of bias_ac (bias-poles.md) on this design, and the
+phase margin takes the 85 C poles, which are the slower. The lag is the mean of the vbp and vbn
+lags at the crossover, from atan(f_c / pole).
 
-vbp goes through two mirrors (the steering pairs into the lvt diode MVD, then MVP into the vbp
-diode), and its diode drives the gates of all 19 elements' pmos starving devices, so it is the
-slower of the two. With beta of 0.3 to 0.6 a cycle the loop crosses over at roughly 20 to 40 MHz,
-and 57 deg of lag there leaves a phase margin of well under 45 deg.
+| Corner | K_dl (ns/V) | G (fC/ps) | C_lf (pF) | beta | f_c (MHz) | vbp pole, -40 / 85 C (MHz) | vbn pole, -40 / 85 C (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.12 | 0.166 | 2.45 | 0.124 | 7.9 | 65.4 / 38.7 | 152.2 / 72.6 | 78 |
+| ss_cold | 2.58 | 0.176 | 2.73 | 0.144 | 9.2 | 83.8 / 50.9 | 244.7 / 114.3 | 79 |
+| ff_hot | 3.37 | 0.247 | 2.18 | 0.330 | 21.0 | 65.3 / 45.9 | 153.2 / 94.2 | 62 |
 
-## A larger filter and faster bias diodes, tried and not kept
+Every corner sits in 0.1 to 0.25 except ff_hot, where the open line's K_dl is high. Both poles
+stand at least three times above the crossover at tt and ss_cold (4.9 times at worst, vbp at tt, 85 C). At ff_hot
+vbp stands only 2.2 times above it at 85 C and 3.1 times at -40 C, so ff_hot misses the
+three-times floor at 85 C by the paper figures. The margin left there is still about 60 deg.
 
-We doubled the filter capacitor (35 x 35 um, about 2.5 pF), which halves the loop gain, and
-made the bias path faster. The vbp diode carried three times its current, with MVP and the
-slow-end mirror MKP scaled to match, and the vbn diode twice its current, with its steering
-pairs, MCN and MKN scaled to match. Each diode kept its current density, so the lock point
-moved by 0.2 mV at most. The same ac deck gave:
+The measured loop answers more slowly than the paper beta. loop_step fits the decay from the
+largest correction after a 1 LSB step, and gave 0.064 and 0.057 at tt and 0.116 and 0.120 at
+ff_hot (late and early step, `signoff sim signoff/gratingtap.toml loop_step --corner tt,ff_hot`
+on commit c22ee2d's tree with the later steps, schematic, code 8), with overshoots of 0.038
+(tt) and 0.059 (ff_hot). The line answers a step of vctrl over four to six cycles, the bias
+path's two poles and the tap droop below, so the fitted figure is the closed loop's slow root
+rather than beta itself.
 
-| Gate | -3 dB from vctrl, before | after |
-|---|---|---|
-| vbn | 42 MHz | 73 MHz |
-| vbp | 16 MHz | 36 MHz |
+## Slow settling through the tap string
 
-vbp's lag at 20 MHz fell from 57 to 34 deg. Three scratch variants were run with loop_step
-(`signoff sim signoff/gratingtap.toml loop_step --corner C -j 1`, schematic, code 8):
+After the fix above of the ringing, the lock runs still crept after their pull-in: at tt the
+error went from +2.4 to -2.2 ps over the last 40 cycles and at ss_cold from -7.6 to -8.3 ps
+(`make lock-point` on the tree of commit 0bcd22b with the 4x and 3x diodes, schematic, code 8).
+The pump was not the cause. Under a steady train at the lock vctrl its charge was linear in the
+lead from -8 to +8 ps at tt, 0.166 fC/ps with the null at -1.5 ps, and the replica buffer came
+back within 0.1 mV 35 ns after a vctrl ramp stopped (scratch decks of cp_trim and pump_buffer).
 
-| Variant | Peak after the late step at ff_hot | loop_gain_late at tt |
-|---|---|---|
-| 25 x 25 um, diodes as before (CI run of commit b473ceb) | ringing, about 60 ns a period, no fit | 0.462 |
-| 2x capacitor, vbp diode 3x | +10.3 ps | 0.272 |
-| and vbn diode 2x | +7.3 ps | 0.214 |
-| vbp diode 4x, vbn diode 3x | +4.6 ps | 0.158 |
+The cause was the steering pairs' reference taps t1 to t3. Each pair's source node follows
+vctrl, and the gate-source capacitance of the pair's other half kicks the tap, which then
+relaxes through the string. At the first string current t1 saw about 25 kohm and 1.6 pF
+(41 ns) and t2 41 kohm and 1.5 pF (61 ns). In a transient of gt_bias alone with the starving
+gates at rest as load (tt, 27 C, vctrl stepped by 10 mV), 6% of vbp's answer and 10% of vbn's
+came with a time constant of about 25 ns. A loop of beta 0.15 chases such a tail for tens of
+cycles, which is the creep. Four strings in parallel with four times the current put 99% of the
+answer within 20 ns. The larger P-side pairs then added gate area on the taps, and eight strings
+in parallel keep it at 99.4% within 20 ns for vbp and 99.6% for vbn. The extra 130 uA costs
+about 0.25 mW. The tap voltages do not move, because current and resistance scale together.
 
-The third row went into commit 3e3c04b. In its `make lock-point` runs the error at tt came from
--970 ps to +0.2 ps and then crept to -2.4 ps (it had overshot to +28.6 ps before), and ff_hot
-overshot to +44 ps after an 800 ps pull-in (+126 ps before). The full signoff run of that commit
-on a clean clone was stopped before its ff_hot linearity run, its mismatch samples and the
-ref_drive and pump_buffer benches had finished. It gave:
+The second circuit had the first string current and the 41 and 61 ns taps, and its ss_cold lock
+run crept from -1.4 to -9.8 ps over 15 periods after its pull-in, which fits this tail. That
+circuit was not rerun to show it.
 
-| Row | Corner | Before (CI run of commit b473ceb) | With the change |
-|---|---|---|---|
-| conversion_typical | tt | 0.441 LSB, started 5.8 ps from lock | refused, 11.01 ps from lock at the first start |
-| conversion | ff_hot | 0.880 LSB, 8.65 ps from lock | 0.880 LSB, 1.69 ps from lock |
-| conversion | ss_cold | refused at 11.60 ps | refused at 17.45 ps |
-| linearity settle | tt, ss_cold | moved 0.54 ps; settled 10.9 ps short | moved 1.13 and 1.16 ps |
-| lock_from_min_delay | three corners | 0.141 to 0.161 us | 0.131 to 0.211 us |
+## Superseded
 
-In a scratch linearity run at ff_hot the loop settled (0.08 ps over the last 20 cycles), with a
-static phase error of 1.53 ps, a peak DNL of 0.133 LSB and a peak INL of 0.243 LSB.
-
-The ringing was much smaller, but the loop now came back too slowly. At tt the fast part of the pull-in
-overshot by about 6 ps and the rest returned with a time constant of about 10 cycles, so the
-small-signal loop gain near lock was about 0.1, half the 0.21 that the late step showed. The
-conversion bench's first start at 88 ns came before the loop was back within 10 ps, and
-conversion_typical, met before, failed. The change was taken out again, and the design is the
-one of commit b473ceb. This is the fourth recorded attempt on the rows that rest on the locked
-loop, after the three of dll-small-pulse-gain.md.
-
-## What is left to try
-
-The faster diodes with the old 25 x 25 um capacitor were run afterwards in a scratch copy
-(`signoff sim signoff/gratingtap.toml loop_step --corner tt` and `--corner ff_hot`, schematic,
-code 8, lock point from the scratch variant of the second row). At tt the late step came back within about 6 cycles
-(loop_gain_late 0.4815), but after the early step the error still fell to -8.4 ps over 5 cycles
-and took about 15 more to return. At ff_hot the loop still rang, with a 45 ns period and
-+11.2 ps after the late step (fits 0.0638 and 0.0425). In every variant the early step recovers
-more slowly than the late one, so the slow return depends on the sign of the correction more
-than on the bias poles. The pump's charge for small pulses in one direction, near its null, is
-the next suspect (dll-small-pulse-gain.md). A linearity run of about 250 ns would settle at
-every corner even with the slower loop, at about half as much again of that bench's CPU time.
+- 25 x 25 um filter, diodes at their first current (CI run of commit b473ceb): beta 0.46 at tt,
+  vbp pole 16 MHz, the loop rang with a 45 to 60 ns period at ff_hot (-25, +14, -0.4, +5 ps).
+- 35 x 35 um filter, vbp diode at three times and vbn at twice its current (commit 3e3c04b):
+  +4.6 to +7.3 ps after the late step at ff_hot, but conversion_typical was refused 11.0 ps from
+  lock at its first start, because the line's start kick was still integrated. The idle count
+  now holds the pump off through that kick.
+- cn at four units (MVD mult 4 with the P-side pairs four times wider, commit c22ee2d): the
+  lag at 16 MHz fell by 2 to 3 deg at every corner, but at 85 C the -3 dB point fell to 34.5,
+  41.9 and 38.9 MHz, because the wider pairs load the taps. Kept, with eight strings.
