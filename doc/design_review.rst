@@ -184,11 +184,9 @@ at the named corners on the schematic; the DLL figures come from the CI run name
      - A delay close to linear in vctrl.
      - Three steering pairs on a tap string replace the square-law control devices
        (doc/notes/gt_bias.md): 0.57 to 1.14 T/V from the bottom of the window to 1.2 T at the three
-       corners, flat below about 0.3 V and above 1.35 V at ff_hot. loop_step still reads beta
-       outside 0.05 to 0.5 (README, signoff/pending), because the loop rings through the bias
-       path's 16 MHz pole. A doubled filter with faster bias diodes damped the ringing but
-       slowed the return to lock, and was not kept (signoff run of commit 3e3c04b, stopped early,
-       doc/notes/loop-ringing.md). Open.
+       corners, flat below about 0.3 V and above 1.35 V at ff_hot. With the loop of C17,
+       loop_step reads 0.064 to 0.075 at tt and 0.106 to 0.142 at ff_hot and fits nothing at
+       ss_cold (CI run of commit 8572d95). Open.
    * - C5
      - Tap 16 lacked its earlier string neighbour: d16 about 3.8 ps under the mean.
      - moderate
@@ -291,7 +289,11 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - The pump stays idle, both legs on vrep, for the first 16 periods after the line starts,
        counted by a ripple counter of kit flops on ref_clk in gt_enable_retime; the detector
        pairs edges as before (doc/notes/retime-sequence.md).
-     - [[C16]]
+     - Built. conversion (CI run of commit 8572d95): first start at 60 ns, 18 periods after the
+       line starts, 3.0, -5.2 and 5.7 ps from lock at tt, ss_cold and ff_hot, reading errors
+       0.561, 0.447 and 0.879 LSB, all met. While the pump is idle the error still falls by about
+       12% a period, most likely from the bench's start of the clamp reference
+       (doc/notes/retime-sequence.md). Closed for the conversion rows.
    * - C17
      - The loop rang: vbp's 16 MHz pole sat near the crossover of beta 0.46 at tt.
      - serious
@@ -299,7 +301,10 @@ slow end or to the line's netlist covers a finding, it is marked open here.
        vbp diode's current, tap string at eight times its current; the loop worked out per corner
        in doc/notes/loop-ringing.md. loop_step prints the overshoot (row ``loop_overshoot``) and
        bias_ac the poles (row ``bias_pole``).
-     - [[C17]]
+     - CI run of commit 8572d95: linearity settles at every corner (0.0006 to 0.073 ps over its
+       last 20 cycles); loop_step overshoot 0.037 (tt) and 0.049 (ff_hot), loop gain 0.064 to
+       0.142, no fit at ss_cold; bias_ac 38.7 MHz (tt, 85 C) and 45.9 MHz (ff_hot, 85 C) under
+       48. The stiffer bias lost range's slow end at ff_hot (2.631 T, doc/notes/gt_bias.md). Open.
    * - C18
      - Phase detector blind zone: a reference edge 336 ps after a reset was lost at ss_cold,
        -40 C, and the line held at 1.5958 T.
@@ -321,14 +326,15 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - Mismatch: the settled samples read 1.12 to 1.33 LSB of peak INL against a mean of 0.8.
      - serious
      - Taken up with the line's final netlist.
-     - [[C21]]
+     - linearity_untrimmed (CI run of commit 8572d95): no sample settled within 180 ns. Open.
    * - C22
      - CI took 91 minutes on 8 cores, most of it start-up on the whole line and conversion
        waiting out the start kick.
      - serious
      - startup loads the bias with the starving gates alone (doc/notes/startup-load.md), and
        conversion's first start is at 60 ns.
-     - [[C22]]
+     - CI run of commit 8572d95: 74.5 minutes and about 580 CPU-minutes on 8 cores (README);
+       startup took 29 CPU-minutes and conversion 120. Open against 55 minutes.
    * - C23
      - The extractor's histogram entry took a count that is not a number.
      - moderate
@@ -360,7 +366,7 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - The CPU budget did not close at the second circuit's rates.
      - moderate
      - The budget in the plan; the crossings run outside CI.
-     - [[C28]]
+     - The timed run of C22. Open.
    * - C29
      - Minimum-size sense inverters on nodes slewing about 1 mV/ps move phases by up to 70 ps.
      - serious

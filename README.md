@@ -46,59 +46,65 @@ levels, with estimated wire loads), simulated by `signoff run` at the three corn
 low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn yet, so no figure
 comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
 built yet, so the linearity and conversion figures are untrimmed. The figures come from the CI
-run of commit ce2e8ec on a clean clone (`.ci/run`, 91 minutes), which ended `SIGNOFF OPEN` with
-every failed row in `signoff/pending`. Its circuits and benches are those of commit b473ceb, and
-each figure in the table reads as it did in the runs of commits d3fc8b7 and b473ceb.
+run of commit 8572d95 on a clean clone (`.ci/run`, 74.5 minutes). That run ended `SIGNOFF FAIL`
+on one row, range_max_delay, which this loop's bias lost at ff_hot. The row is now in
+`signoff/pending` with its cause, and nothing that a bench or test reads changed after that run.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | 0.441 LSB at tt, started 5.8 ps from lock | met |
-| Reading error, whole circuit | 2.5 LSB | 0.880 LSB (ff_hot, started 8.7 ps from lock), 0.441 LSB (tt); none at ss_cold, whose run started 11.6 ps from lock and was refused | missed |
-| Power at 10 MS/s (typical only) | 10 mW | 7.06 mW at tt (7.00 mW idle, 6.28 pJ a conversion) | met |
-| Lock time from the minimum-delay end | 0.75 us | 0.161 us (ss_cold), 0.141 us (tt, ff_hot) | met |
-| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99633 T (ss_cold), 0.99925 T (tt), 1.00125 T (ff_hot) | met |
-| Lock time from the maximum-delay end | 0.75 us | 0.142 us at tt; no lock at ss_cold (parked at the slow end) or ff_hot (edges lost) | missed |
-| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 9.0012 T (ff_hot, edges counted edge for edge), 1.5958 T (ss_cold), 0.99889 T (tt) | missed |
-| Line delay, fast end of the range | under 0.85 T | 0.455 to 0.768 T | met |
-| Line delay, slow end of the range | 1.2 to 1.8 T | 1.228 to 1.608 T | met |
+| Reading error, whole circuit, typical | 2.5 LSB | 0.561 LSB at tt, started 3.0 ps from lock | met |
+| Reading error, whole circuit | 2.5 LSB | 0.879 LSB (ff_hot, 5.7 ps from lock), 0.561 (tt), 0.447 (ss_cold, -5.2 ps) | met |
+| Power at 10 MS/s (typical only) | 10 mW | 8.83 mW at tt (8.76 mW idle, 6.34 pJ a conversion) | met |
+| Lock time from the minimum-delay end | 0.75 us | 0.276 us (ss_cold), 0.244 us (tt), 0.156 us (ff_hot) | met |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99570 T (ss_cold), 0.99898 T (tt), 1.00064 T (ff_hot) | met |
+| Lock time from the maximum-delay end | 0.75 us | 0.259 us at tt; no lock at ss_cold (parked at the slow end) or ff_hot (edges lost) | missed |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 18.0 T (ff_hot, edges counted edge for edge), 1.5977 T (ss_cold), 0.99880 T (tt) | missed |
+| Line delay, fast end of the range | under 0.85 T | 0.457 to 0.769 T | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | 2.631 and 2.498 T at ff_hot (85 and -40 C); 1.287 to 1.668 T elsewhere | missed |
 | Trim ratio at code 0 | -17 to -15% | -16.17 to -15.59% | met |
 | Trim ratio at code 15 | 13 to 15% | 13.10 to 14.00% | met |
 | Trim step, least and greatest | 1.5%, 2.5% | 1.938%, 1.983% | met |
-| Loop gain in lock | 0.05 to 0.5 | 0.600 and 0.064 (ss_cold), 0.462 and 0.0001 (tt), 0.0001 and 0.0048 (ff_hot) | missed |
+| Loop gain in lock | 0.05 to 0.5 | 0.0637 and 0.0749 (tt), 0.1059 and 0.1423 (ff_hot); no fit at ss_cold | missed |
+| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0374 (tt), 0.0488 (ff_hot); no figure at ss_cold | missed |
+| Bias poles from vctrl (project row) | 48 MHz | 38.7 MHz (tt, 85 C), 45.9 MHz (ff_hot, 85 C), 50.9 to 83.8 MHz elsewhere | missed |
 | Bias start-up, settled within 1% | 2 us | 1.02 to 1.45 us | met |
-| Static phase error | 10 ps | 10.89 ps (ss_cold); tt and ff_hot not settled | missed |
-| Peak DNL, peak INL | 0.35, 0.6 LSB | 0.354, 0.308 LSB at ss_cold; tt and ff_hot not settled | missed |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 7 of 10 samples not settled; 1.12 to 1.33 LSB in the other three | missed |
-| Reset overlap t_rst (project row) | 150 ps | 72 to 143 ps | met |
+| Static phase error | 10 ps | 10.88 ps (ss_cold), 4.26 ps (tt), 0.36 ps (ff_hot) | missed |
+| Peak DNL | 0.35 LSB | 0.353 (ss_cold), 0.140 (tt), 0.131 (ff_hot) | missed |
+| Peak INL | 0.6 LSB | 0.306 (ss_cold), 0.230 (ff_hot), 0.143 (tt) | met |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | no sample settled within 180 ns (0.23 to 10.3 ps over the last 20 cycles) | missed |
+| Reset overlap t_rst (project row) | 150 ps | 71 to 140 ps | met |
 | Smallest charging pulse (project row) | 5 ps | 1 ps | met |
-| ref_p/ref_n skew (project row) | 10 ps | 1.0 to 6.9 ps | met |
+| ref_p/ref_n skew (project row) | 10 ps | 0.9 to 6.9 ps | met |
 | Replica buffer phase margin (project row) | 60 deg | 65.9 to 82.7 deg | met |
 | Replica buffer tracking over the control window (project row) | 3 mV | 0.03 to 2.35 mV | met |
 | Replica buffer lag on a 25 mV/ns vctrl ramp (project row) | 250 mV | 100 to 217 mV | met |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
 
-The loop now locks from the minimum-delay end at every corner in about 0.15 us. Three changes
-did it: switch pairs whose dummies turn fully off over the whole window
-(doc/notes/charge-pump.md), a replica buffer fast enough to follow vctrl during acquisition
-(doc/notes/pump-buffer-acquisition.md), and a bias whose delay is close to linear in vctrl
-(doc/notes/gt_bias.md). From the maximum-delay end it locks at tt only. At ss_cold the phase
-detector misses a reference edge right after its reset and then holds the line at the slow end,
-and at ff_hot edges are lost at the slow end (doc/notes/lock-from-max-delay.md). After the
-line's first edges the loop overshoots by about 20 ps at tt and takes about 30 cycles to come
-back, so the conversion bench's first start waits until 88 ns (doc/notes/conversion-start.md),
-and the linearity runs do not settle within 0.2 ps at tt and ff_hot. The overshoot comes from the bias
-path: in an ac run at tt vbp follows vctrl with a 16 MHz pole, near the loop's crossover
-(doc/notes/loop-ringing.md). A filter of twice the capacitance with faster bias diodes damped
-the ringing, but the loop then came back so slowly that conversion_typical's run at tt started
-11 ps from lock and was refused, so that change was taken out again. At ss_cold the loop locks
-9 to 11 ps short of T at code 8. The decoder runs in the cosimulation and its supply current is
-not counted in the power figure.
+The loop no longer rings. The filter is twice as large, the bias diodes carry four (vbp) and
+three (vbn) times their current, and the steering pairs' tap string runs at eight times its
+current, so the line follows vctrl within a few nanoseconds (doc/notes/loop-ringing.md). The
+pump also stays idle for the line's first 16 periods, so the line's early first edges never
+reach the filter, and the conversion bench starts its first conversion at 60 ns instead of
+88 ns. conversion is met at every corner. The lock runs pull in without overshoot at tt and
+ss_cold and by 5.4 ps past lock after a 1.35 ns pull-in at ff_hot. loop_step fits the decay from the
+largest correction after each step and finds 0.06 to 0.14 a cycle, with overshoots under 0.05.
+At ss_cold the loop parks 23 ps short of T in loop_step, where the lock run and linearity settle
+about 10 ps short, and its answer to the steps wanders, so no gain is fitted there. The cause is
+not found (doc/notes/loop-ringing.md). The vbp pole sits under 48 MHz at 85 C at tt and ff_hot
+(doc/notes/bias-poles.md). The stiffer bias cost the slow end at ff_hot: the line from rest
+nearly stalls in its last quarter there (doc/notes/gt_bias.md). The mismatch samples do not
+settle within their 180 ns at the loop's gain near lock. The decoder runs in the cosimulation
+and its supply current is not counted in the power figure.
 
-The block bench range was run again at the crossed corners (doc/crossed_corners.md). The slow
-end still misses there at ss, 1.98 V, 85 C (1.170 T) and at ss with low passives, -40 C
-(2.673 T), and code 15 reached only 12.35 to 12.76% at ss with low passives in the earlier
-cp_trim run.
+From the maximum-delay end the loop locks at tt only. At ss_cold the phase detector misses a
+reference edge right after its reset and then holds the line at the slow end, and at ff_hot edges
+are lost at the slow end (doc/notes/lock-from-max-delay.md).
+
+The block bench range was run again at the crossed corners (doc/crossed_corners.md) on an
+earlier design. The slow end missed there at ss, 1.98 V, 85 C (1.170 T) and at ss with low
+passives, -40 C (2.673 T), and code 15 reached only 12.35 to 12.76% at ss with low passives in
+the earlier cp_trim run.
 
 ## Running it
 
@@ -147,28 +153,31 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit ce2e8ec on 8 cores, one ngspice thread a run, from each run's
-deck to its last output. Two scratch simulations shared the cores for the first 17 minutes of
-that run.
+Measured in the CI run of commit 8572d95 on 8 cores, one ngspice thread a run, from each run's
+deck to its last output. Four single-corner checks (cp_trim and startup at ss_cold, two cores
+each) shared the machine for about 15 minutes of that run.
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| conversion | 3 | 51 to 66 | 178 |
-| lock_min_delay | 3 | 18 to 21 | 60 |
-| lock_max_delay | 3 | 18 to 20 | 56 |
-| linearity | 3 | 11 to 12 | 34 |
-| linearity_untrimmed | 10 | 8 to 11 | 89 |
-| loop_step | 3 | 13 to 14 | 39 |
-| startup | 6 | 22 to 27 | 151 |
-| range | 6 | 5 to 8 | 39 |
-| ref_drive | 6 | 2 | 12 |
-| cp_trim | 6 | 6 to 7 | 39 |
-| pump_buffer | 6 | 1 | 6 |
+| conversion | 3 | 35 to 44 | 120 |
+| lock_min_delay | 3 | 18 to 22 | 61 |
+| lock_max_delay | 3 | 16 to 20 | 56 |
+| linearity | 3 | 14 to 15 | 44 |
+| linearity_untrimmed | 10 | 11 to 12 | 111 |
+| loop_step | 3 | 13 to 15 | 41 |
+| startup | 6 | 4 to 6 | 29 |
+| range | 6 | 6 to 9 | 43 |
+| ref_drive | 6 | 3 | 18 |
+| cp_trim | 6 | 6 | 35 |
+| pump_buffer | 6 | 1 to 2 | 6 |
+| bias_ac | 6 | 2 to 3 | 16 |
 
-That is about 700 CPU-minutes. `signoff run` took 5423 s of spec simulation, and the whole
-`.ci/run` 5456 s (91 minutes), against the 48 minutes aimed at. The conversion bench
-costs the most: its first start waits until 88 ns for the loop to come back from the line's
-first edges, and each run carries both banks and the decoder's cosimulation.
+That is about 580 CPU-minutes, against about 700 in the run before. The whole `.ci/run` took
+4470 s (74.5 minutes), against the 55 minutes aimed at. What is left above the budget is
+linearity_untrimmed and the lock benches, and the tail of the run: the ten mismatch samples
+start last and run on a half-empty machine. startup now loads the bias with the starving gates
+alone (doc/notes/startup-load.md), and conversion starts at 60 ns. No bench loosens the
+simulator's tolerances yet.
 
 ## Layout of the repository
 

@@ -10,7 +10,10 @@ is taken over 50 to 60 ns and the twelve conversions over 60 to 100 ns.
 `signoff sim signoff/gratingtap.toml conversion --corner tt -j 1` (schematic, code 8) on the
 doubled filter with the faster bias diodes and the idle count, before the tap string and the cn
 mirror changed (loop-ringing.md), read a lock error of 4.97 ps over the four cycles before the
-first start, a reading error of 0.561 LSB and 7.91 mW. The run took 40 CPU minutes.
+first start, a reading error of 0.561 LSB and 7.91 mW. The run took 40 CPU minutes. In the CI run
+of commit 8572d95, with the tap string and cn as they stand, the first start came 3.0, -5.2 and
+5.7 ps from lock at tt, ss_cold and ff_hot, the reading errors were 0.561, 0.447 and 0.879 LSB,
+and tt drew 8.83 mW.
 
 ## Earlier starts
 

@@ -15,9 +15,27 @@ pairs on a tap string, with the slow-end clamp current from gt_clamp_ref added o
 | MKQ, MKR | four units | a stiffer kq line for the pmos tails |
 | MO4, RT1 to RT3 | eight units into eight strings in parallel | the taps settle in about 6 ns after the pairs kick them |
 
-Every copy keeps its current density, so the DC currents and tap voltages are those of the
-first sizes. The faster diodes took the power at tt from 7.06 to 7.91 mW (conversion-start.md), and
-the eight strings add about 0.24 mW more.
+Every copy keeps its current density, so the element currents and tap voltages are those of the
+first sizes and only the bias's own currents grow. With them the power at tt went from 7.06 to
+8.83 mW (CI run of commit 8572d95).
+
+## Slow end lost at ff_hot with the faster diodes
+
+With the loop-path sizes above, range's slow end at ff_hot reads 2.631 T at 85 C and 2.498 T at
+-40 C, against 1.427 and 1.374 T before (CI run of commit 8572d95). The third edge from rest
+takes 3.4 ns from tap 12 to tap 16, against about 1 ns for each earlier quarter, so the line
+nearly stalls in its last quarter, where the E-1 segment pulls tap 16 the other way at the slow
+end. The same tree with the earlier gt_bias (a scratch copy of range that includes the cell of
+commit 03bcc34) reads 1.424 T at ff_hot, 85 C. The DC currents of the two cells are the same to
+ten digits (operating point of both with vctrl at vdd and the same unit current, element copies
+at vdd / 2: 135.3 uA P, 147.8 uA N at ff_hot, 85 C), so the difference is dynamic. tt and
+ss_cold moved by 0.03 to 0.06 T the same way. Our reading is that the soft vbp and vbn of the
+earlier diodes let each switching edge pull its own starving gate and borrow current for the
+edge, and the four and three times stiffer nodes take that away. At ff_hot the slow end had
+little margin left (about 2.6 times a string segment's current), so it tips into the stall of
+design review C19. The row range_max_delay is in signoff/pending with this. The cure belongs to
+the slow end's own work: a higher string resistance, which C19 and C25 ask for, rather than
+softer bias nodes inside the loop.
 
 ## Start-up held the reference in a false state
 With a W 1, L 0.5 start-up pull-down on nc, the mirror ran with na at 0.2 V and the start-up

@@ -15,8 +15,14 @@ itself tells the two pairings apart once it is running.
 | CI run of commit 4b8b03d | 19 of 20 settled cycles | parked at 1.5952 T | 8.06 T, edges lost |
 | Present loop (`signoff sim signoff/gratingtap.toml lock_max_delay -j 3`) | 0.142 us, 0.99889 T | parked at 1.5957 T | 9.0012 T, edges lost |
 
+| With the idle count and the faster loop (`signoff sim signoff/gratingtap.toml lock_max_delay --corner ss_cold,ff_hot -j 2`, tree of commit 23e85cc) | not run | 1.5977 T from the first edges | 18.0 T, edges lost |
+
 Every figure is from the schematic at code 8. The third row is the third recorded attempt on
-lock_from_max_delay and period_from_max_delay. Both rows stay in signoff/pending with it.
+lock_from_max_delay and period_from_max_delay. Both rows stay in signoff/pending with it. The
+fourth row changed nothing at the slow end itself. The pump now holds the line at the slow end
+for 16 periods while the detector runs, and at ff_hot more edges are lost in that time, so the
+count reads 18.0 T in place of 9.0 T. The slow end is taken up on its own (design review C18,
+C19 and C24).
 
 ## ss_cold: a missed reference edge at the slow end
 

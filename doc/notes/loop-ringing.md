@@ -41,8 +41,9 @@ three-times floor at 85 C by the paper figures. The margin left there is still a
 The measured loop answers more slowly than the paper beta. loop_step fits the decay from the
 largest correction after a 1 LSB step, and gave 0.064 and 0.057 at tt and 0.116 and 0.120 at
 ff_hot (late and early step, `signoff sim signoff/gratingtap.toml loop_step --corner tt,ff_hot`
-on commit c22ee2d's tree with the later steps, schematic, code 8), with overshoots of 0.038
-(tt) and 0.059 (ff_hot). The line answers a step of vctrl over four to six cycles, the bias
+on the tree of commit 23e85cc with four strings, the post script of commit a8448a6 rerun on its
+output, schematic, code 8), with overshoots of 0.038 (tt) and 0.059 (ff_hot). The CI run's
+figures are in the README. The line answers a step of vctrl over four to six cycles, the bias
 path's two poles and the tap droop below, so the fitted figure is the closed loop's slow root
 rather than beta itself.
 
@@ -81,3 +82,27 @@ circuit was not rerun to show it.
 - cn at four units (MVD mult 4 with the P-side pairs four times wider, commit c22ee2d): the
   lag at 16 MHz fell by 2 to 3 deg at every corner, but at 85 C the -3 dB point fell to 34.5,
   41.9 and 38.9 MHz, because the wider pairs load the taps. Kept, with eight strings.
+
+## loop_step on the present loop
+
+The first runs of loop_step with the idle count put the first step 10 cycles after the pump
+started (80 ns). The loop was still moving by about 1 ps a cycle from its start at the lock
+point, and the fit of both steps failed at tt and ff_hot (`signoff sim ... loop_step --corner
+tt,ff_hot`, a tree between commits 0bcd22b and c22ee2d with the faster diodes and four strings). The steps now come at 118 and 168 ns
+and the run ends at 218 ns.
+
+The fit then still failed at tt, because the line answers a step over four to six cycles and the
+fit took the baseline plus one exponential from the first cycle after the step. In the first of
+those cycles the E-1 segment even pulls tap 16 a little towards the step. loop_gain.py now starts
+the fit at the largest correction within eight cycles of the step, on the side away from the
+step, and measures the overshoot from there (tests/test_loop_gain.py has a lagged answer with a
+known ratio).
+
+At ss_cold the fit still fails. Before its first step the loop sits 23 ps short of T, where the
+lock run settles 9.5 ps short and the pump's steady-train null at the lock vctrl lies at -9.0 ps
+(charge linear in the lead from -32 to +24 ps, scratch copy of cp_trim at ss_cold). After each
+step the loop answers by about 4.6 ps and then wanders by about 1 ps over the next 20 cycles
+without settling (`signoff sim signoff/gratingtap.toml loop_step --corner ss_cold`, tree of
+commit a8448a6). The loop reaches this point from above, the lock run from below, so something
+in the loop holds a memory of the direction of its pull-in at ss_cold. Its cause is not found
+yet, so loop_stability and loop_overshoot stay in signoff/pending for ss_cold.

@@ -26,5 +26,22 @@ output drivers with run: a wide series nmos (M40, M42, 28 um against the driver'
 pmos pull-up hold upb and dnb high, so both pump legs stay on vrep. Both sides get the same gate, so
 UP and DN keep the same number of stages and matched edges.
 
-Sixteen periods is twice the line's own settling at tt, so the run flop sets at about 55 ns in a
-bench that raises enable at 5.4 ns (line starting at 16 ns).
+Sixteen periods was chosen as twice the seven periods in which tap 16's early edges settled at tt
+with vctrl held (conversion-start.md), so the run flop sets at about 55 ns in a bench that raises
+enable at 5.4 ns (line starting at 16 ns).
+
+The conversion runs with the idle count show a slower start than that. With vctrl at the lock
+point and the pump idle, t16 - t0 - T went from +38 ps in the fourth period to +5.7 ps in the
+sixteenth at tt, and from +35 to -5.0 ps at ss_cold, falling by about 12% a period
+(`signoff sim signoff/gratingtap.toml conversion`, tt on a tree between commits 0bcd22b and
+c22ee2d, ss_cold and ff_hot on the tree of commit 23e85cc, schematic, code 8). So 16 periods
+leave a few picoseconds of the start for the loop at every corner. The slow part is most likely
+the bench's start of the clamp reference and not the line. The benches set na, nb and ng from
+bench/lib/lock_point.spice, but the reference is not in its steady state at t = 0: in the
+lock_min_delay runs ng sat about 4 mV above its .ic value 10 ns in and came back over the next
+45 ns, by 3.7 mV at tt and 3.5 mV at ss_cold and ff_hot (state.txt of `make lock-point` on
+commit c22ee2d). That is about 4% more clamp current over the line's first 16 periods, which
+shortens the line by tens of picoseconds at the lock point. This was read from the runs, not yet
+separated from the line's own start in a run of its own. In the product ref_clk runs 60 ns before
+enable, and the reference has settled. A bench start with the clamp settled (60 ns of ref_clk
+before enable, or its whole state in the lock point) is the next step before N is cut.
