@@ -106,3 +106,13 @@ without settling (`signoff sim signoff/gratingtap.toml loop_step --corner ss_col
 commit a8448a6). The loop reaches this point from above, the lock run from below, so something
 in the loop holds a memory of the direction of its pull-in at ss_cold. Its cause is not found
 yet, so loop_stability and loop_overshoot stay in signoff/pending for ss_cold.
+
+## Mismatch samples do not settle
+
+linearity_untrimmed was cut to 180 ns on the assumption of a loop gain near 0.2 at tt, which
+takes a 25 mV start to within 0.2 ps in about 45 cycles. The loop's gain near lock turned out
+to be about 0.07 (loop_step), and in the CI run of commit 8572d95 t16 - t0 still moved by 0.23
+to 10.3 ps over the last 20 cycles of the ten samples, so none gave a figure. The nominal tt run
+of linearity, at 250 ns, settled to 0.073 ps. Each sample also locks at its own vctrl, up to
+tens of millivolts from the nominal lock point, so its pull-in is longer. The samples need about
+300 ns, or a start nearer each sample's own lock.
