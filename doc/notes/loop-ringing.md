@@ -113,6 +113,7 @@ linearity_untrimmed was cut to 180 ns on the assumption of a loop gain near 0.2 
 takes a 25 mV start to within 0.2 ps in about 45 cycles. The loop's gain near lock turned out
 to be about 0.07 (loop_step), and in the CI run of commit 8572d95 t16 - t0 still moved by 0.23
 to 10.3 ps over the last 20 cycles of the ten samples, so none gave a figure. The nominal tt run
-of linearity, at 250 ns, settled to 0.073 ps. Each sample also locks at its own vctrl, up to
-tens of millivolts from the nominal lock point, so its pull-in is longer. The samples need about
-300 ns, or a start nearer each sample's own lock.
+of linearity, at 250 ns, settled to 0.073 ps. Each sample also locks at its own vctrl, away
+from the nominal lock point that the run starts 25 mV above, so its pull-in can be longer (the
+samples' lock points were not read). A longer run, or a start nearer each sample's own lock, is
+needed.
