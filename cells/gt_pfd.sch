@@ -590,7 +590,7 @@ C {devices/lab_pin.sym} -20 1900 0 0 {name=l200 lab=run}
 C {devices/lab_pin.sym} 20 1870 2 0 {name=l201 lab=dnr}
 C {devices/lab_pin.sym} 20 1930 2 0 {name=l202 lab=vss}
 C {devices/lab_pin.sym} 20 1900 2 0 {name=l203 lab=vss}
-T {idle hold, dnb side: 4x the driver, so it adds little to the pull-down} -60 1950 0 0 0.15 0.15 {}
+T {idle hold, dnb side: 4x the driver, so the stack keeps about 80% of the pull-down} -60 1950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1900 0 0 {name=M41
 L=0.15
 W=1

@@ -8,7 +8,7 @@ order, from time 0, and S the deck's stop time in seconds. The bench shifts the 
 shows as one reference interval longer or shorter than T.
 
 After each step the overshoot is printed as a share of the step: the largest excursion of the
-error past its settled value, against the side on which the recovery starts.
+error past its settled value, back towards the side of the step, after the loop's largest correction.
 """
 
 import argparse
@@ -135,8 +135,8 @@ def correction_side(jump, settled):
 def overshoot(error, step_cycle, next_cycle=None):
     """Largest excursion of the error past its settled value after a step, as a share of the step.
 
-    The step cycle holds the phase step itself and the line answers in the next cycle, so the
-    recovery starts on the far side of the settled value. The overshoot is the recovery going
+    The step cycle holds the phase step itself and the line answers over the next few cycles, on
+    the far side of the settled value. The overshoot is the recovery going
     past the settled value, back towards the side of the step, and is 0 when it never does.
     """
     jump, recovery = recovery_window(error, step_cycle, next_cycle)

@@ -47,7 +47,7 @@ figures is printed, and signoff then takes no value from the run.
 All figures are on the schematic of the bias as it stands (MDP at four times and MDN at three
 times their first current, cn at four units, tap string at eight units). Each comes from
 `signoff sim signoff/gratingtap.toml bias_ac --corner tt,ss_cold,ff_hot --at temp=T -j 3`,
-with T at -40 and at 85:
+with T at -40 and at 85. The CI run of commit 8572d95 gave the same figures:
 
 | Corner | Temp | pole_vbn (MHz) | pole_vbp (MHz) | Lag at 16 MHz, vbn / vbp (deg) | 48 MHz |
 |---|---|---|---|---|---|
