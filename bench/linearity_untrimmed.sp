@@ -2,6 +2,9 @@
 .include lib/linearity_run.spice
 .param code=8
 
-* tt only: the pull-in from 25 mV at a loop gain near 0.2 and 20 settled cycles end by about 165 ns.
-.tran 5p 180n 0 10p
+* tt only. Each sample locks at its own vctrl, so its pull-in runs from 44 to 175 ps, and near
+* lock the loop takes about 10% of the error a cycle. At a stop of 280 ns every sample passed the
+* settle check, the slowest moving 0.194 ps of the 0.2 allowed over its last 20 cycles
+* (doc/notes/loop-ringing.md); 300 ns takes eight more cycles, about 0.08 ps for that sample.
+.tran 5p 300n 0 10p
 .end

@@ -7,8 +7,9 @@
 
 * Enable rises in the middle of ref_clk's low phase.
 .ic v(xdll.vctrl)=0
-* The clamp reference starts settled from .ic, which stands in for the 60 ns of ref_clk before enable.
-.ic v(xdll.xclamp.na)={clamp_na} v(xdll.xclamp.nb)={clamp_nb} v(xdll.xclamp.ng)={clamp_ng}
+* The clamp reference starts settled from .ic, which stands in for the 60 ns of ref_clk before enable:
+* na on its ramp between packets and nc at ng, as bench/lib/lock_point.py explains.
+.ic v(xdll.xclamp.na)={clamp_na} v(xdll.xclamp.nb)={clamp_nb} v(xdll.xclamp.ng)={clamp_ng} v(xdll.xclamp.nc)={clamp_ng}
 * The loop settles in far fewer than the 300 cycles of the limit, and the lock detector
 * fails a run that shows fewer than 20 settled cycles, so the run stops 330 ns after enable.
 * A 20 ps step keeps edge times within 2 ps, against a 10 ps lock tolerance.

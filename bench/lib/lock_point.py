@@ -4,7 +4,12 @@
 usage: lock_point.py RUNS
 
 RUNS is the --out folder of `signoff sim signoff/gratingtap.toml lock_min_delay`. The loop's
-slow nodes are averaged over the last ten periods of each corner's run. A corner whose run did
+slow nodes are averaged over the last ten periods of each corner's run. The clamp reference's
+node na is not: its two capacitors take a packet from it at each edge of ref_clk, and between
+packets the reference's loop current ramps it up by about 25 mV. A bench starts from an
+operating point with ref_clk low, one capacitor on na and the next packet at the first rising
+edge, about 1.3 ns after t = 0; so na starts where the ramp of the low half-period, extended
+back, stands at the period's start, as if the falling edge's packet had come at t = 0. A corner whose run did
 not lock (lock detector) still gets its final state, so that its benches start with the clamp
 reference settled, but the file says so and the benches that begin in lock will fail there.
 """
@@ -21,6 +26,10 @@ from waveform import WaveformError, read_wrdata       # noqa: E402
 
 PERIOD = 2.5e-9
 STOP = 340.4e-9
+# Phases of the period (bench/lib/reference.spice: rising edge at 1 ns, falling at 2.25 ns)
+# between the end of the falling edge's packet and the start of the rising edge's, at every
+# corner (folded na of the lock_min_delay runs of commit 7c6be2b, printed by this script)
+RAMP = (0.95e-9, 1.15e-9)
 CORNERS = {'tt': 0, 'ss_cold': 1, 'ff_hot': 2}
 # Node in the lock bench, and the parameter that the other benches read
 NODES = [('xdll.vctrl', 'lock_vctrl'), ('xdll.xclamp.na', 'clamp_na'), ('xdll.xclamp.nb', 'clamp_nb'),
@@ -36,7 +45,17 @@ def corner_state(folder):
         why = str(error)
     time, values = read_wrdata(folder / 'state.txt', [node for node, _ in NODES], STOP)
     last = time >= time[-1] - 10 * PERIOD
-    return {parameter: float(np.mean(value[last])) for (_, parameter), value in zip(NODES, values)}, why
+    state = {parameter: float(np.mean(value[last])) for (_, parameter), value in zip(NODES, values)}
+    phase = np.mod(time[last], PERIOD)
+    ramp = (phase >= RAMP[0]) & (phase <= RAMP[1])
+    na = values[[parameter for _, parameter in NODES].index('clamp_na')][last]
+    if np.count_nonzero(ramp) < 10:
+        raise WaveformError(f'{folder}: too few points of na between {RAMP[0]} and {RAMP[1]} s of the period')
+    slope, start = np.polyfit(phase[ramp], na[ramp], 1)
+    if slope <= 0:
+        raise WaveformError(f'{folder}: na does not ramp up between packets (slope {slope:.3g} V/s)')
+    state['clamp_na'] = float(start)
+    return state, why
 
 
 def main(argv=None):

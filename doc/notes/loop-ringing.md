@@ -11,7 +11,7 @@ The design as it stands:
 
 | Part | Value |
 |---|---|
-| Filter | cap_mim_m3_1, 35 x 35 um: 2.45 pF typical, 2.73 pF high (ss_cold), 2.18 pF low (ff_hot) |
+| Filter | cap_mim_m3_1, 30 x 30 um: 1.80 pF typical, 2.01 pF high (ss_cold), 1.60 pF low (ff_hot) |
 | vbp diode | MDP at four times its first current, fed 1:1 from MVD at four units (node cn) |
 | vbn diode | MDN at three times its first current, with the N-side pairs scaled to match |
 | Tap string | MO4 at eight units into RT1 to RT3, eight strings in parallel |
@@ -29,14 +29,37 @@ lags at the crossover, from atan(f_c / pole).
 
 | Corner | K_dl (ns/V) | G (fC/ps) | C_lf (pF) | beta | f_c (MHz) | vbp pole, -40 / 85 C (MHz) | vbn pole, -40 / 85 C (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.12 | 0.166 | 2.45 | 0.124 | 7.9 | 65.4 / 38.7 | 152.2 / 72.6 | 78 |
-| ss_cold | 2.58 | 0.176 | 2.73 | 0.144 | 9.2 | 83.8 / 50.9 | 244.7 / 114.3 | 79 |
-| ff_hot | 3.37 | 0.247 | 2.18 | 0.330 | 21.0 | 65.3 / 45.9 | 153.2 / 94.2 | 62 |
+| tt | 2.12 | 0.166 | 1.80 | 0.169 | 10.7 | 65.4 / 38.7 | 152.2 / 72.6 | 73 |
+| ss_cold | 2.58 | 0.176 | 2.01 | 0.196 | 12.5 | 83.8 / 50.9 | 244.7 / 114.3 | 74 |
+| ff_hot | 3.37 | 0.247 | 1.60 | 0.450 | 28.6 | 65.3 / 45.9 | 153.2 / 94.2 | 53 |
 
-Every corner sits in 0.1 to 0.25 except ff_hot, where the open line's K_dl is high. Both poles
-stand at least three times above the crossover at tt and ss_cold (4.9 times at worst, vbp at tt, 85 C). At ff_hot
-vbp stands only 2.2 times above it at 85 C and 3.1 times at -40 C, so ff_hot misses the
-three-times floor at 85 C by the paper figures. The margin left there is still about 60 deg.
+K_dl, G and the poles were measured with the 35 x 35 um filter, which does not enter them; C_lf
+is the MIM's 2.0 fF/um2 on 900 um2 at each corner's capacitor corner. tt and ss_cold sit in 0.1
+to 0.25, and both poles stand at least three times above their crossover there (3.6 times at
+worst, vbp at tt, 85 C). ff_hot does not: its open line's K_dl is high, and vbp stands only 1.6
+times above the crossover at 85 C and 2.3 times at -40 C, so ff_hot misses the three-times floor
+by the paper figures; the margin left there is about 53 deg.
+
+The filter went from 35 x 35 to 30 x 30 um because the measured loop fell under the
+specification's 0.05 a cycle at tt once loop_step's reference had the other benches' duty cycle
+(below): 0.0472 and 0.0492 at tt, 0.0519 and 0.0560 at ss_cold, 0.1237 and 0.1290 at ff_hot, with
+overshoots of 0.046, 0.033 and 0.064 (`signoff sim signoff/gratingtap.toml loop_step`, tree of
+commit 7c6be2b with the clamp start of gt_clamp_ref.md and the bench's ideal selection). The
+measured figures stand at about 0.38 of the paper beta at every corner, so the smaller filter
+was sized for 0.065 at tt: 1225 / 900 = 1.36 times the gain. It gave 0.0701 and 0.0681 at tt and
+0.1828 and 0.1400 at ff_hot, with overshoots of 0.052 and 0.050 (same command at tt and ff_hot,
+one corner a run, on this filter). At ss_cold it gave 0.0510 and 0.0564, with an overshoot of
+0.035, no faster than 0.0519 and 0.0560 on the larger filter (same command at ss_cold).
+
+That is a feature of the fit more than of the loop. The answer to a step is S-shaped: the
+correction builds over four to five cycles to its peak, stays near it for a cycle and only then
+falls. loop_gain.py fits one exponential with a free baseline from the peak, and the flat start
+pulls its ratio towards 1. At ss_cold on this filter the tail after the late step falls by a
+ratio of 0.77 to 0.80 a cycle from 149 to 167 ns (0.98, 0.78, 0.61, 0.48, 0.37 and 0.29 ps from
+the level before the step), about the paper beta of 0.196, where the fit reads 0.949 (gain 0.051).
+The level before the step was itself still creeping by 0.02 ps a cycle, which the free baseline
+also absorbs. The row's figure is therefore the conservative one; a fit with both roots of the
+lagged loop was not written.
 
 The measured loop answers more slowly than the paper beta. loop_step fits the decay from the
 largest correction after a 1 LSB step, and gave 0.064 and 0.057 at tt and 0.116 and 0.120 at
@@ -98,22 +121,35 @@ the fit at the largest correction within eight cycles of the step, on the side a
 step, and measures the overshoot from there (tests/test_loop_gain.py has a lagged answer with a
 known ratio).
 
-At ss_cold the fit still fails. Before its first step the loop sits 23 ps short of T, where the
-lock run settles 9.5 ps short and the pump's steady-train null at the lock vctrl lies at -9.0 ps
-(charge linear in the lead from -32 to +24 ps, scratch copy of cp_trim at ss_cold). After each
-step the loop answers by about 4.6 ps and then wanders by about 1 ps over the next 20 cycles
-without settling (`signoff sim signoff/gratingtap.toml loop_step --corner ss_cold`, tree of
-commit a8448a6). The loop reaches this point from above, the lock run from below, so something
-in the loop holds a memory of the direction of its pull-in at ss_cold. Its cause is not found
-yet, so loop_stability and loop_overshoot stay in signoff/pending for ss_cold.
+At ss_cold the fit failed: before its first step the loop sat 23 ps short of T, where the lock
+run settles about 10 ps short, and after each step it wandered by about 1 ps over 20 cycles
+(`signoff sim signoff/gratingtap.toml loop_step --corner ss_cold`, tree of commit a8448a6). The
+cause was the bench's reference and not the loop. loop_step chose between its early and late
+copies with a kit mux2_1 behind a buf_4, and a second buf_4 after it, and at ss_cold that chain
+stretched ref_clk's high time to 1.61 ns (64% duty), against 1.32 ns through the one buf_4 of the other benches. The line carries both edges of
+ref_clk, and with the falling edge later in the line the rising edge's lock point moved. With
+the mux chain and the pump held off any step (scratch copy of loop_step at ss_cold, tree of
+commit 7c6be2b with the clamp start below), the loop settled at -22.0 ps from the lock point
+and from 25 mV above it alike, so the loop holds no memory of its pull-in. The bench now selects
+between the two copies at the sources, ideally and while both are low, and ref_clk comes through
+one buf_4 as in every other bench. With it the loop sat at -11.0 ps before its first step at
+ss_cold, beside linearity's -10.9 ps, and the fit held at every corner (next section).
 
-## Mismatch samples do not settle
+The reference's duty cycle thus moves the lock point by about 11 ps at ss_cold for a high time
+of 1.61 against 1.32 ns (53%). That is about 1 ps for each percent of duty cycle, if the
+dependence is linear, which was not measured. The specification names no duty cycle for ref_clk.
+
+## Mismatch samples settle at 300 ns
 
 linearity_untrimmed was cut to 180 ns on the assumption of a loop gain near 0.2 at tt, which
-takes a 25 mV start to within 0.2 ps in about 45 cycles. The loop's gain near lock turned out
-to be about 0.07 (loop_step), and in the CI run of commit 8572d95 t16 - t0 still moved by 0.23
-to 10.3 ps over the last 20 cycles of the ten samples, so none gave a figure. The nominal tt run
-of linearity, at 250 ns, settled to 0.073 ps. Each sample also locks at its own vctrl, away
-from the nominal lock point that the run starts 25 mV above, so its pull-in can be longer (the
-samples' lock points were not read). A longer run, or a start nearer each sample's own lock, is
-needed.
+takes a 25 mV start to within 0.2 ps in about 45 cycles. In the CI run of commit 8572d95 none of
+the ten samples settled: t16 - t0 still moved by 0.23 to 10.3 ps over their last 20 cycles. Each
+sample locks at its own vctrl, and with the start 25 mV above the typical lock point their
+pull-ins ran from 44 to 175 ps; near lock the loop takes about 10% of the error a cycle (sample
+2 from 144 to 244 ns). At 280 ns every sample passed the post script's settle check, the
+slowest (sample 2) moving 0.194 ps of the 0.2 allowed over its last 20 cycles, and the mean peak
+INL was 1.250 LSB (0.970 to 1.685), with static phase errors of 3.1 to 44.1 ps
+(`signoff sim signoff/gratingtap.toml linearity_untrimmed`, tree of commit 7c6be2b with the
+clamp start of gt_clamp_ref.md, the 35 x 35 um filter, schematic, code 8). The bench now stops
+at 300 ns, eight cycles more, about 0.08 ps for sample 2. The peak INL over mismatch is the work
+of the line's final netlist (design review C21 and C29).

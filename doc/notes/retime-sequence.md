@@ -30,18 +30,18 @@ Sixteen periods was chosen as twice the seven periods in which tap 16's early ed
 with vctrl held (conversion-start.md), so the run flop sets at about 55 ns in a bench that raises
 enable at 5.4 ns (line starting at 16 ns).
 
-The conversion runs with the idle count show a slower start than that. With vctrl at the lock
+The conversion runs with the idle count showed a slower start than that. With vctrl at the lock
 point and the pump idle, t16 - t0 - T went from +38 ps in the fourth period to +5.7 ps in the
 sixteenth at tt, and from +35 to -5.0 ps at ss_cold, falling by about 12% a period
 (`signoff sim signoff/gratingtap.toml conversion`, tt on a tree between commits 0bcd22b and
-c22ee2d, ss_cold and ff_hot on the tree of commit 23e85cc, schematic, code 8). So 16 periods
-leave a few picoseconds of the start for the loop at every corner. The slow part is most likely
-the bench's start of the clamp reference and not the line. The benches set na, nb and ng from
-bench/lib/lock_point.spice, but the reference is not in its steady state at t = 0: in the
-lock_min_delay runs ng sat about 4 mV above its .ic value 10 ns in and came back over the next
-45 ns, by 3.7 mV at tt and 3.5 mV at ss_cold and ff_hot (state.txt of `make lock-point` on
-commit c22ee2d). That is about 4% more clamp current over the line's first 16 periods, which
-shortens the line by tens of picoseconds at the lock point. This was read from the runs, not yet
-separated from the line's own start in a run of its own. In the product ref_clk runs 60 ns before
-enable, and the reference has settled. A bench start with the clamp settled (60 ns of ref_clk
-before enable, or its whole state in the lock point) is the next step before N is cut.
+c22ee2d, ss_cold and ff_hot on the tree of commit 23e85cc, schematic, code 8). Most of it was the
+benches' start of the clamp reference: started from na's average, ng rose by about 4 mV in the
+first 10 ns and came back over the next 45 ns, about 4% more clamp current over the idle
+periods. The generated lock point now starts na on its ramp between packets and nc at ng
+(gt_clamp_ref.md), and ng stays within 0.3 mV (tt) and 0.8 mV (ss_cold) of its settled value. In
+loop_step with that start (`signoff sim signoff/gratingtap.toml loop_step`, tree of commit
+7c6be2b with the clamp start and the bench's ideal reference selection, 35 x 35 um filter), the
+error in the sixteenth period stood 0.0 ps (tt), 0.1 ps (ss_cold) and 2.1 ps (ff_hot) from the
+lock point the loop then held. Between 32 ns and the sixteenth period (54 ns) it still moved by
+at most 2.5, 7.3 and 4.2 ps, the slow part of the line's own start at ss_cold, and that is over
+within the idle count at every corner.
