@@ -40,3 +40,12 @@ deck itself has not been rerun since.
 Plain ngspice runs of the banks spent minutes before the first time point (210 s for 128
 flops) until `set ng_nomodcheck` was put in their .spiceinit, as signoff's own start-up file
 has it (28 s).
+
+## Tolerances against run time
+
+A scratch copy of the linearity deck, 100 ns at tt (`signoff sim`, tree of commit 7c6be2b, one
+ngspice thread a run, three runs side by side), took 260 s at the header's reltol 1e-4 and a
+10 ps maximum step, 241 s with reltol 1e-3 in the deck, and 212 s with a 20 ps step. The time
+goes into the time points that the line's edges need, not into the tolerance, so 7% and 18% are
+all that these two give. The figures of the three runs were not compared, and no bench takes
+either setting.

@@ -55,20 +55,16 @@ That is a feature of the fit more than of the loop. The answer to a step is S-sh
 correction builds over four to five cycles to its peak, stays near it for a cycle and only then
 falls. loop_gain.py fits one exponential with a free baseline from the peak, and the flat start
 pulls its ratio towards 1. At ss_cold on this filter the tail after the late step falls by a
-ratio of 0.77 to 0.80 a cycle from 149 to 167 ns (0.98, 0.78, 0.61, 0.48, 0.37 and 0.29 ps from
+ratio of 0.77 to 0.80 a cycle from 154 to 167 ns (0.98, 0.78, 0.61, 0.48, 0.37 and 0.29 ps from
 the level before the step), about the paper beta of 0.196, where the fit reads 0.949 (gain 0.051).
 The level before the step was itself still creeping by 0.02 ps a cycle, which the free baseline
 also absorbs. The row's figure is therefore the conservative one; a fit with both roots of the
 lagged loop was not written.
 
-The measured loop answers more slowly than the paper beta. loop_step fits the decay from the
-largest correction after a 1 LSB step, and gave 0.064 and 0.057 at tt and 0.116 and 0.120 at
-ff_hot (late and early step, `signoff sim signoff/gratingtap.toml loop_step --corner tt,ff_hot`
-on the tree of commit 23e85cc with four strings, the post script of commit a8448a6 rerun on its
-output, schematic, code 8), with overshoots of 0.038 (tt) and 0.059 (ff_hot). The CI run's
-figures are in the README. The line answers a step of vctrl over four to six cycles, the bias
-path's two poles and the tap droop below, so the fitted figure is the closed loop's slow root
-rather than beta itself.
+The line answers a step of vctrl over four to six cycles, through the bias path's two poles and
+the tap droop below, which is the lag that the S-shape shows. On the 35 x 35 um filter with four
+strings, loop_step read 0.064 and 0.057 at tt and 0.116 and 0.120 at ff_hot (tree of commit
+23e85cc, through the kit mux chain).
 
 ## Slow settling through the tap string
 
