@@ -289,22 +289,30 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - The pump stays idle, both legs on vrep, for the first 16 periods after the line starts,
        counted by a ripple counter of kit flops on ref_clk in gt_enable_retime; the detector
        pairs edges as before (doc/notes/retime-sequence.md).
-     - Built. conversion (CI run of commit 8572d95): first start at 60 ns, 18 periods after the
-       line starts, 3.0, -5.2 and 5.7 ps from lock at tt, ss_cold and ff_hot, reading errors
-       0.561, 0.447 and 0.879 LSB, all met. While the pump is idle the error still falls by about
-       12% a period, most likely from the bench's start of the clamp reference
-       (doc/notes/retime-sequence.md). Closed for the conversion rows.
+     - Built. conversion (CI run of commit af5c8a7): first start at 60 ns, 18 periods after the
+       line starts, -4.1 ps from lock at tt and -2.0 ps at ff_hot, reading errors 0.561 and
+       0.879 LSB, met. The idle-phase drift of the first circuit of this repair (about 12% a
+       period) was the benches' start of the clamp reference; with na started on its ramp the
+       line ends its idle periods within 0.1 ps (tt, ss_cold) and 2.1 ps (ff_hot) of the loop's
+       own lock point (doc/notes/retime-sequence.md). At ss_cold that lock point is 10.8 ps short
+       of T at code 8, so conversion there starts past the bench's 10 ps and waits for the trim
+       table (signoff/pending). Closed.
    * - C17
      - The loop rang: vbp's 16 MHz pole sat near the crossover of beta 0.46 at tt.
      - serious
-     - Filter doubled, bias diodes at four (vbp) and three (vbn) times their current, cn at the
-       vbp diode's current, tap string at eight times its current; the loop worked out per corner
-       in doc/notes/loop-ringing.md. loop_step prints the overshoot (row ``loop_overshoot``) and
-       bias_ac the poles (row ``bias_pole``).
-     - CI run of commit 8572d95: linearity settles at every corner (0.0006 to 0.073 ps over its
-       last 20 cycles); loop_step overshoot 0.037 (tt) and 0.049 (ff_hot), loop gain 0.064 to
-       0.142, no fit at ss_cold; bias_ac 38.7 MHz (tt, 85 C) and 45.9 MHz (ff_hot, 85 C) under
-       48. The stiffer bias lost range's slow end at ff_hot (2.631 T, doc/notes/gt_bias.md). Open.
+     - Filter 30 x 30 um, bias diodes at four (vbp) and three (vbn) times their current, cn at
+       the vbp diode's current, tap string at eight times its current; the loop worked out per
+       corner in doc/notes/loop-ringing.md. loop_step prints the overshoot (row
+       ``loop_overshoot``) and bias_ac the poles (row ``bias_pole``). loop_step's reference now
+       comes through one buffer as in every other bench: its kit mux had stretched ref_clk's high
+       time to 1.61 ns at ss_cold and moved the lock point by 11 ps.
+     - CI run of commit af5c8a7: loop gain 0.0681 to 0.0701 (tt), 0.0510 to 0.0564 (ss_cold),
+       0.1400 to 0.1828 (ff_hot), overshoot 0.052, 0.035 and 0.050, both rows met at every
+       corner; linearity settles at every corner (0.0001 to 0.017 ps over its last 20 cycles).
+       bias_ac 38.7 MHz (tt, 85 C) and 45.9 MHz (ff_hot, 85 C) under 48, and at ff_hot vbp
+       stands 1.6 times above the paper crossover, under the three-times floor. The stiffer bias
+       lost range's slow end at ff_hot (2.631 T, doc/notes/gt_bias.md). Open for the poles and the
+       slow end.
    * - C18
      - Phase detector blind zone: a reference edge 336 ps after a reset was lost at ss_cold,
        -40 C, and the line held at 1.5958 T.
@@ -326,15 +334,17 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - Mismatch: the settled samples read 1.12 to 1.33 LSB of peak INL against a mean of 0.8.
      - serious
      - Taken up with the line's final netlist.
-     - linearity_untrimmed (CI run of commit 8572d95): no sample settled within 180 ns. Open.
+     - linearity_untrimmed (CI run of commit af5c8a7): all ten samples settle at 300 ns, mean
+       peak INL 1.250 LSB (0.971 to 1.685). Open.
    * - C22
      - CI took 91 minutes on 8 cores, most of it start-up on the whole line and conversion
        waiting out the start kick.
      - serious
      - startup loads the bias with the starving gates alone (doc/notes/startup-load.md), and
        conversion's first start is at 60 ns.
-     - CI run of commit 8572d95: 74.5 minutes and about 580 CPU-minutes on 8 cores (README);
-       startup took 29 CPU-minutes and conversion 120. Open against 55 minutes.
+     - CI run of commit af5c8a7: 91.3 minutes and about 700 CPU-minutes on 8 cores (README),
+       of which the ten mismatch samples at 300 ns took 195 and the run's last 40 minutes;
+       startup took 37 CPU-minutes and conversion 127. Open against 55 minutes.
    * - C23
      - The extractor's histogram entry took a count that is not a number.
      - moderate

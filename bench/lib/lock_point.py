@@ -28,7 +28,9 @@ PERIOD = 2.5e-9
 STOP = 340.4e-9
 # Phases of the period (bench/lib/reference.spice: rising edge at 1 ns, falling at 2.25 ns)
 # between the end of the falling edge's packet and the start of the rising edge's, at every
-# corner (folded na of the lock_min_delay runs of commit 7c6be2b, printed by this script)
+# corner (na folded over the last ten periods of the lock_min_delay runs on the tree of commit
+# 7c6be2b, read outside this script: the falling packet ends by 0.9 ns at ss_cold, the rising one
+# starts after 1.2 ns at ff_hot)
 RAMP = (0.95e-9, 1.15e-9)
 CORNERS = {'tt': 0, 'ss_cold': 1, 'ff_hot': 2}
 # Node in the lock bench, and the parameter that the other benches read

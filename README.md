@@ -46,32 +46,32 @@ levels, with estimated wire loads), simulated by `signoff run` at the three corn
 low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn yet, so no figure
 comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
 built yet, so the linearity and conversion figures are untrimmed. The figures come from the CI
-run of commit 8572d95 on a clean clone (`.ci/run`, 74.5 minutes). That run ended `SIGNOFF FAIL`
-on one row, range_max_delay, which this loop's bias lost at ff_hot. The row is now in
-`signoff/pending` with its cause, and nothing that a bench or test reads changed after that run.
+run of commit af5c8a7 on a clean clone (`.ci/run`, 91.3 minutes), which ended `SIGNOFF OPEN`:
+every row that failed is in `signoff/pending` with its cause. Nothing that a bench or test reads
+changed after that run.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | 0.561 LSB at tt, started 3.0 ps from lock | met |
-| Reading error, whole circuit | 2.5 LSB | 0.879 LSB (ff_hot, 5.7 ps from lock), 0.561 (tt), 0.447 (ss_cold, -5.2 ps) | met |
-| Power at 10 MS/s (typical only) | 10 mW | 8.83 mW at tt (8.76 mW idle, 6.34 pJ a conversion) | met |
-| Lock time from the minimum-delay end | 0.75 us | 0.276 us (ss_cold), 0.244 us (tt), 0.156 us (ff_hot) | met |
-| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99570 T (ss_cold), 0.99898 T (tt), 1.00064 T (ff_hot) | met |
-| Lock time from the maximum-delay end | 0.75 us | 0.259 us at tt; no lock at ss_cold (parked at the slow end) or ff_hot (edges lost) | missed |
-| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 18.0 T (ff_hot, edges counted edge for edge), 1.5977 T (ss_cold), 0.99880 T (tt) | missed |
+| Reading error, whole circuit, typical | 2.5 LSB | 0.561 LSB at tt, started -4.1 ps from lock | met |
+| Reading error, whole circuit | 2.5 LSB | 0.879 LSB (ff_hot, -2.0 ps from lock), 0.561 (tt); no figure at ss_cold, which starts -10.8 ps from T, past the bench's 10 ps, the loop's own lock point at code 8 | missed |
+| Power at 10 MS/s (typical only) | 10 mW | 8.83 mW at tt (8.77 mW idle) | met |
+| Lock time from the minimum-delay end | 0.75 us | 0.251 us (ss_cold), 0.214 us (tt), 0.141 us (ff_hot) | met |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99635 T (ss_cold), 0.99917 T (tt), 1.00065 T (ff_hot) | met |
+| Lock time from the maximum-delay end | 0.75 us | 0.217 us at tt; no lock at ss_cold (parked at the slow end) or ff_hot (edges lost) | missed |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 16.0 T (ff_hot, edges counted edge for edge), 1.5977 T (ss_cold), 0.99856 T (tt) | missed |
 | Line delay, fast end of the range | under 0.85 T | 0.457 to 0.769 T | met |
 | Line delay, slow end of the range | 1.2 to 1.8 T | 2.631 and 2.498 T at ff_hot (85 and -40 C); 1.287 to 1.668 T elsewhere | missed |
 | Trim ratio at code 0 | -17 to -15% | -16.17 to -15.59% | met |
 | Trim ratio at code 15 | 13 to 15% | 13.10 to 14.00% | met |
 | Trim step, least and greatest | 1.5%, 2.5% | 1.938%, 1.983% | met |
-| Loop gain in lock | 0.05 to 0.5 | 0.0637 and 0.0749 (tt), 0.1059 and 0.1423 (ff_hot); no fit at ss_cold | missed |
-| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0374 (tt), 0.0488 (ff_hot); no figure at ss_cold | missed |
+| Loop gain in lock | 0.05 to 0.5 | 0.0510 and 0.0564 (ss_cold), 0.0681 and 0.0701 (tt), 0.1400 and 0.1828 (ff_hot) | met |
+| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0519 (tt), 0.0499 (ff_hot), 0.0353 (ss_cold) | met |
 | Bias poles from vctrl (project row) | 48 MHz | 38.7 MHz (tt, 85 C), 45.9 MHz (ff_hot, 85 C), 50.9 to 83.8 MHz elsewhere | missed |
 | Bias start-up, settled within 1% | 2 us | 1.02 to 1.45 us | met |
-| Static phase error | 10 ps | 10.88 ps (ss_cold), 4.26 ps (tt), 0.36 ps (ff_hot) | missed |
-| Peak DNL | 0.35 LSB | 0.353 (ss_cold), 0.140 (tt), 0.131 (ff_hot) | missed |
+| Static phase error | 10 ps | 10.83 ps (ss_cold), 3.86 ps (tt), 0.49 ps (ff_hot) | missed |
+| Peak DNL | 0.35 LSB | 0.352 (ss_cold), 0.140 (tt), 0.131 (ff_hot) | missed |
 | Peak INL | 0.6 LSB | 0.306 (ss_cold), 0.230 (ff_hot), 0.143 (tt) | met |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | no sample settled within 180 ns (0.23 to 10.3 ps over the last 20 cycles) | missed |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 1.250 LSB (0.971 to 1.685 over ten samples, each settled) | missed |
 | Reset overlap t_rst (project row) | 150 ps | 71 to 140 ps | met |
 | Smallest charging pulse (project row) | 5 ps | 1 ps | met |
 | ref_p/ref_n skew (project row) | 10 ps | 0.9 to 6.9 ps | met |
@@ -81,21 +81,23 @@ on one row, range_max_delay, which this loop's bias lost at ff_hot. The row is n
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
 
-The loop no longer rings. The filter is twice as large, the bias diodes carry four (vbp) and
-three (vbn) times their current, and the steering pairs' tap string runs at eight times its
-current, so the line follows vctrl within a few nanoseconds (doc/notes/loop-ringing.md). The
-pump also stays idle for the line's first 16 periods, so the line's early first edges never
-reach the filter, and the conversion bench starts its first conversion at 60 ns instead of
-88 ns. conversion is met at every corner. The lock runs pull in without overshoot at tt and
-ss_cold and by 5.4 ps past lock after a 1.35 ns pull-in at ff_hot. loop_step fits the decay from the
-largest correction after each step and finds 0.06 to 0.14 a cycle, with overshoots under 0.05.
-At ss_cold the loop parks 23 ps short of T in loop_step, where the lock run and linearity settle
-about 10 ps short, and its answer to the steps wanders, so no gain is fitted there. The cause is
-not found (doc/notes/loop-ringing.md). The vbp pole sits under 48 MHz at 85 C at tt and ff_hot
-(doc/notes/bias-poles.md). The stiffer bias cost the slow end at ff_hot: the line from rest
-nearly stalls in its last quarter there (doc/notes/gt_bias.md). The mismatch samples do not
-settle within their 180 ns at the loop's gain near lock. The decoder runs in the cosimulation
-and its supply current is not counted in the power figure.
+The loop no longer rings. The filter is 30 x 30 um, the bias diodes carry four (vbp) and three
+(vbn) times their current, and the steering pairs' tap string runs at eight times its current,
+so the line follows vctrl within a few nanoseconds (doc/notes/loop-ringing.md). The pump stays
+idle for the line's first 16 periods, so the line's early first edges never reach the filter.
+The benches that begin in lock start the clamp reference on its ramp between packets
+(doc/notes/gt_clamp_ref.md), and the line now ends its idle periods at the loop's own lock
+point. At ss_cold that point is 10.8 ps short of T at code 8, so conversion's first start there
+lies past the 10 ps within which the bench takes the loop as locked; the trim table is what
+corrects it. loop_step takes its reference through one kit buffer, as every other bench does:
+the kit mux it used before stretched ref_clk's high time to 1.61 ns at ss_cold and moved the
+lock point by 11 ps, which is why no gain was fitted there. The fit reads the S-shaped answer
+slower than its tail, so the gain figures are conservative. The vbp pole sits under 48 MHz at
+85 C at tt and ff_hot (doc/notes/bias-poles.md). The stiffer bias cost the slow end at ff_hot:
+the line from rest nearly stalls in its last quarter there (doc/notes/gt_bias.md). The ten
+mismatch samples settle within their 300 ns, and their mean peak INL is the line's netlist work
+(design review C21 and C29). The decoder runs in the cosimulation and its supply current is not
+counted in the power figure.
 
 From the maximum-delay end the loop locks at tt only. At ss_cold the phase detector misses a
 reference edge right after its reset and then holds the line at the slow end, and at ff_hot edges
@@ -130,8 +132,9 @@ make check
 and pytest, prints `signoff/pending`, and calls `make check`.
 
 Three targets run outside CI. `make lock-point` reruns lock_min_delay at the three corners and
-regenerates bench/lib/lock_point.spice, the loop state from which the conversion, linearity and
-loop-step benches start; it must be rerun after any change to the line or the loop.
+regenerates bench/lib/lock_point.spice, the loop state (vctrl and the clamp reference's nodes)
+from which the conversion, linearity and loop-step benches start; it must be rerun after any
+change to the line or the loop.
 `make crossed` runs the block benches at the crossed corners of bench/crossed_corners.toml, and
 `make powerup-lock` runs a lock from a supply ramp with enable raised as the pin table allows.
 
@@ -153,31 +156,33 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit 8572d95 on 8 cores, one ngspice thread a run, from each run's
-deck to its last output. Four single-corner checks (cp_trim and startup at ss_cold, two cores
-each) shared the machine for about 15 minutes of that run.
+Measured in the CI run of commit af5c8a7 on 8 cores, one ngspice thread a run, from each run's
+deck to its last output (file times in the run folders).
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| conversion | 3 | 35 to 44 | 120 |
-| lock_min_delay | 3 | 18 to 22 | 61 |
-| lock_max_delay | 3 | 16 to 20 | 56 |
-| linearity | 3 | 14 to 15 | 44 |
-| linearity_untrimmed | 10 | 11 to 12 | 111 |
-| loop_step | 3 | 13 to 15 | 41 |
-| startup | 6 | 4 to 6 | 29 |
-| range | 6 | 6 to 9 | 43 |
+| conversion | 3 | 37 to 46 | 127 |
+| lock_min_delay | 3 | 18 to 22 | 60 |
+| lock_max_delay | 3 | 17 to 21 | 58 |
+| linearity | 3 | 16 to 17 | 49 |
+| linearity_untrimmed | 10 | 17 to 21 | 195 |
+| loop_step | 3 | 15 | 45 |
+| startup | 6 | 6 to 7 | 37 |
+| range | 6 | 6 to 10 | 48 |
 | ref_drive | 6 | 3 | 18 |
-| cp_trim | 6 | 6 | 35 |
-| pump_buffer | 6 | 1 to 2 | 6 |
+| cp_trim | 6 | 7 to 8 | 44 |
+| pump_buffer | 6 | 1 to 2 | 8 |
 | bias_ac | 6 | 2 to 3 | 16 |
 
-That is about 580 CPU-minutes, against about 700 in the run before. The whole `.ci/run` took
-4470 s (74.5 minutes), against the 55 minutes aimed at. What is left above the budget is
-linearity_untrimmed and the lock benches, and the tail of the run: the ten mismatch samples
-start last and run on a half-empty machine. startup now loads the bias with the starving gates
-alone (doc/notes/startup-load.md), and conversion starts at 60 ns. No bench loosens the
-simulator's tolerances yet.
+That is about 700 CPU-minutes, against about 580 in the run of commit 8572d95, and the whole
+`.ci/run` took 5479 s (91.3 minutes), against the 55 minutes aimed at. What is left above the
+budget is mostly linearity_untrimmed: its ten samples now run 300 ns so that each settles at
+its own lock point (about 12 minutes a sample alone, 17 to 21 on the loaded machine), and they
+start last, from 53 minutes in, so the run's last 40 minutes are theirs. The other benches
+took from about the same (the lock benches) to 28% longer (cp_trim and startup) than in the run
+of commit 8572d95, with decks of the same length. A start of each sample nearer its own lock point, or the samples ahead of the
+block benches, are the steps left; no bench loosens the simulator's tolerances (scratch timings
+in doc/notes/bench-run-time.md).
 
 ## Layout of the repository
 

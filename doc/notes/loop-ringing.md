@@ -147,5 +147,7 @@ slowest (sample 2) moving 0.194 ps of the 0.2 allowed over its last 20 cycles, a
 INL was 1.250 LSB (0.970 to 1.685), with static phase errors of 3.1 to 44.1 ps
 (`signoff sim signoff/gratingtap.toml linearity_untrimmed`, tree of commit 7c6be2b with the
 clamp start of gt_clamp_ref.md, the 35 x 35 um filter, schematic, code 8). The bench now stops
-at 300 ns, eight cycles more, about 0.08 ps for sample 2. The peak INL over mismatch is the work
+at 300 ns, eight cycles more. In the CI run of commit af5c8a7, on the 30 x 30 um filter, every
+sample moved by at most 0.014 ps over its last 20 cycles, and the mean peak INL read 1.250 LSB
+again. The peak INL over mismatch is the work
 of the line's final netlist (design review C21 and C29).
