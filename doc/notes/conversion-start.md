@@ -11,9 +11,19 @@ is taken over 50 to 60 ns and the twelve conversions over 60 to 100 ns.
 doubled filter with the faster bias diodes and the idle count, before the tap string and the cn
 mirror changed (loop-ringing.md), read a lock error of 4.97 ps over the four cycles before the
 first start, a reading error of 0.561 LSB and 7.91 mW. The run took 40 CPU minutes. In the CI run
-of commit 8572d95, with the tap string and cn as they stand, the first start came 3.0, -5.2 and
-5.7 ps from lock at tt, ss_cold and ff_hot, the reading errors were 0.561, 0.447 and 0.879 LSB,
-and tt drew 8.83 mW.
+of commit af5c8a7 (schematic, code 8), on the design as it stands, the first start came -4.1 ps
+from lock at tt and -2.0 ps at ff_hot, with reading errors of 0.561 and 0.879 LSB, and tt drew
+8.83 mW.
+
+At ss_cold that run refused its first start at -10.79 ps, past the 10 ps within which conversion.py
+takes the loop as locked. The cause is the loop's own lock point at code 8: linearity settles 10.83
+ps short of T there in the same run. In the CI run of commit 8572d95 the same corner started at
+-5.2 ps and read 0.447 LSB only because the benches' start of the clamp reference was still moving
+the line through the idle periods, so it stood 5.6 ps nearer T than its lock point
+(retime-sequence.md); with that start mended, the line reaches its lock point before the pump
+starts. The fix is a trim code that brings ss_cold's lock point within the static phase error's 10
+ps, which comes with the trim table; until then conversion at ss_cold stands in signoff/pending.
+The 10 ps check stays as it is.
 
 ## Earlier starts
 

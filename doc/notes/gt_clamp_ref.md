@@ -57,24 +57,24 @@ temperature above, and within 5.8% after 60 ns (ss_cold at 85 C is the slowest).
 raises enable 60 ns after ref_clk therefore sees the clamp a few percent off.
 
 The benches that begin in lock (lock_min_delay, lock_max_delay, linearity, loop_step, conversion,
-ref_drive, bias_ac) start the reference from bench/lib/lock_point.spice instead, made by
-`make lock-point` from the settled lock_min_delay runs. There na is not a level: each capacitor
-takes a packet of about 17 fC from it at each edge of ref_clk (about 25 mV on Cf), and the loop
-current ramps it back up between packets. The operating point at t = 0 has ref_clk low and one
-capacitor already on na, and the first packet comes at ref_clk's first rising edge, 1.3 ns in at
-tt and 1.7 ns at ss_cold, later than a steady period brings it after its falling edge. Started
-from na's average over a period, with the ramp longer than a steady one, na stood 13 mV over its
-steady value by the first edge, nc moved by 12 mV, and ng rose by 4.4 mV and settled back over about
-45 ns (tt, scratch deck below; 3.7 mV in the lock_min_delay run, about 4% of the clamp current
-during the pump's idle periods, the slow start noted in retime-sequence.md). The fix is in the generator: na starts where the ramp between packets,
-fitted on the folded waveform of the last ten periods, stands at the period's start, as if the
-falling edge's packet had come at t = 0, and nc starts at ng, since Rf carries no current when
-settled. In a transient of the reference with gt_bias and the line's gates at rest as load,
-vctrl held at lock (scratch deck, `signoff sim`, schematic), ng stayed within 0.3 mV of its
-settled value from t = 0 at tt and within 0.8 mV at ss_cold with the generated start (na 18 mV
-under its average at tt, 23 mV at ss_cold, nc at ng), against 4.4 mV at tt with the average;
-started at na's instantaneous value at the period's start, 7 mV over the average, it moved by
-5.8 mV at tt.
+ref_drive, bias_ac) start the reference from bench/lib/lock_point.spice instead, made by `make
+lock-point` from the settled lock_min_delay runs. There na is not a level: each capacitor takes a
+packet of about 17 fC from it at each edge of ref_clk (about 25 mV on Cf), and the loop current
+ramps it back up between packets. The operating point at t = 0 has ref_clk low and one capacitor
+already on na, and the first packet comes at ref_clk's first rising edge, 1.3 ns in at tt and 1.7
+ns at ss_cold, later than a steady period brings it after its falling edge. Started from na's
+average over a period, with the ramp longer than a steady one, na stood 13 mV over its steady value
+by the first edge, nc moved by 12 mV, and ng rose by 4.4 mV and settled back over about 45 ns (tt,
+scratch deck below; 3.7 mV in the lock_min_delay run, about 4% of the clamp current during the
+pump's idle periods, the slow start noted in retime-sequence.md). The fix is in the generator: na
+starts where the ramp between packets, fitted on the folded waveform of the last ten periods,
+stands at the period's start, as if the falling edge's packet had come at t = 0, and nc starts at
+ng, since Rf carries no current when settled. In a transient of the reference with gt_bias and the
+line's gates at rest as load, vctrl held at lock (scratch deck, `signoff sim`, tree of commit
+7c6be2b, schematic), ng stayed within 0.3 mV of its settled value from t = 0 at tt and within 0.8
+mV at ss_cold with the generated start (na 18 mV under its average at tt, 23 mV at ss_cold, nc at
+ng), against 4.4 mV at tt with the average; started at na's instantaneous value at the period's
+start, 7 mV over the average, it moved by 5.8 mV at tt.
 
 ## Slow end at tt, 85 C
 

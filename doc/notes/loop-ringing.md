@@ -40,16 +40,16 @@ worst, vbp at tt, 85 C). ff_hot does not: its open line's K_dl is high, and vbp 
 times above the crossover at 85 C and 2.3 times at -40 C, so ff_hot misses the three-times floor
 by the paper figures; the margin left there is about 53 deg.
 
-The filter went from 35 x 35 to 30 x 30 um because the measured loop fell under the
-specification's 0.05 a cycle at tt once loop_step's reference had the other benches' duty cycle
-(below): 0.0472 and 0.0492 at tt, 0.0519 and 0.0560 at ss_cold, 0.1237 and 0.1290 at ff_hot, with
-overshoots of 0.046, 0.033 and 0.064 (`signoff sim signoff/gratingtap.toml loop_step`, tree of
-commit 7c6be2b with the clamp start of gt_clamp_ref.md and the bench's ideal selection). The
-measured figures stand at about 0.38 of the paper beta at every corner, so the smaller filter
-was sized for 0.065 at tt: 1225 / 900 = 1.36 times the gain. It gave 0.0701 and 0.0681 at tt and
-0.1828 and 0.1400 at ff_hot, with overshoots of 0.052 and 0.050 (same command at tt and ff_hot,
-one corner a run, on this filter). At ss_cold it gave 0.0510 and 0.0564, with an overshoot of
-0.035, no faster than 0.0519 and 0.0560 on the larger filter (same command at ss_cold).
+The filter went from 35 x 35 to 30 x 30 um because the measured loop fell under the specification's
+0.05 a cycle at tt once loop_step's reference had the other benches' duty cycle (below): 0.0472 and
+0.0492 at tt, 0.0519 and 0.0560 at ss_cold, 0.1237 and 0.1290 at ff_hot, with overshoots of 0.046,
+0.033 and 0.064 (`signoff sim signoff/gratingtap.toml loop_step`, tree of commit 7c6be2b with the
+clamp start of gt_clamp_ref.md and the bench's ideal selection, schematic, code 8). The measured
+figures stand at about 0.38 of the paper beta at every corner, so the smaller filter was sized for
+0.065 at tt: 1225 / 900 = 1.36 times the gain. It gave 0.0701 and 0.0681 at tt and 0.1828 and
+0.1400 at ff_hot, with overshoots of 0.052 and 0.050 (same command at tt and ff_hot, one corner a
+run, on this filter). At ss_cold it gave 0.0510 and 0.0564, with an overshoot of 0.035, no faster
+than 0.0519 and 0.0560 on the larger filter (same command at ss_cold).
 
 That is a feature of the fit more than of the loop. The answer to a step is S-shaped: the
 correction builds over four to five cycles to its peak, stays near it for a cycle and only then
@@ -117,19 +117,19 @@ the fit at the largest correction within eight cycles of the step, on the side a
 step, and measures the overshoot from there (tests/test_loop_gain.py has a lagged answer with a
 known ratio).
 
-At ss_cold the fit failed: before its first step the loop sat 23 ps short of T, where the lock
-run settles about 10 ps short, and after each step it wandered by about 1 ps over 20 cycles
-(`signoff sim signoff/gratingtap.toml loop_step --corner ss_cold`, tree of commit a8448a6). The
-cause was the bench's reference and not the loop. loop_step chose between its early and late
-copies with a kit mux2_1 behind a buf_4, and a second buf_4 after it, and at ss_cold that chain
-stretched ref_clk's high time to 1.61 ns (64% duty), against 1.32 ns through the one buf_4 of the other benches. The line carries both edges of
-ref_clk, and with the falling edge later in the line the rising edge's lock point moved. With
-the mux chain and the pump held off any step (scratch copy of loop_step at ss_cold, tree of
-commit 7c6be2b with the clamp start below), the loop settled at -22.0 ps from the lock point
-and from 25 mV above it alike, so the loop holds no memory of its pull-in. The bench now selects
-between the two copies at the sources, ideally and while both are low, and ref_clk comes through
-one buf_4 as in every other bench. With it the loop sat at -11.0 ps before its first step at
-ss_cold, beside linearity's -10.9 ps, and the fit held at every corner (next section).
+At ss_cold the fit failed: before its first step the loop sat 23 ps short of T, where the lock run
+settles about 10 ps short, and after each step it wandered by about 1 ps over 20 cycles (`signoff
+sim signoff/gratingtap.toml loop_step --corner ss_cold`, tree of commit a8448a6). The cause was the
+bench's reference and not the loop. loop_step chose between its early and late copies with a kit
+mux2_1 behind a buf_4, and a second buf_4 after it, and at ss_cold that chain stretched ref_clk's
+high time to 1.61 ns (64% duty), against 1.32 ns through the one buf_4 of the other benches. The
+line carries both edges of ref_clk, and with the falling edge later in the line the rising edge's
+lock point moved. With the mux chain and the pump held off any step (scratch copy of loop_step at
+ss_cold, tree of commit 7c6be2b with the clamp start below), the loop settled at -22.0 ps from the
+lock point and from 25 mV above it alike, so the loop holds no memory of its pull-in. The bench now
+selects between the two copies at the sources, ideally and while both are low, and ref_clk comes
+through one buf_4 as in every other bench. With it the loop sat at -11.0 ps before its first step
+at ss_cold, beside linearity's -10.9 ps, and the fit held at every corner (next section).
 
 The reference's duty cycle thus moves the lock point by about 11 ps at ss_cold for a high time
 of 1.61 against 1.32 ns (53%). That is about 1 ps for each percent of duty cycle, if the
@@ -137,17 +137,16 @@ dependence is linear, which was not measured. The specification names no duty cy
 
 ## Mismatch samples settle at 300 ns
 
-linearity_untrimmed was cut to 180 ns on the assumption of a loop gain near 0.2 at tt, which
-takes a 25 mV start to within 0.2 ps in about 45 cycles. In the CI run of commit 8572d95 none of
-the ten samples settled: t16 - t0 still moved by 0.23 to 10.3 ps over their last 20 cycles. Each
-sample locks at its own vctrl, and with the start 25 mV above the typical lock point their
-pull-ins ran from 44 to 175 ps; near lock the loop takes about 10% of the error a cycle (sample
-2 from 144 to 244 ns). At 280 ns every sample passed the post script's settle check, the
-slowest (sample 2) moving 0.194 ps of the 0.2 allowed over its last 20 cycles, and the mean peak
-INL was 1.250 LSB (0.970 to 1.685), with static phase errors of 3.1 to 44.1 ps
-(`signoff sim signoff/gratingtap.toml linearity_untrimmed`, tree of commit 7c6be2b with the
-clamp start of gt_clamp_ref.md, the 35 x 35 um filter, schematic, code 8). The bench now stops
-at 300 ns, eight cycles more. In the CI run of commit af5c8a7, on the 30 x 30 um filter, every
-sample moved by at most 0.014 ps over its last 20 cycles, and the mean peak INL read 1.250 LSB
-again. The peak INL over mismatch is the work
-of the line's final netlist (design review C21 and C29).
+linearity_untrimmed was cut to 180 ns on the assumption of a loop gain near 0.2 at tt, which takes
+a 25 mV start to within 0.2 ps in about 45 cycles. In the CI run of commit 8572d95 none of the ten
+samples settled: t16 - t0 still moved by 0.23 to 10.3 ps over their last 20 cycles. Each sample
+locks at its own vctrl, and with the start 25 mV above the typical lock point their pull-ins ran
+from 44 to 175 ps; near lock the loop takes about 10% of the error a cycle (sample 2 from 144 to
+244 ns). At 280 ns every sample passed the post script's settle check, the slowest (sample 2)
+moving 0.194 ps of the 0.2 allowed over its last 20 cycles, and the mean peak INL was 1.250 LSB
+(0.970 to 1.685), with static phase errors of 3.1 to 44.1 ps (`signoff sim signoff/gratingtap.toml
+linearity_untrimmed`, tree of commit 7c6be2b with the clamp start of gt_clamp_ref.md, the 35 x 35
+um filter, schematic, code 8). The bench now stops at 300 ns, eight cycles more. In the CI run of
+commit af5c8a7, on the 30 x 30 um filter, every sample moved by at most 0.014 ps over its last 20
+cycles, and the mean peak INL read 1.250 LSB again. The peak INL over mismatch is the work of the
+line's final netlist (design review C21 and C29).
