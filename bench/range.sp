@@ -9,7 +9,8 @@ Vref ref_src 0 PULSE(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
 Rref ref_src ref_in 50
 Xclk ref_in 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_2
 * enable rises 81 ns after ref_clk starts, so that the clamp reference has settled to 1% from its .ic
-Ven en_src 0 PWL(0 0 81.6n 0 81.7n {vdd})
+* It falls ten periods later, after the measured wave has reached tap 16, and the line drains for the edge count.
+Ven en_src 0 PWL(0 0 81.6n 0 81.7n {vdd} 106.6n {vdd} 106.7n 0)
 Ren en_src en_in 50
 Xen en_in 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
 
@@ -181,7 +182,7 @@ XLs63 sph63 vdd 0 gt_phase_load
 .control
 save v(vdd) v(fast_en_int) v(fast_tap0) v(fast_tap16) v(fph16) v(fph32) v(fph48)
 + v(slow_en_int) v(slow_tap0) v(slow_tap16) v(sph16) v(sph32) v(sph48)
-tran 5p 105n 0 20p
+tran 5p 125n 0 20p
 let half = v(vdd)[0] / 2
 
 * one wave from tap 0 through taps 4, 8 and 12 to tap 16, third edge after en_int
@@ -199,6 +200,56 @@ meas tran slow_t4 when v(sph16)=$&half fall=1 td=$&slow_t0
 meas tran slow_t8 when v(sph32)=$&half fall=1 td=$&slow_t4
 meas tran slow_t12 when v(sph48)=$&half fall=1 td=$&slow_t8
 meas tran slow_t16 when v(slow_tap16)=$&half rise=1 td=$&slow_t12
+
+* lost edges, tap 0 against tap 16 after the line has drained
+let npoints = length(time)
+let last = npoints - 1
+let before = npoints - 2
+let window = time[1,$&last] gt fast_open
+
+let fast_above0 = v(fast_tap0) gt half
+let fast_above16 = v(fast_tap16) gt half
+let fast_rises0 = window * (fast_above0[1,$&last] gt fast_above0[0,$&before])
+let fast_rises16 = window * (fast_above16[1,$&last] gt fast_above16[0,$&before])
+let fast_edges0 = floor(mean(fast_rises0) * length(fast_rises0) + 0.5)
+let fast_edges16 = floor(mean(fast_rises16) * length(fast_rises16) + 0.5)
+
+let window = time[1,$&last] gt slow_open
+let slow_above0 = v(slow_tap0) gt half
+let slow_above16 = v(slow_tap16) gt half
+let slow_rises0 = window * (slow_above0[1,$&last] gt slow_above0[0,$&before])
+let slow_rises16 = window * (slow_above16[1,$&last] gt slow_above16[0,$&before])
+let slow_edges0 = floor(mean(slow_rises0) * length(slow_rises0) + 0.5)
+let slow_edges16 = floor(mean(slow_rises16) * length(slow_rises16) + 0.5)
+
+* The counts hold only if both lines were stopped and are quiet in the last three periods.
+let fast_close = 0
+let slow_close = 0
+meas tran fast_close when v(fast_en_int)=$&half fall=1 td=$&fast_open
+meas tran slow_close when v(slow_en_int)=$&half fall=1 td=$&slow_open
+if fast_close = 0 or slow_close = 0
+  echo "Error: the gated reference did not stop, so the lost edges cannot be counted"
+  quit 1
+end
+let quiet_from = time[$&last] - 7.5e-9
+let late = time[1,$&last] gt quiet_from
+let fast_late = late * (fast_rises0 + fast_rises16)
+let slow_late = late * (slow_rises0 + slow_rises16)
+if vecmax(fast_late) > 0 or vecmax(slow_late) > 0
+  echo "Error: edges still in flight at the end, so the lost edges cannot be counted"
+  quit 1
+end
+if fast_edges0 < 3 or slow_edges0 < 3
+  echo "Error: fewer than three edges left tap 0"
+  quit 1
+end
+
+let fast_lost_edges = fast_edges0 - fast_edges16
+let slow_lost_edges = slow_edges0 - slow_edges16
+echo "fast_tap0_edges = $&fast_edges0"
+echo "slow_tap0_edges = $&slow_edges0"
+echo "fast_lost_edges = $&fast_lost_edges"
+echo "slow_lost_edges = $&slow_lost_edges"
 
 * a stalled line leaves no crossing, which must fail the run
 if fast_t16 = 0 or slow_t16 = 0

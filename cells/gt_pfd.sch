@@ -14,7 +14,7 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -80 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2
 L=0.15
-W=1.0
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -30,10 +30,10 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l1 lab=hold_r}
 C {devices/lab_pin.sym} 20 30 2 0 {name=l2 lab=br}
 C {devices/lab_pin.sym} 20 -30 2 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 2 0 {name=l4 lab=vdd}
-T {precharge, off while held} -60 50 0 0 0.15 0.15 {}
+T {precharge, off while held: wide, so that n1 is back up within about 60 ps of the reset at ss_cold} -60 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M3
 L=0.15
-W=1.0
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,11 +45,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=ref}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l5 lab=refd}
 C {devices/lab_pin.sym} 420 30 2 0 {name=l6 lab=n1r}
 C {devices/lab_pin.sym} 420 -30 2 0 {name=l7 lab=br}
 C {devices/lab_pin.sym} 420 0 2 0 {name=l8 lab=vdd}
-T {precharge while ref is low} 340 50 0 0 0.15 0.15 {}
+T {precharge until refd rises: half of M2} 340 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5
 L=0.15
 W=0.42
@@ -284,7 +284,7 @@ C {devices/lab_pin.sym} 800 630 0 0 {name=l58 lab=vss}
 T {estimate, wire to the pump} 740 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 600 0 0 {name=M22
 L=0.15
-W=1.0
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -300,10 +300,10 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l59 lab=hold_f}
 C {devices/lab_pin.sym} 1220 630 2 0 {name=l60 lab=bf}
 C {devices/lab_pin.sym} 1220 570 2 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1220 600 2 0 {name=l62 lab=vdd}
-T {precharge, off while held} 1140 650 0 0 0.15 0.15 {}
+T {precharge, off while held: as M2} 1140 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=M23
 L=0.15
-W=1.0
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -315,11 +315,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 600 0 0 {name=l63 lab=fb}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l63 lab=fbd}
 C {devices/lab_pin.sym} 1620 630 2 0 {name=l64 lab=n1f}
 C {devices/lab_pin.sym} 1620 570 2 0 {name=l65 lab=bf}
 C {devices/lab_pin.sym} 1620 600 2 0 {name=l66 lab=vdd}
-T {precharge while fb is low} 1540 650 0 0 0.15 0.15 {}
+T {precharge until fbd rises: as M3} 1540 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M25
 L=0.15
 W=0.42
@@ -648,3 +648,155 @@ C {devices/lab_pin.sym} 1220 1870 2 0 {name=l231 lab=vdd}
 C {devices/lab_pin.sym} 1220 1930 2 0 {name=l232 lab=upb}
 C {devices/lab_pin.sym} 1220 1900 2 0 {name=l233 lab=vdd}
 T {as M41} 1140 1950 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M44
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l300 lab=ref}
+C {devices/lab_pin.sym} 20 2230 2 0 {name=l301 lab=refb}
+C {devices/lab_pin.sym} 20 2170 2 0 {name=l302 lab=vdd}
+C {devices/lab_pin.sym} 20 2200 2 0 {name=l303 lab=vdd}
+T {first inverter of the late clock: small, so ref carries little more than before} -60 2250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=M45
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 2200 0 0 {name=l310 lab=ref}
+C {devices/lab_pin.sym} 420 2170 2 0 {name=l311 lab=refb}
+C {devices/lab_pin.sym} 420 2230 2 0 {name=l312 lab=vss}
+C {devices/lab_pin.sym} 420 2200 2 0 {name=l313 lab=vss}
+T {first inverter, half the pfet} 340 2250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2200 0 0 {name=M46
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 2200 0 0 {name=l320 lab=refb}
+C {devices/lab_pin.sym} 820 2230 2 0 {name=l321 lab=refd}
+C {devices/lab_pin.sym} 820 2170 2 0 {name=l322 lab=vdd}
+C {devices/lab_pin.sym} 820 2200 2 0 {name=l323 lab=vdd}
+T {refd turns M3 off about 80 ps after ref at ff_hot -40 C, so n1 still precharges after a late reset. The stacks release about 50 ps later} 740 2250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2200 0 0 {name=M47
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l330 lab=refb}
+C {devices/lab_pin.sym} 1220 2170 2 0 {name=l331 lab=refd}
+C {devices/lab_pin.sym} 1220 2230 2 0 {name=l332 lab=vss}
+C {devices/lab_pin.sym} 1220 2200 2 0 {name=l333 lab=vss}
+T {second inverter, half the pfet} 1140 2250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2200 0 0 {name=M48
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l340 lab=fb}
+C {devices/lab_pin.sym} 1620 2230 2 0 {name=l341 lab=fbb}
+C {devices/lab_pin.sym} 1620 2170 2 0 {name=l342 lab=vdd}
+C {devices/lab_pin.sym} 1620 2200 2 0 {name=l343 lab=vdd}
+T {as M44} 1540 2250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2500 0 0 {name=M49
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l350 lab=fb}
+C {devices/lab_pin.sym} 20 2470 2 0 {name=l351 lab=fbb}
+C {devices/lab_pin.sym} 20 2530 2 0 {name=l352 lab=vss}
+C {devices/lab_pin.sym} 20 2500 2 0 {name=l353 lab=vss}
+T {as M45} -60 2550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2500 0 0 {name=M50
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 380 2500 0 0 {name=l360 lab=fbb}
+C {devices/lab_pin.sym} 420 2530 2 0 {name=l361 lab=fbd}
+C {devices/lab_pin.sym} 420 2470 2 0 {name=l362 lab=vdd}
+C {devices/lab_pin.sym} 420 2500 2 0 {name=l363 lab=vdd}
+T {as M46, for M23} 340 2550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2500 0 0 {name=M51
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 2500 0 0 {name=l370 lab=fbb}
+C {devices/lab_pin.sym} 820 2470 2 0 {name=l371 lab=fbd}
+C {devices/lab_pin.sym} 820 2530 2 0 {name=l372 lab=vss}
+C {devices/lab_pin.sym} 820 2500 2 0 {name=l373 lab=vss}
+T {as M47} 740 2550 0 0 0.15 0.15 {}

@@ -317,25 +317,36 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - Phase detector blind zone: a reference edge 336 ps after a reset was lost at ss_cold,
        -40 C, and the line held at 1.5958 T.
      - serious
-     - Taken up with the slow end.
-     - lock_max_delay at ss_cold. Open.
+     - M3 and M23 of gt_pfd, the precharge switches, take a copy of ref and fb delayed by two
+       inverters, so the precharge runs on into the input's edge and is cut sharply; M2 and M22
+       are 10 um, M3 and M23 5 um (doc/notes/gt_pfd.md).
+     - pfd_rearm (row ``pfd_rearm_gap``, 350 ps at most from the fb edge, C24): 175, 250 and 150 ps
+       at tt, ss_cold and ff_hot at both temperature ends (scratch configuration); CI figures in
+       the README. Closed with C24.
    * - C19
      - Edges lost at the slow end: at ff_hot tap 16 rose 121 times against 130 for tap 0.
      - serious
-     - Taken up with the slow end.
-     - lock_max_delay at ff_hot. Open.
+     - String resistors at L 20 um (4R about 76 k at ff_hot), the sense series resistors retuned;
+       the element's slow-end current is 4.7 to 9.8 times a segment's at every corner and
+       temperature (doc/notes/gt_line.md).
+     - range prints the edges lost from a line at rest at each end (rows ``range_fast_lost_edges``
+       and ``range_slow_lost_edges``, none): none lost at any corner or temperature, where the L
+       9.75 string lost 4 and 5 of 7 at ff_hot. Closed; lock_max_delay in the README.
    * - C20
      - The clamp's MIM packets follow the passives' corner, not a tap's load: 2.671 T at ss with
        low passives, 1.62 V, -40 C and 1.170 T at ss, 1.98 V, 85 C.
      - serious
-     - Taken up with the slow end.
-     - range at the crossed corners. Open.
+     - Not built. With the L 20 strings the split runs (C26) leave ss with low passives, 1.62 V,
+       -40 C at 1.865 T.
+     - range at the crossings, doc/crossed_corners.md. Open.
    * - C21
      - Mismatch: the settled samples read 1.12 to 1.33 LSB of peak INL against a mean of 0.8.
      - serious
-     - Taken up with the line's final netlist.
-     - linearity_untrimmed (CI run of commit af5c8a7): all ten samples settle at 300 ns, mean
-       peak INL 1.250 LSB (0.971 to 1.685). Open.
+     - An open-loop mismatch sweep of the line split by device group (doc/notes/gt_line.md): the
+       sense inverters give 16.8 ps a phase, the tap buffers 5.6 and the starving devices 2.8.
+       A 0.84/0.25 sense nfet with retuned series resistors gave 0.654 LSB mean open loop, but it
+       stalled ff_hot's slow end at -40 C (2.638 T, 4 edges lost), so it is not in the design.
+     - linearity_untrimmed. First attempt recorded; open.
    * - C22
      - CI took 91 minutes on 8 cores, most of it start-up on the whole line and conversion
        waiting out the start kick.
@@ -355,23 +366,30 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - The blind-time limit alone does not save the slow end: fb k comes 500 ps before ref k+2 at
        1.8 T.
      - serious
-     - Taken up with the slow end.
-     - A re-arm bench on the slow-end pattern. Open.
+     - As C18: the detector re-arms within 250 ps of the fb edge at ss_cold.
+     - pfd_rearm at every corner, -40 and 85 C, and at the crossings (doc/crossed_corners.md).
+       Closed.
    * - C25
      - More slow-end current shortens the slow end.
      - serious
-     - Taken up with the slow end.
-     - range at ff_hot. Open.
+     - The 4:1 reached by a higher string resistance at the same element current (C19).
+     - range at ff_hot: 1.575 T at -40 C and 1.660 T at 85 C, no edge lost (scratch copy of
+       range with the L 20 line). Closed.
    * - C26
      - MOS packets alone cannot close the crossed-corner spread.
      - serious
-     - Taken up with the slow end.
-     - range split runs at the crossings. Open.
+     - Split runs with typical passives: ss, 1.62 V, -40 C reads 1.715 T on the L 9.75 line and
+       1.794 T on the L 20 line; ss, 1.98 V, 85 C reads 1.272 and 1.323 T. Transistors, supply
+       and temperature alone spread the slow end 1.35:1, and the passives take it to 1.49:1
+       (1.251 to 1.865 T) on the L 20 line, against 2.28:1 before. The clamp tracking is not
+       changed.
+     - doc/crossed_corners.md. Open for ss with low passives, -40 C.
    * - C27
      - d16 could not be judged within 1 ps of T.
      - moderate
-     - Taken up with the line's final netlist.
-     - linearity. Open.
+     - linearity prints t16 - t0 - T (``lock_error_ps``) and t16 - t15 at every corner, and the
+       spacing error only with t16 - t0 within 10 ps of T, less 0.15 (t16 - t0 - T).
+     - linearity in CI; tests/test_linearity.py. Open until the trim table gives the table's code.
    * - C28
      - The CPU budget did not close at the second circuit's rates.
      - moderate
@@ -380,5 +398,5 @@ slow end or to the line's netlist covers a finding, it is marked open here.
    * - C29
      - Minimum-size sense inverters on nodes slewing about 1 mV/ps move phases by up to 70 ps.
      - serious
-     - Taken up with the line's final netlist.
+     - See C21: the sense stage is sized and measured but not in the design.
      - linearity_untrimmed, peak DNL beside peak INL. Open.

@@ -24,8 +24,10 @@ SETTLE_CYCLES = 20
 SETTLE_LIMIT = 0.2e-12
 PULL_IN = 1.0 / 64
 EDGE_BINS = (0, 1, 2, 3, 4, 5, 6, 7, 60, 61, 62, 63)
-# Tap 16's spacing means something only this close to lock.
-SPACING_WINDOW = 1e-12
+# Tap 16's spacing is judged only this close to lock, with the E-1 segment's pull on tap 16,
+# SEGMENT_SHARE (t16 - t0 - T), taken off.
+SPACING_WINDOW = 10e-12
+SEGMENT_SHARE = 0.15
 
 
 class LinearityError(ValueError):
@@ -165,10 +167,12 @@ def analyse(path, stop, period=PERIOD):
     }
     for j in EDGE_BINS:
         figures[f'dnl_bin{j}'] = result['dnl'][j]
+    figures['lock_error_ps'] = (t16 - t0 - period) * 1e12
+    figures['tap16_spacing_ps'] = (t16 - t15) * 1e12
+    figures['mean_spacing_ps'] = (t16 - t0) / 16 * 1e12
     if abs(t16 - t0 - period) <= SPACING_WINDOW:
-        figures['tap16_spacing_ps'] = (t16 - t15) * 1e12
-        figures['mean_spacing_ps'] = (t16 - t0) / 16 * 1e12
-        figures['tap16_spacing_error_ps'] = figures['tap16_spacing_ps'] - figures['mean_spacing_ps']
+        figures['tap16_spacing_error_ps'] = (figures['tap16_spacing_ps'] - figures['mean_spacing_ps']
+                                             - SEGMENT_SHARE * figures['lock_error_ps'])
     figures['pull_in_ps'] = pull_in * 1e12
     figures['settling_ps'] = settling * 1e12
     return figures
@@ -188,9 +192,9 @@ def main(argv=None):
     except (WaveformError, LinearityError) as error:
         print(f'linearity: {error}', file=sys.stderr)
         return 1
-    if 'tap16_spacing_ps' not in figures:
+    if 'tap16_spacing_error_ps' not in figures:
         print(f"linearity: t16 - t0 is {figures['static_phase_error_ps']:.2f} ps from T, more than "
-              f'{SPACING_WINDOW * 1e12:.0f} ps, so tap 16\'s spacing is not printed', file=sys.stderr)
+              f'{SPACING_WINDOW * 1e12:.0f} ps, so tap 16\'s spacing error is not printed', file=sys.stderr)
     for name, value in figures.items():
         print(f'{name} = {value:.6g}')
     return 0

@@ -209,19 +209,34 @@ def test_script_known_answers(tmp_path):
     assert got['peak_inl_lsb'] == pytest.approx(np.max(np.abs(step - step.mean())), abs=1e-4)
     assert got['tap16_spacing_ps'] == pytest.approx(160, abs=1e-3)
     assert got['mean_spacing_ps'] == pytest.approx((T + 0.7e-12) / 16 * 1e12, abs=1e-3)
-    assert got['tap16_spacing_error_ps'] == pytest.approx(160 - (T + 0.7e-12) / 16 * 1e12, abs=1e-3)
+    assert got['lock_error_ps'] == pytest.approx(0.7, abs=1e-3)
+    assert got['tap16_spacing_error_ps'] == pytest.approx(160 - (T + 0.7e-12) / 16 * 1e12 - 0.15 * 0.7,
+                                                          abs=1e-3)
     assert got['pull_in_ps'] == pytest.approx(50, abs=1e-3)
     assert got['settling_ps'] == pytest.approx(0, abs=1e-2)
 
 
-@pytest.mark.parametrize('final', [1.5e-12, -1.5e-12, 7e-12])
-def test_tap16_spacing_only_near_lock(tmp_path, final):
+@pytest.mark.parametrize('final', [9.5e-12, -9.5e-12])
+def test_tap16_spacing_error_within_10_ps(tmp_path, final):
+    path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=pulled_in(final), spacing15=160e-12)
+    result = run_script(path)
+    assert result.returncode == 0, result.stderr
+    got = figures(result.stdout)
+    mean = (T + final) / 16 * 1e12
+    assert got['lock_error_ps'] == pytest.approx(final * 1e12, abs=1e-3)
+    assert got['tap16_spacing_error_ps'] == pytest.approx(160 - mean - 0.15 * final * 1e12, abs=1e-3)
+
+
+@pytest.mark.parametrize('final', [10.5e-12, -10.5e-12, 20e-12])
+def test_tap16_spacing_error_only_near_lock(tmp_path, final):
     path = run_file(tmp_path / 'run.txt', np.arange(64) * LSB, error=pulled_in(final), spacing15=160e-12)
     result = run_script(path)
     assert result.returncode == 0, result.stderr
     got = figures(result.stdout)
     assert got['static_phase_error_ps'] == pytest.approx(abs(final) * 1e12, abs=1e-3)
-    assert 'tap16_spacing_ps' not in got and 'tap16_spacing_error_ps' not in got
+    assert got['lock_error_ps'] == pytest.approx(final * 1e12, abs=1e-3)
+    assert got['tap16_spacing_ps'] == pytest.approx(160, abs=1e-3)
+    assert 'tap16_spacing_error_ps' not in got
     assert 'not printed' in result.stderr
 
 

@@ -21,21 +21,14 @@ first sizes and only the bias's own currents grow. With them the power at tt wen
 
 ## Slow end lost at ff_hot with the faster diodes
 
-With the loop-path sizes above, range's slow end at ff_hot reads 2.631 T at 85 C and 2.498 T at
--40 C, against 1.427 and 1.374 T before (CI run of commit 8572d95). The third edge from rest
-takes 3.4 ns from tap 12 to tap 16, against about 1 ns for each earlier quarter, so the line
-nearly stalls in its last quarter, where the E-1 segment pulls tap 16 the other way at the slow
-end. The same tree with the earlier gt_bias (a scratch copy of range that includes the cell of
-commit 03bcc34) reads 1.424 T at ff_hot, 85 C. The DC currents of the two cells are the same to
-ten digits (operating point of both with vctrl at vdd and the same unit current, element copies
-at vdd / 2: 135.3 uA P, 147.8 uA N at ff_hot, 85 C), so the difference is dynamic. tt and
-ss_cold moved by 0.03 to 0.06 T the same way. Our reading is that the soft vbp and vbn of the
-earlier diodes let each switching edge pull its own starving gate and borrow current for the
-edge, and the four and three times stiffer nodes take that away. At ff_hot the slow end had
-little margin left (about 2.6 times a string segment's current), so it tips into the stall of
-design review C19. The row range_max_delay is in signoff/pending with this. The cure belongs to
-the slow end's own work: a higher string resistance, which C19 and C25 ask for, rather than
-softer bias nodes inside the loop.
+With the loop-path sizes above and the L 9.75 strings, range's slow end at ff_hot read 2.631 T at
+85 C and 2.498 T at -40 C, against 1.427 and 1.374 T with the earlier diodes (CI run of commit
+8572d95); the third edge from rest took 3.4 ns from tap 12 to tap 16. The DC currents of the two
+bias cells were the same, so the stiffer vbp and vbn took away the current that each switching
+edge had borrowed from its own starving gate, and ff_hot, at 2.6 times a string segment's current,
+tipped into the stall of design review C19. The fix was the higher string resistance, not softer
+bias nodes inside the loop: with the L 20 strings ff_hot's slow end is 1.58 T at -40 C and 1.66 T at
+85 C with no edge lost (scratch copy of range, gt_line.md).
 
 ## Start-up held the reference in a false state
 With a W 1, L 0.5 start-up pull-down on nc, the mirror ran with na at 0.2 V and the start-up
@@ -198,12 +191,11 @@ line's own temperature drift. The fast end at ff_hot is 0.46 T, under the 0.5 T 
 since the fast end is a fixed multiple of the slow-end current and the line's own floor falls
 faster than that at ff.
 
-Each opposing string segment draws about vdd / 4R. The slow-end element current is 8 units,
-so it is about 3.9 times the string current at tt, 5 times at ss_cold and only 2.6 times at
-ff_hot (about 130 uA against 51 uA). A scratch sweep of the final line at ff_hot, 85 C (ideal
-unit current into gt_bias) stalled at 13 uA a unit and ran at 16 uA (1.42 T), against the
-clamp's 15.7 uA there, so the stall margin at ff_hot is small. The quarter rule is not met at
-ff_hot and tt. A longer 4R would help but also slows the interpolation, and was not tried.
+Each opposing string segment draws about vdd / 4R. The slow-end element current is 8 units. With
+the strings at L 9.75 um it was 3.9 times the string current at tt, 5 times at ss_cold and only 2.6
+times at ff_hot (about 130 uA against 51 uA), and ff_hot's slow end lost edges. The strings are now
+L 20 um, which gives 4.7 to 9.8 times at every corner and temperature (gt_line.md, "String drag at
+the slow end"). The table above is from the L 9.75 string.
 
 ## Rail balance
 

@@ -1,43 +1,137 @@
-# gt_line and gt_delay_cell: failures and fixes
+# gt_line and gt_delay_cell
 
-These were found with open-loop line decks in a scratch folder (plain ngspice, the kit's combined
-models, the reference clock through kit buffers, an ideal current into a diode pair as a bench-only
-bias). The decks are not in the repository; the figures below name the corner and starving current
-of the run.
+The line is 19 identical differential elements on one vbp and vbn: E-1 shapes the reference into
+E0, E0 launches tap 0, E1 to E16 form the line and E17 is tap 16's later neighbour. Each element is
+a pair of current-starved inverters (one a rail) with a weak cross-coupled latch on its own
+starving pair. A rising and a falling string of res_high_po, four resistors between neighbouring
+taps, interpolate the 64 phases, and every string node drives a sense inverter through a series
+resistor that matches its lag to the middle node's. The sense outputs are the phases; the falling
+string's sense inverters are dummies. The netlist that the drawing takes, with the reason for each
+size, is at the end of this note, with what must still change before it is drawn.
+
+The open-loop figures below come from scratch decks (plain ngspice or `signoff sim` of a scratch
+configuration, the kit's combined models, the reference through kit buffers, the line on gt_bias
+with vctrl held). The decks are not in the repository; each figure names its corner, bias and run.
 
 ## Strings stronger than the elements
-The first line had about 1.5 k per string resistor and a 100 uA starved element. It never
-propagated (tt, 100 uA): a switching tap sees its two string neighbours at the opposite rail and
-the strings sourced about 600 uA into it. We raised the string resistors to 10.7 k (W 0.35, L 9.75)
-and sized the elements so that the starving current stays above the string current at the
-slow end.
+The first line, with about 1.5 k a string resistor and 100 uA elements, never propagated: a
+switching tap saw its two string neighbours at the opposite rail, and the strings sourced about
+600 uA into it (tt, 100 uA).
 
 ## Unstarved latch
-With 0.42/0.5 latch inverters on the supply rails the cross-coupled pair was stronger than the
-starving current at 70 uA and held the taps. The latch now runs from its own starving pair on
-vbp and vbn at an eighth of the element's width, so it keeps the ratio at every current.
+With 0.42/0.5 latch inverters on the rails the latch was stronger than the starving current at
+70 uA and held the taps. It now runs from its own starving pair at an eighth of the element's width.
 
 ## Intermediate nodes lag the taps
-The string nodes between taps are RC-loaded by the sense inputs and lagged the taps by 44, 71 and
-51 ps at 10.7 k (tt, 150 uA), which is a 4-bin DNL pattern of about +-0.9 LSB. Each tap and the
-first and third node of every interval now reach their sense inverter through a res_high_po
-(L 26.3, 6.6 and 8.6 um at W 0.35) that matches the lag of the middle node. The pattern is
--0.07, +0.03, +0.02, +0.02 LSB at tt, 160 uA, and +-0.07 LSB at 110 uA. The values were first
-found with ideal resistors; the poly resistors add their own distributed capacitance (35 k of
-poly gave 102 ps into 2 fF against 67 ps for an ideal resistor), so they were retuned as poly.
+The string nodes between taps are loaded by the sense inputs and lagged the taps by 44, 71 and 51
+ps (10.7 k, tt, 150 uA), a 4-bin DNL pattern of about +-0.9 LSB. Each tap and the first and third
+node of an interval now reach their sense inverter through a res_high_po that matches the middle
+node's lag. The values are tuned on the poly resistors themselves, since their own distributed
+capacitance adds to the lag (35 k of poly gave 102 ps into 2 fF against 67 ps ideal).
 
 ## Fast end too slow at ss, 1.62 V, -40 C
-With 24/8 um starving devices the line reached only 0.86 T at 500 uA at ss, -40 C, against the
-0.85 T limit. The starving devices are now 48 and 16 um (8 fingers), which gives 0.61 T at 600 uA
-in the same run.
+With 24/8 um starving devices the line reached only 0.86 T at 500 uA. The starving devices were
+widened, and range's fast end at ss_cold is now 0.77 T.
 
-## Still open
-- With the poly sense resistors the 4-bin pattern stays within +-0.13 LSB at ss, 1.62 V, -40 C
-  (200 and 250 uA) and at ff, 1.98 V, -40 C (120 and 150 uA), open-loop runs of the final line.
-  The wrap bins are set by the loop and were not measured here.
-- Below about 75 to 80 uA per element the line does not sustain its waves: the tap ramp takes
-  close to half a period at that current and the next edge arrives before the swing completes.
-  This sets how low the slow-end clamp may go (see gt_bias.md).
+## String drag at the slow end
+Each opposing string segment draws about vdd / 4R from a switching tap. With the strings at L 9.75
+um (4R about 39 k at ff_hot, 85 C) the element's slow-end current was only 2.4 to 2.6 times that at
+ff_hot (3.4 to 3.7 at tt), against the quarter rule, and a line started at rest at its slow end lost
+edges: range at ff_hot read a slow end of 2.631 T (85 C) and 2.498 T (-40 C) and lost 5 and 4 of 7
+edges between tap 0 and tap 16 (scratch copy of range with the lost-edge count, tree of commit
+8157864). More slow-end current at the same load would have pulled ff_hot's slow end under one
+period, so the string resistance went up instead.
+
+For 5:1 at ff_hot, 85 C against about 130 uA the string may draw 26 uA, so 4R must reach 76 k.
+res_high_po at W 0.35 reads 19.0 k at L 20 um at ff, low passives, 85 C (DC operating point of the
+kit model), and the ratio is now:
+
+| Corner | -40 C | 85 C |
+|---|---|---|
+| tt | 6.6 | 7.3 |
+| ss_cold | 8.1 | 9.8 |
+| ff_hot | 4.7 | 5.2 |
+
+range with the lost-edge count (a scratch copy of the bench as committed, `signoff sim` at each
+corner and temperature, tree of commit 8157864 with the L 20 line):
+
+| Corner | Temp | min_delay_periods | max_delay_periods | Lost edges, fast / slow |
+|---|---|---|---|---|
+| tt | -40 C | 0.531 | 1.463 | 0 / 0 |
+| tt | 85 C | 0.522 | 1.336 | 0 / 0 |
+| ss_cold | -40 C | 0.771 | 1.746 | 0 / 0 |
+| ss_cold | 85 C | 0.706 | 1.369 | 0 / 0 |
+| ff_hot | -40 C | 0.454 | 1.575 | 0 / 0 |
+| ff_hot | 85 C | 0.457 | 1.660 | 0 / 0 |
+
+We expected the slow end to shorten with less drag (delay as C V_trip / (I - I_s)), but it grew by
+0.1 to 0.23 T at tt and ss_cold. At the slow end the string helps the switching tap from its
+leading neighbour as much as it drags it from the trailing one, so the simple model has the wrong
+sign. The sense series resistors were retuned for the slower nodes (below).
+
+## Sense thresholds and mismatch
+Under the kit's mismatch models the locked DLL's ten samples read a mean peak INL of 1.250 LSB
+(0.971 to 1.685, CI run of commit af5c8a7) against 0.8. An open-loop copy of the line at the tt lock
+bias (vctrl 0.8847 V), with each device group's mismatch switched off by its instances' mult
+parameter, split it (10 fixed seeds at tt, about 2 CPU-minutes a sample, scratch configuration,
+tree of commit 8157864). The kit draws every MOSFET's and res_high_po's mismatch as
+AGAUSS/sqrt(l w mult), and mult is used nowhere else, so mult = 1e12 silences a device without
+changing it. Sigma is per phase over the samples, and the peak includes the line's own shape
+(0.151 LSB with no mismatch).
+
+| Groups with mismatch | Peak INL mean (LSB) | Range | Sigma, taps / interpolated (ps) |
+|---|---|---|---|
+| every group | 1.276 | 1.031 to 1.910 | 18.3 / 19.0 |
+| sense inverters | 1.204 | 1.023 to 1.666 | 16.8 / 17.0 |
+| tap buffers (buf_2 on tap0 and tap16) | 0.301 | 0.183 to 0.597 | 5.6 / 5.3 |
+| starving devices | 0.283 | 0.196 to 0.604 | 2.8 / 2.8 |
+| latch | 0.196 | 0.160 to 0.256 | 1.5 / 1.4 |
+| switching devices | 0.177 | 0.156 to 0.204 | 1.4 / 1.3 |
+| resistors, E-1, E17, phase loads, MIM | 0.167 | 0.155 to 0.201 | 0.9 / 0.9 |
+
+The sense inverters carry the spread. At 0.42/0.15 the kit gives the nfet a threshold sigma of 55
+mV and the pfet 23 mV. The sense inputs slew at 4 to 5 mV/ps at the threshold, and while the input
+is still ramping the output follows the nfet more than the inverter's DC threshold, so each phase
+moves by 16.8 ps (0.43 LSB) and the peak of 64 of them averages about 2.6 sigma. A mean peak of 0.6
+LSB needs about 5 ps a phase from every group together. The starving devices give 0.1 LSB of
+their own (sigma_e about 1.9 ps an element, a Brownian bridge between the pinned taps) and would
+need four times the gate area on vbp to halve it, so they stay as they are.
+
+A sense nfet of 0.84/0.25 (about 15 mV) with the pfet at minimum keeps the input load at about
+3.2 fF with the wire (2 fF today), and each phase then moves by 4.4 ps from the sense stage alone.
+With it and retuned series resistors the open-loop copy read a mean peak INL of 0.430 LSB (0.289
+to 0.620) on the L 9.75 string with larger tap buffers as well, and 0.654 (0.474 to 0.807) with
+today's buf_2 and the old series resistors. The tap buffers set the lock point, since the loop pins
+their outputs, and their difference (15.7 ps sigma) is a gain error of the whole line; a buffer with
+a larger first stage halves it.
+
+The larger sense input slows the string nodes. At tt, vctrl 0.875 V, open loop, the line went from
+0.9773 to 0.9956 T, and the phase pattern with the series resistors of the L 20 string read
+-0.088, -0.041, +0.199 and -0.069 LSB over an interval's four bins. Each um of series resistor
+moves its phase by about 4 ps, and series resistors of 45.6, 11.8 and 12.85 um gave +0.004,
+-0.004, -0.007 and +0.007 LSB (`signoff sim` of a scratch open-loop deck, ideal 19.1 uA unit
+current, tt).
+
+| String | Sense | Series R tap / first / third (um) | Pattern (LSB) |
+|---|---|---|---|
+| L 9.75 | 0.42/0.15 | 26.3 / 6.6 / 8.6 | +0.015, -0.063, +0.040, +0.008 |
+| L 20 | 0.42/0.15 | 46.8 / 12.2 / 14.75 | +0.012, -0.004, +0.002, -0.010 |
+| L 20 | 0.84/0.25 nfet | 46.8 / 12.2 / 14.75 | -0.088, -0.041, +0.199, -0.069 |
+| L 20 | 0.84/0.25 nfet | 45.6 / 11.8 / 12.85 | +0.004, -0.004, -0.007, +0.007 |
+
+That line, with the clamp's capacitors at 3.48 um for the 2% longer delay, stalled again at
+ff_hot, -40 C: range read a slow end of 2.638 T and lost 4 edges, where the same string with
+minimum sense inverters reads 1.575 T and loses none (`signoff sim signoff/gratingtap.toml range
+--corner tt,ss_cold,ff_hot` on the working tree, stopped before ff_hot at 85 C finished; tt 1.485
+and 1.347 T, ss_cold 1.764 and 1.370 T, no edge lost). The extra load on every string node slows
+the nodes at the slow end, where tap 16 is dragged by both neighbours whenever the E-1 segment
+stands at the wrong rail, and at ff_hot, -40 C the element's slow-end current is only 4.7 times a
+segment's. The sense stays at minimum size until the slow end has more margin at ff_hot (a longer
+string or a sense stage that loads the node less), and peak_inl_mismatch stays pending. This is the
+first recorded attempt on the line's mismatch.
+
+Below about 75 to 80 uA an element does not sustain its waves, which sets how low the slow-end
+clamp may go (gt_bias.md).
 
 ## E-1 and the earlier neighbour of tap 16
 E-1 is one more copy of the element on the same vbp and vbn, placed ahead of E0. ref_p and ref_n
@@ -51,7 +145,7 @@ Tap 16 then has the same string neighbours and loads as tap 0. Away from lock th
 mis-phased by T - 16 d, like the ring's closing segment.
 
 The figures below come from open-loop scratch decks of the schematic (plain ngspice, not in the
-repository). The retiming cell takes ref_clk from a buf_4 behind 200 ohm, the line runs on
+repository), on the L 9.75 string with minimum sense inverters. The retiming cell takes ref_clk from a buf_4 behind 200 ohm, the line runs on
 gt_bias with vctrl from a source, the phases carry gt_phase_load and tap0 and tap16 the buf_2
 and 3 fF of gt_dll. vctrl was set by a secant search of at most three steps, so that t16 - t0
 came within 7 ps of T, and the rising edges (P0, N1, P2 ... N15, P16) were timed at vdd / 2 on
@@ -105,17 +199,14 @@ The copies are in gt_line.
   library, tt: early_p falls 8.6 ps after early_n rises, where ring taps show -6 ps), and E0
   carries part of that into tap 0 (-12.4 ps). The ring's own -6 ps probably comes from the
   unequal N and P starving currents of gt_bias and should shrink when those are matched.
-- The early segment costs slow-end range. Away from lock it joins two nodes that are far out of
-  phase, and at the slow end the element has little current to spare. `signoff sim
-  signoff/gratingtap.toml range --corner tt` (schematic) now finds no slow-end edges at -40 C,
-  where the same deck with the line as it was gives 1.446 T (scratch rerun), and `--corner
-  ff_hot` finds none at 85 C (1.201 T at -40 C), where the CI run of commit 390af1c had figures.
-  In the range deck at tt and -40 C with vctrl set by hand (scratch), the line runs at 1.372 T
-  (vctrl 1.1 V) and stalls from vctrl 1.2 V up, while the same line without the early segment
-  runs at 1.494 T at vctrl = vdd. The slow-end clamp must then stay under about 1.35 T at every
-  corner, which is inside the 1.2 to 1.8 T window but leaves little room.
-- These are open-loop figures. d16 is to be judged in the locked loop, with t16 - t0 within
-  1 ps of T, by the linearity bench.
+- The early segment cost slow-end range on the first clamp (range at tt, -40 C found no slow-end
+  edge). With the clamp and the L 20 strings range reads 1.336 to 1.746 T at every corner and
+  temperature (scratch copy of range, gt_line.md above).
+- These are open-loop figures. linearity prints t16 - t15, the mean spacing and t16 - t0 - T at
+  every corner, and judges d16 only with t16 - t0 within 10 ps of T, taking off the E-1 segment's
+  share, 0.15 (t16 - t0 - T). To first order the ring's closing segment pulls tap 15 by as much as
+  the E-1 segment pulls tap 16, so t16 - t15 may need no such share; the locked runs at trimmed
+  codes will tell.
 
 ## Reference drive into E-1 (gt_enable_retime)
 The enable retiming is unchanged: four dfrtn flops on the falling edge of ref_clk, an and4 for
@@ -151,3 +242,28 @@ detector's clear and hold inputs. Schematic, `signoff sim signoff/gratingtap.tom
 | ff_hot | 0.45 ps | 3.91 ps |
 
 Each run took 1.3 to 1.8 minutes, so the bench adds about 10 CPU-minutes at three corners.
+
+## Netlist as it stands
+
+spice/gt_line.spice with the cells gt_delay_cell and gt_sense_inv. Every element is the same cell,
+so E-1, E0 and E17 are drawn as ring elements.
+
+| Part | Devices | Size (W/L um) | Why |
+|---|---|---|---|
+| Starving pmos | MSPp, MSPn | 72/0.25, 8 fingers | fast end 0.77 T at ss_cold; vbp's gate load sets its pole (bias-poles.md) |
+| Starving nmos | MSNp, MSNn | 24/0.25, 8 fingers | as the pmos, at its current density |
+| Switching devices | MWPp, MWPn / MWNp, MWNn | 6/0.15 / 3/0.15 | set the delay floor; the starving pair sets the delay |
+| Latch starving pair | MSLP / MSLN | 9/0.25 / 3/0.25 | an eighth of the element, so the latch never holds a tap |
+| Latch | MLP1, MLP2, MLN1, MLN2 | 0.42/0.15 | weak, keeps the rails complementary |
+| Tap load | CLp, CLn | MIM 2 x 2 | sets the delay with the starving current, tracks the clamp's MIM packets |
+| String resistors | 144 res_high_po | 0.35/20 | 4R about 76 k at ff_hot, string current under a fifth of the slow-end current |
+| Sense series resistors | tap / first / third node | 0.35/46.8, 0.35/12.2, 0.35/14.75 | lag matched to the middle node, 4-bin pattern within 0.012 LSB at tt |
+| Sense inverter | MN / MP | 0.42/0.15 / 0.42/0.15 | minimum, for the string's load; not final (above) |
+| Sense dummies | falling string, early segment, E17's far ends | as the sense inverter | every string node carries the same load |
+| Tap buffer copies | buf_2 and 3 fF on n0 and n16 | kit cell | both rails of E0 and E16 loaded as the detector loads tap0 and tap16 |
+
+Open before the drawing: the sense stage, whose minimum devices give the mean peak INL of about
+1.25 LSB under mismatch, and whose 0.84/0.25 nfet stalled ff_hot's slow end (above); the tap
+buffers of gt_dll (kit buf_2), which add a lock-point error of 15.7 ps sigma under mismatch; and
+the starving devices, not resized for matching. Until the sense stage is settled, this table is
+the netlist as it stands, not the one to draw.
