@@ -6,13 +6,55 @@ other combinations that the specification's supply and temperature ranges allow.
 defined in bench/crossed_corners.toml and run outside CI with
 
 ```
-make crossed CROSSED_BENCHES="range cp_trim"
+make crossed CROSSED_BENCHES="range startup pfd_rearm cp_trim"
 ```
 
-which ran `signoff sim bench/crossed_corners.toml range cp_trim --corner ... -j 8 --out
-build/crossed` on commit f9e576e (schematic). Because both rows carry `at = {temp = [-40, 85]}`,
-each crossing ran at both temperature ends, so the corner's own temperature is overridden. The
-start-up bench (13 to 15 minutes a run) and the DLL benches were not run at the crossings.
+Every bench whose rows carry `at = {temp = [-40, 85]}` runs at both temperature ends at each
+crossing, so the corner's own temperature is overridden.
+
+## The slow-end design (commit f60167f)
+
+`nice make crossed CROSSED_BENCHES="range startup pfd_rearm cp_trim" JOBS=5` ran `signoff sim
+bench/crossed_corners.toml range startup pfd_rearm cp_trim --corner ... -j 5 --out build/crossed`,
+and `signoff sim bench/crossed_corners.toml pump_buffer ref_drive --corner ... -j 2 --out
+build/crossed2` the other two block benches, on the schematic of commit f60167f (L 20 strings,
+the re-arming phase detector). Limits: range 0.85 T at most and 1.2 to 1.8 T, no edge lost;
+pfd_rearm 350 ps; cp_trim -17 to -15% and 13 to 15%, t_rst 150 ps; pump_buffer 60 deg, 3 mV
+and 250 mV; ref_drive 10 ps; startup 2 us.
+
+RANGE_TABLE
+
+OTHER_TABLES
+
+### Split runs of the slow end
+
+Range with typical passives at the two ss ends of supply and temperature (scratch configuration
+with these two corners, `signoff sim ... --corner C`, the bench as committed in f60167f, the L 9.75
+line of commit 8157864 and the L 20 line):
+
+| Corner | Line | max_delay_periods (T) |
+|---|---|---|
+| ss, typical passives, 1.62 V, -40 C | L 9.75 | 1.715 |
+| | L 20 | 1.794 |
+| ss, typical passives, 1.98 V, 85 C | L 9.75 | 1.272 |
+| | L 20 | 1.323 |
+| ss, low passives, 1.62 V, -40 C | L 9.75 | 2.671 (first table below) |
+| | L 20 | 1.865 |
+| ss, high passives, 1.98 V, 85 C | L 9.75 | 1.170 (first table below) |
+| | L 20 | 1.251 |
+
+Transistors, supply and temperature alone spread the slow end by 1.35:1 (1.32 to 1.79 T), and
+the passives take it to 1.49:1 on the L 20 line, against 2.28:1 on the L 9.75 line. Most of the
+earlier spread was the string's drag, which goes as vdd / R: the low res_high_po of that crossing
+added 0.96 T to the L 9.75 line's slow end and only 0.07 T to the L 20 line's. What is left at ss
+with low passives, -40 C (1.865 T) is mostly the slow transistors at 1.62 V and -40 C (1.794 T with
+typical passives), which the clamp's trip-point replica does not follow closely enough there
+(gt_clamp_ref.md, gt_bias.md). The clamp reference is not changed yet (design review C20, C26).
+
+## Earlier runs
+
+`make crossed CROSSED_BENCHES="range cp_trim"` on commit f9e576e (schematic, L 9.75 strings, the
+first phase detector). The start-up bench and the DLL benches were not run at the crossings then.
 
 | Corner | Process, supply, passives | Temp | range min / max (T) | cp_trim code 0 / code 15 (%) | t_rst (ps) |
 |---|---|---|---|---|---|
@@ -32,7 +74,7 @@ start-up bench (13 to 15 minutes a run) and the DLL benches were not run at the 
 The smallest charging pulse was 1 ps and every trim step lay between 1.88 and 1.99% at every
 crossing.
 
-## Range with the steering-pair bias
+### Range with the steering-pair bias
 
 `make crossed CROSSED_BENCHES=range JOBS=2` ran `signoff sim bench/crossed_corners.toml range
 --corner ... -j 2 --out build/crossed` again on commit 854c39f, with the steering-pair control of
@@ -56,7 +98,7 @@ gt_bias.md (schematic). cp_trim and the start-up bench were not rerun at the cro
 The slow end is set by the clamp part alone, which the new control did not change, so both
 slow-end misses stand within 0.003 T of the first table. The fast ends moved by up to 0.017 T.
 
-## What failed
+### What failed then
 
 - The slow end is 1.170 T at ss, 1.98 V, 85 C, under the 1.2 T limit. Not analysed yet: a likely
   cause is the clamp reference's current rising with the supply faster than the line's delay falls.
