@@ -331,7 +331,9 @@ slow end or to the line's netlist covers a finding, it is marked open here.
        temperature (doc/notes/gt_line.md).
      - range prints the edges lost from a line at rest at each end (rows ``range_fast_lost_edges``
        and ``range_slow_lost_edges``, none): none lost at any corner or temperature, where the L
-       9.75 string lost 4 and 5 of 7 at ff_hot. Closed; lock_max_delay in the README.
+       9.75 string lost 4 and 5 of 7 at ff_hot. lock_max_delay at ff_hot (CI run of commit
+       119ea81) still loses 16 edges, now in a 39 ns stall of tap 16 as the pump starts, not from
+       rest. Open.
    * - C20
      - The clamp's MIM packets follow the passives' corner, not a tap's load: 2.671 T at ss with
        low passives, 1.62 V, -40 C and 1.170 T at ss, 1.98 V, 85 C.

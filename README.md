@@ -87,26 +87,31 @@ so the line follows vctrl within a few nanoseconds (doc/notes/loop-ringing.md). 
 idle for the line's first 16 periods, so the line's early first edges never reach the filter.
 The benches that begin in lock start the clamp reference on its ramp between packets
 (doc/notes/gt_clamp_ref.md), and the line now ends its idle periods at the loop's own lock
-point. At ss_cold that point is 10.8 ps short of T at code 8, so conversion's first start there
-lies past the 10 ps within which the bench takes the loop as locked; the trim table is what
-corrects it. loop_step takes its reference through one kit buffer, as every other bench does:
-the kit mux it used before stretched ref_clk's high time to 1.61 ns at ss_cold and moved the
-lock point by 11 ps, which is why no gain was fitted there. The fit reads the S-shaped answer
-slower than its tail, so the gain figures are conservative. The vbp pole sits under 48 MHz at
-85 C at tt and ff_hot (doc/notes/bias-poles.md). The stiffer bias cost the slow end at ff_hot:
-the line from rest nearly stalls in its last quarter there (doc/notes/gt_bias.md). The ten
-mismatch samples settle within their 300 ns, and their mean peak INL is the line's netlist work
-(design review C21 and C29). The decoder runs in the cosimulation and its supply current is not
+point. At ss_cold that point is 13.8 ps short of T at code 8, so conversion's first start
+there lies past the 10 ps within which the bench takes the loop as locked; the trim table is what
+corrects it. The loop-gain fit reads the S-shaped answer slower than its tail, so the gain
+figures are conservative. The vbp pole sits under 48 MHz at 85 C at tt and ff_hot
+(doc/notes/bias-poles.md). The decoder runs in the cosimulation and its supply current is not
 counted in the power figure.
 
-From the maximum-delay end the loop locks at tt only. At ss_cold the phase detector misses a
-reference edge right after its reset and then holds the line at the slow end, and at ff_hot edges
-are lost at the slow end (doc/notes/lock-from-max-delay.md).
+The slow end holds at every corner. The phase detector re-arms within 250 ps of the fb edge at
+ss_cold (row ``pfd_rearm_gap``, doc/notes/gt_pfd.md), and the strings are long enough (L 20 um)
+that a line started at rest at either end loses no edge between tap 0 and tap 16 (rows
+``range_fast_lost_edges`` and ``range_slow_lost_edges``, doc/notes/gt_line.md). From the maximum-delay end the loop now locks at tt and ss_cold in 0.192
+us. At ff_hot tap 16 stops for 39 ns about when the pump starts, 16 edges are lost and the
+detector reads 16.0 T, although the line then settles one period long
+(doc/notes/lock-from-max-delay.md).
 
-The block bench range was run again at the crossed corners (doc/crossed_corners.md) on an
-earlier design. The slow end missed there at ss, 1.98 V, 85 C (1.170 T) and at ss with low
-passives, -40 C (2.673 T), and code 15 reached only 12.35 to 12.76% at ss with low passives in
-the earlier cp_trim run.
+The mismatch samples still read about the mean of the earlier line. An open-loop split by device
+group puts most of it in the minimum-size sense inverters; a larger sense nfet cut it to 0.65 LSB
+open loop but stalled ff_hot's slow end at -40 C, so it is not in the design yet
+(doc/notes/gt_line.md).
+
+The block benches ran again at the crossed corners on this design, outside CI and not all to the
+end (doc/crossed_corners.md). range meets its rows at every crossing that finished except ss with
+low passives, 1.62 V, -40 C (1.865 T); code 15 reads 12.67% at ff, 1.62 V, low passives, -40 C; and
+pump_buffer's ramp lag read 277.5 mV at ff with high passives, 85 C. Range split at the two ss
+ends shows that the string's drag made most of the earlier spread.
 
 ## Running it
 

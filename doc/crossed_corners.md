@@ -22,9 +22,49 @@ the re-arming phase detector). Limits: range 0.85 T at most and 1.2 to 1.8 T, no
 pfd_rearm 350 ps; cp_trim -17 to -15% and 13 to 15%, t_rst 150 ps; pump_buffer 60 deg, 3 mV
 and 250 mV; ref_drive 10 ps; startup 2 us.
 
-RANGE_TABLE
+The runs were stopped to free the machine for CI before all had finished. Every range run
+finished except tt_high_supply; cp_trim finished at three points; startup, pfd_rearm, ref_drive
+and pump_buffer had not started or not finished, so they have no figure on this design.
 
-OTHER_TABLES
+| Corner | Process, supply, passives | Temp | range min / max (T) | Lost edges, fast / slow |
+|---|---|---|---|---|
+| ss_hot_supply_cold | ss, 1.98 V, high | -40 | 0.507 / 1.333 | 0 / 0 |
+| | | 85 | 0.518 / 1.250 | 0 / 0 |
+| ff_low_supply_hot | ff, 1.62 V, low | -40 | 0.573 / 1.672 | 0 / 0 |
+| | | 85 | 0.543 / 1.451 | 0 / 0 |
+| ss_passives_low | ss, 1.62 V, low | -40 | 0.748 / **1.865** | 0 / 0 |
+| | | 85 | 0.680 / 1.481 | 0 / 0 |
+| ff_passives_high | ff, 1.98 V, high | -40 | 0.435 / 1.379 | 0 / 0 |
+| | | 85 | 0.439 / 1.359 | 0 / 0 |
+| tt_low_supply | tt, 1.62 V, typical | -40 | 0.644 / 1.628 | 0 / 0 |
+| | | 85 | 0.606 / 1.366 | 0 / 0 |
+| tt_high_supply | tt, 1.98 V, typical | -40, 85 | not finished | |
+
+| Corner | Temp | cp_trim code 0 / code 15 (%) | Steps (%) | t_rst (ps) | Smallest pulse (ps) |
+|---|---|---|---|---|---|
+| ss_hot_supply_cold | -40 | -16.07 / 13.34 | 1.95 to 1.97 | 96.5 | 1 |
+| | 85 | -15.64 / 14.11 | 1.98 to 1.99 | 103.6 | 1 |
+| ff_low_supply_hot | -40 | -16.32 / **12.67** | 1.91 to 1.95 | 105.8 | 1 |
+
+pump_buffer ran at every crossing on the tree of commit 8157864, with the earlier phase detector in
+its deck (`signoff sim bench/crossed_corners.toml pump_buffer --corner ... -j 2`). Phase margin
+was 68.1 to 82.7 deg and the DC offset 0.10 to 2.69 mV, but the ramp lag read **277.5 mV** at
+ff_passives_high, 85 C, on the falling ramp (220.2 mV rising), against 250 mV; every other point
+read 105 to 228 mV. High MIM capacitance at vrep and the lower bias current of high resistors at 85
+C slow the sink. A scratch copy with the sink at 140 units and its cascode at 70 (from 100 and 50)
+read 248.6 mV there, but the phase margin at ss_hot_supply_cold, -40 C fell from 70.7 to 66.8 deg
+and ff_hot, -40 C sits at 62.2 deg today, so it was not kept.
+
+### What fails at the crossings
+
+- range's slow end at ss with low passives, 1.62 V, -40 C: 1.865 T, over 1.8 T (split runs
+  below).
+- cp_trim's code 15 at ff, 1.62 V, low passives, -40 C: 12.67%, under 13%. The same point read
+  13.08% with the first phase detector; the locked corners read 13.10 to 14.00% with the present
+  one (doc/notes/gt_pfd.md).
+- pump_buffer's ramp lag at ff with high passives, 1.98 V, 85 C: 277.5 mV, over 250 mV.
+
+None is mended yet; they stand in signoff/pending under crossed_corners.
 
 ### Split runs of the slow end
 

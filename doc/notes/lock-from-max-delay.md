@@ -16,6 +16,7 @@ itself tells the two pairings apart once it is running.
 | Present loop (`signoff sim signoff/gratingtap.toml lock_max_delay -j 3`) | 0.142 us, 0.99889 T | parked at 1.5957 T | 9.0012 T, edges lost |
 
 | With the idle count and the faster loop (`signoff sim signoff/gratingtap.toml lock_max_delay --corner ss_cold,ff_hot -j 2`, tree of commit 23e85cc) | not run | 1.5977 T from the first edges | 18.0 T, edges lost |
+| Re-arming phase detector and L 20 strings (CI run of commit 119ea81) | 0.192 us, 0.99831 T | 0.192 us, 0.99477 T | 16.0009 T, 16 edges lost |
 
 Every figure is from the schematic at code 8. The third row is the third recorded attempt on
 lock_from_max_delay and period_from_max_delay. Both rows stay in signoff/pending with it. The
@@ -23,6 +24,18 @@ fourth row changed nothing at the slow end itself. The pump now holds the line a
 for 16 periods while the detector runs, and at ff_hot more edges are lost in that time, so the
 count reads 18.0 T in place of 9.0 T. The slow end is taken up on its own (design review C18,
 C19 and C24).
+
+The last row is the design after the slow-end work of design review C18, C19, C24 and C25: the
+phase detector re-arms within 250 ps of the fb edge at ss_cold (gt_pfd.md), and the strings' drag
+is under a fifth of the element's slow-end current at every corner, so no edge is lost from rest
+(gt_line.md). tt and ss_cold now lock from the slow end. At ff_hot tap 16 stops for 39 ns from
+55.2 ns, about where the pump's 16 idle periods end, while tap 0 runs on (tap 16's last edge before
+the gap at 55.18 ns, the next at 94.34 ns); the loop then settles with the line one period long,
+but the detector counts edge for edge and reads 16.0 T. range, with vctrl held at vdd, loses no
+edge at ff_hot at either temperature, so the stall comes with the loop's own start; it is not analysed yet (the pump's legs leaving
+vrep and the bias nodes kicked as vctrl leaves the rail are the first things to look at).
+This is the fourth recorded attempt on lock_from_max_delay and period_from_max_delay. The
+sections below describe the two faults as they were found.
 
 ## ss_cold: a missed reference edge at the slow end
 
@@ -45,10 +58,8 @@ conversion-start.md), and because the phase detector's reset takes 350 ps from t
 then on the detector paired fb k with ref k + 2 and gave about 1 ns of UP a cycle. vctrl rose back
 from 1.54 V to 1.573 V and stayed there with the line at 1.5957 T.
 
-The fix is not in the design yet. Either the phase detector must re-arm within a shorter time
-after its reset at ss_cold, or the loop needs a guard that forces DN when it sees two fb edges
-without a ref edge between them, or the slow end at ss_cold must sit lower than 1.6 T (the row
-allows 1.2 T, and tt at 85 C is at 1.228 T, so the clamp's spread over corners limits this).
+The fix is in gt_pfd: the precharge switch of each side is cut by a delayed copy of its input,
+so n1 precharges on into the input's edge (gt_pfd.md).
 
 ## ff_hot: edges lost at the slow end
 
@@ -57,4 +68,4 @@ lock_min_delay run), but tap 16 rose 121 times against 130 for tap 0, so edges w
 line was at the slow end, and the lock detector, which counts edge for edge, read 9.0 T. The line
 at ff_hot runs only 2.6 times the string current at its slow end (gt_bias.md), and the first edges
 through a line at rest are the weakest. Raising the element's slow-end current against the
-string current (the string_current item in signoff/pending) is the fix, and it is not done yet.
+string current is the fix: the strings are now L 20 um (gt_line.md).
