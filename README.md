@@ -45,39 +45,40 @@ levels, with estimated wire loads), simulated by `signoff run` at the three corn
 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
 low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn yet, so no figure
 comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
-built yet, so the linearity and conversion figures are untrimmed. The figures come from the CI
-run of commit af5c8a7 on a clean clone (`.ci/run`, 91.3 minutes), which ended `SIGNOFF OPEN`:
-every row that failed is in `signoff/pending` with its cause. Nothing that a bench or test reads
-changed after that run.
+built yet, so the linearity and conversion figures are untrimmed.
+
+The figures come from the CI run of commit 119ea81 on a clean clone (`.ci/run`, started at 16:17
+on the day of the commit), whose circuits and benches are those of this commit. That run had not
+finished when these figures were taken, and it cannot end `SIGNOFF OPEN`: lock_from_max_delay
+failed at ff_hot and conversion_typical at tt, and neither was in its `signoff/pending`. Both are
+listed now. Rows whose benches had not finished give the figure of the run named beside them.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | 0.561 LSB at tt, started -4.1 ps from lock | met |
-| Reading error, whole circuit | 2.5 LSB | 0.879 LSB (ff_hot, -2.0 ps from lock), 0.561 (tt); no figure at ss_cold, which starts -10.8 ps from T, past the bench's 10 ps, the loop's own lock point at code 8 | missed |
-| Power at 10 MS/s (typical only) | 10 mW | 8.83 mW at tt (8.77 mW idle) | met |
-| Lock time from the minimum-delay end | 0.75 us | 0.251 us (ss_cold), 0.214 us (tt), 0.141 us (ff_hot) | met |
-| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99635 T (ss_cold), 0.99917 T (tt), 1.00065 T (ff_hot) | met |
-| Lock time from the maximum-delay end | 0.75 us | 0.217 us at tt; no lock at ss_cold (parked at the slow end) or ff_hot (edges lost) | missed |
-| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 16.0 T (ff_hot, edges counted edge for edge), 1.5977 T (ss_cold), 0.99856 T (tt) | missed |
-| Line delay, fast end of the range | under 0.85 T | 0.457 to 0.769 T | met |
-| Line delay, slow end of the range | 1.2 to 1.8 T | 2.631 and 2.498 T at ff_hot (85 and -40 C); 1.287 to 1.668 T elsewhere | missed |
+| Reading error, whole circuit, typical | 2.5 LSB | 32.44 LSB at tt, started -5.4 ps from lock: 1.3 and 2.4 ns read 32 LSB short (doc/notes/conversion-half-range.md) | missed |
+| Reading error, whole circuit | 2.5 LSB | 32.44 LSB (tt), 0.723 LSB (ff_hot, +3.3 ps from lock); no figure at ss_cold, where the loop settles 13.8 ps short of T | missed |
+| Power at 10 MS/s (typical only) | 10 mW | 9.00 mW at tt | met |
+| Lock time from the minimum-delay end | 0.75 us | 0.259 us (ss_cold), 0.204 us (tt), 0.139 us (ff_hot) | met |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99440 T (ss_cold), 0.99860 T (tt), 1.00112 T (ff_hot) | met |
+| Lock time from the maximum-delay end | 0.75 us | 0.192 us at ss_cold and tt; no lock time at ff_hot (16 edges lost) | missed |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 16.0009 T (ff_hot, edges counted edge for edge), 0.99477 T (ss_cold), 0.99831 T (tt) | missed |
+| Line delay, fast end of the range | under 0.85 T | 0.454 to 0.771 T | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | 1.336 (tt, 85 C) to 1.746 T (ss_cold, -40 C) | met |
+| Edges lost from rest, each end (project rows) | none | none at any corner or temperature | met |
+| Phase detector re-arm after a DN pulse (project row) | 350 ps | 250 ps (ss_cold), 175 ps (tt), 150 ps (ff_hot), scratch runs of the bench (doc/notes/gt_pfd.md) | met |
 | Trim ratio at code 0 | -17 to -15% | -16.17 to -15.59% | met |
 | Trim ratio at code 15 | 13 to 15% | 13.10 to 14.00% | met |
 | Trim step, least and greatest | 1.5%, 2.5% | 1.938%, 1.983% | met |
-| Loop gain in lock | 0.05 to 0.5 | 0.0510 and 0.0564 (ss_cold), 0.0681 and 0.0701 (tt), 0.1400 and 0.1828 (ff_hot) | met |
-| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0519 (tt), 0.0499 (ff_hot), 0.0353 (ss_cold) | met |
-| Bias poles from vctrl (project row) | 48 MHz | 38.7 MHz (tt, 85 C), 45.9 MHz (ff_hot, 85 C), 50.9 to 83.8 MHz elsewhere | missed |
-| Bias start-up, settled within 1% | 2 us | 1.02 to 1.45 us | met |
-| Static phase error | 10 ps | 10.83 ps (ss_cold), 3.86 ps (tt), 0.49 ps (ff_hot) | missed |
-| Peak DNL | 0.35 LSB | 0.352 (ss_cold), 0.140 (tt), 0.131 (ff_hot) | missed |
-| Peak INL | 0.6 LSB | 0.306 (ss_cold), 0.230 (ff_hot), 0.143 (tt) | met |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 1.250 LSB (0.971 to 1.685 over ten samples, each settled) | missed |
-| Reset overlap t_rst (project row) | 150 ps | 71 to 140 ps | met |
+| Reset overlap t_rst (project row) | 150 ps | 74 to 146 ps (ss_cold, -40 C) | met |
 | Smallest charging pulse (project row) | 5 ps | 1 ps | met |
-| ref_p/ref_n skew (project row) | 10 ps | 0.9 to 6.9 ps | met |
-| Replica buffer phase margin (project row) | 60 deg | 65.9 to 82.7 deg | met |
-| Replica buffer tracking over the control window (project row) | 3 mV | 0.03 to 2.35 mV | met |
-| Replica buffer lag on a 25 mV/ns vctrl ramp (project row) | 250 mV | 100 to 217 mV | met |
+| Loop gain in lock | 0.05 to 0.5 | 0.0688 and 0.1015 (tt), 0.0827 and 0.0843 (ss_cold); ff_hot not finished | met where run |
+| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0705 (tt), 0.0409 (ss_cold); ff_hot not finished | met where run |
+| Bias start-up, settled within 1% | 2 us | 1.03 to 1.45 us (ff_hot, 85 C not finished) | met where run |
+| Static phase error | 10 ps | 13.78 ps (ss_cold, scratch linearity run of commit f60167f); tt and ff_hot lock within 3.5 and 2.8 ps of T in lock_min_delay | missed |
+| Peak DNL | 0.35 LSB | 0.330 (ss_cold, same scratch run); tt and ff_hot not finished | met where run |
+| Peak INL | 0.6 LSB | 0.344 (ss_cold, same scratch run); tt and ff_hot not finished | met where run |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | not finished; 1.250 LSB on the L 9.75 strings (CI run of commit af5c8a7) | missed |
+| Bias poles, ref_p/ref_n skew, replica buffer (project rows) | 48 MHz; 10 ps; 60 deg, 3 mV, 250 mV | not finished in this run; bias_ac is unchanged and read 38.7 MHz (tt, 85 C) and 45.9 MHz (ff_hot, 85 C) in the run of af5c8a7 | bias poles missed |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
 
@@ -178,6 +179,11 @@ deck to its last output (file times in the run folders).
 | cp_trim | 6 | 7 to 8 | 44 |
 | pump_buffer | 6 | 1 to 2 | 8 |
 | bias_ac | 6 | 2 to 3 | 16 |
+
+Since then pfd_rearm has come in (six runs of about 3 CPU-minutes each, from scratch runs) and
+range runs 125 ns in place of 105 (8 to 11 CPU-minutes a run in scratch runs). The CI run of
+commit 119ea81 had not finished when this was written, so the whole time of this commit's CI is
+not measured.
 
 That is about 700 CPU-minutes, against about 580 in the run of commit 8572d95, and the whole
 `.ci/run` took 5479 s (91.3 minutes), against the 55 minutes aimed at. What is left above the
