@@ -321,8 +321,8 @@ slow end or to the line's netlist covers a finding, it is marked open here.
        inverters, so the precharge runs on into the input's edge and is cut sharply; M2 and M22
        are 10 um, M3 and M23 5 um (doc/notes/gt_pfd.md).
      - pfd_rearm (row ``pfd_rearm_gap``, 350 ps at most from the fb edge, C24): 175, 250 and 150 ps
-       at tt, ss_cold and ff_hot at both temperature ends (scratch configuration); CI figures in
-       the README. Closed with C24.
+       at tt, ss_cold and ff_hot at both temperature ends (scratch configuration). lock_max_delay
+       (CI run of commit 119ea81) now locks at ss_cold in 0.192 us. Closed with C24.
    * - C19
      - Edges lost at the slow end: at ff_hot tap 16 rose 121 times against 130 for tap 0.
      - serious
@@ -357,7 +357,8 @@ slow end or to the line's netlist covers a finding, it is marked open here.
        conversion's first start is at 60 ns.
      - CI run of commit af5c8a7: 91.3 minutes and about 700 CPU-minutes on 8 cores (README),
        of which the ten mismatch samples at 300 ns took 195 and the run's last 40 minutes;
-       startup took 37 CPU-minutes and conversion 127. Open against 55 minutes.
+       startup took 37 CPU-minutes and conversion 127. The run of commit 119ea81 did not finish
+       within its session, so its time is not measured. Open against 55 minutes.
    * - C23
      - The extractor's histogram entry took a count that is not a number.
      - moderate

@@ -180,11 +180,6 @@ deck to its last output (file times in the run folders).
 | pump_buffer | 6 | 1 to 2 | 8 |
 | bias_ac | 6 | 2 to 3 | 16 |
 
-Since then pfd_rearm has come in (six runs of about 3 CPU-minutes each, from scratch runs) and
-range runs 125 ns in place of 105 (8 to 11 CPU-minutes a run in scratch runs). The CI run of
-commit 119ea81 had not finished when this was written, so the whole time of this commit's CI is
-not measured.
-
 That is about 700 CPU-minutes, against about 580 in the run of commit 8572d95, and the whole
 `.ci/run` took 5479 s (91.3 minutes), against the 55 minutes aimed at. What is left above the
 budget is mostly linearity_untrimmed: its ten samples now run 300 ns so that each settles at
@@ -194,6 +189,11 @@ took from about the same (the lock benches) to 28% longer (cp_trim and startup) 
 of commit 8572d95, with decks of the same length. A start of each sample nearer its own lock point, or the samples ahead of the
 block benches, are the steps left; no bench loosens the simulator's tolerances (scratch timings
 in doc/notes/bench-run-time.md).
+
+Since then pfd_rearm has come in (six runs of about 3 CPU-minutes each, from scratch runs) and
+range runs 125 ns in place of 105 (8 to 11 CPU-minutes a run in scratch runs). The CI run of
+commit 119ea81 had not finished when this was written, so the whole time of this commit's CI is
+not measured.
 
 ## Layout of the repository
 
