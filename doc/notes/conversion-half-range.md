@@ -16,7 +16,7 @@ phase detector's precharge changed, read 0.561 LSB at tt. An error of exactly ha
 means that the stop bank's word was resolved at the wrong front of its thermometer pattern, as
 if every bit were inverted, while the start bank's word was right. The conversions are packed one a period from 60.1 ns (start, then stop 0.2, 1.3 or 2.4 ns
 later), and the code outputs of the run show the error appear between the fourth and the fifth
-conversion and stay for every later one: conversion 4 reads 5 until 0.5 ns after its stop and 1
+conversion and stay for every later one: conversion 4 holds the previous code (5) until 0.5 ns after its stop and reads 1
 from 0.7 ns on. A state that flips once and stays (the stop bank's toggle flop, or which front the
 decoder takes) fits that better than a misreading of each word. The cause has not been looked
 for further. The first things to check are the phases' duty cycle and slope at the stop bank's
