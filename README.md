@@ -74,9 +74,9 @@ listed now. Rows whose benches had not finished give the figure of the run named
 | Loop gain in lock | 0.05 to 0.5 | 0.0688 and 0.1015 (tt), 0.0827 and 0.0843 (ss_cold), 0.1511 and 0.1623 (ff_hot) | met |
 | Overshoot after a 1 LSB step (project row) | 0.2 | 0.0705 (tt), 0.0529 (ff_hot), 0.0409 (ss_cold) | met |
 | Bias start-up, settled within 1% | 2 us | 1.02 to 1.45 us | met |
-| Static phase error | 10 ps | 13.78 ps (ss_cold); tt and ff_hot not finished, and lock within 3.5 and 2.8 ps of T in lock_min_delay | missed |
-| Peak DNL | 0.35 LSB | 0.330 (ss_cold); tt and ff_hot not finished | met where run |
-| Peak INL | 0.6 LSB | 0.344 (ss_cold); tt and ff_hot not finished | met where run |
+| Static phase error | 10 ps | 13.78 ps (ss_cold), 4.77 ps (tt), 2.08 ps (ff_hot) | missed |
+| Peak DNL | 0.35 LSB | 0.330 (ss_cold), 0.138 (ff_hot), 0.087 (tt) | met |
+| Peak INL | 0.6 LSB | 0.344 (ss_cold), 0.249 (ff_hot), 0.166 (tt) | met |
 | Mean peak INL over mismatch, untrimmed | 0.8 LSB | not finished; 1.250 LSB on the L 9.75 strings (CI run of commit af5c8a7) | missed |
 | Bias poles, ref_p/ref_n skew, replica buffer (project rows) | 48 MHz; 10 ps; 60 deg, 3 mV, 250 mV | not finished in this run; bias_ac is unchanged and read 38.7 MHz (tt, 85 C) and 45.9 MHz (ff_hot, 85 C) in the run of af5c8a7 | bias poles missed |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
