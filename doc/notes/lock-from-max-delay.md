@@ -34,6 +34,13 @@ the gap at 55.18 ns, the next at 94.34 ns); the loop then settles with the line 
 but the detector counts edge for edge and reads 16.0 T. range, with vctrl held at vdd, loses no
 edge at ff_hot at either temperature, so the stall comes with the loop's own start; it is not analysed yet (the pump's legs leaving
 vrep and the bias nodes kicked as vctrl leaves the rail are the first things to look at).
+The run's state file shows that the stall is not a lack of current at the slow end: tap 16 stops
+at 55.2 ns with vctrl still at 1.974 V, vctrl then falls steadily under the DN pulses that the
+detector gives for reference edges without fb edges (1.70 V at 65 ns, 1.13 V at 80 ns), passes the
+lock point (0.81 V) at about 88 ns with tap 16 still stopped, and tap 16 starts again only at 94.3
+ns with vctrl at 0.63 V, from where the loop settles at 0.81 V. The line was held in a state that
+the lock point's current could not break, which points at the strings holding the taps (the
+closing and E-1 segments far out of phase) rather than at the slow end.
 This is the fourth recorded attempt on lock_from_max_delay and period_from_max_delay. The
 sections below describe the two faults as they were found.
 
