@@ -77,7 +77,7 @@ listed now. Rows whose benches had not finished give the figure of the run named
 | Static phase error | 10 ps | 13.78 ps (ss_cold), 4.77 ps (tt), 2.08 ps (ff_hot) | missed |
 | Peak DNL | 0.35 LSB | 0.330 (ss_cold), 0.138 (ff_hot), 0.087 (tt) | met |
 | Peak INL | 0.6 LSB | 0.344 (ss_cold), 0.249 (ff_hot), 0.166 (tt) | met |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | not finished; 1.250 LSB on the L 9.75 strings (CI run of commit af5c8a7) | missed |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 1.515 LSB over the five samples that had finished (1.346 to 1.730), each settled; 1.250 on the L 9.75 strings (CI run of commit af5c8a7) | missed |
 | Bias poles, ref_p/ref_n skew, replica buffer (project rows) | 48 MHz; 10 ps; 60 deg, 3 mV, 250 mV | not finished in this run; bias_ac is unchanged and read 38.7 MHz (tt, 85 C) and 45.9 MHz (ff_hot, 85 C) in the run of af5c8a7 | bias poles missed |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
@@ -103,8 +103,9 @@ us. At ff_hot tap 16 stops for 39 ns about when the pump starts, 16 edges are lo
 detector reads 16.0 T, although the line then settles one period long
 (doc/notes/lock-from-max-delay.md).
 
-The mismatch samples still read about the mean of the earlier line. An open-loop split by device
-group puts most of it in the minimum-size sense inverters; a larger sense nfet cut it to 0.65 LSB
+The mismatch samples read worse than on the earlier line (1.515 LSB over the first five), because
+the slower string nodes turn the sense thresholds into larger time errors. An open-loop split by
+device group puts most of it in the minimum-size sense inverters; a larger sense nfet cut it to 0.65 LSB
 open loop but stalled ff_hot's slow end at -40 C, so it is not in the design yet
 (doc/notes/gt_line.md).
 
