@@ -103,7 +103,7 @@ us. At ff_hot tap 16 stops for 39 ns about when the pump starts, 16 edges are lo
 detector reads 16.0 T, although the line then settles one period long
 (doc/notes/lock-from-max-delay.md).
 
-The mismatch samples read worse than on the earlier line (1.515 LSB over the first five), because
+The mismatch samples read worse than on the earlier line (1.515 LSB over the first five), probably because
 the slower string nodes turn the sense thresholds into larger time errors. An open-loop split by
 device group puts most of it in the minimum-size sense inverters; a larger sense nfet cut it to 0.65 LSB
 open loop but stalled ff_hot's slow end at -40 C, so it is not in the design yet
