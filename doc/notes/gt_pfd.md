@@ -19,7 +19,7 @@ because the pump's static phase error depends on their symmetry.
 
 Each n1 precharges through two pmos in series: M2 (10 um, gate on hold) and M3 (5 um). M3's gate
 is not the input pin itself but a copy delayed by two inverters (M44 to M47 on the ref side, M48
-to M51 on the fb side, 1/0.5 and 3/1.5 um). The precharge then runs on for about 70 to 80 ps into
+to M51 on the fb side: pfet 1 um and nfet 0.5 um, then 3 and 1.5 um, all L 0.15). The precharge then runs on for about 70 to 80 ps into
 the input's edge and is cut by a sharp edge, instead of fading out over the buffer's slow one.
 
 The delayed cut needs the reset to release after M3 is off. With fb leading by 1 ns at ff_hot,
