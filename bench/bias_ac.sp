@@ -21,6 +21,7 @@ Vclamp_sense clamp_out clamp_in 0
 Xclamp_bias vctrl clamp_in clamp_vbp clamp_vbn clamp_ibias vdd 0 gt_bias
 Xclamp_pump clamp_ibias clamp_ibias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ic v(xclamp.na)={clamp_na} v(xclamp.nb)={clamp_nb} v(xclamp.ng)={clamp_ng} v(xclamp.nc)={clamp_ng}
++ v(xclamp.idle)=0
 
 * bias under test
 Iclamp vdd iclamp dc 18u

@@ -75,9 +75,10 @@ Ccode5 code5 0 2f
 Cerror error 0 2f
 
 .ic v(xtdc.xdll.vctrl)={lock_vctrl}
-* The clamp reference starts settled from .ic, which stands in for the 60 ns of ref_clk before enable:
-* na on its ramp between packets and nc at ng, as bench/lib/lock_point.py explains.
+* The loop starts in lock: the clamp reference from its running state (na on its ramp between
+* packets and nc at ng, as bench/lib/lock_point.py explains) and its clock-stopped detector cleared.
 .ic v(xtdc.xdll.xclamp.na)={clamp_na} v(xtdc.xdll.xclamp.nb)={clamp_nb} v(xtdc.xdll.xclamp.ng)={clamp_ng} v(xtdc.xdll.xclamp.nc)={clamp_ng}
++ v(xtdc.xdll.xclamp.idle)=0
 * The reading error is judged in whole bins, so a 20 ps step is fine enough.
 .option klu
 .tran 5p 100n 0 20p

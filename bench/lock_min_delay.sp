@@ -1,15 +1,15 @@
 * Gratingtap DLL lock from the minimum-delay end
-.include lib/dll_bench.spice
-.include lib/reference.spice
-.include lib/lock_point.spice
 .param code=8
-.param enable_at=10.4n
 
-* Enable rises in the middle of ref_clk's low phase.
+* ref_clk stopped high and started with a falling edge at 20 ns; enable rises with ref_clk's
+* falling edge at 80 ns, the worst phase for the retiming flops.
+.param ref_level={vdd}
+.param ref_start=20n
+* exactly the 60 ns lead of the pin table
+.param enable_at={ref_start+60n}
+.include lib/dll_start.spice
 .ic v(xdll.vctrl)=0
-* The clamp reference starts settled from .ic, which stands in for the 60 ns of ref_clk before enable:
-* na on its ramp between packets and nc at ng, as bench/lib/lock_point.py explains.
-.ic v(xdll.xclamp.na)={clamp_na} v(xdll.xclamp.nb)={clamp_nb} v(xdll.xclamp.ng)={clamp_ng} v(xdll.xclamp.nc)={clamp_ng}
+
 * The loop settles in far fewer than the 300 cycles of the limit, and the lock detector
 * fails a run that shows fewer than 20 settled cycles, so the run stops 330 ns after enable.
 * A 20 ps step keeps edge times within 2 ps, against a 10 ps lock tolerance.

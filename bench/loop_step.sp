@@ -20,9 +20,10 @@ Rref ref_source ref_drive 200
 Xref_buffer ref_drive 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_4
 
 .ic v(xdll.vctrl)={lock_vctrl}
-* The clamp reference starts settled from .ic, which stands in for the 60 ns of ref_clk before enable:
-* na on its ramp between packets and nc at ng, as bench/lib/lock_point.py explains.
+* The loop starts in lock: the clamp reference from its running state (na on its ramp between
+* packets and nc at ng, as bench/lib/lock_point.py explains) and its clock-stopped detector cleared.
 .ic v(xdll.xclamp.na)={clamp_na} v(xdll.xclamp.nb)={clamp_nb} v(xdll.xclamp.ng)={clamp_ng} v(xdll.xclamp.nc)={clamp_ng}
++ v(xdll.xclamp.idle)=0
 .option klu
 .tran 5p 218n 0 10p
 

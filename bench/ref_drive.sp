@@ -24,6 +24,7 @@ Vctrl vctrl 0 0.65
 Xclamp ref_clk iclamp vdd 0 gt_clamp_ref
 Xbias vctrl iclamp vbp vbn ibias vdd 0 gt_bias
 .ic v(xclamp.na)={clamp_na} v(xclamp.nb)={clamp_nb} v(xclamp.ng)={clamp_ng} v(xclamp.nc)={clamp_ng}
++ v(xclamp.idle)=0
 Xibias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xline ref_p ref_n vbp vbn tap0 tap16 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15 ph16 ph17 ph18 ph19 ph20 ph21 ph22 ph23 ph24 ph25 ph26 ph27 ph28 ph29 ph30 ph31 ph32 ph33 ph34 ph35 ph36 ph37 ph38 ph39 ph40 ph41 ph42 ph43 ph44 ph45 ph46 ph47 ph48 ph49 ph50 ph51 ph52 ph53 ph54 ph55 ph56 ph57 ph58 ph59 ph60 ph61 ph62 ph63 vdd 0 gt_line
 

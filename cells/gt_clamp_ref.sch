@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 2920 -130 0 0 {name=l24 lab=topa}
 C {devices/lab_pin.sym} 2920 -70 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 2920 -100 0 0 {name=l26 lab=vss}
 T {as MS1A} 2940 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=CscA model=cap_mim_m3_1 W=3.43 L=3.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=CscA model=cap_mim_m3_1 W=3.25 L=3.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 120 0 0 {name=l27 lab=topa}
 C {devices/lab_pin.sym} 200 180 0 0 {name=l28 lab=vss}
-T {3.43 x 3.43 each: I = f (CscA + CscB) V(na), about 18.4 uA at tt, set to keep the slow end at 1.2 T or more at tt, 85 C; MIM, like the tap load CLp} 230 100 0 0 0.2 0.2 {}
+T {3.25 x 3.25 each: I = f (CscA + CscB) V(na), about 16.5 uA at tt; sized with the line so that the slow end stays over 1.2 T at 85 C; MIM, like the tap load CLp} 230 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MS1B
 L=0.15
 W=2
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 820 120 0 0 {name=l34 lab=topb}
 C {devices/lab_pin.sym} 820 180 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 820 150 0 0 {name=l36 lab=vss}
 T {as MS1A} 840 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 150 0 0 {name=CscB model=cap_mim_m3_1 W=3.43 L=3.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 150 0 0 {name=CscB model=cap_mim_m3_1 W=3.25 L=3.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 120 0 0 {name=l37 lab=topb}
 C {devices/lab_pin.sym} 1100 180 0 0 {name=l38 lab=vss}
 T {as CscA} 1130 100 0 0 0.2 0.2 {}
@@ -294,3 +294,93 @@ C {devices/lab_pin.sym} 1720 370 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 1720 430 0 0 {name=l78 lab=iclamp}
 C {devices/lab_pin.sym} 1720 400 0 0 {name=l79 lab=vdd}
 T {1:1 into the bias mirror's input diode} 1740 350 0 0 0.2 0.2 {}
+T {Clock-stopped detector: while ref_clk runs, Cd empties idle every period, so stop stays low.} 200 530 0 0 0.25 0.25 {}
+T {With ref_clk stopped at either level idle rises, MOFF loads na and the loop holds more than its running current,} 200 555 0 0 0.25 0.25 {}
+T {so after a restart the current settles from above and the line never starts slower than its clamped end.} 200 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 650 0 0 {name=Cd model=cap_mim_m3_1 W=3.43 L=3.43 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 620 0 0 {name=l180 lab=dt}
+C {devices/lab_pin.sym} 200 680 0 0 {name=l181 lab=vss}
+T {3.43 x 3.43, about 25 fF: empties idle each period, so about 1 uA from MDP leaves idle near 0.1 V} 230 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 650 0 0 {name=MD1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 650 0 0 {name=l182 lab=p1}
+C {devices/lab_pin.sym} 520 620 0 0 {name=l183 lab=dt}
+C {devices/lab_pin.sym} 520 680 0 0 {name=l184 lab=idle}
+C {devices/lab_pin.sym} 520 650 0 0 {name=l185 lab=vss}
+T {minimum: a detector, not a reference} 540 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 650 0 0 {name=MD2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 780 650 0 0 {name=l186 lab=p2}
+C {devices/lab_pin.sym} 820 620 0 0 {name=l187 lab=dt}
+C {devices/lab_pin.sym} 820 680 0 0 {name=l188 lab=vss}
+C {devices/lab_pin.sym} 820 650 0 0 {name=l189 lab=vss}
+T {as MD1} 840 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 650 0 0 {name=MDP
+L=20
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 650 0 0 {name=l190 lab=vss}
+C {devices/lab_pin.sym} 1120 620 0 0 {name=l191 lab=vdd}
+C {devices/lab_pin.sym} 1120 680 0 0 {name=l192 lab=idle}
+C {devices/lab_pin.sym} 1120 650 0 0 {name=l193 lab=vdd}
+T {L 20: idle stays under 0.2 V while running} 1140 600 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1400 650 0 0 {name=xs1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1360 650 0 0 {name=l194 lab=idle}
+C {devices/lab_pin.sym} 1440 650 0 0 {name=l195 lab=idle_b}
+C {sky130_stdcells/inv_1.sym} 1700 650 0 0 {name=xs2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1660 650 0 0 {name=l196 lab=idle_b}
+C {devices/lab_pin.sym} 1740 650 0 0 {name=l197 lab=stop}
+T {square up idle, so MOFF is fully off while running} 1400 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 650 0 0 {name=MOFF
+L=1.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 650 0 0 {name=l198 lab=stop}
+C {devices/lab_pin.sym} 2020 620 0 0 {name=l199 lab=na}
+C {devices/lab_pin.sym} 2020 680 0 0 {name=l200 lab=vss}
+C {devices/lab_pin.sym} 2020 650 0 0 {name=l201 lab=vss}
+T {1 to 4 times the running current through na when stopped} 2040 600 0 0 0.2 0.2 {}

@@ -7,9 +7,10 @@
 * The loop starts 25 mV off its lock point, more than 1 LSB of delay at every corner, so that
 * the settle check of the post script sees a pull-in and not a loop parked short of lock.
 .ic v(xdll.vctrl)={lock_vctrl+0.025}
-* The clamp reference starts settled from .ic, which stands in for the 60 ns of ref_clk before enable:
-* na on its ramp between packets and nc at ng, as bench/lib/lock_point.py explains.
+* The loop starts in lock: the clamp reference from its running state (na on its ramp between
+* packets and nc at ng, as bench/lib/lock_point.py explains) and its clock-stopped detector cleared.
 .ic v(xdll.xclamp.na)={clamp_na} v(xdll.xclamp.nb)={clamp_nb} v(xdll.xclamp.ng)={clamp_ng} v(xdll.xclamp.nc)={clamp_ng}
++ v(xdll.xclamp.idle)=0
 
 * The whole run is kept, to show the pull-in; the last 20 cycles show that it has settled.
 * Each deck sets its own stop time.

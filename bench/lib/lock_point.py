@@ -25,7 +25,10 @@ from lock_detector import LockError, analyse          # noqa: E402
 from waveform import WaveformError, read_wrdata       # noqa: E402
 
 PERIOD = 2.5e-9
-STOP = 340.4e-9
+STOP = 410e-9
+# lock_min_delay's ref_clk starts with a falling edge at 20 ns, so its edges come 0.25 ns later in
+# the period than those of bench/lib/reference.spice, which the benches that begin in lock use.
+OFFSET = 0.25e-9
 # Phases of the period (bench/lib/reference.spice: rising edge at 1 ns, falling at 2.25 ns)
 # between the end of the falling edge's packet and the start of the rising edge's, at every
 # corner (na folded over the last ten periods of the lock_min_delay runs on the tree of commit
@@ -48,7 +51,7 @@ def corner_state(folder):
     time, values = read_wrdata(folder / 'state.txt', [node for node, _ in NODES], STOP)
     last = time >= time[-1] - 10 * PERIOD
     state = {parameter: float(np.mean(value[last])) for (_, parameter), value in zip(NODES, values)}
-    phase = np.mod(time[last], PERIOD)
+    phase = np.mod(time[last] - OFFSET, PERIOD)
     ramp = (phase >= RAMP[0]) & (phase <= RAMP[1])
     na = values[[parameter for _, parameter in NODES].index('clamp_na')][last]
     if np.count_nonzero(ramp) < 10:

@@ -2,7 +2,7 @@
 
 The clamp reference gives the bias mirror a unit current that follows what sets a starved
 element's delay, C V_trip / I, so that the slow end of the line stays at a similar number of
-periods of ref_clk from corner to corner. Two MIM capacitors (CscA and CscB, 3.43 x 3.43 um
+periods of ref_clk from corner to corner. Two MIM capacitors (CscA and CscB, 3.25 x 3.25 um
 each) take turns: each one is charged to V(na) for one half of ref_clk and emptied to vss for
 the other half, so together they draw I = f (CscA + CscB) V(na) from na. MR1 is a copy of the
 element's pull-down switch (W 2, L 0.15), and the loop of MR1, the follower MR2 and the
@@ -12,7 +12,7 @@ NOR latch with two gates of non-overlap, so na is never shorted to vss.
 
 | Pin | Dir | Description |
 |---|---|---|
-| ref_clk | in | 400 MHz reference; must run before enable (see below) |
+| ref_clk | in | 400 MHz reference; must run for 60 ns before enable (clock-stopped detector, below) |
 | iclamp | out | unit current, sourced into gt_bias |
 | vdd, vss | supply | |
 
@@ -39,26 +39,51 @@ buf_2, iclamp into an nfet L 2 diode), averaged over 1.0 to 1.2 us:
 | ff_hot | -40 C | 16.5 | 0.20% |
 | ff_hot | 85 C | 15.7 | 0.11% |
 
-## Start-up and the benches' initial conditions
+## Clock-stopped detector
 
-The loop is self-biased. MT1 to MT3 pull nc down until na rises, and startup shows the
-whole bias settling from a supply ramp. Block benches that cannot afford a microsecond of
-ref_clk start na, nb and ng from .ic at the value midway between -40 and 85 C for each
-process, and raise enable 80 ns after ref_clk starts:
+With ref_clk stopped the packets stop, na keeps no load, and the loop falls to a few microamps
+with nb near ground. When the clock starts again the loop has to recharge Cb (1.8 pF) by more
+than a volt from the weak start-up, so the reference took over 100 ns to come back and rang on
+the way: 60 ns after ref_clk's first edge, the lead that the pin table allows, its current stood
+35% under its final value at ss_cold, -40 C and 80% under at ss_cold, 85 C, and 48% over at
+ff_hot, -40 C. The line then started at up to 3.9 T and the lock from the maximum-delay end failed
+(lock-from-max-delay.md).
 
-| Process | na (V) | nb (V) | ng (V) |
-|---|---|---|---|
-| tt | 0.75 | 1.36 | vdd - 0.61 |
-| ss | 0.78 | 1.445 | vdd - 0.705 |
-| ff | 0.705 | 1.27 | vdd - 0.51 |
+A small switched capacitor (Cd, as a packet capacitor) empties the node idle every period, while
+MDP (W 0.42, L 20) pulls it up by about a microamp. While ref_clk runs, idle sits under 0.2 V; with
+ref_clk stopped at either level it rises to vdd within a few tens of nanoseconds. Two kit inverters
+square it into stop, and MOFF (W 0.42, L 1.5) then loads na in place of the packets. The loop keeps
+running at one to four times its running current, so nb stays up, and after a restart the current
+settles from above within a few periods of the reference's own poles. The line therefore never
+starts slower than its clamped end.
 
-From these the output is within 2.2% of its settled value 80 ns later at every corner and
-temperature above, and within 5.8% after 60 ns (ss_cold at 85 C is the slowest). A bench that
-raises enable 60 ns after ref_clk therefore sees the clamp a few percent off.
+Clamp current 60 ns after ref_clk's first edge, from the clock-off operating point, against its
+average over 380 to 420 ns (scratch deck, packet capacitors at 3.43 um: the cell with gt_bias and the resting line's starving
+gates as load, vctrl at vdd, ref_clk from a buf_4, `signoff sim` at each corner and temperature,
+schematic):
 
-The benches that begin in lock (lock_min_delay, lock_max_delay, linearity, loop_step, conversion,
-ref_drive, bias_ac) start the reference from bench/lib/lock_point.spice instead, made by `make
-lock-point` from the settled lock_min_delay runs. There na is not a level: each capacitor takes a
+| Corner | Temp | Before the detector | With the detector | Running current (uA) |
+|---|---|---|---|---|
+| tt | -40 C | +20.2% | +2.3% | 18.80 |
+| tt | 85 C | -47.7% | +1.7% | 18.02 |
+| ss_cold | -40 C | -34.5% | +2.0% | 19.56 |
+| ss_cold | 85 C | -79.6% | -0.5% | 20.85 |
+| ff_hot | -40 C | +47.9% | +2.5% | 15.90 |
+| ff_hot | 85 C | +11.8% | +2.9% | 15.11 |
+
+The running current moved by 0.6% at most with the detector in place (19.68 to 19.56 uA at
+ss_cold, -40 C), from the extra load on p1 and p2. MD1 and MD2 are minimum size for that reason,
+and MDP is long enough that idle stays low while running; at L 8 it sat at 0.44 V at ff_hot, -40
+C and MOFF leaked into na.
+
+## Benches' initial conditions
+
+The lock benches and range start the reference from its clock-off operating point (no .ic) and
+raise enable 60 ns (lock benches) or 81 ns (range) after ref_clk's first edge.
+
+The benches that begin in lock (linearity, loop_step, conversion, ref_drive, bias_ac) start the
+reference from bench/lib/lock_point.spice instead, made by `make lock-point` from the settled
+lock_min_delay runs, with idle at 0 V so that the detector starts cleared. There na is not a level: each capacitor takes a
 packet of about 17 fC from it at each edge of ref_clk (about 25 mV on Cf), and the loop current
 ramps it back up between packets. The operating point at t = 0 has ref_clk low and one capacitor
 already on na, and the first packet comes at ref_clk's first rising edge, 1.3 ns in at tt and 1.7
@@ -78,12 +103,12 @@ start, 7 mV over the average, it moved by 5.8 mV at tt.
 
 ## Slow end at tt, 85 C
 
-With E-1 and its segment to tap 16 in the line, `signoff sim signoff/gratingtap.toml range
---corner tt,ss_cold,ff_hot` (schematic) gave a slow end of 1.1986 T at tt, 85 C, under the
-1.2 T limit, with CscA and CscB at 3.5 x 3.5 um. The segment is mis-phased away from lock and
-loads the line at the slow end. Both capacitors are now 3.43 x 3.43 um, about 3.5% less
-current, which lengthens the slow end by about as much at every corner. The current and ripple
-table above was taken at 3.5 um.
+The packet capacitors set the slow end's current, so they are sized with the line. On the line with
+E-1's segment and the earlier 4x element, 3.5 um gave 1.1986 T at tt, 85 C, under the 1.2 T limit,
+and 3.43 um was taken. With the element at 6x and its load scaled with it (gt_line.md), 3.43 um gave
+1.131 T at tt, 85 C and 1.196 T at ss_cold, 85 C (scratch copy of range, minimum sense inverters),
+so both capacitors are now 3.25 x 3.25 um, about 10% less current. The current and ripple table
+above was taken at 3.5 um; the current scales with the capacitors' area.
 
 ## Tracking and the DLL's lock point
 
