@@ -4,23 +4,27 @@ Gratingtap range: line delay at both ends of the control range
 
 Vdd vdd 0 {vdd}
 
-* reference clock and enable, through kit buffers
+* reference clock and enable, through kit buffers, one of each a line as the retiming cell and
+* the clamp reference of one macro load them
 Vref ref_src 0 PULSE(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
 Rref ref_src ref_in 50
-Xclk ref_in 0 0 vdd vdd ref_clk sky130_fd_sc_hd__buf_2
-* enable rises 81 ns after ref_clk starts, so that the clamp reference has settled to 1% from its .ic
-* It falls ten periods later, after the measured wave has reached tap 16, and the line drains for the edge count.
-Ven en_src 0 PWL(0 0 81.6n 0 81.7n {vdd} 106.6n {vdd} 106.7n 0)
+Xfclk ref_in 0 0 vdd vdd fast_ref_clk sky130_fd_sc_hd__buf_2
+Xsclk ref_in 0 0 vdd vdd slow_ref_clk sky130_fd_sc_hd__buf_2
+* The clamp reference starts from its clock-off operating point, and enable rises 81 ns after ref_clk's
+* first edge. Each line then runs 105 periods at its end of the range, because a line can lose its edges
+* only after tens of periods there. enable falls at 345 ns and the lines drain for the edge count.
+Ven en_src 0 PWL(0 0 81.6n 0 81.7n {vdd} 345n {vdd} 345.1n 0)
 Ren en_src en_in 50
-Xen en_in 0 0 vdd vdd enable sky130_fd_sc_hd__buf_1
+Xfen en_in 0 0 vdd vdd fast_enable sky130_fd_sc_hd__buf_1
+Xsen en_in 0 0 vdd vdd slow_enable sky130_fd_sc_hd__buf_1
 
 * vctrl held at each rail
 Vfast fast_ctrl 0 0
 Vslow slow_ctrl 0 {vdd}
 
 * minimum-delay end
-Xfretime ref_clk enable fast_ref_p fast_ref_n fast_en_int fast_run vdd 0 gt_enable_retime
-Xfclamp ref_clk fast_iclamp vdd 0 gt_clamp_ref
+Xfretime fast_ref_clk fast_enable fast_ref_p fast_ref_n fast_en_int fast_run vdd 0 gt_enable_retime
+Xfclamp fast_ref_clk fast_iclamp vdd 0 gt_clamp_ref
 Xfbias fast_ctrl fast_iclamp fast_vbp fast_vbn fast_ibias vdd 0 gt_bias
 Xfline fast_ref_p fast_ref_n fast_vbp fast_vbn fast_tap0 fast_tap16
 + fph0 fph1 fph2 fph3 fph4 fph5 fph6 fph7 fph8 fph9 fph10 fph11 fph12 fph13 fph14 fph15
@@ -95,8 +99,8 @@ XLf62 fph62 vdd 0 gt_phase_load
 XLf63 fph63 vdd 0 gt_phase_load
 
 * maximum-delay end
-Xsretime ref_clk enable slow_ref_p slow_ref_n slow_en_int slow_run vdd 0 gt_enable_retime
-Xsclamp ref_clk slow_iclamp vdd 0 gt_clamp_ref
+Xsretime slow_ref_clk slow_enable slow_ref_p slow_ref_n slow_en_int slow_run vdd 0 gt_enable_retime
+Xsclamp slow_ref_clk slow_iclamp vdd 0 gt_clamp_ref
 Xsbias slow_ctrl slow_iclamp slow_vbp slow_vbn slow_ibias vdd 0 gt_bias
 Xsline slow_ref_p slow_ref_n slow_vbp slow_vbn slow_tap0 slow_tap16
 + sph0 sph1 sph2 sph3 sph4 sph5 sph6 sph7 sph8 sph9 sph10 sph11 sph12 sph13 sph14 sph15
@@ -170,38 +174,40 @@ XLs61 sph61 vdd 0 gt_phase_load
 XLs62 sph62 vdd 0 gt_phase_load
 XLs63 sph63 vdd 0 gt_phase_load
 
-* clamp reference started near its settled point, taken midway between -40 and 85 C for each process
-* (doc/notes/gt_bias.md); its output settles within the 80 ns before enable
-.param clamp_na={process_index == 1 ? 0.78 : process_index == 2 ? 0.705 : 0.75}
-.param clamp_nb={process_index == 1 ? 1.445 : process_index == 2 ? 1.27 : 1.36}
-.param clamp_ng={vdd - (process_index == 1 ? 0.705 : process_index == 2 ? 0.51 : 0.61)}
-.ic v(xfclamp.na)={clamp_na} v(xsclamp.na)={clamp_na} v(xfclamp.nb)={clamp_nb} v(xsclamp.nb)={clamp_nb}
-+ v(xfclamp.ng)={clamp_ng} v(xsclamp.ng)={clamp_ng}
-
 .option klu
 .control
 save v(vdd) v(fast_en_int) v(fast_tap0) v(fast_tap16) v(fph16) v(fph32) v(fph48)
 + v(slow_en_int) v(slow_tap0) v(slow_tap16) v(sph16) v(sph32) v(sph48)
-tran 5p 125n 0 20p
+tran 5p 370n 0 20p
 let half = v(vdd)[0] / 2
 
-* one wave from tap 0 through taps 4, 8 and 12 to tap 16, third edge after en_int
+* one wave from tap 0 through taps 4, 8 and 12 to tap 16, launched four periods before en_int falls
+let fast_t4 = 0
+let fast_t8 = 0
+let fast_t12 = 0
 let fast_t16 = 0
+let slow_t4 = 0
+let slow_t8 = 0
+let slow_t12 = 0
+let slow_t16 = 0
 meas tran fast_open when v(fast_en_int)=$&half rise=1
-meas tran fast_t0 when v(fast_tap0)=$&half rise=3 td=$&fast_open
+meas tran slow_open when v(slow_en_int)=$&half rise=1
+meas tran fast_shut when v(fast_en_int)=$&half fall=1 td=$&fast_open
+meas tran slow_shut when v(slow_en_int)=$&half fall=1 td=$&slow_open
+let fast_launch = fast_shut - 10.6e-9
+let slow_launch = slow_shut - 10.6e-9
+meas tran fast_t0 when v(fast_tap0)=$&half rise=1 td=$&fast_launch
 meas tran fast_t4 when v(fph16)=$&half fall=1 td=$&fast_t0
 meas tran fast_t8 when v(fph32)=$&half fall=1 td=$&fast_t4
 meas tran fast_t12 when v(fph48)=$&half fall=1 td=$&fast_t8
 meas tran fast_t16 when v(fast_tap16)=$&half rise=1 td=$&fast_t12
-let slow_t16 = 0
-meas tran slow_open when v(slow_en_int)=$&half rise=1
-meas tran slow_t0 when v(slow_tap0)=$&half rise=3 td=$&slow_open
+meas tran slow_t0 when v(slow_tap0)=$&half rise=1 td=$&slow_launch
 meas tran slow_t4 when v(sph16)=$&half fall=1 td=$&slow_t0
 meas tran slow_t8 when v(sph32)=$&half fall=1 td=$&slow_t4
 meas tran slow_t12 when v(sph48)=$&half fall=1 td=$&slow_t8
 meas tran slow_t16 when v(slow_tap16)=$&half rise=1 td=$&slow_t12
 
-* lost edges, tap 0 against tap 16 after the line has drained
+* lost edges over the whole hold, tap 0 against tap 16 after the line has drained
 let npoints = length(time)
 let last = npoints - 1
 let before = npoints - 2
@@ -223,14 +229,6 @@ let slow_edges0 = floor(mean(slow_rises0) * length(slow_rises0) + 0.5)
 let slow_edges16 = floor(mean(slow_rises16) * length(slow_rises16) + 0.5)
 
 * The counts hold only if both lines were stopped and are quiet in the last three periods.
-let fast_close = 0
-let slow_close = 0
-meas tran fast_close when v(fast_en_int)=$&half fall=1 td=$&fast_open
-meas tran slow_close when v(slow_en_int)=$&half fall=1 td=$&slow_open
-if fast_close = 0 or slow_close = 0
-  echo "Error: the gated reference did not stop, so the lost edges cannot be counted"
-  quit 1
-end
 let quiet_from = time[$&last] - 7.5e-9
 let late = time[1,$&last] gt quiet_from
 let fast_late = late * (fast_rises0 + fast_rises16)
@@ -251,15 +249,21 @@ echo "slow_tap0_edges = $&slow_edges0"
 echo "fast_lost_edges = $&fast_lost_edges"
 echo "slow_lost_edges = $&slow_lost_edges"
 
-* a stalled line leaves no crossing, which must fail the run
-if fast_t16 = 0 or slow_t16 = 0
-  echo "Error: no edge reached tap 16 at one end of the range"
-  quit 1
+* A stalled line leaves the measured wave unfinished, so its delay is not printed and its row fails.
+let fast_whole = (fast_t4 gt fast_t0) and (fast_t8 gt fast_t4) and (fast_t12 gt fast_t8) and (fast_t16 gt fast_t12)
+let slow_whole = (slow_t4 gt slow_t0) and (slow_t8 gt slow_t4) and (slow_t12 gt slow_t8) and (slow_t16 gt slow_t12)
+if fast_whole
+  let min_delay_periods = (fast_t16 - fast_t0) / 2.5e-9
+  echo "min_delay_periods = $&min_delay_periods"
+else
+  echo "the measured wave did not reach tap 16 at the minimum-delay end"
 end
-let min_delay_periods = (fast_t16 - fast_t0) / 2.5e-9
-let max_delay_periods = (slow_t16 - slow_t0) / 2.5e-9
-echo "min_delay_periods = $&min_delay_periods"
-echo "max_delay_periods = $&max_delay_periods"
+if slow_whole
+  let max_delay_periods = (slow_t16 - slow_t0) / 2.5e-9
+  echo "max_delay_periods = $&max_delay_periods"
+else
+  echo "the measured wave did not reach tap 16 at the maximum-delay end"
+end
 quit
 .endc
 .end

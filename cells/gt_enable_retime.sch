@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 20 650 2 0 {name=l40 lab=vdd}
 T {split, ref_n side: always-on pass gate, about as fast as the inverter; latch 1 takes the rest} 60 550 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MAN1
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 620 330 2 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 620 300 2 0 {name=l44 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 400 0 0 {name=MAP1
 L=0.35
-W=1.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 620 430 2 0 {name=l47 lab=stage_p}
 C {devices/lab_pin.sym} 620 400 2 0 {name=l48 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 550 0 0 {name=MAN2
 L=0.15
-W=0.5
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} 620 580 2 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 620 550 2 0 {name=l52 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 650 0 0 {name=MAP2
 L=0.35
-W=1.5
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -197,7 +197,7 @@ C {devices/lab_pin.sym} 620 650 2 0 {name=l56 lab=vdd}
 T {stage 1: one inverter a side, fanout about 3 into stage 2 and latch 1} 660 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MLAN1
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 1120 330 2 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1120 300 2 0 {name=l60 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 400 0 0 {name=MLAP1
 L=0.35
-W=1.1
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 1120 430 2 0 {name=l63 lab=stage_n}
 C {devices/lab_pin.sym} 1120 400 2 0 {name=l64 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 550 0 0 {name=MLAN2
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 1120 580 2 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1120 550 2 0 {name=l68 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 650 0 0 {name=MLAP2
 L=0.35
-W=1.1
+W=2.2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 1120 650 2 0 {name=l72 lab=vdd}
 T {latch 1 pulls the two sides together and takes out the split's delay difference} 1160 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MBN1
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 1620 330 2 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1620 300 2 0 {name=l76 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 400 0 0 {name=MBP1
 L=0.35
-W=3
+W=6.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,7 +306,7 @@ C {devices/lab_pin.sym} 1620 430 2 0 {name=l79 lab=ref_p}
 C {devices/lab_pin.sym} 1620 400 2 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 550 0 0 {name=MBN2
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 1620 580 2 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1620 550 2 0 {name=l84 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 650 0 0 {name=MBP2
 L=0.35
-W=3
+W=6.3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -340,10 +340,10 @@ C {devices/lab_pin.sym} 1620 620 2 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1580 650 0 0 {name=l86 lab=stage_n}
 C {devices/lab_pin.sym} 1620 680 2 0 {name=l87 lab=ref_n}
 C {devices/lab_pin.sym} 1620 650 2 0 {name=l88 lab=vdd}
-T {stage 2 drives E-1 and latch 2, fanout about 3 like stage 1} 1660 300 0 0 0.15 0.15 {}
+T {stage 2 drives E-1 (two elements in parallel) and latch 2, fanout about 4; stage 1, latch 1, stage 2 and latch 2 doubled for that load} 1660 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MLBN1
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 2120 330 2 0 {name=l91 lab=vss}
 C {devices/lab_pin.sym} 2120 300 2 0 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 400 0 0 {name=MLBP1
 L=0.35
-W=2.2
+W=4.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 2120 430 2 0 {name=l95 lab=ref_n}
 C {devices/lab_pin.sym} 2120 400 2 0 {name=l96 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 550 0 0 {name=MLBN2
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -397,7 +397,7 @@ C {devices/lab_pin.sym} 2120 580 2 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 2120 550 2 0 {name=l100 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 650 0 0 {name=MLBP2
 L=0.35
-W=2.2
+W=4.4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -415,7 +415,7 @@ C {devices/lab_pin.sym} 2120 680 2 0 {name=l103 lab=ref_p}
 C {devices/lab_pin.sym} 2120 650 2 0 {name=l104 lab=vdd}
 T {latch 2 is twice latch 1, so the two latched stages skew by equal and opposite amounts} 2160 300 0 0 0.15 0.15 {}
 T {lvt PMOS at its least length (0.35): with svt PMOS ref_p rose 20 ps after ref_n fell at ss, 1.62 V, -40 C} 0 720 0 0 0.15 0.15 {}
-T {PMOS at about 3x NMOS (2.6x in the latches): the skew then swings about equally either way between -40 and 85 C} 0 750 0 0 0.15 0.15 {}
+T {PMOS at about 3x NMOS (3.15x in stage 2, 2.6x in the latches): the skew then swings about equally either way between -40 and 85 C} 0 750 0 0 0.15 0.15 {}
 C {devices/capa.sym} 2600 300 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2600 270 0 0 {name=l105 lab=ref_p}
 C {devices/lab_pin.sym} 2600 330 0 0 {name=l106 lab=vss}

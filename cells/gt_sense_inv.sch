@@ -26,10 +26,10 @@ C {devices/lab_pin.sym} 180 -100 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 220 -70 0 0 {name=l2 lab=out}
 C {devices/lab_pin.sym} 220 -130 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 220 -100 0 0 {name=l4 lab=vdd}
-T {minimum: input load sets the string RC, threshold 0.46 vdd} 240 -150 0 0 0.2 0.2 {}
+T {minimum: the nfet sets the threshold's spread} 240 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=MN
-L=0.15
-W=0.42
+L=0.25
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 180 60 0 0 {name=l5 lab=in}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l6 lab=out}
 C {devices/lab_pin.sym} 220 90 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 60 0 0 {name=l8 lab=vss}
-T {minimum} 240 10 0 0 0.2 0.2 {}
+T {0.84/0.25: threshold sigma about 15 mV, a quarter of the minimum device's} 240 10 0 0 0.2 0.2 {}
 C {devices/capa.sym} 500 -100 0 0 {name=Cwi
 m=1
 value=1f}

@@ -8,8 +8,16 @@
 + vdd vss
 
 * elements: E-1 shapes the edge into E0, E0 launches tap 0, E17 is the live neighbour of tap 16
-XEminus1 inp inn early_p early_n vbp vbn vdd vss gt_delay_cell
-XE0 early_p early_n tap0 n0 vbp vbn vdd vss gt_delay_cell
+* E-1 and E0 are two elements in parallel (m=2): at the slow end the ring's closing segment joins N15 to
+* tap 0 far out of phase, and at one element's current its pull moved tap 0 from wave to wave until tap 16
+* stopped (ff_hot, -40 C); at twice the current that pull is half as large against the element.
+XEminus1 inp inn early_p early_n vbp vbn vdd vss gt_delay_cell m=2
+XE0 early_p early_n tap0 n0 vbp vbn vdd vss gt_delay_cell m=2
+* MIM 3.9 x 3.9 (about 33 fF) on each of E0's outputs: E0's doubled current then sees about twice a ring
+* tap's load (E1's inputs, the sense and string loads, the tap buffer), so tap 0 keeps a ring tap's slope
+* and the two tap buffers of the phase detector see alike edges.
+XCt0p tap0 vss sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9 MF=1 m=1
+XCt0n n0 vss sky130_fd_pr__cap_mim_m3_1 W=3.9 L=3.9 MF=1 m=1
 XE1 tap0 n0 p1 n1 vbp vbn vdd vss gt_delay_cell
 XE2 p1 n1 p2 n2 vbp vbn vdd vss gt_delay_cell
 XE3 p2 n2 p3 n3 vbp vbn vdd vss gt_delay_cell
@@ -106,136 +114,136 @@ XRearly_rise2 early_rise2 early_rise3 vss sky130_fd_pr__res_high_po W=0.35 L=20 
 XRearly_rise3 early_rise3 tap16 vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
 
 * sense, phase outputs; the series resistors match the string lag
-XRSrise0 tap0 rise_in0 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise0 tap0 rise_in0 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise0 rise_in0 ph0 vdd vss gt_sense_inv
-XRSrise1 rise1 rise_in1 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise1 rise1 rise_in1 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise1 rise_in1 ph1 vdd vss gt_sense_inv
 XSrise2 rise2 ph2 vdd vss gt_sense_inv
-XRSrise3 rise3 rise_in3 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise3 rise3 rise_in3 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise3 rise_in3 ph3 vdd vss gt_sense_inv
-XRSrise4 n1 rise_in4 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise4 n1 rise_in4 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise4 rise_in4 ph4 vdd vss gt_sense_inv
-XRSrise5 rise5 rise_in5 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise5 rise5 rise_in5 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise5 rise_in5 ph5 vdd vss gt_sense_inv
 XSrise6 rise6 ph6 vdd vss gt_sense_inv
-XRSrise7 rise7 rise_in7 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise7 rise7 rise_in7 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise7 rise_in7 ph7 vdd vss gt_sense_inv
-XRSrise8 p2 rise_in8 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise8 p2 rise_in8 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise8 rise_in8 ph8 vdd vss gt_sense_inv
-XRSrise9 rise9 rise_in9 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise9 rise9 rise_in9 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise9 rise_in9 ph9 vdd vss gt_sense_inv
 XSrise10 rise10 ph10 vdd vss gt_sense_inv
-XRSrise11 rise11 rise_in11 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise11 rise11 rise_in11 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise11 rise_in11 ph11 vdd vss gt_sense_inv
-XRSrise12 n3 rise_in12 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise12 n3 rise_in12 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise12 rise_in12 ph12 vdd vss gt_sense_inv
-XRSrise13 rise13 rise_in13 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise13 rise13 rise_in13 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise13 rise_in13 ph13 vdd vss gt_sense_inv
 XSrise14 rise14 ph14 vdd vss gt_sense_inv
-XRSrise15 rise15 rise_in15 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise15 rise15 rise_in15 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise15 rise_in15 ph15 vdd vss gt_sense_inv
-XRSrise16 p4 rise_in16 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise16 p4 rise_in16 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise16 rise_in16 ph16 vdd vss gt_sense_inv
-XRSrise17 rise17 rise_in17 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise17 rise17 rise_in17 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise17 rise_in17 ph17 vdd vss gt_sense_inv
 XSrise18 rise18 ph18 vdd vss gt_sense_inv
-XRSrise19 rise19 rise_in19 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise19 rise19 rise_in19 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise19 rise_in19 ph19 vdd vss gt_sense_inv
-XRSrise20 n5 rise_in20 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise20 n5 rise_in20 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise20 rise_in20 ph20 vdd vss gt_sense_inv
-XRSrise21 rise21 rise_in21 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise21 rise21 rise_in21 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise21 rise_in21 ph21 vdd vss gt_sense_inv
 XSrise22 rise22 ph22 vdd vss gt_sense_inv
-XRSrise23 rise23 rise_in23 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise23 rise23 rise_in23 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise23 rise_in23 ph23 vdd vss gt_sense_inv
-XRSrise24 p6 rise_in24 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise24 p6 rise_in24 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise24 rise_in24 ph24 vdd vss gt_sense_inv
-XRSrise25 rise25 rise_in25 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise25 rise25 rise_in25 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise25 rise_in25 ph25 vdd vss gt_sense_inv
 XSrise26 rise26 ph26 vdd vss gt_sense_inv
-XRSrise27 rise27 rise_in27 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise27 rise27 rise_in27 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise27 rise_in27 ph27 vdd vss gt_sense_inv
-XRSrise28 n7 rise_in28 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise28 n7 rise_in28 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise28 rise_in28 ph28 vdd vss gt_sense_inv
-XRSrise29 rise29 rise_in29 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise29 rise29 rise_in29 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise29 rise_in29 ph29 vdd vss gt_sense_inv
 XSrise30 rise30 ph30 vdd vss gt_sense_inv
-XRSrise31 rise31 rise_in31 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise31 rise31 rise_in31 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise31 rise_in31 ph31 vdd vss gt_sense_inv
-XRSrise32 p8 rise_in32 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise32 p8 rise_in32 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise32 rise_in32 ph32 vdd vss gt_sense_inv
-XRSrise33 rise33 rise_in33 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise33 rise33 rise_in33 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise33 rise_in33 ph33 vdd vss gt_sense_inv
 XSrise34 rise34 ph34 vdd vss gt_sense_inv
-XRSrise35 rise35 rise_in35 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise35 rise35 rise_in35 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise35 rise_in35 ph35 vdd vss gt_sense_inv
-XRSrise36 n9 rise_in36 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise36 n9 rise_in36 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise36 rise_in36 ph36 vdd vss gt_sense_inv
-XRSrise37 rise37 rise_in37 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise37 rise37 rise_in37 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise37 rise_in37 ph37 vdd vss gt_sense_inv
 XSrise38 rise38 ph38 vdd vss gt_sense_inv
-XRSrise39 rise39 rise_in39 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise39 rise39 rise_in39 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise39 rise_in39 ph39 vdd vss gt_sense_inv
-XRSrise40 p10 rise_in40 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise40 p10 rise_in40 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise40 rise_in40 ph40 vdd vss gt_sense_inv
-XRSrise41 rise41 rise_in41 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise41 rise41 rise_in41 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise41 rise_in41 ph41 vdd vss gt_sense_inv
 XSrise42 rise42 ph42 vdd vss gt_sense_inv
-XRSrise43 rise43 rise_in43 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise43 rise43 rise_in43 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise43 rise_in43 ph43 vdd vss gt_sense_inv
-XRSrise44 n11 rise_in44 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise44 n11 rise_in44 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise44 rise_in44 ph44 vdd vss gt_sense_inv
-XRSrise45 rise45 rise_in45 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise45 rise45 rise_in45 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise45 rise_in45 ph45 vdd vss gt_sense_inv
 XSrise46 rise46 ph46 vdd vss gt_sense_inv
-XRSrise47 rise47 rise_in47 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise47 rise47 rise_in47 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise47 rise_in47 ph47 vdd vss gt_sense_inv
-XRSrise48 p12 rise_in48 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise48 p12 rise_in48 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise48 rise_in48 ph48 vdd vss gt_sense_inv
-XRSrise49 rise49 rise_in49 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise49 rise49 rise_in49 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise49 rise_in49 ph49 vdd vss gt_sense_inv
 XSrise50 rise50 ph50 vdd vss gt_sense_inv
-XRSrise51 rise51 rise_in51 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise51 rise51 rise_in51 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise51 rise_in51 ph51 vdd vss gt_sense_inv
-XRSrise52 n13 rise_in52 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise52 n13 rise_in52 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise52 rise_in52 ph52 vdd vss gt_sense_inv
-XRSrise53 rise53 rise_in53 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise53 rise53 rise_in53 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise53 rise_in53 ph53 vdd vss gt_sense_inv
 XSrise54 rise54 ph54 vdd vss gt_sense_inv
-XRSrise55 rise55 rise_in55 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise55 rise55 rise_in55 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise55 rise_in55 ph55 vdd vss gt_sense_inv
-XRSrise56 p14 rise_in56 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise56 p14 rise_in56 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise56 rise_in56 ph56 vdd vss gt_sense_inv
-XRSrise57 rise57 rise_in57 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise57 rise57 rise_in57 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise57 rise_in57 ph57 vdd vss gt_sense_inv
 XSrise58 rise58 ph58 vdd vss gt_sense_inv
-XRSrise59 rise59 rise_in59 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise59 rise59 rise_in59 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise59 rise_in59 ph59 vdd vss gt_sense_inv
-XRSrise60 n15 rise_in60 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
+XRSrise60 n15 rise_in60 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
 XSrise60 rise_in60 ph60 vdd vss gt_sense_inv
-XRSrise61 rise61 rise_in61 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
+XRSrise61 rise61 rise_in61 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
 XSrise61 rise_in61 ph61 vdd vss gt_sense_inv
 XSrise62 rise62 ph62 vdd vss gt_sense_inv
-XRSrise63 rise63 rise_in63 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
+XRSrise63 rise63 rise_in63 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
 XSrise63 rise_in63 ph63 vdd vss gt_sense_inv
-XRSrise64 tap16 rise_in64 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSrise64 rise_in64 rise_out64 vdd vss gt_sense_inv
-XRSrise65 rise65 rise_in65 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSrise65 rise_in65 rise_out65 vdd vss gt_sense_inv
-XSrise66 rise66 rise_out66 vdd vss gt_sense_inv
-XRSrise67 rise67 rise_in67 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSrise67 rise_in67 rise_out67 vdd vss gt_sense_inv
-XRSrise68 n17 rise_in68 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSrise68 rise_in68 rise_out68 vdd vss gt_sense_inv
+XRSrise64 tap16 rise_in64 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSrise64 rise_in64 vdd vss gt_sense_dummy
+XRSrise65 rise65 rise_in65 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSrise65 rise_in65 vdd vss gt_sense_dummy
+XSrise66 rise66 vdd vss gt_sense_dummy
+XRSrise67 rise67 rise_in67 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSrise67 rise_in67 vdd vss gt_sense_dummy
+XRSrise68 n17 rise_in68 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSrise68 rise_in68 vdd vss gt_sense_dummy
 
 * sense dummies of the early segment, as on a ring interval and on E17's far end
-XRSearly_rise0 early_n early_rise_in0 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSearly_rise0 early_rise_in0 early_rise_out0 vdd vss gt_sense_inv
-XRSearly_rise1 early_rise1 early_rise_in1 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSearly_rise1 early_rise_in1 early_rise_out1 vdd vss gt_sense_inv
-XSearly_rise2 early_rise2 early_rise_out2 vdd vss gt_sense_inv
-XRSearly_rise3 early_rise3 early_rise_in3 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSearly_rise3 early_rise_in3 early_rise_out3 vdd vss gt_sense_inv
+XRSearly_rise0 early_n early_rise_in0 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSearly_rise0 early_rise_in0 vdd vss gt_sense_dummy
+XRSearly_rise1 early_rise1 early_rise_in1 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSearly_rise1 early_rise_in1 vdd vss gt_sense_dummy
+XSearly_rise2 early_rise2 vdd vss gt_sense_dummy
+XRSearly_rise3 early_rise3 early_rise_in3 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSearly_rise3 early_rise_in3 vdd vss gt_sense_dummy
 
 * falling string, closed on N0
 XRfall0 n0 fall1 vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
@@ -313,137 +321,137 @@ XRearly_fall1 early_fall1 early_fall2 vss sky130_fd_pr__res_high_po W=0.35 L=20 
 XRearly_fall2 early_fall2 early_fall3 vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
 XRearly_fall3 early_fall3 n16 vss sky130_fd_pr__res_high_po W=0.35 L=20 mult=1 m=1
 
-* sense, dummies; the series resistors match the string lag
-XRSfall0 n0 fall_in0 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall0 fall_in0 fall_out0 vdd vss gt_sense_inv
-XRSfall1 fall1 fall_in1 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall1 fall_in1 fall_out1 vdd vss gt_sense_inv
-XSfall2 fall2 fall_out2 vdd vss gt_sense_inv
-XRSfall3 fall3 fall_in3 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall3 fall_in3 fall_out3 vdd vss gt_sense_inv
-XRSfall4 p1 fall_in4 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall4 fall_in4 fall_out4 vdd vss gt_sense_inv
-XRSfall5 fall5 fall_in5 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall5 fall_in5 fall_out5 vdd vss gt_sense_inv
-XSfall6 fall6 fall_out6 vdd vss gt_sense_inv
-XRSfall7 fall7 fall_in7 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall7 fall_in7 fall_out7 vdd vss gt_sense_inv
-XRSfall8 n2 fall_in8 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall8 fall_in8 fall_out8 vdd vss gt_sense_inv
-XRSfall9 fall9 fall_in9 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall9 fall_in9 fall_out9 vdd vss gt_sense_inv
-XSfall10 fall10 fall_out10 vdd vss gt_sense_inv
-XRSfall11 fall11 fall_in11 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall11 fall_in11 fall_out11 vdd vss gt_sense_inv
-XRSfall12 p3 fall_in12 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall12 fall_in12 fall_out12 vdd vss gt_sense_inv
-XRSfall13 fall13 fall_in13 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall13 fall_in13 fall_out13 vdd vss gt_sense_inv
-XSfall14 fall14 fall_out14 vdd vss gt_sense_inv
-XRSfall15 fall15 fall_in15 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall15 fall_in15 fall_out15 vdd vss gt_sense_inv
-XRSfall16 n4 fall_in16 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall16 fall_in16 fall_out16 vdd vss gt_sense_inv
-XRSfall17 fall17 fall_in17 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall17 fall_in17 fall_out17 vdd vss gt_sense_inv
-XSfall18 fall18 fall_out18 vdd vss gt_sense_inv
-XRSfall19 fall19 fall_in19 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall19 fall_in19 fall_out19 vdd vss gt_sense_inv
-XRSfall20 p5 fall_in20 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall20 fall_in20 fall_out20 vdd vss gt_sense_inv
-XRSfall21 fall21 fall_in21 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall21 fall_in21 fall_out21 vdd vss gt_sense_inv
-XSfall22 fall22 fall_out22 vdd vss gt_sense_inv
-XRSfall23 fall23 fall_in23 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall23 fall_in23 fall_out23 vdd vss gt_sense_inv
-XRSfall24 n6 fall_in24 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall24 fall_in24 fall_out24 vdd vss gt_sense_inv
-XRSfall25 fall25 fall_in25 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall25 fall_in25 fall_out25 vdd vss gt_sense_inv
-XSfall26 fall26 fall_out26 vdd vss gt_sense_inv
-XRSfall27 fall27 fall_in27 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall27 fall_in27 fall_out27 vdd vss gt_sense_inv
-XRSfall28 p7 fall_in28 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall28 fall_in28 fall_out28 vdd vss gt_sense_inv
-XRSfall29 fall29 fall_in29 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall29 fall_in29 fall_out29 vdd vss gt_sense_inv
-XSfall30 fall30 fall_out30 vdd vss gt_sense_inv
-XRSfall31 fall31 fall_in31 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall31 fall_in31 fall_out31 vdd vss gt_sense_inv
-XRSfall32 n8 fall_in32 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall32 fall_in32 fall_out32 vdd vss gt_sense_inv
-XRSfall33 fall33 fall_in33 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall33 fall_in33 fall_out33 vdd vss gt_sense_inv
-XSfall34 fall34 fall_out34 vdd vss gt_sense_inv
-XRSfall35 fall35 fall_in35 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall35 fall_in35 fall_out35 vdd vss gt_sense_inv
-XRSfall36 p9 fall_in36 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall36 fall_in36 fall_out36 vdd vss gt_sense_inv
-XRSfall37 fall37 fall_in37 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall37 fall_in37 fall_out37 vdd vss gt_sense_inv
-XSfall38 fall38 fall_out38 vdd vss gt_sense_inv
-XRSfall39 fall39 fall_in39 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall39 fall_in39 fall_out39 vdd vss gt_sense_inv
-XRSfall40 n10 fall_in40 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall40 fall_in40 fall_out40 vdd vss gt_sense_inv
-XRSfall41 fall41 fall_in41 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall41 fall_in41 fall_out41 vdd vss gt_sense_inv
-XSfall42 fall42 fall_out42 vdd vss gt_sense_inv
-XRSfall43 fall43 fall_in43 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall43 fall_in43 fall_out43 vdd vss gt_sense_inv
-XRSfall44 p11 fall_in44 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall44 fall_in44 fall_out44 vdd vss gt_sense_inv
-XRSfall45 fall45 fall_in45 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall45 fall_in45 fall_out45 vdd vss gt_sense_inv
-XSfall46 fall46 fall_out46 vdd vss gt_sense_inv
-XRSfall47 fall47 fall_in47 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall47 fall_in47 fall_out47 vdd vss gt_sense_inv
-XRSfall48 n12 fall_in48 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall48 fall_in48 fall_out48 vdd vss gt_sense_inv
-XRSfall49 fall49 fall_in49 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall49 fall_in49 fall_out49 vdd vss gt_sense_inv
-XSfall50 fall50 fall_out50 vdd vss gt_sense_inv
-XRSfall51 fall51 fall_in51 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall51 fall_in51 fall_out51 vdd vss gt_sense_inv
-XRSfall52 p13 fall_in52 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall52 fall_in52 fall_out52 vdd vss gt_sense_inv
-XRSfall53 fall53 fall_in53 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall53 fall_in53 fall_out53 vdd vss gt_sense_inv
-XSfall54 fall54 fall_out54 vdd vss gt_sense_inv
-XRSfall55 fall55 fall_in55 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall55 fall_in55 fall_out55 vdd vss gt_sense_inv
-XRSfall56 n14 fall_in56 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall56 fall_in56 fall_out56 vdd vss gt_sense_inv
-XRSfall57 fall57 fall_in57 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall57 fall_in57 fall_out57 vdd vss gt_sense_inv
-XSfall58 fall58 fall_out58 vdd vss gt_sense_inv
-XRSfall59 fall59 fall_in59 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall59 fall_in59 fall_out59 vdd vss gt_sense_inv
-XRSfall60 p15 fall_in60 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall60 fall_in60 fall_out60 vdd vss gt_sense_inv
-XRSfall61 fall61 fall_in61 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall61 fall_in61 fall_out61 vdd vss gt_sense_inv
-XSfall62 fall62 fall_out62 vdd vss gt_sense_inv
-XRSfall63 fall63 fall_in63 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall63 fall_in63 fall_out63 vdd vss gt_sense_inv
-XRSfall64 n16 fall_in64 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall64 fall_in64 fall_out64 vdd vss gt_sense_inv
-XRSfall65 fall65 fall_in65 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSfall65 fall_in65 fall_out65 vdd vss gt_sense_inv
-XSfall66 fall66 fall_out66 vdd vss gt_sense_inv
-XRSfall67 fall67 fall_in67 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSfall67 fall_in67 fall_out67 vdd vss gt_sense_inv
-XRSfall68 p17 fall_in68 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSfall68 fall_in68 fall_out68 vdd vss gt_sense_inv
+* sense dummies, the gates of a sense inverter without its output stage, behind the same series resistors
+XRSfall0 n0 fall_in0 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall0 fall_in0 vdd vss gt_sense_dummy
+XRSfall1 fall1 fall_in1 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall1 fall_in1 vdd vss gt_sense_dummy
+XSfall2 fall2 vdd vss gt_sense_dummy
+XRSfall3 fall3 fall_in3 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall3 fall_in3 vdd vss gt_sense_dummy
+XRSfall4 p1 fall_in4 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall4 fall_in4 vdd vss gt_sense_dummy
+XRSfall5 fall5 fall_in5 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall5 fall_in5 vdd vss gt_sense_dummy
+XSfall6 fall6 vdd vss gt_sense_dummy
+XRSfall7 fall7 fall_in7 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall7 fall_in7 vdd vss gt_sense_dummy
+XRSfall8 n2 fall_in8 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall8 fall_in8 vdd vss gt_sense_dummy
+XRSfall9 fall9 fall_in9 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall9 fall_in9 vdd vss gt_sense_dummy
+XSfall10 fall10 vdd vss gt_sense_dummy
+XRSfall11 fall11 fall_in11 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall11 fall_in11 vdd vss gt_sense_dummy
+XRSfall12 p3 fall_in12 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall12 fall_in12 vdd vss gt_sense_dummy
+XRSfall13 fall13 fall_in13 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall13 fall_in13 vdd vss gt_sense_dummy
+XSfall14 fall14 vdd vss gt_sense_dummy
+XRSfall15 fall15 fall_in15 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall15 fall_in15 vdd vss gt_sense_dummy
+XRSfall16 n4 fall_in16 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall16 fall_in16 vdd vss gt_sense_dummy
+XRSfall17 fall17 fall_in17 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall17 fall_in17 vdd vss gt_sense_dummy
+XSfall18 fall18 vdd vss gt_sense_dummy
+XRSfall19 fall19 fall_in19 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall19 fall_in19 vdd vss gt_sense_dummy
+XRSfall20 p5 fall_in20 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall20 fall_in20 vdd vss gt_sense_dummy
+XRSfall21 fall21 fall_in21 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall21 fall_in21 vdd vss gt_sense_dummy
+XSfall22 fall22 vdd vss gt_sense_dummy
+XRSfall23 fall23 fall_in23 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall23 fall_in23 vdd vss gt_sense_dummy
+XRSfall24 n6 fall_in24 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall24 fall_in24 vdd vss gt_sense_dummy
+XRSfall25 fall25 fall_in25 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall25 fall_in25 vdd vss gt_sense_dummy
+XSfall26 fall26 vdd vss gt_sense_dummy
+XRSfall27 fall27 fall_in27 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall27 fall_in27 vdd vss gt_sense_dummy
+XRSfall28 p7 fall_in28 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall28 fall_in28 vdd vss gt_sense_dummy
+XRSfall29 fall29 fall_in29 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall29 fall_in29 vdd vss gt_sense_dummy
+XSfall30 fall30 vdd vss gt_sense_dummy
+XRSfall31 fall31 fall_in31 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall31 fall_in31 vdd vss gt_sense_dummy
+XRSfall32 n8 fall_in32 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall32 fall_in32 vdd vss gt_sense_dummy
+XRSfall33 fall33 fall_in33 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall33 fall_in33 vdd vss gt_sense_dummy
+XSfall34 fall34 vdd vss gt_sense_dummy
+XRSfall35 fall35 fall_in35 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall35 fall_in35 vdd vss gt_sense_dummy
+XRSfall36 p9 fall_in36 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall36 fall_in36 vdd vss gt_sense_dummy
+XRSfall37 fall37 fall_in37 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall37 fall_in37 vdd vss gt_sense_dummy
+XSfall38 fall38 vdd vss gt_sense_dummy
+XRSfall39 fall39 fall_in39 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall39 fall_in39 vdd vss gt_sense_dummy
+XRSfall40 n10 fall_in40 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall40 fall_in40 vdd vss gt_sense_dummy
+XRSfall41 fall41 fall_in41 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall41 fall_in41 vdd vss gt_sense_dummy
+XSfall42 fall42 vdd vss gt_sense_dummy
+XRSfall43 fall43 fall_in43 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall43 fall_in43 vdd vss gt_sense_dummy
+XRSfall44 p11 fall_in44 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall44 fall_in44 vdd vss gt_sense_dummy
+XRSfall45 fall45 fall_in45 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall45 fall_in45 vdd vss gt_sense_dummy
+XSfall46 fall46 vdd vss gt_sense_dummy
+XRSfall47 fall47 fall_in47 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall47 fall_in47 vdd vss gt_sense_dummy
+XRSfall48 n12 fall_in48 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall48 fall_in48 vdd vss gt_sense_dummy
+XRSfall49 fall49 fall_in49 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall49 fall_in49 vdd vss gt_sense_dummy
+XSfall50 fall50 vdd vss gt_sense_dummy
+XRSfall51 fall51 fall_in51 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall51 fall_in51 vdd vss gt_sense_dummy
+XRSfall52 p13 fall_in52 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall52 fall_in52 vdd vss gt_sense_dummy
+XRSfall53 fall53 fall_in53 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall53 fall_in53 vdd vss gt_sense_dummy
+XSfall54 fall54 vdd vss gt_sense_dummy
+XRSfall55 fall55 fall_in55 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall55 fall_in55 vdd vss gt_sense_dummy
+XRSfall56 n14 fall_in56 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall56 fall_in56 vdd vss gt_sense_dummy
+XRSfall57 fall57 fall_in57 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall57 fall_in57 vdd vss gt_sense_dummy
+XSfall58 fall58 vdd vss gt_sense_dummy
+XRSfall59 fall59 fall_in59 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall59 fall_in59 vdd vss gt_sense_dummy
+XRSfall60 p15 fall_in60 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall60 fall_in60 vdd vss gt_sense_dummy
+XRSfall61 fall61 fall_in61 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall61 fall_in61 vdd vss gt_sense_dummy
+XSfall62 fall62 vdd vss gt_sense_dummy
+XRSfall63 fall63 fall_in63 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall63 fall_in63 vdd vss gt_sense_dummy
+XRSfall64 n16 fall_in64 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall64 fall_in64 vdd vss gt_sense_dummy
+XRSfall65 fall65 fall_in65 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSfall65 fall_in65 vdd vss gt_sense_dummy
+XSfall66 fall66 vdd vss gt_sense_dummy
+XRSfall67 fall67 fall_in67 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSfall67 fall_in67 vdd vss gt_sense_dummy
+XRSfall68 p17 fall_in68 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSfall68 fall_in68 vdd vss gt_sense_dummy
 
 * sense dummies of the early segment, falling side
-XRSearly_fall0 early_p early_fall_in0 vss sky130_fd_pr__res_high_po W=0.35 L=46.8 mult=1 m=1
-XSearly_fall0 early_fall_in0 early_fall_out0 vdd vss gt_sense_inv
-XRSearly_fall1 early_fall1 early_fall_in1 vss sky130_fd_pr__res_high_po W=0.35 L=12.2 mult=1 m=1
-XSearly_fall1 early_fall_in1 early_fall_out1 vdd vss gt_sense_inv
-XSearly_fall2 early_fall2 early_fall_out2 vdd vss gt_sense_inv
-XRSearly_fall3 early_fall3 early_fall_in3 vss sky130_fd_pr__res_high_po W=0.35 L=14.75 mult=1 m=1
-XSearly_fall3 early_fall_in3 early_fall_out3 vdd vss gt_sense_inv
+XRSearly_fall0 early_p early_fall_in0 vss sky130_fd_pr__res_high_po W=0.35 L=45.6 mult=1 m=1
+XSearly_fall0 early_fall_in0 vdd vss gt_sense_dummy
+XRSearly_fall1 early_fall1 early_fall_in1 vss sky130_fd_pr__res_high_po W=0.35 L=11.8 mult=1 m=1
+XSearly_fall1 early_fall_in1 vdd vss gt_sense_dummy
+XSearly_fall2 early_fall2 vdd vss gt_sense_dummy
+XRSearly_fall3 early_fall3 early_fall_in3 vss sky130_fd_pr__res_high_po W=0.35 L=12.85 mult=1 m=1
+XSearly_fall3 early_fall_in3 vdd vss gt_sense_dummy
 
 * tap buffer loads on the falling rail
 * The phase detector's buffers load tap0 and tap16 only, so copies on n0 and n16 keep the two rails of E0 and E16
