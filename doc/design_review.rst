@@ -256,11 +256,10 @@ at the named corners on the schematic; the DLL figures come from the CI run name
      - The clamp reference's ripple and its settling after ref_clk starts.
      - serious
      - Two poles on the reference, ripple 0.08 to 0.20% peak to peak; ref_clk runs 60 ns before
-       enable (port table); benches start the reference from .ic.
-     - startup and range (*sim*, full run of commit d3fc8b7): settled in 1.02 to 1.45 us at every
-       corner and both temperatures, row met. The pump's poly reference was oscillating, not slow;
-       a capacitor at its nb node and a start-up that turns fully off mended it
-       (doc/notes/gt_bias.md). Closed.
+       enable (port table). A clock-stopped detector keeps the reference's loop running while
+       ref_clk is stopped, so it settles from above after a restart (C30).
+     - startup (bias settled in 1.02 to 1.45 us, full run of commit d3fc8b7, row met); the lock
+       benches start the reference from its clock-off state (C30). Closed.
    * - C15
      - The E-1 segment is mis-phased away from lock, lowering the loop gain.
      - moderate
@@ -327,13 +326,11 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - Edges lost at the slow end: at ff_hot tap 16 rose 121 times against 130 for tap 0.
      - serious
      - String resistors at L 20 um (4R about 76 k at ff_hot), the sense series resistors retuned;
-       the element's slow-end current is 4.7 to 9.8 times a segment's at every corner and
-       temperature (doc/notes/gt_line.md).
-     - range prints the edges lost from a line at rest at each end (rows ``range_fast_lost_edges``
-       and ``range_slow_lost_edges``, none): none lost at any corner or temperature, where the L
-       9.75 string lost 4 and 5 of 7 at ff_hot. lock_max_delay at ff_hot (CI run of commit
-       119ea81) still loses 16 edges, now in a 39 ns stall of tap 16 as the pump starts, not from
-       rest. Open.
+       the element at 6x its bias diode with its load scaled, and E-1 and E0 doubled (C31).
+     - range holds each end for 105 periods and counts every lost edge (rows
+       ``range_fast_lost_edges`` and ``range_slow_lost_edges``, none); lock_max_delay at ff_hot.
+       Scratch runs of this design: tt, 85 C lost no edge (1.330 T); lock_max_delay locked at
+       ff_hot in 0.183 us. Open until the CI run reads every corner.
    * - C20
      - The clamp's MIM packets follow the passives' corner, not a tap's load: 2.671 T at ss with
        low passives, 1.62 V, -40 C and 1.170 T at ss, 1.98 V, 85 C.
@@ -345,10 +342,9 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - Mismatch: the settled samples read 1.12 to 1.33 LSB of peak INL against a mean of 0.8.
      - serious
      - An open-loop mismatch sweep of the line split by device group (doc/notes/gt_line.md): the
-       sense inverters give 16.8 ps a phase, the tap buffers 5.6 and the starving devices 2.8.
-       A 0.84/0.25 sense nfet with retuned series resistors gave 0.654 LSB mean open loop, but it
-       stalled ff_hot's slow end at -40 C (2.638 T, 4 edges lost), so it is not in the design.
-     - linearity_untrimmed. First attempt recorded; open.
+       sense inverters gave 16.8 ps a phase, the tap buffers 5.6 and the starving devices 2.8.
+       The sense nfet is now 0.84/0.25 (0.654 LSB mean open loop), on the element at 6x.
+     - linearity_untrimmed. Second attempt; open until the CI run of this design.
    * - C22
      - CI took 91 minutes on 8 cores, most of it start-up on the whole line and conversion
        waiting out the start kick.
@@ -401,5 +397,35 @@ slow end or to the line's netlist covers a finding, it is marked open here.
    * - C29
      - Minimum-size sense inverters on nodes slewing about 1 mV/ps move phases by up to 70 ps.
      - serious
-     - See C21: the sense stage is sized and measured but not in the design.
-     - linearity_untrimmed, peak DNL beside peak INL. Open.
+     - See C21: the sense nfet is 0.84/0.25 in the design.
+     - linearity_untrimmed, peak DNL beside peak INL. Open with C21.
+
+The project's own runs after that review found three more faults (C30 to C32).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and status
+   * - C30
+     - Started as the pin table allows (clock-off clamp, 60 ns lead), lock_max_delay at ss_cold
+       read 3.6871 T, held at the slow end.
+     - serious
+     - Clock-stopped detector in gt_clamp_ref.
+     - lock_max_delay and lock_min_delay from a stopped clock (scratch: 0.191 us at ss_cold).
+       Open until the CI run.
+   * - C31
+     - Held at vdd for 105 periods, ff_hot's line at -40 C stopped tap 16 after about 20.
+     - serious
+     - E-1 and E0 doubled, MIM on tap 0's rails; element at 6x.
+     - range, 105 periods at each end. Open until the CI run.
+   * - C32
+     - One CI run read conversion at tt 32 LSB short; the same deck on the same circuits read
+       right.
+     - moderate
+     - None in the circuit.
+     - conversion at tt. Open until the CI run.

@@ -15,7 +15,9 @@ on start and on stop, and the decoder subtracts the two phase codes modulo 64.
 
 A copy of the element, E-1, drives E0 from the matched pair ref_p and ref_n, so that tap 0 gets a
 line-shaped edge, and its output joins tap 16 through one more string segment a rail, so that
-tap 16 sees the loads of tap 0. The loop is a tri-state phase detector on tap 0 and tap 16, a
+tap 16 sees the loads of tap 0. E-1 and E0 are two copies of the element in parallel, with a MIM on
+tap 0's rails that keeps a ring tap's slope, so that the ring's closing segment cannot pull tap 0
+off its time at the slow end. The loop is a tri-state phase detector on tap 0 and tap 16, a
 charge pump whose idle legs are held at vctrl by a replica buffer, a MIM filter and a bias
 mirror. The mirror's slow end is clamped by a switched-capacitor reference clocked by ref_clk.
 A line that starts from rest runs its first edges early and kicks its bias, so the pump moves no
@@ -28,11 +30,11 @@ first one.
          -> idle count (16 periods) -> run
    E-1 output -> one string segment a rail -> tap16
    taps 0..15 -> rising string (64 R, ring) -> 64 sense inverters -> ph[63:0]
-              -> falling string (64 R, ring) -> 64 dummy sense inverters
+              -> falling string (64 R, ring) -> 64 sense dummies (gates only)
    tap0 -> buf -> PFD ref      tap16 -> buf -> PFD fb
  PFD (outputs held off until run) -> charge pump (trim[3:0], idle legs on vrep) -> loop filter (MIM) -> vctrl
         replica buffer holds vrep at vctrl
- ref_clk -> clamp reference (switched capacitor) -> iclamp
+ ref_clk -> clamp reference (switched capacitor, clock-stopped detector) -> iclamp
  vctrl, iclamp -> bias mirror -> vbp, vbn -> E-1..E17
  ph -> start bank (64 dfxtp + dummy dfrtp) -> start word -+
  ph -> stop bank  (64 dfxtp + toggle dfrtp) -> stop word -+-> decoder -> code[5:0], error
@@ -52,6 +54,11 @@ on the day of the commit), whose circuits and benches are those of this commit. 
 finished when these figures were taken, and it cannot end `SIGNOFF OPEN`: lock_from_max_delay
 failed at ff_hot and conversion_typical at tt, and neither was in its `signoff/pending`. Both are
 listed now. Rows whose benches had not finished give the figure of the run named beside them.
+
+The line, the clamp reference and the retiming cell have changed since that run (E-1 and E0
+doubled, the element at 6x, the larger sense nfet, the clock-stopped detector), and the lock and
+range benches now start from a stopped ref_clk and hold each end for 105 periods. The rows that
+these move are not yet taken again in a CI run, so the table below is that of the earlier circuits.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
@@ -95,19 +102,19 @@ figures are conservative. The vbp pole sits under 48 MHz at 85 C at tt and ff_ho
 (doc/notes/bias-poles.md). The decoder runs in the cosimulation and its supply current is not
 counted in the power figure.
 
-The slow end holds at every corner. The phase detector re-arms within 250 ps of the fb edge at
-ss_cold (row ``pfd_rearm_gap``, doc/notes/gt_pfd.md), and the strings are long enough (L 20 um)
-that a line started at rest at either end loses no edge between tap 0 and tap 16 (rows
-``range_fast_lost_edges`` and ``range_slow_lost_edges``, doc/notes/gt_line.md). From the maximum-delay end the loop now locks at tt and ss_cold in 0.192
-us. At ff_hot tap 16 stops for 39 ns about when the pump starts, 16 edges are lost and the
-detector reads 16.0 T, although the line then settles one period long
-(doc/notes/lock-from-max-delay.md).
+range holds the line at each end for 105 periods and counts every edge that leaves tap 0 and
+never reaches tap 16. Held that long, the earlier line stopped tap 16 at ff_hot, -40 C after about 20
+periods: the ring's closing segment pulled tap 0 from wave to wave. E-1 and E0 are now two elements
+in parallel with a MIM on tap 0's rails, and the element is at 6x its bias diode with its load scaled
+(doc/notes/gt_line.md). The phase detector re-arms within 250 ps of the fb edge at ss_cold (row
+``pfd_rearm_gap``, doc/notes/gt_pfd.md). The lock benches start the DLL as the pin table allows, from
+a stopped ref_clk 60 ns before enable, and the clamp reference's clock-stopped detector brings its
+current back from above within that lead (doc/notes/gt_clamp_ref.md,
+doc/notes/lock-from-max-delay.md).
 
-The mismatch samples read worse than on the earlier line (1.515 LSB over the first five), probably because
-the slower string nodes turn the sense thresholds into larger time errors. An open-loop split by
-device group puts most of it in the minimum-size sense inverters; a larger sense nfet cut it to 0.65 LSB
-open loop but stalled ff_hot's slow end at -40 C, so it is not in the design yet
-(doc/notes/gt_line.md).
+The sense nfet is 0.84/0.25 (about 15 mV of threshold spread against 55 mV at minimum size), which
+gave 0.654 LSB of mean peak INL in the open-loop mismatch split (doc/notes/gt_line.md); the locked
+figure is the mismatch row above.
 
 The block benches ran again at the crossed corners on this design, outside CI and not all to the
 end (doc/crossed_corners.md). range meets its rows at every crossing that finished except ss with
@@ -150,7 +157,7 @@ change to the line or the loop.
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| ref_clk | in | 400 MHz reference. It must run for at least 60 ns before enable rises, so that the slow-end clamp has settled |
+| ref_clk | in | 400 MHz reference. It must run for at least 60 ns before enable rises; started from a stopped clock, the slow-end clamp current is then within 3% of its running value, settling from above (doc/notes/gt_clamp_ref.md) |
 | enable | in | starts the DLL. It must stay low until 2 us after the supply reaches 1.62 V, and low for at least 4 periods before each start |
 | trim0 to trim3 | in | charge-pump up/down ratio, -16% + 2% x code, static |
 | start, stop | in | rising edges sample the phases |

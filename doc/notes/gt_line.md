@@ -1,13 +1,15 @@
 # gt_line and gt_delay_cell
 
-The line is 19 identical differential elements on one vbp and vbn: E-1 shapes the reference into
-E0, E0 launches tap 0, E1 to E16 form the line and E17 is tap 16's later neighbour. Each element is
-a pair of current-starved inverters (one a rail) with a weak cross-coupled latch on its own
-starving pair. A rising and a falling string of res_high_po, four resistors between neighbouring
-taps, interpolate the 64 phases, and every string node drives a sense inverter through a series
-resistor that matches its lag to the middle node's. The sense outputs are the phases; the falling
-string's sense inverters are dummies. The netlist that the drawing takes, with the reason for each
-size, is at the end of this note, with what must still change before it is drawn.
+The line is 19 differential elements of one cell on one vbp and vbn: E-1 shapes the reference into
+E0, E0 launches tap 0, E1 to E16 form the line and E17 is tap 16's later neighbour. E-1 and E0 are
+two copies of the cell in parallel, and tap 0 and its complement carry a MIM of their own (below,
+"Tap 16 stops at the slow end"). Each element is a pair of current-starved inverters (one a rail)
+with a weak cross-coupled latch on its own starving pair. A rising and a falling string of
+res_high_po, four resistors between neighbouring taps, interpolate the 64 phases, and every string
+node drives a sense input through a series resistor that matches its lag to the middle node's. The
+sense outputs are the phases; the falling string and the far ends of the E-1 and E17 segments carry
+dummies, the sense inverter's gates without its output stage. The netlist that the drawing takes,
+with the reason for each size, is at the end of this note.
 
 The open-loop figures below come from scratch decks (plain ngspice or `signoff sim` of a scratch
 configuration, the kit's combined models, the reference through kit buffers, the line on gt_bias
@@ -119,19 +121,65 @@ current, tt).
 | L 20 | 0.84/0.25 nfet | 46.8 / 12.2 / 14.75 | -0.088, -0.041, +0.199, -0.069 |
 | L 20 | 0.84/0.25 nfet | 45.6 / 11.8 / 12.85 | +0.004, -0.004, -0.007, +0.007 |
 
-That line, with the clamp's capacitors at 3.48 um for the 2% longer delay, stalled again at
-ff_hot, -40 C: range read a slow end of 2.638 T and lost 4 edges, where the same string with
-minimum sense inverters reads 1.575 T and loses none (`signoff sim signoff/gratingtap.toml range
---corner tt,ss_cold,ff_hot` on the working tree, stopped before ff_hot at 85 C finished; tt 1.485
-and 1.347 T, ss_cold 1.764 and 1.370 T, no edge lost). The extra load on every string node slows
-the nodes at the slow end, where tap 16 is dragged by both neighbours whenever the E-1 segment
-stands at the wrong rail, and at ff_hot, -40 C the element's slow-end current is only 4.7 times a
-segment's. The sense stays at minimum size until the slow end has more margin at ff_hot (a longer
-string or a sense stage that loads the node less), and peak_inl_mismatch stays pending. This is the
-first recorded attempt on the line's mismatch.
+On the line with the element at 4x its bias diode, that sense stage stalled ff_hot's slow end at
+-40 C: range read 2.638 T and lost 4 edges, where minimum sense inverters read 1.575 T (`signoff sim
+signoff/gratingtap.toml range` with the earlier ten-period deck; the first recorded attempt on the
+line's mismatch). The element is now at 6x with its tap load scaled with it, E-1 and E0 are doubled
+(below), and the 0.84/0.25 sense nfet with the 45.6 / 11.8 / 12.85 um series resistors is in the
+design. The falling string's and the far ends' sense loads are now the sense inverter's gates alone
+(gt_sense_dummy): the 69 falling-string dummies with an output stage drew 0.43 mW at tt and load no
+phase.
 
 Below about 75 to 80 uA an element does not sustain its waves, which sets how low the slow-end
 clamp may go (gt_bias.md).
+
+## Tap 16 stops at the slow end
+
+range used to hold enable for ten periods. Held at vdd for 105 periods (the bench now), the line of
+commit 580ad0f at ff_hot, -40 C ran its slow end for about 20 periods and then stopped tap 16 while
+tap 0 and p8 ran on: 74 of the edges that left tap 0 never reached tap 16 (scratch `signoff sim` of
+the new range deck on that tree). The bias stayed within 4 mV, so only the end of the line stopped.
+The lock from the maximum-delay end at ff_hot lost its 16 edges the same way (lock-from-max-delay.md).
+
+What the diagnostic copies of the slow half of range showed (ff_hot, -40 C, vctrl at vdd, scratch
+decks on that tree):
+
+| Copy | Slow end | Edges |
+|---|---|---|
+| as committed | 1.56 T falling to 1.34 T over about 20 periods, then stops | lost |
+| the closing segment's last resistors (N15 to tap 0, both strings) taken off | 1.58 T, steady | none lost |
+| no strings | 1.31 T | none lost |
+| strings at L 30 and at L 40 | stops | lost |
+| clamp current 15% lower / 20% higher | no wave / 1.33 T | - / none lost |
+| E13 to E16 doubled | stops | lost |
+| E-1 and E0 doubled | 1.533 T settling to 1.468 T | none lost |
+| every element and its tap load at 1.5x, minimum sense | holds at all six points, but 1.131 T at tt, 85 C | none lost |
+
+Cause: at the slow end the closing segment joins N15 to tap 0 far out of phase, so its current
+moves tap 0's edge by a share of about I_s / I of the element that drives tap 0, and how far depends
+on where the previous wave stands. That is a loop from wave to wave, and at ff_hot, -40 C, where the
+element's slow-end current is the smallest multiple of a segment's, it ran off instead of settling:
+the slow end drifted and tap 16 lost its edges. Longer strings did not stop it, and neither did
+stiffer elements at the end of the line; taking the closing segment off, or doubling the element that
+drives tap 0, did.
+
+The fix doubles E-1 and E0 (two copies of the cell in parallel), which halves the segment's share on
+tap 0. Doubled alone, tap 0's edge was faster than tap 16's, the phase detector's two buf_2 turned the
+slope difference into delay, and a scratch linearity run at tt read a static phase error of 17.4 ps.
+A MIM of 3.9 x 3.9 um (about 33 fF) on tap 0 and on n0 makes E0's load about twice a ring tap's:
+E1's inputs, the sense and string loads and the tap buffer are about 35 fF on each rail against
+about 37 fF of E0's own tap load and drains. With it the same deck read 1.16 ps at tt and 3.04 ps at ff_hot (scratch `signoff sim` of linearity
+on a copy of the working tree, started from the earlier lock point).
+
+The element itself went to 6x its bias diode (W 108 / 36, L 0.25) with its tap MIM at 2.45 um, which
+keeps the delay and brings the element's slow-end current to about six times a segment's at ff_hot,
+-40 C; that carries the larger sense nfet (above). Attempts recorded on range_slow_lost_edges and
+range_max_delay: strings at L 30 and L 40 (stalled); the 6x element with the 0.84/0.25 sense and the
+clamp at 3.25 um, E-1 and E0 single (stalled, 89 edges lost); E-1 and E0 doubled (held, 17.4 ps
+static phase error at tt); the MIM on tap 0's rails (this design).
+
+Range of this design (schematic, 105 periods at each end): a scratch `signoff sim` at tt, 85 C read
+0.492 T and 1.330 T with no edge lost; every corner and temperature is in the README's results.
 
 ## E-1 and the earlier neighbour of tap 16
 E-1 is one more copy of the element on the same vbp and vbn, placed ahead of E0. ref_p and ref_n
@@ -186,6 +234,8 @@ and 3 fF on n0 and n16 these became -12.4 and -6.2 ps, and t1 - t0 rose from 144
 The copies are in gt_line.
 
 ### Still open
+The open-loop figures of this section are from the line before the element went to 6x and E-1 and
+E0 were doubled; the locked figures of this design are in linearity (README).
 - d16 is 3.4 ps over the mean at tt and 6.4 ps at ss_cold (combined models, t16 - t0 on T),
   against a budget of 3 ps for d16 - T/16. Tap 0 and tap 16 each carry one buf_2 input more than
   any ring tap. A buffer copy on both rails of every ring tap took d16 from +3.4 to -3.0 ps off
@@ -200,8 +250,7 @@ The copies are in gt_line.
   carries part of that into tap 0 (-12.4 ps). The ring's own -6 ps probably comes from the
   unequal N and P starving currents of gt_bias and should shrink when those are matched.
 - The early segment cost slow-end range on the first clamp (range at tt, -40 C found no slow-end
-  edge). With the clamp and the L 20 strings range reads 1.336 to 1.746 T at every corner and
-  temperature (scratch copy of range, gt_line.md above).
+  edge). The range of this design is in "Tap 16 stops at the slow end" above.
 - These are open-loop figures. linearity prints t16 - t15, the mean spacing and t16 - t0 - T at
   every corner, and judges d16 only with t16 - t0 within 10 ps of T, taking off the E-1 segment's
   share, 0.15 (t16 - t0 - T). To first order the ring's closing segment pulls tap 15 by as much as
@@ -232,38 +281,41 @@ gt_bias at vctrl 0.7 V, skew as the larger of the two 50% pairs.
 
 ### Results
 ref_drive loads ref_p and ref_n with the whole gt_line on gt_bias, and en_int with the phase
-detector's clear and hold inputs. Schematic, `signoff sim signoff/gratingtap.toml ref_drive
---corner CORNER`, limit 10 ps:
+detector's clear and hold inputs. With E-1 doubled the cell's own stages read 13.09 ps at ss_cold,
+-40 C; stage 1, latch 1, stage 2 and latch 2 are now twice their earlier widths (9.78 ps at ss_cold,
+-40 C), and stage 2's PMOS 5% wider again (14.78 ps at ss_cold, 85 C with it 17% wider). Schematic,
+`signoff sim signoff/gratingtap.toml ref_drive` on a copy of the working tree of this design, limit
+10 ps:
 
 | Corner | -40 C | 85 C |
 |---|---|---|
-| tt | 1.51 ps | 5.50 ps |
-| ss_cold | 5.68 ps | 6.14 ps |
-| ff_hot | 0.45 ps | 3.91 ps |
+| tt | 1.37 ps | 8.18 ps |
+| ss_cold | 6.81 ps | 8.29 ps |
+| ff_hot | 3.03 ps | 7.05 ps |
 
-Each run took 1.3 to 1.8 minutes, so the bench adds about 10 CPU-minutes at three corners.
+Each run took 1.3 to 1.8 minutes alone, so the bench adds about 10 CPU-minutes at three corners.
 
 ## Netlist as it stands
 
-spice/gt_line.spice with the cells gt_delay_cell and gt_sense_inv. Every element is the same cell,
-so E-1, E0 and E17 are drawn as ring elements.
+spice/gt_line.spice with the cells gt_delay_cell, gt_sense_inv and gt_sense_dummy. Every element is
+the same cell, so E-1, E0 and E17 are drawn as ring elements, E-1 and E0 twice each.
 
 | Part | Devices | Size (W/L um) | Why |
 |---|---|---|---|
-| Starving pmos | MSPp, MSPn | 72/0.25, 8 fingers | fast end 0.77 T at ss_cold; vbp's gate load sets its pole (bias-poles.md) |
-| Starving nmos | MSNp, MSNn | 24/0.25, 8 fingers | as the pmos, at its current density |
-| Switching devices | MWPp, MWPn / MWNp, MWNn | 6/0.15 / 3/0.15 | set the delay floor; the starving pair sets the delay |
-| Latch starving pair | MSLP / MSLN | 9/0.25 / 3/0.25 | an eighth of the element, so the latch never holds a tap |
-| Latch | MLP1, MLP2, MLN1, MLN2 | 0.42/0.15 | weak, keeps the rails complementary |
-| Tap load | CLp, CLn | MIM 2 x 2 | sets the delay with the starving current, tracks the clamp's MIM packets |
-| String resistors | 144 res_high_po | 0.35/20 | 4R about 76 k at ff_hot, string current under a fifth of the slow-end current |
-| Sense series resistors | tap / first / third node | 0.35/46.8, 0.35/12.2, 0.35/14.75 | lag matched to the middle node, 4-bin pattern within 0.012 LSB at tt |
-| Sense inverter | MN / MP | 0.42/0.15 / 0.42/0.15 | minimum, for the string's load; not final (above) |
-| Sense dummies | falling string, early segment, E17's far ends | as the sense inverter | every string node carries the same load |
+| Starving pmos | MSPp, MSPn | 108/0.25, 12 fingers | 6x the vbp diode: slow-end current about six string segments' at ff_hot, -40 C; vbp's gate load sets its pole (bias-poles.md) |
+| Starving nmos | MSNp, MSNn | 36/0.25, 12 fingers | as the pmos, at its current density |
+| Switching devices | MWPp, MWPn / MWNp, MWNn | 9/0.15 / 4.5/0.15 | scaled with the starving pair; the starving pair sets the delay |
+| Latch starving pair | MSLP / MSLN | 13.5/0.25 / 4.5/0.25 | an eighth of the element, so the latch never holds a tap |
+| Latch | MLP1, MLP2, MLN1, MLN2 | 0.63/0.15 | weak, keeps the rails complementary |
+| Tap load | CLp, CLn | MIM 2.45 x 2.45 | scaled with the element, so the delay stays and the strings weigh less; tracks the clamp's MIM packets |
+| E-1, E0 | two cells each (m=2) | as the element | the closing segment's pull on tap 0 halved (above) |
+| Tap 0 load | MIM on tap0 and n0 | 3.9 x 3.9 | E0's doubled current sees about twice a ring tap's load, so tap 0 keeps a ring tap's slope |
+| String resistors | 144 res_high_po | 0.35/20 | 4R about 76 k at ff_hot |
+| Sense series resistors | tap / first / third node | 0.35/45.6, 0.35/11.8, 0.35/12.85 | lag matched to the middle node with the 0.84/0.25 sense nfet, pattern within 0.007 LSB at tt |
+| Sense inverter | MN / MP | 0.84/0.25 / 0.42/0.15 | the nfet sets the threshold's spread, about 15 mV |
+| Sense dummies | falling string, early segment, E17's far ends | the sense inverter's gates | every string node carries the same load; no output stage to drive |
 | Tap buffer copies | buf_2 and 3 fF on n0 and n16 | kit cell | both rails of E0 and E16 loaded as the detector loads tap0 and tap16 |
 
-Open before the drawing: the sense stage, whose minimum devices give the mean peak INL of about
-1.25 LSB under mismatch, and whose 0.84/0.25 nfet stalled ff_hot's slow end (above); the tap
-buffers of gt_dll (kit buf_2), which add a lock-point error of 15.7 ps sigma under mismatch; and
-the starving devices, not resized for matching. Until the sense stage is settled, this table is
-the netlist as it stands, not the one to draw.
+Open before the drawing: the tap buffers of gt_dll (kit buf_2), which add a lock-point error of
+15.7 ps sigma under mismatch, and the mismatch figure of this netlist (peak_inl_mismatch in
+signoff/pending).

@@ -7,42 +7,55 @@ k + 2. The start state pairs fb k with ref k + 1, which gives DN. Pairing fb k w
 give UP for (2T - D) every cycle and hold the line at the slow end, and nothing in the detector
 itself tells the two pairings apart once it is running.
 
+lock_max_delay starts the DLL as the pin table allows: the supply on, enable low and ref_clk stopped
+low, so that the clamp reference starts from its clock-off operating point with no .ic; ref_clk runs
+from 20 ns (PULSE with 50 ps edges into the kit buf_4 and 5 fF), and enable (a 100 ps edge into a
+buf_2) rises with ref_clk's rising edge at 80 ns, exactly the 60 ns lead. vctrl starts at vdd.
+lock_min_delay starts the same way with ref_clk stopped high, its first falling edge at 20 ns, and
+vctrl at 0, so the two benches raise enable at the two phases of ref_clk.
+
 ## Runs
 
 | Run | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | First circuit | no lock | no lock | no lock |
 | CI run of commit 4b8b03d | 19 of 20 settled cycles | parked at 1.5952 T | 8.06 T, edges lost |
-| Present loop (`signoff sim signoff/gratingtap.toml lock_max_delay -j 3`) | 0.142 us, 0.99889 T | parked at 1.5957 T | 9.0012 T, edges lost |
+| Faster loop (`signoff sim signoff/gratingtap.toml lock_max_delay -j 3`) | 0.142 us, 0.99889 T | parked at 1.5957 T | 9.0012 T, edges lost |
+| With the idle count (tree of commit 23e85cc, ss_cold and ff_hot) | not run | 1.5977 T from the first edges | 18.0 T, edges lost |
+| Re-arming phase detector and L 20 strings (CI run of commit 119ea81, clamp from .ic, 61.25 ns lead) | 0.192 us, 0.99831 T | 0.192 us, 0.99477 T | 16.0009 T, 16 edges lost |
+| Circuits of commit 119ea81 started from a stopped clock, 60 ns lead (scratch) | not run | 3.6871 T, held at the slow end | not run |
+| Clock-stopped detector, line with E-1 and E0 doubled (scratch `signoff sim` of the working tree, ss_cold after the lock point was made again) | not run | 0.191 us, 0.99935 T | 0.183 us, 1.0012 T |
 
-| With the idle count and the faster loop (`signoff sim signoff/gratingtap.toml lock_max_delay --corner ss_cold,ff_hot -j 2`, tree of commit 23e85cc) | not run | 1.5977 T from the first edges | 18.0 T, edges lost |
-| Re-arming phase detector and L 20 strings (CI run of commit 119ea81) | 0.192 us, 0.99831 T | 0.192 us, 0.99477 T | 16.0009 T, 16 edges lost |
+Every figure is from the schematic at code 8. The rows before the last are the attempts recorded
+on lock_from_max_delay and period_from_max_delay: a missed reference edge at ss_cold (gt_pfd), edges
+lost at ff_hot (the strings, then the line's own stall at the slow end) and, once the benches started
+from a stopped clock, the clamp reference not settled at enable (below).
 
-Every figure is from the schematic at code 8. The third row is the third recorded attempt on
-lock_from_max_delay and period_from_max_delay. Both rows stay in signoff/pending with it. The
-fourth row changed nothing at the slow end itself. The pump now holds the line at the slow end
-for 16 periods while the detector runs, and at ff_hot more edges are lost in that time, so the
-count reads 18.0 T in place of 9.0 T. The slow end is taken up on its own (design review C18,
-C19 and C24).
+## Started from a stopped clock
 
-The last row is the design after the slow-end work of design review C18, C19, C24 and C25: the
-phase detector re-arms within 250 ps of the fb edge at ss_cold (gt_pfd.md), and the strings' drag
-is under a fifth of the element's slow-end current at every corner, so no edge is lost from rest
-(gt_line.md). tt and ss_cold now lock from the slow end. At ff_hot tap 16 stops for 39 ns from
-55.2 ns, about where the pump's 16 idle periods end, while tap 0 runs on (tap 16's last edge before
-the gap at 55.18 ns, the next at 94.34 ns); the loop then settles with the line one period long,
-but the detector counts edge for edge and reads 16.0 T. range, with vctrl held at vdd, loses no
-edge at ff_hot at either temperature, so the stall comes with the loop's own start; it is not analysed yet (the pump's legs leaving
-vrep and the bias nodes kicked as vctrl leaves the rail are the first things to look at).
-The run's state file shows that the stall is not a lack of current at the slow end: tap 16 stops
-at 55.2 ns with vctrl still at 1.974 V, vctrl then falls steadily under the DN pulses that the
-detector gives for reference edges without fb edges (1.70 V at 65 ns, 1.13 V at 80 ns), passes the
-lock point (0.81 V) at about 88 ns with tap 16 still stopped, and tap 16 starts again only at 94.3
-ns with vctrl at 0.63 V, from where the loop settles at 0.81 V. The line was held in a state that
-the lock point's current could not break, which points at the strings holding the taps (the
-closing and E-1 segments far out of phase) rather than at the slow end.
-This is the fourth recorded attempt on lock_from_max_delay and period_from_max_delay. The
-sections below describe the two faults as they were found.
+The benches used to start the clamp reference from a settled .ic, as a stand-in for the 60 ns of
+ref_clk before enable. From the clock-off operating point it is far from settled then: 60 ns after
+ref_clk's first edge the clamp current stood 35% under its final value at ss_cold, -40 C, 80% under
+at 85 C and 48% over at ff_hot, -40 C (gt_clamp_ref.md). At ss_cold the line then started slow,
+the detector paired fb k with ref k + 2 and held it there: the deck above, with the circuits of
+commit 119ea81, held vctrl at 1.578 V, and the lock detector read 3.6871 T (the first wave at 3.93
+T, four edges lost; scratch `signoff sim` of the bench as committed now, on a copy of that tree).
+
+The fix is in gt_clamp_ref: a clock-stopped detector keeps the reference's loop running at one to
+four times its current while ref_clk is stopped, so after a restart the current settles from above,
+within 3% 60 ns after the first edge at every corner and both temperature ends. The line then never
+starts slower than its clamped end. A longer lead in the pin table would not have removed the
+parked state, so the pin table's 60 ns stays.
+
+## ff_hot: tap 16 stops at the slow end
+
+In the CI run of commit 119ea81 tap 16 stopped for 39 ns from 55.2 ns at ff_hot while tap 0 ran on,
+so the detector, counting edge for edge, read 16.0 T. range, holding the line at vdd for 105 periods
+in place of ten, showed the same stall without the loop (gt_line.md, "Tap 16 stops at the slow
+end"): the closing segment's pull on tap 0 made the slow end drift from wave to wave until tap 16
+stopped. With E-1 and E0 doubled the line holds its slow end, and lock_max_delay at ff_hot locked in
+0.183 us at 1.0012 T (scratch `signoff sim` of the working tree before the lock point was made
+again).
 
 ## ss_cold: a missed reference edge at the slow end
 
@@ -68,11 +81,8 @@ from 1.54 V to 1.573 V and stayed there with the line at 1.5957 T.
 The fix is in gt_pfd: the precharge switch of each side is cut by a delayed copy of its input,
 so n1 precharges on into the input's edge (gt_pfd.md).
 
-## ff_hot: edges lost at the slow end
+## ff_hot: edges lost from rest
 
-At ff_hot the loop did reach the lock point (vctrl 0.818 V after 100 ns, the same as the
-lock_min_delay run), but tap 16 rose 121 times against 130 for tap 0, so edges were lost while the
-line was at the slow end, and the lock detector, which counts edge for edge, read 9.0 T. The line
-at ff_hot runs only 2.6 times the string current at its slow end (gt_bias.md), and the first edges
-through a line at rest are the weakest. Raising the element's slow-end current against the
-string current is the fix: the strings are now L 20 um (gt_line.md).
+With the L 9.75 strings tap 16 rose 121 times against 130 for tap 0 (9.0 T read): the element's
+slow-end current was only 2.6 times a string segment's there. The strings went to L 20 um
+(gt_line.md).
