@@ -310,8 +310,9 @@ slow end or to the line's netlist covers a finding, it is marked open here.
        corner; linearity settles at every corner (0.0001 to 0.017 ps over its last 20 cycles).
        bias_ac 38.7 MHz (tt, 85 C) and 45.9 MHz (ff_hot, 85 C) under 48, and at ff_hot vbp
        stands 1.6 times above the paper crossover, under the three-times floor. The stiffer bias
-       lost range's slow end at ff_hot (2.631 T, doc/notes/gt_bias.md). Open for the poles and the
-       slow end.
+       lost range's slow end at ff_hot (2.631 T, doc/notes/gt_bias.md). In the CI run of commit 9e5420c the
+       larger line put vbp at 25.3 to 50.7 MHz, and the loop-gain fit read 0.0001 where the
+       waveform shows about 0.12 a cycle at tt (signoff/pending). Open.
    * - C18
      - Phase detector blind zone: a reference edge 336 ps after a reset was lost at ss_cold,
        -40 C, and the line held at 1.5958 T.
@@ -329,8 +330,8 @@ slow end or to the line's netlist covers a finding, it is marked open here.
        the element at 6x its bias diode with its load scaled, and E-1 and E0 doubled (C31).
      - range holds each end for 105 periods and counts every lost edge (rows
        ``range_fast_lost_edges`` and ``range_slow_lost_edges``, none); lock_max_delay at ff_hot.
-       Scratch runs of this design: tt, 85 C lost no edge (1.330 T); lock_max_delay locked at
-       ff_hot in 0.183 us. Open until the CI run reads every corner.
+       CI run of commit 9e5420c: none lost at any corner or temperature. lock_max_delay at
+       ff_hot lost 14 edges as the pump started (C31). Open.
    * - C20
      - The clamp's MIM packets follow the passives' corner, not a tap's load: 2.671 T at ss with
        low passives, 1.62 V, -40 C and 1.170 T at ss, 1.98 V, 85 C.
@@ -344,7 +345,8 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - An open-loop mismatch sweep of the line split by device group (doc/notes/gt_line.md): the
        sense inverters gave 16.8 ps a phase, the tap buffers 5.6 and the starving devices 2.8.
        The sense nfet is now 0.84/0.25 (0.654 LSB mean open loop), on the element at 6x.
-     - linearity_untrimmed. Second attempt; open until the CI run of this design.
+     - linearity_untrimmed (CI run of commit 9e5420c): mean 0.529 LSB over ten settled samples
+       (0.402 to 0.695). Closed.
    * - C22
      - CI took 91 minutes on 8 cores, most of it start-up on the whole line and conversion
        waiting out the start kick.
@@ -354,7 +356,8 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - CI run of commit af5c8a7: 91.3 minutes and about 700 CPU-minutes on 8 cores (README),
        of which the ten mismatch samples at 300 ns took 195 and the run's last 40 minutes;
        startup took 37 CPU-minutes and conversion 127. The run of commit 119ea81 did not finish
-       within its session, so its time is not measured. Open against 55 minutes.
+       within its session. The run of commit 9e5420c took 147 minutes and about 1,150 CPU-minutes, of
+       which range, now 105 periods at each end, took 275. Open against 55 minutes.
    * - C23
      - The extractor's histogram entry took a count that is not a number.
      - moderate
@@ -398,7 +401,8 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - Minimum-size sense inverters on nodes slewing about 1 mV/ps move phases by up to 70 ps.
      - serious
      - See C21: the sense nfet is 0.84/0.25 in the design.
-     - linearity_untrimmed, peak DNL beside peak INL. Open with C21.
+     - linearity_untrimmed: peak DNL 0.358 to 0.633 LSB beside peak INL 0.402 to 0.695 (CI run of
+       commit 9e5420c). Closed with C21.
 
 The project's own runs after that review found three more faults (C30 to C32).
 
@@ -416,16 +420,16 @@ The project's own runs after that review found three more faults (C30 to C32).
        read 3.6871 T, held at the slow end.
      - serious
      - Clock-stopped detector in gt_clamp_ref.
-     - lock_max_delay and lock_min_delay from a stopped clock (scratch: 0.191 us at ss_cold).
-       Open until the CI run.
+     - lock_max_delay and lock_min_delay from a stopped clock: 0.193 and 0.257 us at ss_cold
+       (CI run of commit 9e5420c). Closed; ff_hot's miss is C31.
    * - C31
      - Held at vdd for 105 periods, ff_hot's line at -40 C stopped tap 16 after about 20.
      - serious
      - E-1 and E0 doubled, MIM on tap 0's rails; element at 6x.
-     - range, 105 periods at each end. Open until the CI run.
+     - range, 105 periods: 1.215 to 1.650 T, none lost. lock_max_delay at ff_hot: 14 lost. Open.
    * - C32
      - One CI run read conversion at tt 32 LSB short; the same deck on the same circuits read
        right.
      - moderate
      - None in the circuit.
-     - conversion at tt. Open until the CI run.
+     - conversion (CI run of commit 9e5420c): 0.725 LSB at tt. Closed.

@@ -49,43 +49,40 @@ low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn y
 comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
 built yet, so the linearity and conversion figures are untrimmed.
 
-The figures come from the CI run of commit 119ea81 on a clean clone (`.ci/run`, started at 16:17
-on the day of the commit), whose circuits and benches are those of this commit. That run had not
-finished when these figures were taken, and it cannot end `SIGNOFF OPEN`: lock_from_max_delay
-failed at ff_hot and conversion_typical at tt, and neither was in its `signoff/pending`. Both are
-listed now. Rows whose benches had not finished give the figure of the run named beside them.
-
-The line, the clamp reference and the retiming cell have changed since that run (E-1 and E0
-doubled, the element at 6x, the larger sense nfet, the clock-stopped detector), and the lock and
-range benches now start from a stopped ref_clk and hold each end for 105 periods. The rows that
-these move are not yet taken again in a CI run, so the table below is that of the earlier circuits.
+The figures come from the CI run of commit 9e5420c on a clean clone (`.ci/run` with an empty
+HOME, started at 17:52 on the day of the commit), whose circuits and benches are those of this
+commit. That run ended `SIGNOFF FAIL`: lock_from_max_delay and period_from_max_delay failed at ff_hot
+and loop_stability's fit failed at tt, ss_cold and ff_hot's early step, none of them in its
+`signoff/pending`, and four rows of that list (conversion_typical, conversion, static_phase_error,
+peak_inl_mismatch) had nothing failing under them. The three misses are listed now and the four rows
+are gone; no CI run has been made with this list.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | 32.44 LSB at tt, started -5.4 ps from lock: 1.3 and 2.4 ns read 32 LSB short (doc/notes/conversion-half-range.md) | missed |
-| Reading error, whole circuit | 2.5 LSB | 32.44 LSB (tt), 0.723 LSB (ff_hot, +3.3 ps from lock); no figure at ss_cold, where the loop settles 13.8 ps short of T | missed |
-| Power at 10 MS/s (typical only) | 10 mW | 9.00 mW at tt | met |
-| Lock time from the minimum-delay end | 0.75 us | 0.259 us (ss_cold), 0.204 us (tt), 0.139 us (ff_hot) | met |
-| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99440 T (ss_cold), 0.99860 T (tt), 1.00112 T (ff_hot) | met |
-| Lock time from the maximum-delay end | 0.75 us | 0.192 us at ss_cold and tt; no lock time at ff_hot (16 edges lost) | missed |
-| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 16.0009 T (ff_hot, edges counted edge for edge), 0.99477 T (ss_cold), 0.99831 T (tt) | missed |
-| Line delay, fast end of the range | under 0.85 T | 0.454 to 0.771 T | met |
-| Line delay, slow end of the range | 1.2 to 1.8 T | 1.336 (tt, 85 C) to 1.746 T (ss_cold, -40 C) | met |
-| Edges lost from rest, each end (project rows) | none | none at any corner or temperature | met |
-| Phase detector re-arm after a DN pulse (project row) | 350 ps | 250 ps (ss_cold), 175 ps (tt), 150 ps (ff_hot), scratch runs of the bench (doc/notes/gt_pfd.md) | met |
-| Trim ratio at code 0 | -17 to -15% | -16.17 to -15.59% | met |
-| Trim ratio at code 15 | 13 to 15% | 13.10 to 14.00% | met |
-| Trim step, least and greatest | 1.5%, 2.5% | 1.938%, 1.983% | met |
+| Reading error, whole circuit, typical | 2.5 LSB | 0.725 LSB at tt, started -2.6 ps from lock | met |
+| Reading error, whole circuit | 2.5 LSB | 0.725 (tt), 0.719 (ss_cold, -5.8 ps from lock), 0.561 LSB (ff_hot, +0.5 ps) | met |
+| Power at 10 MS/s (typical only) | 10 mW | 9.79 mW at tt | met |
+| Lock time from the minimum-delay end | 0.75 us | 0.257 us (ss_cold), 0.214 us (tt), 0.162 us (ff_hot) | met |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99918 T (ss_cold), 1.0006 T (tt), 1.00103 T (ff_hot) | met |
+| Lock time from the maximum-delay end | 0.75 us | 0.193 us (ss_cold), 0.173 us (tt); no lock time at ff_hot (14 edges lost) | missed |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 14.001 T (ff_hot, edges counted edge for edge), 0.99914 T (ss_cold), 1.00028 T (tt) | missed |
+| Line delay, fast end of the range | under 0.85 T | 0.422 to 0.705 T | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | 1.215 (ff_hot, -40 C) to 1.650 T (ff_hot, 85 C) | met |
+| Edges lost over 105 periods at each end (project rows) | none | none at any corner or temperature | met |
+| Phase detector re-arm after a DN pulse (project row) | 350 ps | 250 ps (ss_cold), 175 ps (tt), 150 ps (ff_hot) | met |
+| Trim ratio at code 0, code 15, steps | -17 to -15%, 13 to 15%, 1.5 to 2.5% | -16.17 to -15.59%; 13.10 to 14.01%; 1.938 to 1.983% | met |
 | Reset overlap t_rst (project row) | 150 ps | 74 to 146 ps (ss_cold, -40 C) | met |
 | Smallest charging pulse (project row) | 5 ps | 1 ps | met |
-| Loop gain in lock | 0.05 to 0.5 | 0.0688 and 0.1015 (tt), 0.0827 and 0.0843 (ss_cold), 0.1511 and 0.1623 (ff_hot) | met |
-| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0705 (tt), 0.0529 (ff_hot), 0.0409 (ss_cold) | met |
-| Bias start-up, settled within 1% | 2 us | 1.02 to 1.45 us | met |
-| Static phase error | 10 ps | 13.78 ps (ss_cold), 4.77 ps (tt), 2.08 ps (ff_hot) | missed |
-| Peak DNL | 0.35 LSB | 0.330 (ss_cold), 0.138 (ff_hot), 0.087 (tt) | met |
-| Peak INL | 0.6 LSB | 0.344 (ss_cold), 0.249 (ff_hot), 0.166 (tt) | met |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 1.515 LSB over the five samples that had finished (1.346 to 1.730), each settled; 1.250 on the L 9.75 strings (CI run of commit af5c8a7) | missed |
-| Bias poles, ref_p/ref_n skew, replica buffer (project rows) | 48 MHz; 10 ps; 60 deg, 3 mV, 250 mV | not finished in this run; bias_ac is unchanged and read 38.7 MHz (tt, 85 C) and 45.9 MHz (ff_hot, 85 C) in the run of af5c8a7 | bias poles missed |
+| Loop gain in lock | 0.05 to 0.5 | the fit reads 0.0001 (tt early step, ss_cold) to 0.1357 (ff_hot late step); the recovery read from the waveform is about 0.12 a cycle at tt (signoff/pending) | missed |
+| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0957 (ff_hot), 0.0717 (tt), 0.0000 (ss_cold) | met |
+| Bias start-up, settled within 1% | 2 us | 1.02 to 1.46 us | met |
+| Static phase error | 10 ps | 2.81 ps (ss_cold), 2.66 ps (ff_hot), 0.40 ps (tt) | met |
+| Peak DNL | 0.35 LSB | 0.156 (ff_hot), 0.152 (ss_cold), 0.091 (tt) | met |
+| Peak INL | 0.6 LSB | 0.357 (ff_hot), 0.222 (tt), 0.205 (ss_cold) | met |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.529 LSB over ten samples at tt (0.402 to 0.695; peak DNL 0.358 to 0.633), each settled | met |
+| Bias poles (project row) | 48 MHz | vbp 25.3 MHz (tt, 85 C) to 50.7 MHz (ss_cold, -40 C); vbn 45.4 MHz (tt, 85 C) and up | missed |
+| ref_p/ref_n skew (project row) | 10 ps | 8.29 ps (ss_cold, 85 C) to 1.37 ps (tt, -40 C) | met |
+| Replica buffer (project rows) | 60 deg, 3 mV, 250 mV | 65.9 deg, 2.35 mV, 217.5 mV at worst | met |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
 
@@ -94,11 +91,9 @@ The loop no longer rings. The filter is 30 x 30 um, the bias diodes carry four (
 so the line follows vctrl within a few nanoseconds (doc/notes/loop-ringing.md). The pump stays
 idle for the line's first 16 periods, so the line's early first edges never reach the filter.
 The benches that begin in lock start the clamp reference on its ramp between packets
-(doc/notes/gt_clamp_ref.md), and the line now ends its idle periods at the loop's own lock
-point. At ss_cold that point is 13.8 ps short of T at code 8, so conversion's first start
-there lies past the 10 ps within which the bench takes the loop as locked; the trim table is what
-corrects it. The loop-gain fit reads the S-shaped answer slower than its tail, so the gain
-figures are conservative. The vbp pole sits under 48 MHz at 85 C at tt and ff_hot
+(doc/notes/gt_clamp_ref.md), and the line ends its idle periods at the loop's own lock point,
+within 6 ps of T at code 8 at every corner in this run. The loop-gain fit does not read the
+line's answer to a phase step on this design (signoff/pending, loop_stability). The vbp pole sits under 48 MHz at 85 C at tt and ff_hot
 (doc/notes/bias-poles.md). The decoder runs in the cosimulation and its supply current is not
 counted in the power figure.
 
@@ -106,18 +101,21 @@ range holds the line at each end for 105 periods and counts every edge that leav
 never reaches tap 16. Held that long, the earlier line stopped tap 16 at ff_hot, -40 C after about 20
 periods: the ring's closing segment pulled tap 0 from wave to wave. E-1 and E0 are now two elements
 in parallel with a MIM on tap 0's rails, and the element is at 6x its bias diode with its load scaled
-(doc/notes/gt_line.md). The phase detector re-arms within 250 ps of the fb edge at ss_cold (row
-``pfd_rearm_gap``, doc/notes/gt_pfd.md). The lock benches start the DLL as the pin table allows, from
-a stopped ref_clk 60 ns before enable, and the clamp reference's clock-stopped detector brings its
-current back from above within that lead (doc/notes/gt_clamp_ref.md,
-doc/notes/lock-from-max-delay.md).
+(doc/notes/gt_line.md); range now keeps every edge, but ff_hot, -40 C ends its hold at 1.215 T, and
+in the locked loop at ff_hot tap 16 still stopped for 34 ns as the pump started, so the lock from
+the maximum-delay end is missed there (doc/notes/lock-from-max-delay.md). The lock benches start the
+DLL as the pin table allows, from a stopped ref_clk 60 ns before enable, and the clamp reference's
+clock-stopped detector brings its current back from above within that lead
+(doc/notes/gt_clamp_ref.md).
 
-The sense nfet is 0.84/0.25 (about 15 mV of threshold spread against 55 mV at minimum size), which
-gave 0.654 LSB of mean peak INL in the open-loop mismatch split (doc/notes/gt_line.md); the locked
-figure is the mismatch row above.
+The sense nfet is 0.84/0.25 (about 15 mV of threshold spread against 55 mV at minimum size). It gave
+0.654 LSB of mean peak INL in the open-loop mismatch split, and the locked loop's ten samples now read
+0.529 LSB against 1.515 on the minimum sense inverters (doc/notes/gt_line.md). The larger gates on vbp
+moved its pole further under 48 MHz (row bias_pole).
 
-The block benches ran again at the crossed corners on this design, outside CI and not all to the
-end (doc/crossed_corners.md). range meets its rows at every crossing that finished except ss with
+The block benches ran at the crossed corners on the line before this one (E-1 and E0 single, the
+element at 4x), outside CI and not all to the end (doc/crossed_corners.md); they have not been run on
+this line. range meets its rows at every crossing that finished except ss with
 low passives, 1.62 V, -40 C (1.865 T); code 15 reads 12.67% at ff, 1.62 V, low passives, -40 C; and
 pump_buffer's ramp lag read 277.5 mV at ff with high passives, 85 C. Range split at the two ss
 ends shows that the string's drag made most of the earlier spread.
@@ -170,38 +168,30 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit af5c8a7 on 8 cores, one ngspice thread a run, from each run's
+Measured in the CI run of commit 9e5420c on 8 cores, one ngspice thread a run, from each run's
 deck to its last output (file times in the run folders).
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| conversion | 3 | 37 to 46 | 127 |
-| lock_min_delay | 3 | 18 to 22 | 60 |
-| lock_max_delay | 3 | 17 to 21 | 58 |
-| linearity | 3 | 16 to 17 | 49 |
-| linearity_untrimmed | 10 | 17 to 21 | 195 |
-| loop_step | 3 | 15 | 45 |
-| startup | 6 | 6 to 7 | 37 |
-| range | 6 | 6 to 10 | 48 |
-| ref_drive | 6 | 3 | 18 |
-| cp_trim | 6 | 7 to 8 | 44 |
-| pump_buffer | 6 | 1 to 2 | 8 |
-| bias_ac | 6 | 2 to 3 | 16 |
+| range | 6 | 35 to 60 | 275 |
+| linearity_untrimmed | 10 | 23 to 25 | 238 |
+| conversion | 3 | 45 to 59 | 158 |
+| lock_min_delay | 3 | 27 to 32 | 87 |
+| lock_max_delay | 3 | 22 to 30 | 79 |
+| startup | 6 | 9 to 12 | 63 |
+| cp_trim | 6 | 9 to 10 | 60 |
+| linearity | 3 | 19 to 20 | 58 |
+| loop_step | 3 | 16 to 17 | 50 |
+| ref_drive | 6 | 4 to 6 | 29 |
+| bias_ac | 6 | 3 to 5 | 24 |
+| pfd_rearm | 6 | 3 to 4 | 21 |
+| pump_buffer | 6 | 2 to 4 | 15 |
 
-That is about 700 CPU-minutes, against about 580 in the run of commit 8572d95, and the whole
-`.ci/run` took 5479 s (91.3 minutes), against the 55 minutes aimed at. What is left above the
-budget is mostly linearity_untrimmed: its ten samples now run 300 ns so that each settles at
-its own lock point (about 12 minutes a sample alone, 17 to 21 on the loaded machine), and they
-start last, from 53 minutes in, so the run's last 40 minutes are theirs. The other benches
-took from about the same (the lock benches) to 28% longer (cp_trim and startup) than in the run
-of commit 8572d95, with decks of the same length. A start of each sample nearer its own lock point, or the samples ahead of the
-block benches, are the steps left; no bench loosens the simulator's tolerances (scratch timings
-in doc/notes/bench-run-time.md).
-
-Since then pfd_rearm has come in (six runs of about 3 CPU-minutes each, from scratch runs) and
-range runs 125 ns in place of 105 (8 to 11 CPU-minutes a run in scratch runs). The CI run of
-commit 119ea81 had not finished when this was written, so the whole time of this commit's CI is
-not measured.
+That is about 1,150 CPU-minutes, and the whole `.ci/run` took 8808 s (147 minutes), against the 55
+minutes aimed at (design review C22, C28). range now holds each end for 105 periods (370 ns of two
+lines), which more than quadrupled its share, and the larger line lengthened every DLL bench by about
+a quarter against the run of commit af5c8a7. No bench loosens the simulator's tolerances (scratch
+timings in doc/notes/bench-run-time.md).
 
 ## Layout of the repository
 

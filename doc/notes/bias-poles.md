@@ -127,3 +127,10 @@ largest gate capacitance but no Miller effect from switching. The corner's nomin
 was not run, since the row sweeps -40 and 85 C. The clamp current is settled in the bench
 (0.03% between the two averaging windows), but its ripple and the clamp's own output impedance
 are not in the ac model, which only matters for iclamp and not for the vctrl path.
+
+## The 6x line
+
+With the element at 6x its bias diode and E-1 and E0 doubled (gt_line.md), vbp carries about 1.66
+times the earlier gate area. bias_ac in the CI run of commit 9e5420c read vbp at 25.3 MHz (tt, 85 C),
+30.9 and 42.1 MHz (ff_hot), 34.4 MHz (ss_cold, 85 C), 41.5 MHz (tt, -40 C) and 50.7 MHz (ss_cold,
+-40 C), and vbn at 45.4 MHz and up; only ss_cold, -40 C meets 48 MHz. Not mended.

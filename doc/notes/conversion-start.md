@@ -36,3 +36,7 @@ The 10 ps check stays as it is.
   +21 ps about seven cycles after the line started, then to -11 ps.
 - First start at 88 ns (CI run of commit b473ceb): met at tt (5.8 ps from lock, 0.441 LSB) and
   ff_hot, refused at ss_cold. It cost 178 CPU minutes for three runs. The idle count replaced it.
+
+In the CI run of commit 9e5420c (the 6x line, code 8) conversion started -2.6 ps from lock at tt,
+-5.8 ps at ss_cold and +0.5 ps at ff_hot, so ss_cold is now inside the 10 ps window and read within
+0.719 LSB.

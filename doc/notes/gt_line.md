@@ -126,7 +126,8 @@ On the line with the element at 4x its bias diode, that sense stage stalled ff_h
 signoff/gratingtap.toml range` with the earlier ten-period deck; the first recorded attempt on the
 line's mismatch). The element is now at 6x with its tap load scaled with it, E-1 and E0 are doubled
 (below), and the 0.84/0.25 sense nfet with the 45.6 / 11.8 / 12.85 um series resistors is in the
-design. The falling string's and the far ends' sense loads are now the sense inverter's gates alone
+design; the locked loop's ten mismatch samples read a mean peak INL of 0.529 LSB (CI run of commit
+9e5420c). The falling string's and the far ends' sense loads are now the sense inverter's gates alone
 (gt_sense_dummy): the 69 falling-string dummies with an output stage drew 0.43 mW at tt and load no
 phase.
 
@@ -178,8 +179,21 @@ range_max_delay: strings at L 30 and L 40 (stalled); the 6x element with the 0.8
 clamp at 3.25 um, E-1 and E0 single (stalled, 89 edges lost); E-1 and E0 doubled (held, 17.4 ps
 static phase error at tt); the MIM on tap 0's rails (this design).
 
-Range of this design (schematic, 105 periods at each end): a scratch `signoff sim` at tt, 85 C read
-0.492 T and 1.330 T with no edge lost; every corner and temperature is in the README's results.
+Range of this design (schematic, 105 periods at each end, CI run of commit 9e5420c):
+
+| Corner | Temp | Fast end (T) | Slow end (T) | Lost edges, fast / slow |
+|---|---|---|---|---|
+| tt | -40 C | 0.499 | 1.413 | 0 / 0 |
+| tt | 85 C | 0.491 | 1.327 | 0 / 0 |
+| ss_cold | -40 C | 0.705 | 1.624 | 0 / 0 |
+| ss_cold | 85 C | 0.643 | 1.326 | 0 / 0 |
+| ff_hot | -40 C | 0.422 | 1.215 | 0 / 0 |
+| ff_hot | 85 C | 0.441 | 1.650 | 0 / 0 |
+
+ff_hot at -40 C keeps every edge but reads 1.215 T at the end of the hold, near the 1.2 T floor,
+where a scratch slow-half run with E-1 and E0 doubled and no MIM on tap 0 read 1.502 T falling to
+1.485 T; the slow end may still drift there, which the run does not show. In the same run lock_max_delay at ff_hot lost 14 edges as the
+pump started (lock-from-max-delay.md), so the stall is not mended for the locked loop.
 
 ## E-1 and the earlier neighbour of tap 16
 E-1 is one more copy of the element on the same vbp and vbn, placed ahead of E0. ref_p and ref_n
@@ -316,6 +330,8 @@ the same cell, so E-1, E0 and E17 are drawn as ring elements, E-1 and E0 twice e
 | Sense dummies | falling string, early segment, E17's far ends | the sense inverter's gates | every string node carries the same load; no output stage to drive |
 | Tap buffer copies | buf_2 and 3 fF on n0 and n16 | kit cell | both rails of E0 and E16 loaded as the detector loads tap0 and tap16 |
 
-Open before the drawing: the tap buffers of gt_dll (kit buf_2), which add a lock-point error of
-15.7 ps sigma under mismatch, and the mismatch figure of this netlist (peak_inl_mismatch in
-signoff/pending).
+Under the kit's mismatch models the locked DLL's ten samples read a mean peak INL of 0.529 LSB (0.402
+to 0.695, peak DNL 0.358 to 0.633; CI run of commit 9e5420c) against 0.8. Open before the drawing:
+the tap buffers of gt_dll (kit buf_2), which add a lock-point error of 15.7 ps sigma under mismatch,
+the lock from the maximum-delay end at ff_hot (lock-from-max-delay.md), and vbp's pole, which the
+larger gate area moved to 25.3 MHz at tt, 85 C (bias-poles.md).

@@ -24,10 +24,11 @@ vctrl at 0, so the two benches raise enable at the two phases of ref_clk.
 | With the idle count (tree of commit 23e85cc, ss_cold and ff_hot) | not run | 1.5977 T from the first edges | 18.0 T, edges lost |
 | Re-arming phase detector and L 20 strings (CI run of commit 119ea81, clamp from .ic, 61.25 ns lead) | 0.192 us, 0.99831 T | 0.192 us, 0.99477 T | 16.0009 T, 16 edges lost |
 | Circuits of commit 119ea81 started from a stopped clock, 60 ns lead (scratch) | not run | 3.6871 T, held at the slow end | not run |
-| Clock-stopped detector, line with E-1 and E0 doubled (scratch `signoff sim` of the working tree, ss_cold after the lock point was made again) | not run | 0.191 us, 0.99935 T | 0.183 us, 1.0012 T |
+| Clock-stopped detector, line with E-1 and E0 doubled, earlier retiming cell (scratch `signoff sim` of the working tree) | not run | 0.191 us, 0.99935 T | 0.183 us, 1.0012 T |
+| The same with the retiming cell doubled (CI run of commit 9e5420c) | 0.173 us, 1.00028 T | 0.193 us, 0.99914 T | 14.001 T, 14 edges lost |
 
-Every figure is from the schematic at code 8. The rows before the last are the attempts recorded
-on lock_from_max_delay and period_from_max_delay: a missed reference edge at ss_cold (gt_pfd), edges
+Every figure is from the schematic at code 8. Each row is an attempt recorded on
+lock_from_max_delay and period_from_max_delay: a missed reference edge at ss_cold (gt_pfd), edges
 lost at ff_hot (the strings, then the line's own stall at the slow end) and, once the benches started
 from a stopped clock, the clamp reference not settled at enable (below).
 
@@ -51,11 +52,24 @@ parked state, so the pin table's 60 ns stays.
 
 In the CI run of commit 119ea81 tap 16 stopped for 39 ns from 55.2 ns at ff_hot while tap 0 ran on,
 so the detector, counting edge for edge, read 16.0 T. range, holding the line at vdd for 105 periods
-in place of ten, showed the same stall without the loop (gt_line.md, "Tap 16 stops at the slow
-end"): the closing segment's pull on tap 0 made the slow end drift from wave to wave until tap 16
-stopped. With E-1 and E0 doubled the line holds its slow end, and lock_max_delay at ff_hot locked in
-0.183 us at 1.0012 T (scratch `signoff sim` of the working tree before the lock point was made
-again).
+in place of ten, showed the same stall without the loop at ff_hot, -40 C (gt_line.md, "Tap 16 stops
+at the slow end"): the closing segment's pull on tap 0 made the slow end drift from wave to wave
+until tap 16 stopped. With E-1 and E0 doubled and the earlier retiming cell, lock_max_delay at ff_hot
+locked in 0.183 us at 1.0012 T (scratch `signoff sim` of the working tree). With the retiming cell's
+stages doubled for the doubled E-1, which changes nothing but the edges into E-1, the CI run of
+commit 9e5420c lost 14 edges at ff_hot and read 14.001 T, so the fix is marginal there.
+
+A copy of that run's deck with the line's nodes saved (scratch, 180 ns) shows the same drift as
+range's stall, with the bias steady: vbp and vbn stay at 1.16 and 0.71 V from 125 to 140 ns while
+the pump pulls vctrl from 1.97 to 1.67 V, since the steering pairs do not move the bias above about
+1.35 V at ff_hot (k_dl_linear in signoff/pending). Tap 0 and p8 keep a 2.5 ns spacing, while the
+spacing of tap 16's edges falls from 2.46 to 2.38 ns over the last five before it stops at 134.27
+ns; p14 follows (2.42, 2.36, 2.12 ns, then a gap of 10 ns) and p12 and p13 lose one edge each. The
+wave-to-wave drift starts at the end of the line and walks back up it. Tap 16 starts again at 168.49
+ns with vctrl at about 0.9 V. lock_from_max_delay and period_from_max_delay at ff_hot stand in
+signoff/pending with this case. A slow end nearer one period at ff_hot (less phase error on the
+closing and E-1 segments) is the next thing to try: on the earlier line 20% more clamp current held
+1.33 T with no edge lost.
 
 ## ss_cold: a missed reference edge at the slow end
 
