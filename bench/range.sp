@@ -182,18 +182,26 @@ tran 5p 370n 0 20p
 let half = v(vdd)[0] / 2
 
 * one wave from tap 0 through taps 4, 8 and 12 to tap 16, launched four periods before en_int falls
+let fast_t0 = 0
 let fast_t4 = 0
 let fast_t8 = 0
 let fast_t12 = 0
 let fast_t16 = 0
+let slow_t0 = 0
 let slow_t4 = 0
 let slow_t8 = 0
 let slow_t12 = 0
 let slow_t16 = 0
+let fast_shut = 0
+let slow_shut = 0
 meas tran fast_open when v(fast_en_int)=$&half rise=1
 meas tran slow_open when v(slow_en_int)=$&half rise=1
 meas tran fast_shut when v(fast_en_int)=$&half fall=1 td=$&fast_open
 meas tran slow_shut when v(slow_en_int)=$&half fall=1 td=$&slow_open
+if fast_shut = 0 or slow_shut = 0
+  echo "Error: the gated reference did not stop, so the lost edges cannot be counted"
+  quit 1
+end
 let fast_launch = fast_shut - 10.6e-9
 let slow_launch = slow_shut - 10.6e-9
 meas tran fast_t0 when v(fast_tap0)=$&half rise=1 td=$&fast_launch
