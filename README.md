@@ -55,7 +55,8 @@ commit. That run ended `SIGNOFF FAIL`: lock_from_max_delay and period_from_max_d
 and loop_stability's fit failed at tt, ss_cold and ff_hot's early step, none of them in its
 `signoff/pending`, and four rows of that list (conversion_typical, conversion, static_phase_error,
 peak_inl_mismatch) had nothing failing under them. The three misses are listed now and the four rows
-are gone; no CI run has been made with this list.
+are gone. range.sp's control block also changed after that run (the check that the gated
+reference stopped is back); no CI run has been made with this list or that deck.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
