@@ -13,7 +13,9 @@
 * The loop settles in far fewer than the 300 cycles of the limit, and the lock detector
 * fails a run that shows fewer than 20 settled cycles, so the run stops 330 ns after enable.
 * A 20 ps step keeps edge times within 2 ps, against a 10 ps lock tolerance.
-.option klu
+* trtol 28, four times the default: it moved the lock time by one period and the delay by 0.0006 T
+* at tt (doc/notes/bench-run-time.md), and takes 45% less time.
+.option klu trtol=28
 .tran 5p {enable_at+330e-9} 0 20p
 
 .control

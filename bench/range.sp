@@ -174,7 +174,9 @@ XLs61 sph61 vdd 0 gt_phase_load
 XLs62 sph62 vdd 0 gt_phase_load
 XLs63 sph63 vdd 0 gt_phase_load
 
-.option klu
+* trtol 28, four times ngspice's default truncation-error tolerance: the figures are whole periods and
+* edge counts, which it moved by 0.003 T at most (doc/notes/bench-run-time.md); 37% less time.
+.option klu trtol=28
 .control
 save v(vdd) v(fast_en_int) v(fast_tap0) v(fast_tap16) v(fph16) v(fph32) v(fph48)
 + v(slow_en_int) v(slow_tap0) v(slow_tap16) v(sph16) v(sph32) v(sph48)

@@ -7,9 +7,11 @@ Xn q d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 Cq q vss 1.5f
 .ends
 
-* One phase output as the banks load it: both D pins and the wire to them (estimated, as in gratingtap)
+* One phase output as the banks load it: both D pins and the wire to them (estimated, as in gratingtap).
+* The start and stop banks' D pins are the same two gates on the same node, so one load at m=2
+* stands for both: each device and the latch capacitance doubled, the same waveform, half the
+* devices to evaluate.
 .subckt gt_phase_load d vdd vss
-Xstart d vdd vss gt_d_load
-Xstop d vdd vss gt_d_load
+Xbanks d vdd vss gt_d_load m=2
 Cw d vss 4f
 .ends

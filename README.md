@@ -191,8 +191,9 @@ deck to its last output (file times in the run folders).
 That is about 1,150 CPU-minutes, and the whole `.ci/run` took 8808 s (147 minutes), against the 55
 minutes aimed at (design review C22, C28). range now holds each end for 105 periods (370 ns of two
 lines), which more than quadrupled its share, and the larger line lengthened every DLL bench by about
-a quarter against the run of commit af5c8a7. No bench loosens the simulator's tolerances (scratch
-timings in doc/notes/bench-run-time.md).
+a quarter against the run of commit af5c8a7. range, the lock benches and startup now set trtol 28, four times ngspice's default, and each phase's
+bank load is one D-pin load at m=2; the convergence record and the scratch timings are in
+doc/notes/bench-run-time.md. No bench loosens reltol. The table above is from before these changes.
 
 ## Layout of the repository
 

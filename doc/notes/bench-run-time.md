@@ -1,51 +1,68 @@
 # Bench run time
 
-## What failed
+## As it stands
 
-The first DLL benches ran the line, the loop and the 128 bank loads at a 5 ps maximum step.
-A scratch run of the DLL at tt (about 1,000 transistors) took 299 s for 45 ns, about 32 ms a
-time point, so a lock bench of 0.85 us after enable would have needed well over an hour, and
-the whole CI run more than the 120 minutes it is given.
+Every time point evaluates each BSIM4 device, so a bench's time is its devices times its time
+points times its Newton iterations, plus about a minute a run to expand the kit's models (42 s
+of subcircuit and parameter expansion and 13 s of parsing for the DLL, `rusage all` on a 40 ns
+copy of linearity at tt). Device evaluation took 68% of the transient, the KLU factor 15%.
 
-## Cause
+- The DLL and conversion decks use KLU.
+- The maximum step follows what each figure needs: 20 ps where a whole bin, a period or a 10 ps
+  lock tolerance is judged (lock benches, conversion, range), 10 ps for the loop step and the
+  crossings of the linearity runs.
+- The benches judged in whole periods, edge counts or microseconds (range, lock_min_delay,
+  lock_max_delay, startup) set trtol to 28, four times ngspice's default of 7, which lets the
+  truncation-error control take longer steps. conversion does not: with the decoder's
+  cosimulation in the deck, trtol 28 changed neither its output nor its time (table below).
+  The benches judged in picoseconds or fractions of a bin (linearity, linearity_untrimmed,
+  loop_step, cp_trim, ref_drive, pfd_rearm) keep the default.
+- A phase output's load, both banks' D pins, is one gt_d_load at m=2 in place of two identical
+  copies on the same node: the same waveform with half the load devices.
+- The lock benches stop 330 ns after enable: the lock detector fails a run that does not end in
+  20 settled cycles, so a slower lock shows as a miss and not as a pass. Benches that begin in
+  lock start the loop filter at a lock voltage typed in for each corner
+  (bench/lib/lock_point.spice), and the linearity post script fails a run that has not settled.
 
-Every time point evaluates each BSIM4 device, and the 5 ps cap sets the number of points
-while the line is running. The relative tolerance made no difference: the same scratch run
-at reltol 1e-3 took 284 s.
+## Convergence record for trtol 28 and the merged loads
 
-## Fix
+Each pair ran side by side with `signoff sim` on the tree of commit 5b516e2 with the merged loads,
+schematic, one ngspice thread a run, six or seven runs on the machine:
 
-The DLL and conversion decks use KLU (233 s in place of 299 s for the same 45 ns), and the
-maximum step follows what each figure needs: 20 ps where a whole bin or a 10 ps lock
-tolerance is judged (lock benches, conversion), 10 ps for the loop step and the crossings of
-the linearity runs. The 20 ps step moved tap-16 delays by 2 to 3 ps against 5 ps in the same
-scratch run. The lock benches stop 330 ns after enable: the lock detector fails a run that
-does not end in 20 settled cycles, so a slower lock shows as a miss and not as a pass. Benches
-that begin in lock start the loop filter at a lock voltage typed in for each corner
-(bench/lib/lock_point.spice). The conversion deck prints the lock error it starts from (137 ps
-at tt in the CI run of commit 390af1c, so the typed-in values are stale), and the linearity
-post script fails a run that has not settled.
+| Bench, corner | trtol 7 | trtol 28 | Time, 7 against 28 |
+|---|---|---|---|
+| lock_min_delay, tt | 0.214392 us, 1.0006 T | 0.211891 us, 1.00003 T | 1587 s, 877 s |
+| startup, ss_cold, -40 C | 1.46007 us (vbn 838.22 mV, clamp 18.06 uA) | 1.4602 us (837.46 mV, 17.85 uA) | 775 s, 454 s |
+| range, tt, 85 C | 0.49128 T, 1.3265 T, no edge lost (loads unmerged) | 0.49252 T, 1.3294 T, no edge lost | 2071 s, 1311 s |
+| conversion, tt | 0.7249 LSB, 9.78907 mW | the same figures and the same output, digit for digit | 3053 s, 3133 s |
 
-## Conversion deck ran twice
+lock_max_delay at ff_hot with trtol 28 and the merged loads still lost edges (13.001 T, no lock
+time), as it does at trtol 7 (signoff/pending). The range run at trtol 7 with the merged loads
+was stopped by the 30-minute limit of a scratch configuration, so its row compares with the
+unmerged run of the same corner (2071 s at six runs side by side). The clamp reference's average current moved by 1.2% at trtol 28, which moved no
+figure by more than the table shows.
 
-In the CI run of commit 390af1c each conversion deck ran its transient a second time after its
-control block, about 50 minutes more, and the second run raised a cosimulation warning
-(mismatched input counts, 128/0) that made signoff void the conversion and power rows. The
-other decks, which have no .meas cards, ran once. The conversion deck now ends its control
-block with quit; a small cosimulation deck with quit ran once and exited 0. The conversion
-deck itself has not been rerun since.
+The merged loads alone, linearity at tt with the default trtol: static phase error 0.323 ps
+against 0.396, peak DNL 0.0901 against 0.0912 LSB, peak INL 0.2208 against 0.2222 LSB, 862 s
+against 1012 s.
 
-## Scratch runs outside signoff
+## Tried and not kept
 
-Plain ngspice runs of the banks spent minutes before the first time point (210 s for 128
-flops) until `set ng_nomodcheck` was put in their .spiceinit, as signoff's own start-up file
-has it (28 s).
+- `.option bypass=1`, 60 ns of linearity at tt: 163 s against 195 s, but a tap-16 edge moved by
+  7.8 ps.
+- A 20 ps maximum step in linearity: 940 s against 1012 s at tt (static phase error 0.128
+  against 0.396 ps), and at ff_hot t16 - t0 still moved by 0.386 ps over the last 20 cycles, so
+  the settle check failed where the 10 ps step passes.
+- A 50 ps maximum step in range at tt, 85 C: 2035 s against 2071 s and the same figures; the
+  steps are set by the edges, not by the cap.
+- reltol 1e-3 in place of the header's 1e-4, 100 ns of linearity at tt (tree of commit 7c6be2b):
+  241 s against 260 s.
 
-## Tolerances against run time
+## Earlier failures
 
-A scratch copy of the linearity deck, 100 ns at tt (`signoff sim`, tree of commit 7c6be2b, one
-ngspice thread a run, three runs side by side), took 260 s at the header's reltol 1e-4 and a
-10 ps maximum step, 241 s with reltol 1e-3 in the deck, and 212 s with a 20 ps step. The time
-goes into the time points that the line's edges need, not into the tolerance, so 7% and 18% are
-all that these two give. The figures of the three runs were not compared, and no bench takes
-either setting.
+- The first DLL benches ran at a 5 ps maximum step: a lock bench of 0.85 us would have taken
+  well over an hour (299 s for 45 ns at tt).
+- In the CI run of commit 390af1c each conversion deck ran its transient a second time after its
+  control block; the deck now ends its control block with quit.
+- Plain ngspice runs of the banks spent minutes before the first time point until
+  `set ng_nomodcheck` was put in their .spiceinit, as signoff's own start-up file has it.
