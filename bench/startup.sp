@@ -22,9 +22,7 @@ Xload vbp vbn vdd 0 gt_bias_rest_load
 Vsense ibias ibias_diode 0
 Xpump_diode ibias_diode ibias_diode 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* trtol 28, four times the default: the settling time moved by 0.1 ns at ss_cold, -40 C
-* (doc/notes/bench-run-time.md); 41% less time.
-.option klu trtol=28
+.option klu
 .control
 save v(vdd) i(vsense) i(vclamp_sense) v(vbn) v(vbp)
 tran 50p 2u 0 250p

@@ -357,7 +357,9 @@ slow end or to the line's netlist covers a finding, it is marked open here.
        of which the ten mismatch samples at 300 ns took 195 and the run's last 40 minutes;
        startup took 37 CPU-minutes and conversion 127. The run of commit 119ea81 did not finish
        within its session. The run of commit 9e5420c took 147 minutes and about 1,150 CPU-minutes, of
-       which range, now 105 periods at each end, took 275. Open against 55 minutes.
+       which range, now 105 periods at each end, took 275. The run of commit bb52895 (trtol 28 in
+       range and the lock benches, one D-pin load at m=2 for both banks) took 133 minutes and
+       about 1,040 CPU-minutes, range 160 (doc/notes/bench-run-time.md). Open against 55 minutes.
    * - C23
      - The extractor's histogram entry took a count that is not a number.
      - moderate

@@ -49,38 +49,38 @@ low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn y
 comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
 built yet, so the linearity and conversion figures are untrimmed.
 
-The figures come from the CI run of commit 9e5420c on a clean clone (`.ci/run` with an empty
-HOME, started at 17:52 on the day of the commit), whose circuits and benches are those of this
-commit. That run ended `SIGNOFF FAIL`: lock_from_max_delay and period_from_max_delay failed at ff_hot
-and loop_stability's fit failed at tt, ss_cold and ff_hot's early step, none of them in its
-`signoff/pending`, and four rows of that list (conversion_typical, conversion, static_phase_error,
-peak_inl_mismatch) had nothing failing under them. The three misses are listed now and the four rows
-are gone. range.sp's control block also changed after that run (the check that the gated
-reference stopped is back); no CI run has been made with this list or that deck.
+The figures come from the CI run of commit bb52895 on a clean clone (`.ci/run` with an empty
+HOME, started at 00:21 on the day after the commit), whose circuits are those of this commit. That
+run ended `SIGNOFF FAIL` on one item outside `signoff/pending`: startup at ff_hot, -40 C, which
+read 1.975 us under the trtol 28 that it then carried and failed its settle check. startup is back
+at the default trtol, the deck that the CI run of commit 9e5420c passed at every corner and
+temperature, so its row gives that run's figures. linearity and linearity_untrimmed now stop at
+230 and 270 ns; their rows give the figures of that run's waves cut there, which equal the full
+waves' (doc/notes/bench-run-time.md). No CI run has been made on this commit itself.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
 | Reading error, whole circuit, typical | 2.5 LSB | 0.725 LSB at tt, started -2.6 ps from lock | met |
 | Reading error, whole circuit | 2.5 LSB | 0.725 (tt), 0.719 (ss_cold, -5.8 ps from lock), 0.561 LSB (ff_hot, +0.5 ps) | met |
 | Power at 10 MS/s (typical only) | 10 mW | 9.79 mW at tt | met |
-| Lock time from the minimum-delay end | 0.75 us | 0.257 us (ss_cold), 0.214 us (tt), 0.162 us (ff_hot) | met |
-| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99918 T (ss_cold), 1.0006 T (tt), 1.00103 T (ff_hot) | met |
-| Lock time from the maximum-delay end | 0.75 us | 0.193 us (ss_cold), 0.173 us (tt); no lock time at ff_hot (14 edges lost) | missed |
-| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 14.001 T (ff_hot, edges counted edge for edge), 0.99914 T (ss_cold), 1.00028 T (tt) | missed |
-| Line delay, fast end of the range | under 0.85 T | 0.422 to 0.705 T | met |
-| Line delay, slow end of the range | 1.2 to 1.8 T | 1.215 (ff_hot, -40 C) to 1.650 T (ff_hot, 85 C) | met |
+| Lock time from the minimum-delay end | 0.75 us | 0.252 us (ss_cold), 0.212 us (tt), 0.162 us (ff_hot) | met |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99850 T (ss_cold), 1.00003 T (tt), 1.00116 T (ff_hot) | met |
+| Lock time from the maximum-delay end | 0.75 us | 0.191 us (ss_cold), 0.173 us (tt); no lock time at ff_hot (13 edges lost) | missed |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 13.001 T (ff_hot, edges counted edge for edge), 0.99909 T (ss_cold), 0.99976 T (tt) | missed |
+| Line delay, fast end of the range | under 0.85 T | 0.424 to 0.706 T | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | 1.216 (ff_hot, -40 C) to 1.650 T (ff_hot, 85 C) | met |
 | Edges lost over 105 periods at each end (project rows) | none | none at any corner or temperature | met |
 | Phase detector re-arm after a DN pulse (project row) | 350 ps | 250 ps (ss_cold), 175 ps (tt), 150 ps (ff_hot) | met |
 | Trim ratio at code 0, code 15, steps | -17 to -15%, 13 to 15%, 1.5 to 2.5% | -16.17 to -15.59%; 13.10 to 14.01%; 1.938 to 1.983% | met |
 | Reset overlap t_rst (project row) | 150 ps | 74 to 146 ps (ss_cold, -40 C) | met |
 | Smallest charging pulse (project row) | 5 ps | 1 ps | met |
-| Loop gain in lock | 0.05 to 0.5 | the fit reads 0.0001 (tt early step, ss_cold) to 0.1357 (ff_hot late step); the recovery read from the waveform is about 0.12 a cycle at tt (signoff/pending) | missed |
-| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0957 (ff_hot), 0.0717 (tt), 0.0000 (ss_cold) | met |
-| Bias start-up, settled within 1% | 2 us | 1.02 to 1.46 us | met |
-| Static phase error | 10 ps | 2.81 ps (ss_cold), 2.66 ps (ff_hot), 0.40 ps (tt) | met |
-| Peak DNL | 0.35 LSB | 0.156 (ff_hot), 0.152 (ss_cold), 0.091 (tt) | met |
-| Peak INL | 0.6 LSB | 0.357 (ff_hot), 0.222 (tt), 0.205 (ss_cold) | met |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.529 LSB over ten samples at tt (0.402 to 0.695; peak DNL 0.358 to 0.633), each settled | met |
+| Loop gain in lock | 0.05 to 0.5 | the fit reads 0.0001 (tt early step, ss_cold) to 0.1361 (ff_hot late step); the recovery read from the waveform is about 0.12 a cycle at tt (signoff/pending) | missed |
+| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0949 (ff_hot), 0.0720 (tt), 0.0000 (ss_cold) | met |
+| Bias start-up, settled within 1% | 2 us | 1.02 to 1.46 us (CI run of commit 9e5420c, the deck as it stands) | met |
+| Static phase error | 10 ps | 2.80 ps (ss_cold), 2.66 ps (ff_hot), 0.33 ps (tt) | met |
+| Peak DNL | 0.35 LSB | 0.157 (ff_hot), 0.138 (ss_cold), 0.090 (tt) | met |
+| Peak INL | 0.6 LSB | 0.358 (ff_hot), 0.221 (tt), 0.204 (ss_cold) | met |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.531 LSB over ten samples at tt (0.393 to 0.694; peak DNL 0.355 to 0.625), each settled | met |
 | Bias poles (project row) | 48 MHz | vbp 25.3 MHz (tt, 85 C) to 50.7 MHz (ss_cold, -40 C); vbn 45.4 MHz (tt, 85 C) and up | missed |
 | ref_p/ref_n skew (project row) | 10 ps | 8.29 ps (ss_cold, 85 C) to 1.37 ps (tt, -40 C) | met |
 | Replica buffer (project rows) | 60 deg, 3 mV, 250 mV | 65.9 deg, 2.35 mV, 217.5 mV at worst | met |
@@ -103,7 +103,7 @@ never reaches tap 16. Held that long, the earlier line stopped tap 16 at ff_hot,
 periods: the ring's closing segment pulled tap 0 from wave to wave. E-1 and E0 are now two elements
 in parallel with a MIM on tap 0's rails, and the element is at 6x its bias diode with its load scaled
 (doc/notes/gt_line.md); range now keeps every edge, but ff_hot, -40 C ends its hold at 1.215 T, and
-in the locked loop at ff_hot tap 16 still stopped for 34 ns as the pump started, so the lock from
+in the locked loop at ff_hot tap 16 still stopped for 32 ns as the pump started, so the lock from
 the maximum-delay end is missed there (doc/notes/lock-from-max-delay.md). The lock benches start the
 DLL as the pin table allows, from a stopped ref_clk 60 ns before enable, and the clamp reference's
 clock-stopped detector brings its current back from above within that lead
@@ -111,7 +111,7 @@ clock-stopped detector brings its current back from above within that lead
 
 The sense nfet is 0.84/0.25 (about 15 mV of threshold spread against 55 mV at minimum size). It gave
 0.654 LSB of mean peak INL in the open-loop mismatch split, and the locked loop's ten samples now read
-0.529 LSB against 1.515 on the minimum sense inverters (doc/notes/gt_line.md). The larger gates on vbp
+0.531 LSB against 1.515 on the minimum sense inverters (doc/notes/gt_line.md). The larger gates on vbp
 moved its pole further under 48 MHz (row bias_pole).
 
 The block benches ran at the crossed corners on the line before this one (E-1 and E0 single, the
@@ -169,31 +169,36 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit 9e5420c on 8 cores, one ngspice thread a run, from each run's
-deck to its last output (file times in the run folders).
+Measured in the CI run of commit bb52895 on 8 cores, one ngspice thread a run, from each run's
+deck to its last output (file times in the run folders). For its last 26 minutes six scratch runs
+of linearity_untrimmed shared the machine with it, which lengthened the runs that ended then
+(samples 6 to 10 of linearity_untrimmed, ref_drive, bias_ac, pump_buffer, pfd_rearm).
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| range | 6 | 35 to 60 | 275 |
-| linearity_untrimmed | 10 | 23 to 25 | 238 |
-| conversion | 3 | 45 to 59 | 158 |
-| lock_min_delay | 3 | 27 to 32 | 87 |
-| lock_max_delay | 3 | 22 to 30 | 79 |
-| startup | 6 | 9 to 12 | 63 |
-| cp_trim | 6 | 9 to 10 | 60 |
-| linearity | 3 | 19 to 20 | 58 |
-| loop_step | 3 | 16 to 17 | 50 |
-| ref_drive | 6 | 4 to 6 | 29 |
-| bias_ac | 6 | 3 to 5 | 24 |
-| pfd_rearm | 6 | 3 to 4 | 21 |
-| pump_buffer | 6 | 2 to 4 | 15 |
+| linearity_untrimmed | 10 | 20 to 32 | 242 |
+| conversion | 3 | 54 to 63 | 177 |
+| range | 6 | 24 to 30 | 160 |
+| lock_min_delay | 3 | 22 to 24 | 69 |
+| lock_max_delay | 3 | 19 to 21 | 60 |
+| cp_trim | 6 | 8 to 10 | 56 |
+| linearity | 3 | 16 to 18 | 52 |
+| loop_step | 3 | 15 to 16 | 45 |
+| ref_drive | 6 | 6 to 9 | 44 |
+| startup | 6 | 6 to 8 | 43 |
+| bias_ac | 6 | 6 to 8 | 42 |
+| pfd_rearm | 6 | 3 to 5 | 25 |
+| pump_buffer | 6 | 3 to 6 | 23 |
 
-That is about 1,150 CPU-minutes, and the whole `.ci/run` took 8808 s (147 minutes), against the 55
-minutes aimed at (design review C22, C28). range now holds each end for 105 periods (370 ns of two
-lines), which more than quadrupled its share, and the larger line lengthened every DLL bench by about
-a quarter against the run of commit af5c8a7. range, the lock benches and startup now set trtol 28, four times ngspice's default, and each phase's
-bank load is one D-pin load at m=2; the convergence record and the scratch timings are in
-doc/notes/bench-run-time.md. No bench loosens reltol. The table above is from before these changes.
+That is about 1,040 CPU-minutes, and the whole `.ci/run` took 8001 s (133 minutes), against the 55
+minutes aimed at (design review C22, C28) and the 120 minutes that CI allows. The run of commit
+9e5420c took 8808 s. range, lock_min_delay and lock_max_delay set trtol 28, four times ngspice's
+default, each phase's bank load is one D-pin load at m=2, and linearity and linearity_untrimmed stop
+20 and 30 ns earlier than in this table's run; the convergence record is in doc/notes/bench-run-time.md. No
+bench loosens reltol. startup ran at trtol 28 in this table (6 to 8 minutes a run) and is back at the
+default, which took 9 to 12 minutes a run in the run of commit 9e5420c. In this run the benches started
+in the order of the specification's rows, so the ten mismatch samples started last and set the
+run's end.
 
 ## Layout of the repository
 

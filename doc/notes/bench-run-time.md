@@ -11,14 +11,18 @@ copy of linearity at tt). Device evaluation took 68% of the transient, the KLU f
 - The maximum step follows what each figure needs: 20 ps where a whole bin, a period or a 10 ps
   lock tolerance is judged (lock benches, conversion, range), 10 ps for the loop step and the
   crossings of the linearity runs.
-- The benches judged in whole periods, edge counts or microseconds (range, lock_min_delay,
-  lock_max_delay, startup) set trtol to 28, four times ngspice's default of 7, which lets the
-  truncation-error control take longer steps. conversion does not: with the decoder's
+- range, lock_min_delay and lock_max_delay, judged in whole periods, edge counts and lock times,
+  set trtol to 28, four times ngspice's default of 7, which lets the truncation-error control
+  take longer steps. conversion does not: with the decoder's
   cosimulation in the deck, trtol 28 changed neither its output nor its time (table below).
-  The benches judged in picoseconds or fractions of a bin (linearity, linearity_untrimmed,
-  loop_step, cp_trim, ref_drive, pfd_rearm) keep the default.
+  startup does not: at trtol 28 its ff_hot, -40 C run read 1.975 us (below). The benches
+  judged in picoseconds or fractions of a bin (linearity, loop_step, cp_trim, ref_drive,
+  pfd_rearm) keep the default.
 - A phase output's load, both banks' D pins, is one gt_d_load at m=2 in place of two identical
   copies on the same node: the same waveform with half the load devices.
+- linearity stops at 230 ns and linearity_untrimmed at 270 ns: the waves of the CI run of commit
+  bb52895 (250 and 300 ns), cut there, passed the settle check with margin and read the same
+  figures (the benches' comments give the numbers); cut at 250 ns, a mismatch sample moved 0.171 ps.
 - The lock benches stop 330 ns after enable: the lock detector fails a run that does not end in
   20 settled cycles, so a slower lock shows as a miss and not as a pass. Benches that begin in
   lock start the loop filter at a lock voltage typed in for each corner
@@ -39,14 +43,23 @@ schematic, one ngspice thread a run, six or seven runs on the machine:
 lock_max_delay at ff_hot with trtol 28 and the merged loads still lost edges (13.001 T, no lock
 time), as it does at trtol 7 (signoff/pending). The range run at trtol 7 with the merged loads
 was stopped by the 30-minute limit of a scratch configuration, so its row compares with the
-unmerged run of the same corner (2071 s at six runs side by side). The clamp reference's average current moved by 1.2% at trtol 28, which moved no
-figure by more than the table shows.
+unmerged run of the same corner (2071 s at six runs side by side).
 
 The merged loads alone, linearity at tt with the default trtol: static phase error 0.323 ps
 against 0.396, peak DNL 0.0901 against 0.0912 LSB, peak INL 0.2208 against 0.2222 LSB, 862 s
 against 1012 s.
 
 ## Tried and not kept
+
+- trtol 28 in linearity_untrimmed (all ten samples, `signoff sim`, tree of commit bb52895): 31455
+  time points against 33069 in sample 1, since the 10 ps cap sets most steps there, and peak INL
+  moved by up to 0.0105 LSB (sample 6, 0.7046 against 0.6941).
+
+- trtol 28 in startup (CI run of commit bb52895): ss_cold, -40 C read as in the table, but at
+  ff_hot, -40 C the worst of the four outputs left its 1% band last at 1.975 us, inside the
+  averaging window, so the run failed; at trtol 7 that corner reads 1.02 to 1.46 us with the others
+  (CI run of commit 9e5420c). The switched-capacitor reference's averaged current moved by 1.2% at
+  ss_cold with trtol 28, which is the likely cause.
 
 - `.option bypass=1`, 60 ns of linearity at tt: 163 s against 195 s, but a tap-16 edge moved by
   7.8 ps.

@@ -31,6 +31,9 @@ Every figure is from the schematic at code 8. Each row is an attempt recorded on
 lock_from_max_delay and period_from_max_delay: a missed reference edge at ss_cold (gt_pfd), edges
 lost at ff_hot (the strings, then the line's own stall at the slow end) and, once the benches started
 from a stopped clock, the clamp reference not settled at enable (below).
+The CI run of commit bb52895, with the same circuits and only the benches' trtol and load netlist
+changed (bench-run-time.md), read 0.173 us and 0.99976 T at tt, 0.191 us and 0.99909 T at ss_cold,
+and 13.001 T at ff_hot, tap 16 stopping from 136.7 to 168.5 ns; it is not counted as an attempt.
 
 ## Started from a stopped clock
 
