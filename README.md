@@ -56,7 +56,10 @@ read 1.975 us under the trtol 28 that it then carried and failed its settle chec
 at the default trtol, the deck that the CI run of commit 9e5420c passed at every corner and
 temperature, so its row gives that run's figures. linearity and linearity_untrimmed now stop at
 230 and 270 ns; their rows give the figures of that run's waves cut there, which equal the full
-waves' (doc/notes/bench-run-time.md). No CI run has been made on this commit itself.
+waves' (doc/notes/bench-run-time.md). A `signoff sim` of this commit on a clean clone ran
+linearity at the three corners, linearity_untrimmed's ten samples and startup at ff_hot, -40 C
+(1.035 us) and read those figures, every run settled. No `.ci/run` has been made on this commit:
+the last one (bb52895) took 133 minutes, and the session ended before another could finish.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
