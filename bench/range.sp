@@ -4,19 +4,19 @@ Gratingtap range: line delay at both ends of the control range
 
 Vdd vdd 0 {vdd}
 
-* reference clock and enable, through kit buffers, one of each a line as the retiming cell and
-* the clamp reference of one macro load them
+* Reference clock and enable as gt_dll sees them: the ref_clk pin from a kit buf_4 with 5 fF on it, and
+* enable through a buf_2, one of each a line, as for one macro. The clamp reference starts from its
+* clock-off operating point, and enable rises 81 ns after ref_clk's first edge. Each line then runs 105
+* periods at its end of the range, because a line can lose its edges only after tens of periods there.
+* enable falls at 345 ns and the lines drain for the edge count.
 Vref ref_src 0 PULSE(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)
-Rref ref_src ref_in 50
-Xfclk ref_in 0 0 vdd vdd fast_ref_clk sky130_fd_sc_hd__buf_2
-Xsclk ref_in 0 0 vdd vdd slow_ref_clk sky130_fd_sc_hd__buf_2
-* The clamp reference starts from its clock-off operating point, and enable rises 81 ns after ref_clk's
-* first edge. Each line then runs 105 periods at its end of the range, because a line can lose its edges
-* only after tens of periods there. enable falls at 345 ns and the lines drain for the edge count.
+Xfclk ref_src 0 0 vdd vdd fast_ref_clk sky130_fd_sc_hd__buf_4
+Xsclk ref_src 0 0 vdd vdd slow_ref_clk sky130_fd_sc_hd__buf_4
+Cfclk fast_ref_clk 0 5f
+Csclk slow_ref_clk 0 5f
 Ven en_src 0 PWL(0 0 81.6n 0 81.7n {vdd} 345n {vdd} 345.1n 0)
-Ren en_src en_in 50
-Xfen en_in 0 0 vdd vdd fast_enable sky130_fd_sc_hd__buf_1
-Xsen en_in 0 0 vdd vdd slow_enable sky130_fd_sc_hd__buf_1
+Xfen en_src 0 0 vdd vdd fast_enable sky130_fd_sc_hd__buf_2
+Xsen en_src 0 0 vdd vdd slow_enable sky130_fd_sc_hd__buf_2
 
 * vctrl held at each rail
 Vfast fast_ctrl 0 0
@@ -33,6 +33,11 @@ Xfline fast_ref_p fast_ref_n fast_vbp fast_vbn fast_tap0 fast_tap16
 + fph48 fph49 fph50 fph51 fph52 fph53 fph54 fph55 fph56 fph57 fph58 fph59 fph60 fph61 fph62 fph63
 + vdd 0 gt_line
 Xfib fast_ibias fast_ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the phase detector's tap buffers, as in gt_dll
+Xfbuf_ref fast_tap0 0 0 vdd vdd fast_ref_b sky130_fd_sc_hd__buf_2
+Xfbuf_fb fast_tap16 0 0 vdd vdd fast_fb_b sky130_fd_sc_hd__buf_2
+Cfw_ref fast_ref_b 0 3f
+Cfw_fb fast_fb_b 0 3f
 XLf0 fph0 vdd 0 gt_phase_load
 XLf1 fph1 vdd 0 gt_phase_load
 XLf2 fph2 vdd 0 gt_phase_load
@@ -109,6 +114,11 @@ Xsline slow_ref_p slow_ref_n slow_vbp slow_vbn slow_tap0 slow_tap16
 + sph48 sph49 sph50 sph51 sph52 sph53 sph54 sph55 sph56 sph57 sph58 sph59 sph60 sph61 sph62 sph63
 + vdd 0 gt_line
 Xsib slow_ibias slow_ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the phase detector's tap buffers, as in gt_dll
+Xsbuf_ref slow_tap0 0 0 vdd vdd slow_ref_b sky130_fd_sc_hd__buf_2
+Xsbuf_fb slow_tap16 0 0 vdd vdd slow_fb_b sky130_fd_sc_hd__buf_2
+Csw_ref slow_ref_b 0 3f
+Csw_fb slow_fb_b 0 3f
 XLs0 sph0 vdd 0 gt_phase_load
 XLs1 sph1 vdd 0 gt_phase_load
 XLs2 sph2 vdd 0 gt_phase_load

@@ -406,7 +406,7 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - linearity_untrimmed: peak DNL 0.358 to 0.633 LSB beside peak INL 0.402 to 0.695 (CI run of
        commit 9e5420c). Closed with C21.
 
-The project's own runs after that review found three more faults (C30 to C32).
+The project's own runs after that review found more faults (C30 to C34).
 
 .. list-table::
    :header-rows: 1
@@ -435,3 +435,15 @@ The project's own runs after that review found three more faults (C30 to C32).
      - moderate
      - None in the circuit.
      - conversion (CI run of commit 9e5420c): 0.725 LSB at tt. Closed.
+   * - C33
+     - Driven as gt_dll drives it (ref_clk from a buf_4, tap buffers on), the line held at vdd
+       stopped tap 16 at ff_hot at 85 and -40 C within 20 periods; range's softer drive hid it.
+     - serious
+     - Supply share in gt_clamp_ref (MV, RV); range drives as gt_dll, range_soft keeps the old drive.
+     - range and range_soft, 105 periods at both temperatures; lock_max_delay at ff_hot.
+   * - C34
+     - Power at tt was reported as 10.61 mW idle from conversion's deck; the committed deck prints
+       9.727 mW idle and 9.789 mW converting.
+     - moderate
+     - None; bias steering pairs dump about 1.3 mW at lock (doc/notes/power.md).
+     - conversion at tt, power_idle_mw and power_mw printed by the run.

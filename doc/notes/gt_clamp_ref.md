@@ -7,7 +7,8 @@ each) take turns: each one is charged to V(na) for one half of ref_clk and empti
 the other half, so together they draw I = f (CscA + CscB) V(na) from na. MR1 is a copy of the
 element's pull-down switch (W 2, L 0.15), and the loop of MR1, the follower MR2 and the
 MR3/MR4 mirror holds V(na) at MR1's gate voltage at the loop current. MO copies the current
-1:1 into the input diode (MKD) of gt_bias. The clocks p1 and p2 come from ref_clk through a
+1:1 into the input diode (MKD) of gt_bias. A supply share, MV and RV from vdd into iclamp, adds a current that
+grows with vdd and falls with the poly resistance (below, "Supply share"). The clocks p1 and p2 come from ref_clk through a
 NOR latch with two gates of non-overlap, so na is never shorted to vss.
 
 | Pin | Dir | Description |
@@ -119,3 +120,34 @@ runs of the line with vctrl at vdd and the unit current swept, doc/notes/gt_bias
 ss_cold, -40 C figure is the odd one and comes from the reference being out of regulation there
 (doc/notes/gt_bias.md). Lock then lands at 0.36 of the window at ss_cold, -40 C against 0.61 at
 tt, 27 C. A reference that regulates at 1.62 V, -40 C would bring the three closer together.
+
+## Supply share
+
+The element's slow-end current has to stay several times the drag of the string segments that join
+it to out-of-phase neighbours, vdd / 4R each. The switched-capacitor current follows C V_trip / I
+and not vdd / R, so at ff, 1.98 V with low passives the ratio is the smallest, and there the line
+held at vdd drifted from wave to wave until tap 16 stopped (gt_line.md, "Tap 16 stops at the slow
+end"). MV (pfet_01v8_lvt, W 0.42, L 1, as a diode) and RV (res_xhigh_po, W 0.35, L 25) feed iclamp
+from vdd. The diode takes a drop that rises at the slow corner and in the cold, so the share is
+large only where vdd is high and the thresholds low. DC operating point of the branch into MKD
+with the clamp's running current, kit models:
+
+| Corner | -40 C | 85 C |
+|---|---|---|
+| tt | 0.87 uA | 1.44 uA |
+| ss_cold | 0.11 uA | 0.49 uA |
+| ff_hot | 2.15 uA | 2.78 uA |
+
+An ideal 3 uA added to iclamp held the line at ff_hot with every edge (1.383 T at 85 C, 1.292 T at
+-40 C) and 2 uA taken away stopped tap 16 within 20 periods, so the share is a fifth of the clamp
+current at ff and under a tenth at tt, where tt, 85 C has the least room over 1.2 T. With the share
+in place the line held at vdd for 64 periods, driven as gt_dll drives it (ref_clk from a buf_4 with
+5 fF, enable through a buf_2, the phase detector's tap buffers on tap0 and tap16), kept every edge
+and settled at these delays (scratch deck of the slow half, `signoff sim` at each corner and
+temperature, schematic, tree of commit 0b08f6c with the share as an ideal device pair in the deck):
+
+| Corner | -40 C | 85 C |
+|---|---|---|
+| tt | 1.353 T | 1.234 T |
+| ss_cold | 1.599 T | 1.298 T |
+| ff_hot | 1.343 T | 1.394 T |

@@ -177,23 +177,36 @@ keeps the delay and brings the element's slow-end current to about six times a s
 -40 C; that carries the larger sense nfet (above). Attempts recorded on range_slow_lost_edges and
 range_max_delay: strings at L 30 and L 40 (stalled); the 6x element with the 0.84/0.25 sense and the
 clamp at 3.25 um, E-1 and E0 single (stalled, 89 edges lost); E-1 and E0 doubled (held, 17.4 ps
-static phase error at tt); the MIM on tap 0's rails (this design).
+static phase error at tt); the MIM on tap 0's rails (held with the earlier range drive, stopped
+with gt_dll's); the clamp's supply share (this design, below).
 
-Range of this design (schematic, 105 periods at each end, CI run of commit 9e5420c):
+With the reference drive that range used then (ref_clk through 50 ohm into a buf_2, enable into a
+buf_1, no tap buffers) this design kept every edge at the six points. Driven as gt_dll is driven
+(ref_clk from a buf_4 with 5 fF, enable through a buf_2, the phase detector's buf_2 on tap0 and
+tap16), the line held at vdd still stopped at ff_hot at both temperatures. Scratch deck of the slow
+half for 64 periods, `signoff sim` at ff_hot, tree of commit 0b08f6c:
 
-| Corner | Temp | Fast end (T) | Slow end (T) | Lost edges, fast / slow |
-|---|---|---|---|---|
-| tt | -40 C | 0.499 | 1.413 | 0 / 0 |
-| tt | 85 C | 0.491 | 1.327 | 0 / 0 |
-| ss_cold | -40 C | 0.705 | 1.624 | 0 / 0 |
-| ss_cold | 85 C | 0.643 | 1.326 | 0 / 0 |
-| ff_hot | -40 C | 0.422 | 1.215 | 0 / 0 |
-| ff_hot | 85 C | 0.441 | 1.650 | 0 / 0 |
+| Copy | ff_hot, 85 C | ff_hot, -40 C |
+|---|---|---|
+| as committed | 1.595 T falling to 1.337 T, tap 16 stops at 132 ns | 1.47 T falling to 1.28 T, stops at 127 ns |
+| early segment taken off tap 16 | drifts, stops at 147 ns | not run |
+| closing segment taken off tap 0 | 1.570 T, steady | drifts, loses 2 edges, then 1.207 T |
+| E16, or E15, or E14 and E15 doubled | stops | stops |
+| 3 uA more clamp current | 1.383 T, steady | 1.292 T, steady |
+| 2 uA less clamp current | stops at 105 ns | not run |
 
-ff_hot at -40 C keeps every edge but reads 1.215 T at the end of the hold, near the 1.2 T floor,
-where a scratch slow-half run with E-1 and E0 doubled and no MIM on tap 0 read 1.502 T falling to
-1.485 T; the slow end may still drift there, which the run does not show. In the same run lock_max_delay at ff_hot lost 14 edges as the
-pump started (lock-from-max-delay.md), so the stall is not mended for the locked loop.
+tap16's low level rose by a few tens of millivolts a period and n16's high level fell until neither
+crossed vdd / 2, while tap 0 and p8 kept every edge and vbp and vbn stayed within 17 mV. At 85 C the
+closing segment drives the drift; at -40 C the line drifts even without it, so the element's
+slow-end current is simply too small against the strings' drag at ff, 1.98 V with low passives.
+Stiffer elements at the end of the line did not help; more slow-end current did. The range window
+leaves no room to raise the clamp everywhere, since tt, 85 C and ss_cold, 85 C sat near 1.3 T, so
+gt_clamp_ref now adds a supply share that is about a fifth of the clamp current at ff, 1.98 V and
+under a tenth at tt (gt_clamp_ref.md, "Supply share"). The drag it answers grows with vdd and falls
+with the poly resistance, and so does the share. With it the slow half kept every edge at all six
+points with gt_dll's drive, from 1.234 T (tt, 85 C) to 1.599 T (ss_cold, -40 C). range now drives
+both lines as gt_dll does, with the tap buffers, and range_soft keeps the earlier drive for the slow
+end at ff_hot; their figures are in the README.
 
 ## E-1 and the earlier neighbour of tap 16
 E-1 is one more copy of the element on the same vbp and vbn, placed ahead of E0. ref_p and ref_n
