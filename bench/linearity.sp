@@ -4,9 +4,9 @@
 * The trim table is not built yet, so the loop runs at the middle code.
 .param code=8
 
-* The pump starts about 55 ns in and the pull-in from 25 mV takes about 60 cycles. The 250 ns
-* waves of the CI run of commit bb52895, cut at 220 ns, still passed the settle check (tt moved
-* 0.096 ps of the 0.2 allowed over its last 20 cycles) and read the same figures within 0.005 ps
-* and 0.00001 LSB, so the run stops at 230 ns.
-.tran 5p 230n 0 10p
+* The pump starts about 55 ns in and the pull-in from the lock point takes about 60 cycles. With the
+* clamp's supply share the tt lock point sits higher on vctrl, where the loop settles more slowly, and
+* the CI run of commit 5231782 moved 0.337 ps over its last 20 cycles at 230 ns, so the run stops at
+* 300 ns.
+.tran 5p 300n 0 10p
 .end

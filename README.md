@@ -19,7 +19,8 @@ tap 16 sees the loads of tap 0. E-1 and E0 are two copies of the element in para
 tap 0's rails that keeps a ring tap's slope, so that the ring's closing segment cannot pull tap 0
 off its time at the slow end. The loop is a tri-state phase detector on tap 0 and tap 16, a
 charge pump whose idle legs are held at vctrl by a replica buffer, a MIM filter and a bias
-mirror. The mirror's slow end is clamped by a switched-capacitor reference clocked by ref_clk.
+mirror. The mirror's slow end is clamped by a switched-capacitor reference clocked by ref_clk, plus a
+small share from the supply that keeps the slow-end current ahead of the strings' drag at ff.
 A line that starts from rest runs its first edges early and kicks its bias, so the pump moves no
 charge for the line's first 16 periods. A ripple counter on ref_clk in the retiming cell holds
 the detector's output drivers off meanwhile, while the detector itself pairs its edges from the
@@ -34,7 +35,7 @@ first one.
    tap0 -> buf -> PFD ref      tap16 -> buf -> PFD fb
  PFD (outputs held off until run) -> charge pump (trim[3:0], idle legs on vrep) -> loop filter (MIM) -> vctrl
         replica buffer holds vrep at vctrl
- ref_clk -> clamp reference (switched capacitor, clock-stopped detector) -> iclamp
+ ref_clk -> clamp reference (switched capacitor, clock-stopped detector, supply share) -> iclamp
  vctrl, iclamp -> bias mirror -> vbp, vbn -> E-1..E17
  ph -> start bank (64 dfxtp + dummy dfrtp) -> start word -+
  ph -> stop bank  (64 dfxtp + toggle dfrtp) -> stop word -+-> decoder -> code[5:0], error
@@ -49,42 +50,38 @@ low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn y
 comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
 built yet, so the linearity and conversion figures are untrimmed.
 
-The figures come from the CI run of commit bb52895 on a clean clone (`.ci/run` with an empty
-HOME, started at 00:21 on the day after the commit), whose circuits are those of this commit. That
-run ended `SIGNOFF FAIL` on one item outside `signoff/pending`: startup at ff_hot, -40 C, which
-read 1.975 us under the trtol 28 that it then carried and failed its settle check. startup is back
-at the default trtol, the deck that the CI run of commit 9e5420c passed at every corner and
-temperature, so its row gives that run's figures. linearity and linearity_untrimmed now stop at
-230 and 270 ns; their rows give the figures of that run's waves cut there, which equal the full
-waves' (doc/notes/bench-run-time.md). A `signoff sim` of this commit on a clean clone ran
-linearity at the three corners, linearity_untrimmed's ten samples and startup at ff_hot, -40 C
-(1.035 us) and read those figures, every run settled. No `.ci/run` has been made on this commit:
-the last one (bb52895) took 133 minutes, and the session ended before another could finish.
+The figures come from the CI run of commit 5231782 on a clean clone (`.ci/run` with an empty HOME,
+50 minutes). That run ended `SIGNOFF FAIL` on one bench outside `signoff/pending`: linearity at tt,
+whose loop moved 0.337 ps over its last 20 cycles at 230 ns (0.2 allowed), because the clamp's
+supply share moved the tt lock point up vctrl where the loop settles more slowly. linearity now
+stops at 300 ns; its rows give a `signoff sim` of this commit at the three corners, and no `.ci/run`
+has been made on this commit, since the session ended before one could finish. Every other row is
+that run's.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | 0.725 LSB at tt, started -2.6 ps from lock | met |
-| Reading error, whole circuit | 2.5 LSB | 0.725 (tt), 0.719 (ss_cold, -5.8 ps from lock), 0.561 LSB (ff_hot, +0.5 ps) | met |
-| Power at 10 MS/s (typical only) | 10 mW | 9.79 mW at tt | met |
-| Lock time from the minimum-delay end | 0.75 us | 0.252 us (ss_cold), 0.212 us (tt), 0.162 us (ff_hot) | met |
-| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99850 T (ss_cold), 1.00003 T (tt), 1.00116 T (ff_hot) | met |
-| Lock time from the maximum-delay end | 0.75 us | 0.191 us (ss_cold), 0.173 us (tt); no lock time at ff_hot (13 edges lost) | missed |
-| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 13.001 T (ff_hot, edges counted edge for edge), 0.99909 T (ss_cold), 0.99976 T (tt) | missed |
-| Line delay, fast end of the range | under 0.85 T | 0.424 to 0.706 T | met |
-| Line delay, slow end of the range | 1.2 to 1.8 T | 1.216 (ff_hot, -40 C) to 1.650 T (ff_hot, 85 C) | met |
-| Edges lost over 105 periods at each end (project rows) | none | none at any corner or temperature | met |
+| Reading error, whole circuit, typical | 2.5 LSB | 0.561 LSB at tt, started +0.5 ps from lock | met |
+| Reading error, whole circuit | 2.5 LSB | 0.718 (ss_cold, -4.0 ps from lock), 0.561 (tt), 0.560 LSB (ff_hot, +4.9 ps) | met |
+| Power at 10 MS/s (typical only) | 10 mW | 9.89 mW at tt (9.83 mW idle, 6.24 pJ a conversion) | met |
+| Lock time from the minimum-delay end | 0.75 us | 0.254 us (ss_cold), 0.247 us (tt), 0.159 us (ff_hot) | met |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99854 T (ss_cold), 1.00087 T (tt), 1.00073 T (ff_hot) | met |
+| Lock time from the maximum-delay end | 0.75 us | 0.211 us (tt), 0.198 us (ff_hot), 0.191 us (ss_cold) | met |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 0.99908 T (ss_cold), 1.00063 T (tt), 1.0008 T (ff_hot) | met |
+| Line delay, fast end of the range | under 0.85 T | 0.388 to 0.705 T | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | 1.233 (tt, 85 C) to 1.599 T (ss_cold, -40 C); with the softer drive at ff_hot 1.360 and 1.405 T | met |
+| Edges lost over 105 periods at each end (project rows) | none | none at any corner or temperature, with either drive | met |
 | Phase detector re-arm after a DN pulse (project row) | 350 ps | 250 ps (ss_cold), 175 ps (tt), 150 ps (ff_hot) | met |
 | Trim ratio at code 0, code 15, steps | -17 to -15%, 13 to 15%, 1.5 to 2.5% | -16.17 to -15.59%; 13.10 to 14.01%; 1.938 to 1.983% | met |
 | Reset overlap t_rst (project row) | 150 ps | 74 to 146 ps (ss_cold, -40 C) | met |
 | Smallest charging pulse (project row) | 5 ps | 1 ps | met |
-| Loop gain in lock | 0.05 to 0.5 | the fit reads 0.0001 (tt early step, ss_cold) to 0.1361 (ff_hot late step); the recovery read from the waveform is about 0.12 a cycle at tt (signoff/pending) | missed |
-| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0949 (ff_hot), 0.0720 (tt), 0.0000 (ss_cold) | met |
-| Bias start-up, settled within 1% | 2 us | 1.02 to 1.46 us (CI run of commit 9e5420c, the deck as it stands) | met |
-| Static phase error | 10 ps | 2.80 ps (ss_cold), 2.66 ps (ff_hot), 0.33 ps (tt) | met |
-| Peak DNL | 0.35 LSB | 0.157 (ff_hot), 0.138 (ss_cold), 0.090 (tt) | met |
-| Peak INL | 0.6 LSB | 0.358 (ff_hot), 0.221 (tt), 0.204 (ss_cold) | met |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.531 LSB over ten samples at tt (0.393 to 0.694; peak DNL 0.355 to 0.625), each settled | met |
-| Bias poles (project row) | 48 MHz | vbp 25.3 MHz (tt, 85 C) to 50.7 MHz (ss_cold, -40 C); vbn 45.4 MHz (tt, 85 C) and up | missed |
+| Loop gain in lock | 0.05 to 0.5 | the fit reads 0.0001 (every early step, ss_cold) to 0.0399 (ff_hot late step) (signoff/pending) | missed |
+| Overshoot after a 1 LSB step (project row) | 0.2 | 0.1059 (ff_hot), 0.0637 (tt), 0.0000 (ss_cold) | met |
+| Bias start-up, settled within 1% | 2 us | 1.02 to 1.46 us | met |
+| Static phase error | 10 ps | 2.69 ps (ss_cold), 2.64 ps (tt), 1.49 ps (ff_hot) | met |
+| Peak DNL | 0.35 LSB | 0.156 (ff_hot), 0.137 (ss_cold), 0.089 (tt) | met |
+| Peak INL | 0.6 LSB | 0.358 (ff_hot), 0.217 (tt), 0.203 (ss_cold) | met |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.538 LSB over ten samples at tt, each settled | met |
+| Bias poles (project row) | 48 MHz | vbp 19.7 MHz (tt, 85 C) to 50.8 MHz (ss_cold, -40 C) | missed |
 | ref_p/ref_n skew (project row) | 10 ps | 8.29 ps (ss_cold, 85 C) to 1.37 ps (tt, -40 C) | met |
 | Replica buffer (project rows) | 60 deg, 3 mV, 250 mV | 65.9 deg, 2.35 mV, 217.5 mV at worst | met |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
@@ -101,20 +98,23 @@ line's answer to a phase step on this design (signoff/pending, loop_stability). 
 (doc/notes/bias-poles.md). The decoder runs in the cosimulation and its supply current is not
 counted in the power figure.
 
-range holds the line at each end for 105 periods and counts every edge that leaves tap 0 and
-never reaches tap 16. Held that long, the earlier line stopped tap 16 at ff_hot, -40 C after about 20
-periods: the ring's closing segment pulled tap 0 from wave to wave. E-1 and E0 are now two elements
-in parallel with a MIM on tap 0's rails, and the element is at 6x its bias diode with its load scaled
-(doc/notes/gt_line.md); range now keeps every edge, but ff_hot, -40 C ends its hold at 1.215 T, and
-in the locked loop at ff_hot tap 16 still stopped for 32 ns as the pump started, so the lock from
-the maximum-delay end is missed there (doc/notes/lock-from-max-delay.md). The lock benches start the
-DLL as the pin table allows, from a stopped ref_clk 60 ns before enable, and the clamp reference's
-clock-stopped detector brings its current back from above within that lead
-(doc/notes/gt_clamp_ref.md).
+range holds the line at each end for 105 periods, driven as gt_dll drives it (ref_clk from a buf_4,
+enable through a buf_2, the phase detector's tap buffers on tap0 and tap16), and counts every edge
+that leaves tap 0 and never reaches tap 16; range_soft repeats the slow end at ff_hot with ref_clk
+through 50 ohm into a buf_2. Driven this way the line of commit 0b08f6c stopped tap 16 at ff_hot at
+both temperatures (87 and 91 edges lost), because at ff, 1.98 V with low passives the element's
+slow-end current was too small against the strings' drag. gt_clamp_ref now adds a share from the
+supply, about 2 to 3 uA at ff, 1 uA at tt and none at ss (doc/notes/gt_clamp_ref.md), and range now
+keeps every edge at every corner and temperature with either drive, and the loop locks from the
+maximum-delay end at ff_hot. The share also feeds gt_bias's tail mirrors, so the power at tt rose
+from 9.79 to 9.89 mW, and the lock point moved up vctrl, which took vbp's pole at tt, 85 C from 25.3
+to 19.7 MHz (doc/notes/power.md, signoff/pending). The lock benches start the DLL as the pin table
+allows, from a stopped ref_clk 60 ns before enable, and the clamp reference's clock-stopped detector
+brings its current back from above within that lead (doc/notes/gt_clamp_ref.md).
 
 The sense nfet is 0.84/0.25 (about 15 mV of threshold spread against 55 mV at minimum size). It gave
 0.654 LSB of mean peak INL in the open-loop mismatch split, and the locked loop's ten samples now read
-0.531 LSB against 1.515 on the minimum sense inverters (doc/notes/gt_line.md). The larger gates on vbp
+0.538 LSB against 1.515 on the minimum sense inverters (doc/notes/gt_line.md). The larger gates on vbp
 moved its pole further under 48 MHz (row bias_pole).
 
 The block benches ran at the crossed corners on the line before this one (E-1 and E0 single, the

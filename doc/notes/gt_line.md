@@ -346,5 +346,5 @@ the same cell, so E-1, E0 and E17 are drawn as ring elements, E-1 and E0 twice e
 Under the kit's mismatch models the locked DLL's ten samples read a mean peak INL of 0.529 LSB (0.402
 to 0.695, peak DNL 0.358 to 0.633; CI run of commit 9e5420c) against 0.8. Open before the drawing:
 the tap buffers of gt_dll (kit buf_2), which add a lock-point error of 15.7 ps sigma under mismatch,
-the lock from the maximum-delay end at ff_hot (lock-from-max-delay.md), and vbp's pole, which the
-larger gate area moved to 25.3 MHz at tt, 85 C (bias-poles.md).
+and vbp's pole, which the larger gate area moved to 25.3 MHz at tt, 85 C (bias-poles.md). The
+line's slow end rests on gt_clamp_ref's supply share at ff (above).

@@ -26,6 +26,7 @@ vctrl at 0, so the two benches raise enable at the two phases of ref_clk.
 | Circuits of commit 119ea81 started from a stopped clock, 60 ns lead (scratch) | not run | 3.6871 T, held at the slow end | not run |
 | Clock-stopped detector, line with E-1 and E0 doubled, earlier retiming cell (scratch `signoff sim` of the working tree) | not run | 0.191 us, 0.99935 T | 0.183 us, 1.0012 T |
 | The same with the retiming cell doubled (CI run of commit 9e5420c) | 0.173 us, 1.00028 T | 0.193 us, 0.99914 T | 14.001 T, 14 edges lost |
+| Supply share in gt_clamp_ref (`signoff sim` of lock_max_delay at ff_hot, commit 5231782) | not run | not run | 0.198 us, 1.0008 T |
 
 Every figure is from the schematic at code 8. Each row is an attempt recorded on
 lock_from_max_delay and period_from_max_delay: a missed reference edge at ss_cold (gt_pfd), edges
@@ -70,9 +71,12 @@ spacing of tap 16's edges falls from 2.46 to 2.38 ns over the last five before i
 ns; p14 follows (2.42, 2.36, 2.12 ns, then a gap of 10 ns) and p12 and p13 lose one edge each. The
 wave-to-wave drift starts at the end of the line and walks back up it. Tap 16 starts again at 168.49
 ns with vctrl at about 0.9 V. lock_from_max_delay and period_from_max_delay at ff_hot stand in
-signoff/pending with this case. A slow end nearer one period at ff_hot (less phase error on the
-closing and E-1 segments) is the next thing to try: on the earlier line 20% more clamp current held
-1.33 T with no edge lost.
+signoff/pending with this case.
+
+The stall was the line's own and needed no loop: held at vdd with gt_dll's drive, the slow half
+stopped tap 16 at ff_hot at both temperatures, and 3 uA more clamp current held it (gt_line.md).
+gt_clamp_ref's supply share gives that current at ff, 1.98 V and little at tt and ss, and with it
+lock_max_delay at ff_hot locked in 0.198 us at 1.0008 T (`signoff sim` of commit 5231782).
 
 ## ss_cold: a missed reference edge at the slow end
 
