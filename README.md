@@ -203,6 +203,10 @@ default, which took 9 to 12 minutes a run in the run of commit 9e5420c. In this 
 in the order of the specification's rows, so the ten mismatch samples started last and set the
 run's end.
 
+The CI run of commit 5231782, with no other runs on the machine, took 3011 s (50 minutes) in all,
+range_soft's two runs included; its per-bench times were not read. linearity has since gone from
+230 to 300 ns.
+
 ## Layout of the repository
 
 | Folder | Contents |
