@@ -1,6 +1,7 @@
 Gratingtap range, maximum-delay end with a softer reference drive
 .include ../spice/gt_line.spice
 .include lib/loads.spice
+.include lib/range_line.spice
 
 Vdd vdd 0 {vdd}
 
@@ -16,85 +17,7 @@ Xsen en_in 0 0 vdd vdd slow_enable sky130_fd_sc_hd__buf_1
 Vslow slow_ctrl 0 {vdd}
 
 * maximum-delay end
-Xsretime slow_ref_clk slow_enable slow_ref_p slow_ref_n slow_en_int slow_run vdd 0 gt_enable_retime
-Xsclamp slow_ref_clk slow_iclamp vdd 0 gt_clamp_ref
-Xsbias slow_ctrl slow_iclamp slow_vbp slow_vbn slow_ibias vdd 0 gt_bias
-Xsline slow_ref_p slow_ref_n slow_vbp slow_vbn slow_tap0 slow_tap16
-+ sph0 sph1 sph2 sph3 sph4 sph5 sph6 sph7 sph8 sph9 sph10 sph11 sph12 sph13 sph14 sph15
-+ sph16 sph17 sph18 sph19 sph20 sph21 sph22 sph23 sph24 sph25 sph26 sph27 sph28 sph29 sph30 sph31
-+ sph32 sph33 sph34 sph35 sph36 sph37 sph38 sph39 sph40 sph41 sph42 sph43 sph44 sph45 sph46 sph47
-+ sph48 sph49 sph50 sph51 sph52 sph53 sph54 sph55 sph56 sph57 sph58 sph59 sph60 sph61 sph62 sph63
-+ vdd 0 gt_line
-Xsib slow_ibias slow_ibias 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the phase detector's tap buffers, as in gt_dll
-Xsbuf_ref slow_tap0 0 0 vdd vdd slow_ref_b sky130_fd_sc_hd__buf_2
-Xsbuf_fb slow_tap16 0 0 vdd vdd slow_fb_b sky130_fd_sc_hd__buf_2
-Csw_ref slow_ref_b 0 3f
-Csw_fb slow_fb_b 0 3f
-XLs0 sph0 vdd 0 gt_phase_load
-XLs1 sph1 vdd 0 gt_phase_load
-XLs2 sph2 vdd 0 gt_phase_load
-XLs3 sph3 vdd 0 gt_phase_load
-XLs4 sph4 vdd 0 gt_phase_load
-XLs5 sph5 vdd 0 gt_phase_load
-XLs6 sph6 vdd 0 gt_phase_load
-XLs7 sph7 vdd 0 gt_phase_load
-XLs8 sph8 vdd 0 gt_phase_load
-XLs9 sph9 vdd 0 gt_phase_load
-XLs10 sph10 vdd 0 gt_phase_load
-XLs11 sph11 vdd 0 gt_phase_load
-XLs12 sph12 vdd 0 gt_phase_load
-XLs13 sph13 vdd 0 gt_phase_load
-XLs14 sph14 vdd 0 gt_phase_load
-XLs15 sph15 vdd 0 gt_phase_load
-XLs16 sph16 vdd 0 gt_phase_load
-XLs17 sph17 vdd 0 gt_phase_load
-XLs18 sph18 vdd 0 gt_phase_load
-XLs19 sph19 vdd 0 gt_phase_load
-XLs20 sph20 vdd 0 gt_phase_load
-XLs21 sph21 vdd 0 gt_phase_load
-XLs22 sph22 vdd 0 gt_phase_load
-XLs23 sph23 vdd 0 gt_phase_load
-XLs24 sph24 vdd 0 gt_phase_load
-XLs25 sph25 vdd 0 gt_phase_load
-XLs26 sph26 vdd 0 gt_phase_load
-XLs27 sph27 vdd 0 gt_phase_load
-XLs28 sph28 vdd 0 gt_phase_load
-XLs29 sph29 vdd 0 gt_phase_load
-XLs30 sph30 vdd 0 gt_phase_load
-XLs31 sph31 vdd 0 gt_phase_load
-XLs32 sph32 vdd 0 gt_phase_load
-XLs33 sph33 vdd 0 gt_phase_load
-XLs34 sph34 vdd 0 gt_phase_load
-XLs35 sph35 vdd 0 gt_phase_load
-XLs36 sph36 vdd 0 gt_phase_load
-XLs37 sph37 vdd 0 gt_phase_load
-XLs38 sph38 vdd 0 gt_phase_load
-XLs39 sph39 vdd 0 gt_phase_load
-XLs40 sph40 vdd 0 gt_phase_load
-XLs41 sph41 vdd 0 gt_phase_load
-XLs42 sph42 vdd 0 gt_phase_load
-XLs43 sph43 vdd 0 gt_phase_load
-XLs44 sph44 vdd 0 gt_phase_load
-XLs45 sph45 vdd 0 gt_phase_load
-XLs46 sph46 vdd 0 gt_phase_load
-XLs47 sph47 vdd 0 gt_phase_load
-XLs48 sph48 vdd 0 gt_phase_load
-XLs49 sph49 vdd 0 gt_phase_load
-XLs50 sph50 vdd 0 gt_phase_load
-XLs51 sph51 vdd 0 gt_phase_load
-XLs52 sph52 vdd 0 gt_phase_load
-XLs53 sph53 vdd 0 gt_phase_load
-XLs54 sph54 vdd 0 gt_phase_load
-XLs55 sph55 vdd 0 gt_phase_load
-XLs56 sph56 vdd 0 gt_phase_load
-XLs57 sph57 vdd 0 gt_phase_load
-XLs58 sph58 vdd 0 gt_phase_load
-XLs59 sph59 vdd 0 gt_phase_load
-XLs60 sph60 vdd 0 gt_phase_load
-XLs61 sph61 vdd 0 gt_phase_load
-XLs62 sph62 vdd 0 gt_phase_load
-XLs63 sph63 vdd 0 gt_phase_load
+Xslow slow_ref_clk slow_enable slow_ctrl slow_en_int slow_tap0 slow_tap16 sph16 sph32 sph48 vdd 0 range_line
 
 * trtol 28, four times ngspice's default truncation-error tolerance: the figures are whole periods and
 * edge counts, which it moved by 0.003 T at most (doc/notes/bench-run-time.md); 37% less time.
