@@ -413,3 +413,5 @@ C {devices/lab_pin.sym} 2000 830 0 0 {name=l215 lab=iclamp}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l216 lab=vss}
 T {Supply share: about 2 to 3 uA at ff, 1.98 V, 1 at tt and none at ss, 1.62 V, so the element's} 1740 720 0 0 0.2 0.2 {}
 T {slow-end current keeps ahead of the strings' drag, which grows with vdd and falls with R.} 1740 745 0 0 0.2 0.2 {}
+T {MV: minimum width and L 1, so its drop sits near threshold and swings with process and temperature.} 1740 860 0 0 0.2 0.2 {}
+T {RV: xhigh_po L 25 (about 340 k) sets the share; 3 uA at ff held the slow end in both temperatures.} 1740 885 0 0 0.2 0.2 {}
