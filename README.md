@@ -50,13 +50,11 @@ low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn y
 comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
 built yet, so the linearity and conversion figures are untrimmed.
 
-The figures come from the CI run of commit 5231782 on a clean clone (`.ci/run` with an empty HOME,
-50 minutes). That run ended `SIGNOFF FAIL` on one bench outside `signoff/pending`: linearity at tt,
-whose loop moved 0.337 ps over its last 20 cycles at 230 ns (0.2 allowed), because the clamp's
-supply share moved the tt lock point up vctrl where the loop settles more slowly. linearity now
-stops at 300 ns; its rows give a `signoff sim` of this commit at the three corners, and no `.ci/run`
-has been made on this commit, since the session ended before one could finish. Every other row is
-that run's.
+The figures come from the CI run of commit 1b90ac7 on a clean clone (`.ci/run` with an empty HOME,
+3884 s), which ended `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`. The commits
+after it change only documents. An earlier run of commit 5231782 failed linearity at tt alone, whose
+loop moved 0.337 ps over its last 20 cycles at 230 ns (0.2 allowed), because the clamp's supply share
+moved the tt lock point up vctrl where the loop settles more slowly; linearity now stops at 300 ns.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
@@ -82,7 +80,7 @@ that run's.
 | Peak INL | 0.6 LSB | 0.358 (ff_hot), 0.217 (tt), 0.203 (ss_cold) | met |
 | Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.538 LSB over ten samples at tt, each settled | met |
 | Bias poles (project row) | 48 MHz | vbp 19.7 MHz (tt, 85 C) to 50.8 MHz (ss_cold, -40 C) | missed |
-| ref_p/ref_n skew (project row) | 10 ps | 8.29 ps (ss_cold, 85 C) to 1.37 ps (tt, -40 C) | met |
+| ref_p/ref_n skew (project row) | 10 ps | 8.29 ps (ss_cold, 85 C) to 1.40 ps (tt, -40 C) | met |
 | Replica buffer (project rows) | 60 deg, 3 mV, 250 mV | 65.9 deg, 2.35 mV, 217.5 mV at worst | met |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
@@ -172,40 +170,32 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit bb52895 on 8 cores, one ngspice thread a run, from each run's
-deck to its last output (file times in the run folders). For its last 26 minutes six scratch runs
-of linearity_untrimmed shared the machine with it, which lengthened the runs that ended then
-(samples 6 to 10 of linearity_untrimmed, ref_drive, bias_ac, pump_buffer, pfd_rearm).
+Measured in the CI run of commit 1b90ac7 on 8 cores with nothing else on the machine, one ngspice
+thread a run, from each run's deck to its last output (file times in the run folders).
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| linearity_untrimmed | 10 | 20 to 32 | 242 |
-| conversion | 3 | 54 to 63 | 177 |
-| range | 6 | 24 to 30 | 160 |
-| lock_min_delay | 3 | 22 to 24 | 69 |
-| lock_max_delay | 3 | 19 to 21 | 60 |
-| cp_trim | 6 | 8 to 10 | 56 |
-| linearity | 3 | 16 to 18 | 52 |
-| loop_step | 3 | 15 to 16 | 45 |
-| ref_drive | 6 | 6 to 9 | 44 |
-| startup | 6 | 6 to 8 | 43 |
-| bias_ac | 6 | 6 to 8 | 42 |
-| pfd_rearm | 6 | 3 to 5 | 25 |
-| pump_buffer | 6 | 3 to 6 | 23 |
+| linearity_untrimmed | 10 | 9 to 12 | 110 |
+| range | 6 | 14 to 21 | 98 |
+| conversion | 3 | 27 to 33 | 91 |
+| linearity | 3 | 12 to 13 | 37 |
+| cp_trim | 6 | 4 to 5 | 26 |
+| lock_max_delay | 3 | 7 to 10 | 25 |
+| lock_min_delay | 3 | 7 to 9 | 24 |
+| loop_step | 3 | 7 to 8 | 23 |
+| startup | 6 | 3 to 4 | 23 |
+| ref_drive | 6 | 2 | 12 |
+| range_soft | 2 | 5 to 6 | 12 |
+| pfd_rearm | 6 | 2 | 11 |
+| bias_ac | 6 | 1 to 2 | 9 |
+| pump_buffer | 6 | 1 | 6 |
 
-That is about 1,040 CPU-minutes, and the whole `.ci/run` took 8001 s (133 minutes), against the 55
-minutes aimed at (design review C22, C28) and the 120 minutes that CI allows. The run of commit
-9e5420c took 8808 s. range, lock_min_delay and lock_max_delay set trtol 28, four times ngspice's
-default, each phase's bank load is one D-pin load at m=2, and linearity and linearity_untrimmed stop
-20 and 30 ns earlier than in this table's run; the convergence record is in doc/notes/bench-run-time.md. No
-bench loosens reltol. startup ran at trtol 28 in this table (6 to 8 minutes a run) and is back at the
-default, which took 9 to 12 minutes a run in the run of commit 9e5420c. In this run the benches started
-in the order of the specification's rows, so the ten mismatch samples started last and set the
-run's end.
-
-The CI run of commit 5231782, with no other runs on the machine, took 3011 s (50 minutes) in all,
-range_soft's two runs included; its per-bench times were not read. linearity has since gone from
-230 to 300 ns.
+That is about 506 CPU-minutes, and the whole `.ci/run` took 3884 s (65 minutes), against the 55
+minutes aimed at (design review C22, C28) and the 120 minutes that CI allows. The benches start in
+the order of the specification's rows, so the ten mismatch samples start last and set the run's
+end. The run of commit bb52895 read about twice these times a run while scratch runs shared the
+machine; range, lock_min_delay and lock_max_delay set trtol 28 and no bench loosens reltol
+(doc/notes/bench-run-time.md).
 
 ## Layout of the repository
 

@@ -134,3 +134,13 @@ With the element at 6x its bias diode and E-1 and E0 doubled (gt_line.md), vbp c
 times the earlier gate area. bias_ac in the CI run of commit 9e5420c read vbp at 25.3 MHz (tt, 85 C),
 30.9 and 42.1 MHz (ff_hot), 34.4 MHz (ss_cold, 85 C), 41.5 MHz (tt, -40 C) and 50.7 MHz (ss_cold,
 -40 C), and vbn at 45.4 MHz and up; only ss_cold, -40 C meets 48 MHz. Not mended.
+
+## The clamp's supply share
+
+gt_clamp_ref's supply share (gt_clamp_ref.md) raised the clamp's part of the element current, so
+the loop now locks higher on vctrl (0.983 V at tt against 0.907 V), where the steering pairs feed the
+vbp diode with less current through the MVD/MVP mirror. bias_ac in the CI run of commit 5231782 read
+vbp at 19.7 MHz (tt, 85 C), 22.6 and 41.9 MHz (ff_hot), 34.5 MHz (ss_cold, 85 C), 35.3 MHz (tt,
+-40 C) and 50.8 MHz (ss_cold, -40 C). This is a consequence of the slow-end repair, not an attempt
+on the row. Feeding the share into the two diodes instead of into iclamp would leave the pairs'
+share at lock, and the pole, as they were.

@@ -15,7 +15,7 @@ time integral. We did not find a setup of the committed deck that reads over 10 
 
 ## Where it goes
 
-Each block of gt_dll on its own supply, started in lock at tt from bench/lib/lock_point.spice,
+Each block of gt_dll on its own supply, before the supply share, started in lock at tt from bench/lib/lock_point.spice,
 charge over 35 to 45 ns with the phases loaded as the banks load them (scratch deck, `signoff sim`,
 tree of commit 0b08f6c):
 
@@ -36,6 +36,9 @@ In gt_bias most of the current is in the steering pairs' tails. At the tt lock p
 V, DC operating point) pair 1's tails carry 301 and 226 uA and both go to vss through the dump
 side, pair 2 sends 162 of its 191 uA to vss, and the tap string (MO4) takes 137 uA: about 1.3 mW
 that never reaches a diode. The tails are sized for the fast end at ss_cold, -40 C, where all three
-pairs deliver, so a steering bias draws its fast-end current at every operating point. A bias whose
+pairs deliver, so a steering bias draws its fast-end current at every operating point. The N-side
+tails take their gate from the kq line, a copy of iclamp, so gt_clamp_ref's supply share scales them
+too: with it conversion read 9.828 mW idle, 6.24 pJ a conversion and 9.890 mW at tt (CI run of commit
+5231782), 0.10 mW more than before. A bias whose
 pairs do not dump (a single device per segment that turns off above its tap) is where the margin
 under 10 mW would come from, with the loop's gain re-derived for it.
