@@ -22,69 +22,5 @@ Xslow slow_ref_clk slow_enable slow_ctrl slow_en_int slow_tap0 slow_tap16 sph16 
 * trtol 28, four times ngspice's default truncation-error tolerance: the figures are whole periods and
 * edge counts, which it moved by 0.003 T at most (doc/notes/bench-run-time.md); 37% less time.
 .option klu trtol=28
-.control
-save v(vdd) v(slow_en_int) v(slow_tap0) v(slow_tap16) v(sph16) v(sph32) v(sph48)
-tran 5p 370n 0 20p
-let half = v(vdd)[0] / 2
-
-* one wave from tap 0 through taps 4, 8 and 12 to tap 16, launched four periods before en_int falls
-let slow_t0 = 0
-let slow_t4 = 0
-let slow_t8 = 0
-let slow_t12 = 0
-let slow_t16 = 0
-let slow_shut = 0
-meas tran slow_open when v(slow_en_int)=$&half rise=1
-meas tran slow_shut when v(slow_en_int)=$&half fall=1 td=$&slow_open
-if slow_shut = 0
-  echo "Error: the gated reference did not stop, so the lost edges cannot be counted"
-  quit 1
-end
-let slow_launch = slow_shut - 10.6e-9
-meas tran slow_t0 when v(slow_tap0)=$&half rise=1 td=$&slow_launch
-meas tran slow_t4 when v(sph16)=$&half fall=1 td=$&slow_t0
-meas tran slow_t8 when v(sph32)=$&half fall=1 td=$&slow_t4
-meas tran slow_t12 when v(sph48)=$&half fall=1 td=$&slow_t8
-meas tran slow_t16 when v(slow_tap16)=$&half rise=1 td=$&slow_t12
-
-* lost edges over the whole hold, tap 0 against tap 16 after the line has drained
-let npoints = length(time)
-let last = npoints - 1
-let before = npoints - 2
-
-let window = time[1,$&last] gt slow_open
-let slow_above0 = v(slow_tap0) gt half
-let slow_above16 = v(slow_tap16) gt half
-let slow_rises0 = window * (slow_above0[1,$&last] gt slow_above0[0,$&before])
-let slow_rises16 = window * (slow_above16[1,$&last] gt slow_above16[0,$&before])
-let slow_edges0 = floor(mean(slow_rises0) * length(slow_rises0) + 0.5)
-let slow_edges16 = floor(mean(slow_rises16) * length(slow_rises16) + 0.5)
-
-* The counts hold only if the line was stopped and are quiet in the last three periods.
-let quiet_from = time[$&last] - 7.5e-9
-let late = time[1,$&last] gt quiet_from
-let slow_late = late * (slow_rises0 + slow_rises16)
-if vecmax(slow_late) > 0
-  echo "Error: edges still in flight at the end, so the lost edges cannot be counted"
-  quit 1
-end
-if slow_edges0 < 3
-  echo "Error: fewer than three edges left tap 0"
-  quit 1
-end
-
-let slow_lost_edges = slow_edges0 - slow_edges16
-echo "slow_tap0_edges = $&slow_edges0"
-echo "slow_lost_edges = $&slow_lost_edges"
-
-* A stalled line leaves the measured wave unfinished, so its delay is not printed and its row fails.
-let slow_whole = (slow_t4 gt slow_t0) and (slow_t8 gt slow_t4) and (slow_t12 gt slow_t8) and (slow_t16 gt slow_t12)
-if slow_whole
-  let max_delay_periods = (slow_t16 - slow_t0) / 2.5e-9
-  echo "max_delay_periods = $&max_delay_periods"
-else
-  echo "the measured wave did not reach tap 16 at the maximum-delay end"
-end
-quit
-.endc
+.include lib/slow_end.spice
 .end
