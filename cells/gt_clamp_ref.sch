@@ -384,34 +384,16 @@ C {devices/lab_pin.sym} 2020 620 0 0 {name=l199 lab=na}
 C {devices/lab_pin.sym} 2020 680 0 0 {name=l200 lab=vss}
 C {devices/lab_pin.sym} 2020 650 0 0 {name=l201 lab=vss}
 T {1 to 4 times the running current through na when stopped} 2040 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 800 0 0 {name=MV
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1680 800 0 0 {name=l210 lab=vsup}
-C {devices/lab_pin.sym} 1720 770 0 0 {name=l211 lab=vdd}
-C {devices/lab_pin.sym} 1720 830 0 0 {name=l212 lab=vsup}
-C {devices/lab_pin.sym} 1720 800 0 0 {name=l213 lab=vdd}
 C {sky130_fd_pr/res_xhigh_po.sym} 2000 800 0 0 {name=RV
 W=0.35
-L=25
+L=240
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2000 770 0 0 {name=l214 lab=vsup}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l214 lab=vdd}
 C {devices/lab_pin.sym} 2000 830 0 0 {name=l215 lab=iclamp}
 C {devices/lab_pin.sym} 1980 800 0 0 {name=l216 lab=vss}
-T {Supply share: about 2 to 3 uA at ff, 1.98 V, 1 at tt and none at ss, 1.62 V, so the element's} 1740 720 0 0 0.2 0.2 {}
+T {Supply share: (vdd - V(iclamp)) / RV, 0.54 to 0.79 uA at ff, 0.44 to 0.65 at tt, 0.37 to 0.55 at ss, so the element's} 1740 720 0 0 0.2 0.2 {}
 T {slow-end current keeps ahead of the strings' drag, which grows with vdd and falls with R.} 1740 745 0 0 0.2 0.2 {}
-T {MV: minimum width and L 1, so its drop sits near threshold and swings with process and temperature.} 1740 860 0 0 0.2 0.2 {}
-T {RV: xhigh_po L 25 (about 340 k) sets the share; 3 uA at ff held the slow end in both temperatures.} 1740 885 0 0 0.2 0.2 {}
+T {No diode in series: one that held ss, 1.98 V, 85 C over 1.2 T starved ff, 1.62 V, -40 C, and the line stopped there.} 1740 860 0 0 0.2 0.2 {}
+T {RV: xhigh_po L 240, about 1.4 M, low at ff as the strings are; at L 220 ss, 1.98 V, 85 C read 1.2036 T, at L 240 1.206 T.} 1740 885 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ each) take turns: each one is charged to V(na) for one half of ref_clk and empti
 the other half, so together they draw I = f (CscA + CscB) V(na) from na. MR1 is a copy of the
 element's pull-down switch (W 2, L 0.15), and the loop of MR1, the follower MR2 and the
 MR3/MR4 mirror holds V(na) at MR1's gate voltage at the loop current. MO copies the current
-1:1 into the input diode (MKD) of gt_bias. A supply share, MV and RV from vdd into iclamp, adds a current that
+1:1 into the input diode (MKD) of gt_bias. A supply share, RV from vdd into iclamp, adds a current that
 grows with vdd and falls with the poly resistance (below, "Supply share"). The clocks p1 and p2 come from ref_clk through a
 NOR latch with two gates of non-overlap, so na is never shorted to vss.
 
@@ -125,29 +125,41 @@ tt, 27 C. A reference that regulates at 1.62 V, -40 C would bring the three clos
 
 The element's slow-end current has to stay several times the drag of the string segments that join
 it to out-of-phase neighbours, vdd / 4R each. The switched-capacitor current follows C V_trip / I
-and not vdd / R, so at ff, 1.98 V with low passives the ratio is the smallest, and there the line
-held at vdd drifted from wave to wave until tap 16 stopped (gt_line.md, "Tap 16 stops at the slow
-end"). MV (pfet_01v8_lvt, W 0.42, L 1, as a diode) and RV (res_xhigh_po, W 0.35, L 25) feed iclamp
-from vdd. The diode takes a drop that rises at the slow corner and in the cold, so the share is
-large only where vdd is high and the thresholds low. DC operating point of the branch into MKD
-with the clamp's running current, kit models:
+and not vdd / R, so at ff with low passives the ratio is the smallest, and there the line held at
+vdd drifted from wave to wave until tap 16 stopped (gt_line.md, "Tap 16 stops at the slow end").
+RV (res_xhigh_po, W 0.35, L 240, about 1.4 Mohm) feeds iclamp from vdd with (vdd - V(iclamp)) / RV:
+it grows with vdd, falls with the poly resistance as the strings' drag does, and hardly moves with
+temperature. DC operating point of RV into MKD with the clamp's running current (kit models, uA):
 
-| Corner | -40 C | 85 C |
+| Corner | 1.62 V, -40 / 85 C | 1.8 V | 1.98 V |
+|---|---|---|---|
+| tt | 0.44 / 0.45 | 0.54 / 0.55 | 0.64 / 0.65 |
+| ss, high passives | 0.37 / 0.38 | 0.46 / 0.46 | 0.54 / 0.55 |
+| ff, low passives | 0.54 / 0.56 | 0.66 / 0.68 | 0.78 / 0.79 |
+
+The window is narrow at both ends. At ss, 1.98 V, 85 C the line reads 1.235 T with no share, and
+each microamp takes about 0.05 T off; at ff, 1.62 V, -40 C a share of 0.15 uA let tap 16 stop. The
+share is therefore set by a resistor alone, which keeps the most of it at low supply. slow_end and
+range_soft (`signoff sim`, extracted kit cells, tree of commit a9e6564 with this share, the pulsed
+bank clock and the kit cells' [[cell]] entries):
+
+| Point | Slow end | Edges lost |
 |---|---|---|
-| tt | 0.87 uA | 1.44 uA |
-| ss_cold | 0.11 uA | 0.49 uA |
-| ff_hot | 2.15 uA | 2.78 uA |
+| ss, 1.98 V, 85 C | 1.206 T | 0 |
+| ff, 1.62 V, -40 C | 1.386 T | 0 |
 
-An ideal 3 uA added to iclamp held the line at ff_hot with every edge (1.383 T at 85 C, 1.292 T at
--40 C) and 2 uA taken away stopped tap 16 within 20 periods, so the share is a fifth of the clamp
-current at ff and under a tenth at tt, where tt, 85 C has the least room over 1.2 T. With the share
-in place the line held at vdd for 64 periods, driven as gt_dll drives it (ref_clk from a buf_4 with
-5 fF, enable through a buf_2, the phase detector's tap buffers on tap0 and tap16), kept every edge
-and settled at these delays (scratch deck of the slow half, `signoff sim` at each corner and
-temperature, schematic, tree of commit 0b08f6c with the share as an ideal device pair in the deck):
+At L 220 the same two points read 1.2036 and 1.3964 T, and ff, 1.98 V, -40 C 1.327 T with range's
+drive and 1.431 T with range_soft's. The figures at every crossing come from the CI run (README).
 
-| Corner | -40 C | 85 C |
-|---|---|---|
-| tt | 1.353 T | 1.234 T |
-| ss_cold | 1.599 T | 1.298 T |
-| ff_hot | 1.343 T | 1.394 T |
+### Earlier shares
+
+- MV (pfet_01v8_lvt, W 0.42, L 1, as a diode) in series with RV at L 25: 2.2 and 2.8 uA at ff,
+  1.98 V, 0.87 and 1.44 uA at tt, 1.8 V, 0.11 and 0.49 uA at ss, 1.62 V (-40 and 85 C). The
+  diode's drop falls in the heat, so ss, 1.98 V, 85 C got 1.44 uA and read 1.166 T (slow_end,
+  `signoff sim`, tree of commit a9e6564), where range, which runs each corner at its own supply,
+  never looked.
+- MV at L 8 (0.37 uA at ss, 1.98 V, 85 C; 0.15 uA at ff, 1.62 V, -40 C): 1.2146 T at ss, 1.98 V,
+  85 C, but ff, 1.62 V, -40 C lost 87 of 103 edges once the kit cells were simulated from their
+  extracted layouts (on the kit's plain netlists it had held at 1.295 T). A diode takes the share
+  away at low supply, where ff still needs it; 0.7 uA more from an ideal source held the line there
+  at 1.416 T.

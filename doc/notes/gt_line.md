@@ -201,12 +201,11 @@ closing segment drives the drift; at -40 C the line drifts even without it, so t
 slow-end current is simply too small against the strings' drag at ff, 1.98 V with low passives.
 Stiffer elements at the end of the line did not help; more slow-end current did. The range window
 leaves no room to raise the clamp everywhere, since tt, 85 C and ss_cold, 85 C sat near 1.3 T, so
-gt_clamp_ref now adds a supply share that is about a fifth of the clamp current at ff, 1.98 V and
-under a tenth at tt (gt_clamp_ref.md, "Supply share"). The drag it answers grows with vdd and falls
-with the poly resistance, and so does the share. With it the slow half kept every edge at all six
-points with gt_dll's drive, from 1.234 T (tt, 85 C) to 1.599 T (ss_cold, -40 C). range now drives
-both lines as gt_dll does, with the tap buffers, and range_soft keeps the earlier drive for the slow
-end at ff_hot; their figures are in the README.
+gt_clamp_ref now adds a share from the supply through a resistor, 0.54 to 0.79 uA at ff and 0.37 to
+0.55 uA at ss (gt_clamp_ref.md, "Supply share"). The drag it answers grows with vdd and falls with
+the poly resistance, and so does the share. range now drives both lines as gt_dll does, with the tap
+buffers, range_soft keeps the earlier drive for the slow end at ff_hot, and slow_end holds the slow
+line at the other supply end of each corner; their figures are in the README.
 
 ## E-1 and the earlier neighbour of tap 16
 E-1 is one more copy of the element on the same vbp and vbn, placed ahead of E0. ref_p and ref_n

@@ -75,8 +75,8 @@ signoff/pending with this case.
 
 The stall was the line's own and needed no loop: held at vdd with gt_dll's drive, the slow half
 stopped tap 16 at ff_hot at both temperatures, and 3 uA more clamp current held it (gt_line.md).
-gt_clamp_ref's supply share gives that current at ff, 1.98 V and little at tt and ss, and with it
-lock_max_delay at ff_hot locked in 0.198 us at 1.0008 T (CI run of commit 5231782), and the row is
+gt_clamp_ref's supply share (then a diode and a resistor, now a resistor alone, gt_clamp_ref.md) gives
+more current at ff, and with it lock_max_delay at ff_hot locked in 0.198 us at 1.0008 T (CI run of commit 5231782), and the row is
 met at every corner.
 
 ## ss_cold: a missed reference edge at the slow end
