@@ -406,7 +406,7 @@ slow end or to the line's netlist covers a finding, it is marked open here.
      - linearity_untrimmed: peak DNL 0.358 to 0.633 LSB beside peak INL 0.402 to 0.695 (CI run of
        commit 9e5420c). Closed with C21.
 
-The project's own runs after that review found more faults (C30 to C34).
+The project's own runs after that review found more faults (C30 to C35).
 
 .. list-table::
    :header-rows: 1
@@ -439,11 +439,18 @@ The project's own runs after that review found more faults (C30 to C34).
      - Driven as gt_dll drives it (ref_clk from a buf_4, tap buffers on), the line held at vdd
        stopped tap 16 at ff_hot at 85 and -40 C within 20 periods; range's softer drive hid it.
      - serious
-     - Supply share in gt_clamp_ref (MV, RV); range drives as gt_dll, range_soft keeps the old drive.
+     - Supply share in gt_clamp_ref (RV); range drives as gt_dll, range_soft keeps the old drive.
      - range and range_soft, 105 periods at both temperatures; lock_max_delay at ff_hot.
    * - C34
-     - Power at tt was reported as 10.61 mW idle from conversion's deck; the committed deck prints
-       9.727 mW idle and 9.789 mW converting.
-     - moderate
-     - None; bias steering pairs dump about 1.3 mW at lock (doc/notes/power.md).
-     - conversion at tt, power_idle_mw and power_mw printed by the run.
+     - Power at tt read 10.73 mW at 10 MS/s once the kit's cells were simulated from their
+       extracted layouts; the plain netlists read 9.89. The banks' 128 open masters followed the
+       400 MHz phases.
+     - serious
+     - Bank trees idle high, sampling on a pulse's rising end; kit cells extracted everywhere.
+     - conversion at tt, power_mw.
+   * - C35
+     - The supply share (lvt diode and resistor) took the slow end at ss, 1.98 V, 85 C to 1.166 T;
+       range ran each corner only at its own supply.
+     - serious
+     - Share through RV alone, L 240.
+     - slow_end at the other supply end of each corner.

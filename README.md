@@ -37,14 +37,15 @@ first one.
         replica buffer holds vrep at vctrl
  ref_clk -> clamp reference (switched capacitor, clock-stopped detector, supply share) -> iclamp
  vctrl, iclamp -> bias mirror -> vbp, vbn -> E-1..E17
- ph -> start bank (64 dfxtp + dummy dfrtp) -> start word -+
- ph -> stop bank  (64 dfxtp + toggle dfrtp) -> stop word -+-> decoder -> code[5:0], error
+ start -> pulse gate -> tree -> start bank (64 dfxtp + dummy dfrtp), sampling ph -> start word -+
+ stop  -> pulse gate -> tree -> stop bank  (64 dfxtp + toggle dfrtp), sampling ph -> stop word  -+-> decoder -> code[5:0], error
 ```
 
 ## Results
 
 Every figure below comes from the schematics (xschem leaf cells and the hand-written SPICE
-levels, with estimated wire loads), simulated by `signoff run` at the three corners: tt (1.8 V,
+levels, with estimated wire loads, and the kit's standard cells from their extracted layouts),
+simulated by `signoff run` at the three corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
 low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn yet, so no figure
 comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
@@ -99,16 +100,19 @@ counted in the power figure.
 range holds the line at each end for 105 periods, driven as gt_dll drives it (ref_clk from a buf_4,
 enable through a buf_2, the phase detector's tap buffers on tap0 and tap16), and counts every edge
 that leaves tap 0 and never reaches tap 16; range_soft repeats the slow end at ff_hot with ref_clk
-through 50 ohm into a buf_2. Driven this way the line of commit 0b08f6c stopped tap 16 at ff_hot at
-both temperatures (87 and 91 edges lost), because at ff, 1.98 V with low passives the element's
-slow-end current was too small against the strings' drag. gt_clamp_ref now adds a share from the
-supply, about 2 to 3 uA at ff, 1 uA at tt and none at ss (doc/notes/gt_clamp_ref.md), and range now
-keeps every edge at every corner and temperature with either drive, and the loop locks from the
-maximum-delay end at ff_hot. The share also feeds gt_bias's tail mirrors, so the power at tt rose
-from 9.79 to 9.89 mW, and the lock point moved up vctrl, which took vbp's pole at tt, 85 C from 25.3
-to 19.7 MHz (doc/notes/power.md, signoff/pending). The lock benches start the DLL as the pin table
-allows, from a stopped ref_clk 60 ns before enable, and the clamp reference's clock-stopped detector
-brings its current back from above within that lead (doc/notes/gt_clamp_ref.md).
+through 50 ohm into a buf_2, and slow_end holds the slow line at the other supply end of each corner
+(tt at 1.62 and 1.98 V, ss at 1.98 V, ff at 1.62 V, each at -40 and 85 C). At ff with low passives
+the element's slow-end current is the smallest against the strings' drag, and without more current
+the line stopped tap 16 there. gt_clamp_ref adds a share from the supply through one resistor, 0.54
+to 0.79 uA at ff and 0.37 to 0.55 uA at ss (doc/notes/gt_clamp_ref.md): at ss, 1.98 V, 85 C each
+microamp takes about 0.05 T off a slow end that reads 1.235 T with none, and at ff, 1.62 V, -40 C
+0.15 uA let tap 16 stop. The lock benches start the DLL as the pin table allows, from a stopped
+ref_clk 60 ns before enable, and the clamp reference's clock-stopped detector brings its current
+back from above within that lead (doc/notes/gt_clamp_ref.md).
+
+Each bank's clock tree idles high and samples on the rising end of a pulse that start or stop
+begins, so the flops' master latches stay shut while the phases run; open, they drew 1.3 mW more at
+tt (doc/notes/power.md). Every kit standard cell is simulated from its extracted layout.
 
 The sense nfet is 0.84/0.25 (about 15 mV of threshold spread against 55 mV at minimum size). It gave
 0.654 LSB of mean peak INL in the open-loop mismatch split, and the locked loop's ten samples now read
@@ -160,7 +164,7 @@ change to the line or the loop.
 | ref_clk | in | 400 MHz reference. It must run for at least 60 ns before enable rises; started from a stopped clock, the slow-end clamp current is then within 3% of its running value, settling from above (doc/notes/gt_clamp_ref.md) |
 | enable | in | starts the DLL. It must stay low until 2 us after the supply reaches 1.62 V, and low for at least 4 periods before each start |
 | trim0 to trim3 | in | charge-pump up/down ratio, -16% + 2% x code, static |
-| start, stop | in | rising edges sample the phases |
+| start, stop | in | rising edges sample the phases, each bank about 0.8 ns after its pin at tt and 1.4 ns at ss, 1.62 V, -40 C, the same for both; hold each high for at least 1 ns. The code is ready about 1.1 ns after stop at tt and 1.9 ns at ss, 1.62 V, -40 C |
 | rst_n | in | clears the stop bank's toggle flop |
 | code0 to code5 | out | interval in LSB |
 | error | out | no clean front in a sampled word |

@@ -4,8 +4,10 @@ The conversion deck starts the loop filter and the clamp reference at the lock s
 bench/lib/lock_point.spice and raises enable at 5.4 ns. The line starts at 16 ns, and the pump
 moves no charge for the line's first 16 periods (retime-sequence.md), so the loop takes up its
 work at about 55 ns from the lock state with the line's own start-up already over. The first
-start comes at 60 ns, 18 periods after the line starts, and the run ends at 100 ns. Idle power
-is taken over 50 to 60 ns and the twelve conversions over 60 to 100 ns.
+start comes at 60 ns, 18 periods after the line starts, and the run ends at 111 ns. Idle power
+is taken over 50 to 60 ns and the twelve conversions over 60 to 110 ns. Each code is read 2.6 ns
+after its stop, or 50 ps before the next start if that comes first, because a bank's word lands up
+to about 2.1 ns after its pin at ss, 1.62 V, -40 C with the pulsed bank clock (power.md).
 
 `signoff sim signoff/gratingtap.toml conversion --corner tt -j 1` (schematic, code 8) on the
 doubled filter with the faster bias diodes and the idle count, before the tap string and the cn

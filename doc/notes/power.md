@@ -1,44 +1,53 @@
 # Power
 
 conversion prints the macro's power at tt, 1.8 V, 27 C: the supply current of vdd_macro integrated
-over the four periods before the first start (power_idle_mw) and over the sixteen periods of the
+over the four periods before the first start (power_idle_mw) and over the twenty periods of the
 twelve conversions, from which it takes the energy of one conversion and adds ten million of them a
-second (power_mw). The decoder runs in the cosimulation and its supply is not counted.
-
-`signoff sim signoff/gratingtap.toml conversion --corner tt` of commit 0b08f6c printed
-power_idle_mw = 9.7267, energy_conversion_pj = 6.2397 and power_mw = 9.7891, the figure of the CI
-run of commit bb52895 (9.79 mW). A copy of the deck stopped at 62 ns with i(vdd_macro) written out
-read the same 9.727 mW over 50 to 60 ns, and 9.59, 9.65 and 9.64 mW over 20 to 25, 30 to 35 and 45
-to 50 ns. A plain mean of the written samples reads 1 to 1.5% higher (9.87 mW over 50 to 60 ns),
-because the time steps crowd the edges where the current is high; the deck's own figure is the
-time integral. We did not find a setup of the committed deck that reads over 10 mW.
+second (power_mw). The decoder runs in the cosimulation and its supply is not counted. Every kit
+standard cell in the run, the banks' flops and trees, the tap buffers, the cells inside
+gt_enable_retime, gt_pfd, gt_clamp_ref and gt_charge_pump and the bench's drivers, is simulated from
+the kit's layout as signoff extracts it, with its junction areas and wiring capacitance
+(signoff/gratingtap.toml, the [[cell]] entries). The figures are in the README.
 
 ## Where it goes
 
-Each block of gt_dll on its own supply, before the supply share, started in lock at tt from bench/lib/lock_point.spice,
-charge over 35 to 45 ns with the phases loaded as the banks load them (scratch deck, `signoff sim`,
-tree of commit 0b08f6c):
+The banks' 128 flops sample 64 phases that run at 400 MHz all the time. A dfxtp_1 whose clock is low
+has its master latch open, and the master then follows its D pin. One flop with D at 400 MHz (plain
+ngspice, tt, kit models) draws from its supply:
 
-| Block | Power (mW) |
-|---|---|
-| gt_line | 4.66 |
-| gt_bias | 2.35 |
-| gt_pump_buffer | 0.50 |
-| gt_enable_retime | 0.45 |
-| gt_pfd | 0.31 |
-| gt_charge_pump | 0.28 |
-| gt_clamp_ref | 0.14 |
-| tap buffers | 0.04 |
+| Clock | Extracted layout | Kit's plain netlist |
+|---|---|---|
+| low (master open) | 6.73 uA | 3.93 uA |
+| high (master shut) | 1.09 uA | 0.47 uA |
 
-The banks, the phase wires and the decoder's inputs make up the rest of the macro's 9.73 mW.
+So both banks waiting with their clocks low draw 1.55 mW at tt on the extracted layout, and 0.25 mW
+with their clocks high. gt_bank therefore keeps each tree high while it waits: clk_pulse, a NAND of
+the clock pin and its copy delayed by a clkdlybuf4s25_1 and three inverters, falls when start or
+stop rises and comes back up about 0.3 ns later at tt, and the flops sample on that rising end. The
+pulse is 0.31 ns at the leaves at tt, 0.55 ns at ss, 1.62 V, -40 C and 0.22 ns at ff, 1.98 V, 85 C
+(a bank with all 64 D pins held, plain ngspice on the extracted cells); with one inverter in place of
+three it was 0.15 ns at ff, and the flops kept their old state. The word lands later, about 1.1 ns
+after the clock pin at tt and 1.9 ns at ss, 1.62 V, -40 C, against 0.66 and 1.11 ns with the plain
+tree, so conversion reads each code 2.6 ns after stop and gives the 1.3 ns group two periods between
+starts. The two banks stay matched: each has the same pulse gate ahead of the same tree.
 
-In gt_bias most of the current is in the steering pairs' tails. At the tt lock point (vctrl 0.907
-V, DC operating point) pair 1's tails carry 301 and 226 uA and both go to vss through the dump
-side, pair 2 sends 162 of its 191 uA to vss, and the tap string (MO4) takes 137 uA: about 1.3 mW
-that never reaches a diode. The tails are sized for the fast end at ss_cold, -40 C, where all three
-pairs deliver, so a steering bias draws its fast-end current at every operating point. The N-side
-tails take their gate from the kq line, a copy of iclamp, so gt_clamp_ref's supply share scales them
-too: with it conversion read 9.828 mW idle, 6.24 pJ a conversion and 9.890 mW at tt (CI run of commit
-5231782), 0.10 mW more than before. A bias whose
-pairs do not dump (a single device per segment that turns off above its tap) is where the margin
-under 10 mW would come from, with the loop's gain re-derived for it.
+The D pin of the extracted flop takes 3.29 fC a rising edge at tt, shut or open, against 1.96 fC in
+the two gates that bench/lib/loads.spice modelled, so the benches' phase load carries 0.74 fF more a
+D pin.
+
+In gt_bias most of the current is in the steering pairs' tails. At the tt lock point of commit
+0b08f6c (vctrl 0.907 V, DC operating point) pair 1's tails carried 301 and 226 uA and both went to
+vss through the dump side, pair 2 sent 162 of its 191 uA to vss, and the tap string (MO4) took 137
+uA: about 1.3 mW that never reaches a diode. The tails are sized for the fast end at ss_cold, -40 C,
+where all three pairs deliver, so a steering bias draws its fast-end current at every operating
+point.
+
+## Over 10 mW once the kit cells were extracted
+
+With the kit cells from their plain netlists, conversion read 9.83 mW idle and 9.89 mW at 10 MS/s
+(CI run of commit 5231782). The same deck with the kit cells extracted read 10.627 mW idle, 10.28 pJ a
+conversion and 10.73 mW (`signoff sim` at tt, tree of commit a9e6564 with the [[cell]] entries), over
+the 10 mW limit. Most of the difference is the banks' open masters above. With the pulsed bank clock
+(and the supply share of that tree at MV L 8, since replaced) the same bench read 9.263 mW idle,
+11.11 pJ a conversion and 9.374 mW (`signoff sim`, tree of commit a9e6564 with these changes and
+its own lock point).
