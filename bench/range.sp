@@ -38,7 +38,10 @@ save v(vdd) v(fast_en_int) v(fast_tap0) v(fast_tap16) v(fph16) v(fph32) v(fph48)
 tran 5p 370n 0 20p
 let half = v(vdd)[0] / 2
 
-* one wave from tap 0 through taps 4, 8 and 12 to tap 16, launched four periods before en_int falls
+* one wave from tap 0 through taps 4, 8 and 12 to tap 16, launched four periods before en_int falls;
+* taps 4, 8 and 12 are sensed phases, which fall a sense delay after their taps, so tap 16's rise is
+* taken from 0.5 ns before the sensed tap 12: at tt, 85 C the fast line's raw tap 16 rose before ph48
+* fell, and the wave took tap 16's next edge (1.487 T).
 let fast_t0 = 0
 let fast_t4 = 0
 let fast_t8 = 0
@@ -65,12 +68,20 @@ meas tran fast_t0 when v(fast_tap0)=$&half rise=1 td=$&fast_launch
 meas tran fast_t4 when v(fph16)=$&half fall=1 td=$&fast_t0
 meas tran fast_t8 when v(fph32)=$&half fall=1 td=$&fast_t4
 meas tran fast_t12 when v(fph48)=$&half fall=1 td=$&fast_t8
-meas tran fast_t16 when v(fast_tap16)=$&half rise=1 td=$&fast_t12
+let fast_from16 = fast_t12 - 0.5e-9
+if fast_from16 < 0
+  let fast_from16 = 0
+end
+meas tran fast_t16 when v(fast_tap16)=$&half rise=1 td=$&fast_from16
 meas tran slow_t0 when v(slow_tap0)=$&half rise=1 td=$&slow_launch
 meas tran slow_t4 when v(sph16)=$&half fall=1 td=$&slow_t0
 meas tran slow_t8 when v(sph32)=$&half fall=1 td=$&slow_t4
 meas tran slow_t12 when v(sph48)=$&half fall=1 td=$&slow_t8
-meas tran slow_t16 when v(slow_tap16)=$&half rise=1 td=$&slow_t12
+let slow_from16 = slow_t12 - 0.5e-9
+if slow_from16 < 0
+  let slow_from16 = 0
+end
+meas tran slow_t16 when v(slow_tap16)=$&half rise=1 td=$&slow_from16
 
 * lost edges over the whole hold, tap 0 against tap 16 after the line has drained
 let npoints = length(time)
@@ -115,8 +126,8 @@ echo "fast_lost_edges = $&fast_lost_edges"
 echo "slow_lost_edges = $&slow_lost_edges"
 
 * A stalled line leaves the measured wave unfinished, so its delay is not printed and its row fails.
-let fast_whole = (fast_t4 gt fast_t0) and (fast_t8 gt fast_t4) and (fast_t12 gt fast_t8) and (fast_t16 gt fast_t12)
-let slow_whole = (slow_t4 gt slow_t0) and (slow_t8 gt slow_t4) and (slow_t12 gt slow_t8) and (slow_t16 gt slow_t12)
+let fast_whole = (fast_t4 gt fast_t0) and (fast_t8 gt fast_t4) and (fast_t12 gt fast_t8) and (fast_t16 gt fast_from16)
+let slow_whole = (slow_t4 gt slow_t0) and (slow_t8 gt slow_t4) and (slow_t12 gt slow_t8) and (slow_t16 gt slow_from16)
 if fast_whole
   let min_delay_periods = (fast_t16 - fast_t0) / 2.5e-9
   echo "min_delay_periods = $&min_delay_periods"

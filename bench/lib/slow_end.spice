@@ -6,7 +6,10 @@ save v(vdd) v(slow_en_int) v(slow_tap0) v(slow_tap16) v(sph16) v(sph32) v(sph48)
 tran 5p 370n 0 20p
 let half = v(vdd)[0] / 2
 
-* one wave from tap 0 through taps 4, 8 and 12 to tap 16, launched four periods before en_int falls
+* one wave from tap 0 through taps 4, 8 and 12 to tap 16, launched four periods before en_int falls;
+* taps 4, 8 and 12 are sensed phases, which fall a sense delay after their taps, so tap 16's rise is
+* taken from 0.5 ns before the sensed tap 12: at tt, 85 C the fast line's raw tap 16 rose before ph48
+* fell, and the wave took tap 16's next edge (1.487 T).
 let slow_t0 = 0
 let slow_t4 = 0
 let slow_t8 = 0
@@ -24,7 +27,11 @@ meas tran slow_t0 when v(slow_tap0)=$&half rise=1 td=$&slow_launch
 meas tran slow_t4 when v(sph16)=$&half fall=1 td=$&slow_t0
 meas tran slow_t8 when v(sph32)=$&half fall=1 td=$&slow_t4
 meas tran slow_t12 when v(sph48)=$&half fall=1 td=$&slow_t8
-meas tran slow_t16 when v(slow_tap16)=$&half rise=1 td=$&slow_t12
+let slow_from16 = slow_t12 - 0.5e-9
+if slow_from16 < 0
+  let slow_from16 = 0
+end
+meas tran slow_t16 when v(slow_tap16)=$&half rise=1 td=$&slow_from16
 
 * lost edges over the whole hold, tap 0 against tap 16 after the line has drained
 let npoints = length(time)
@@ -57,7 +64,7 @@ echo "slow_tap0_edges = $&slow_edges0"
 echo "slow_lost_edges = $&slow_lost_edges"
 
 * A stalled line leaves the measured wave unfinished, so its delay is not printed and its row fails.
-let slow_whole = (slow_t4 gt slow_t0) and (slow_t8 gt slow_t4) and (slow_t12 gt slow_t8) and (slow_t16 gt slow_t12)
+let slow_whole = (slow_t4 gt slow_t0) and (slow_t8 gt slow_t4) and (slow_t12 gt slow_t8) and (slow_t16 gt slow_from16)
 if slow_whole
   let max_delay_periods = (slow_t16 - slow_t0) / 2.5e-9
   echo "max_delay_periods = $&max_delay_periods"
