@@ -20,40 +20,41 @@ Ren enable_source enable_drive 200
 Xen_buffer enable_drive 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 
 * The line starts at 16 ns and the pump moves no charge for its first 16 periods, while the
-* line's own first edges settle, so the loop is at its lock point when the pump starts at 55 ns.
+* line's own first edges settle. With the kit cells extracted the line at ss_cold still stood 11 ps
+* from lock at 60 ns, so the pump gets seven periods from 55 ns before the first start at 72.5 ns.
 * Start and stop: 0.2, 1.3 and 2.4 ns, each at four start phases a quarter bin apart.
-* Starts follow 60 ns + group + k (p T + LSB/4), with groups at 0, 4 T and 12 T and p = 1, 2, 2,
+* Starts follow 72.5 ns + group + k (p T + LSB/4), with groups at 0, 4 T and 12 T and p = 1, 2, 2,
 * so that every code can be read before the next start moves the start word: a bank's word
 * lands up to about 2.1 ns after its edge (ss, 1.62 V, -40 C), and the 1.3 ns group's next start
 * then comes 3.7 ns after its stop.
 Vstart start_source 0 PWL(0 0
-+ 6.000000e-08 0 6.005000e-08 {vdd} 6.100000e-08 {vdd} 6.105000e-08 0
-+ 6.250977e-08 0 6.255977e-08 {vdd} 6.350977e-08 {vdd} 6.355977e-08 0
-+ 6.501953e-08 0 6.506953e-08 {vdd} 6.601953e-08 {vdd} 6.606953e-08 0
-+ 6.752930e-08 0 6.757930e-08 {vdd} 6.852930e-08 {vdd} 6.857930e-08 0
-+ 7.000000e-08 0 7.005000e-08 {vdd} 7.100000e-08 {vdd} 7.105000e-08 0
++ 7.250000e-08 0 7.255000e-08 {vdd} 7.350000e-08 {vdd} 7.355000e-08 0
 + 7.500977e-08 0 7.505977e-08 {vdd} 7.600977e-08 {vdd} 7.605977e-08 0
-+ 8.001953e-08 0 8.006953e-08 {vdd} 8.101953e-08 {vdd} 8.106953e-08 0
-+ 8.502930e-08 0 8.507930e-08 {vdd} 8.602930e-08 {vdd} 8.607930e-08 0
-+ 9.000000e-08 0 9.005000e-08 {vdd} 9.100000e-08 {vdd} 9.105000e-08 0
-+ 9.500977e-08 0 9.505977e-08 {vdd} 9.600977e-08 {vdd} 9.605977e-08 0
-+ 1.000195e-07 0 1.000695e-07 {vdd} 1.010195e-07 {vdd} 1.010695e-07 0
-+ 1.050293e-07 0 1.050793e-07 {vdd} 1.060293e-07 {vdd} 1.060793e-07 0)
++ 7.751953e-08 0 7.756953e-08 {vdd} 7.851953e-08 {vdd} 7.856953e-08 0
++ 8.002930e-08 0 8.007930e-08 {vdd} 8.102930e-08 {vdd} 8.107930e-08 0
++ 8.250000e-08 0 8.255000e-08 {vdd} 8.350000e-08 {vdd} 8.355000e-08 0
++ 8.750977e-08 0 8.755977e-08 {vdd} 8.850977e-08 {vdd} 8.855977e-08 0
++ 9.251953e-08 0 9.256953e-08 {vdd} 9.351953e-08 {vdd} 9.356953e-08 0
++ 9.752930e-08 0 9.757930e-08 {vdd} 9.852930e-08 {vdd} 9.857930e-08 0
++ 1.025000e-07 0 1.025500e-07 {vdd} 1.035000e-07 {vdd} 1.035500e-07 0
++ 1.075098e-07 0 1.075598e-07 {vdd} 1.085098e-07 {vdd} 1.085598e-07 0
++ 1.125195e-07 0 1.125695e-07 {vdd} 1.135195e-07 {vdd} 1.135695e-07 0
++ 1.175293e-07 0 1.175793e-07 {vdd} 1.185293e-07 {vdd} 1.185793e-07 0)
 Rstart start_source start_drive 200
 Xstart_buffer start_drive 0 0 vdd vdd start sky130_fd_sc_hd__buf_4
 Vstop stop_source 0 PWL(0 0
-+ 6.020000e-08 0 6.025000e-08 {vdd} 6.120000e-08 {vdd} 6.125000e-08 0
-+ 6.270977e-08 0 6.275977e-08 {vdd} 6.370977e-08 {vdd} 6.375977e-08 0
-+ 6.521953e-08 0 6.526953e-08 {vdd} 6.621953e-08 {vdd} 6.626953e-08 0
-+ 6.772930e-08 0 6.777930e-08 {vdd} 6.872930e-08 {vdd} 6.877930e-08 0
-+ 7.130000e-08 0 7.135000e-08 {vdd} 7.230000e-08 {vdd} 7.235000e-08 0
-+ 7.630977e-08 0 7.635977e-08 {vdd} 7.730977e-08 {vdd} 7.735977e-08 0
-+ 8.131953e-08 0 8.136953e-08 {vdd} 8.231953e-08 {vdd} 8.236953e-08 0
-+ 8.632930e-08 0 8.637930e-08 {vdd} 8.732930e-08 {vdd} 8.737930e-08 0
-+ 9.240000e-08 0 9.245000e-08 {vdd} 9.340000e-08 {vdd} 9.345000e-08 0
-+ 9.740977e-08 0 9.745977e-08 {vdd} 9.840977e-08 {vdd} 9.845977e-08 0
-+ 1.024195e-07 0 1.024695e-07 {vdd} 1.034195e-07 {vdd} 1.034695e-07 0
-+ 1.074293e-07 0 1.074793e-07 {vdd} 1.084293e-07 {vdd} 1.084793e-07 0)
++ 7.270000e-08 0 7.275000e-08 {vdd} 7.370000e-08 {vdd} 7.375000e-08 0
++ 7.520977e-08 0 7.525977e-08 {vdd} 7.620977e-08 {vdd} 7.625977e-08 0
++ 7.771953e-08 0 7.776953e-08 {vdd} 7.871953e-08 {vdd} 7.876953e-08 0
++ 8.022930e-08 0 8.027930e-08 {vdd} 8.122930e-08 {vdd} 8.127930e-08 0
++ 8.380000e-08 0 8.385000e-08 {vdd} 8.480000e-08 {vdd} 8.485000e-08 0
++ 8.880977e-08 0 8.885977e-08 {vdd} 8.980977e-08 {vdd} 8.985977e-08 0
++ 9.381953e-08 0 9.386953e-08 {vdd} 9.481953e-08 {vdd} 9.486953e-08 0
++ 9.882930e-08 0 9.887930e-08 {vdd} 9.982930e-08 {vdd} 9.987930e-08 0
++ 1.049000e-07 0 1.049500e-07 {vdd} 1.059000e-07 {vdd} 1.059500e-07 0
++ 1.099098e-07 0 1.099598e-07 {vdd} 1.109098e-07 {vdd} 1.109598e-07 0
++ 1.149195e-07 0 1.149695e-07 {vdd} 1.159195e-07 {vdd} 1.159695e-07 0
++ 1.199293e-07 0 1.199793e-07 {vdd} 1.209293e-07 {vdd} 1.209793e-07 0)
 Rstop stop_source stop_drive 200
 Xstop_buffer stop_drive 0 0 vdd vdd stop sky130_fd_sc_hd__buf_4
 
@@ -83,13 +84,13 @@ Cerror error 0 2f
 + v(xtdc.xdll.xclamp.idle)=0
 * The reading error is judged in whole bins, so a 20 ps step is fine enough.
 .option klu
-.tran 5p 111n 0 20p
+.tran 5p 123.5n 0 20p
 
 * Power from whole periods: the DLL idle over the four periods before the first start, and the
 * twelve conversions over the twenty periods from it, averaged. The decoder runs in the
 * cosimulation and draws nothing from vdd_macro, so its supply current is not counted.
-.meas tran charge_idle integ i(vdd_macro) from=50n to=60n
-.meas tran charge_converting integ i(vdd_macro) from=60n to=110n
+.meas tran charge_idle integ i(vdd_macro) from=62.5n to=72.5n
+.meas tran charge_converting integ i(vdd_macro) from=72.5n to=122.5n
 .meas tran power_idle_mw param='-charge_idle*vdd/10e-9*1e3'
 .meas tran energy_conversion_pj param='(-charge_converting*vdd - power_idle_mw*1e-3*50e-9)/12*1e12'
 .meas tran power_mw param='power_idle_mw + energy_conversion_pj*1e-12*10e6*1e3'
