@@ -24,9 +24,8 @@ Xen_buffer enable_drive 0 0 vdd vdd enable sky130_fd_sc_hd__buf_2
 * from lock at 60 ns, so the pump gets seven periods from 55 ns before the first start at 72.5 ns.
 * Start and stop: 0.2, 1.3 and 2.4 ns, each at four start phases a quarter bin apart.
 * Starts follow 72.5 ns + group + k (p T + LSB/4), with groups at 0, 4 T and 12 T and p = 1, 2, 2,
-* so that every code can be read before the next start moves the start word: a bank's word
-* lands up to about 2.1 ns after its edge (ss, 1.62 V, -40 C), and the 1.3 ns group's next start
-* then comes 3.7 ns after its stop.
+* so that every code can be read 2.6 ns after its stop, or just before the next start moves the
+* start word.
 Vstart start_source 0 PWL(0 0
 + 7.250000e-08 0 7.255000e-08 {vdd} 7.350000e-08 {vdd} 7.355000e-08 0
 + 7.500977e-08 0 7.505977e-08 {vdd} 7.600977e-08 {vdd} 7.605977e-08 0

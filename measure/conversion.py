@@ -18,8 +18,7 @@ from waveform import WaveformError, crossings, finite, midpoint, read_wrdata
 PERIOD = 2.5e-9
 NAMES = ['start', 'stop'] + [f'code{bit}' for bit in range(6)] + ['error', 'tap0', 'tap16']
 # The code is read this long after stop, or just before the next start if that comes first. A
-# bank's word lands up to about 2.1 ns after its edge (the pulsed tree of spice/gt_bank.py at ss,
-# 1.62 V, -40 C).
+# bank's word lands about 1.1 ns after its clock pin at ss, 1.62 V, -40 C.
 READ_AFTER = 2.6e-9
 READ_MARGIN = 50e-12
 # A conversion whose error flag is raised counts as a full-scale miss.

@@ -33,20 +33,8 @@ def netlist():
            '* (vdd) from the 101st token of a subcircuit call on.']
     out += wrapped(['.subckt', 'gt_bank'] + ports)
 
-    out += ['', '* clock pulse',
-            '* The tree idles high, so each flop holds its master latch shut while the phases run at',
-            '* 400 MHz; a master left open by a low clock follows its D pin and drew 6.7 uA a flop at tt',
-            '* on the kit\'s extracted layout, against 1.1 uA shut. A rising clk pulls clk_pulse low until',
-            '* the delay cell and three inverters turn the NAND off, and the flops sample on the pulse\'s',
-            '* rising end. The pulse is 0.31 ns at the leaves at tt, 0.55 ns at ss, 1.62 V, -40 C and',
-            '* 0.22 ns at ff, 1.98 V, where a 0.15 ns pulse left the flops unwritten.',
-            f'Xdelay clk {SUPPLY} clk_late {CELL}clkdlybuf4s25_1',
-            f'Xlate_inv0 clk_late {SUPPLY} clk_late0 {CELL}inv_1',
-            f'Xlate_inv1 clk_late0 {SUPPLY} clk_late1 {CELL}inv_1',
-            f'Xlate_inv2 clk_late1 {SUPPLY} clk_late_n {CELL}inv_1',
-            f'Xpulse clk clk_late_n {SUPPLY} clk_pulse {CELL}nand2_1',
-            '', '* clock tree',
-            f'Xroot clk_pulse {SUPPLY} clk_trunk {CELL}buf_8']
+    out += ['', '* clock tree',
+            f'Xroot clk {SUPPLY} clk_trunk {CELL}buf_8']
     for b in range(BRANCHES):
         out.append(f'Xbranch{b} clk_trunk {SUPPLY} clk_branch{b} {CELL}buf_4')
     for leaf in range(LEAVES):
