@@ -446,8 +446,9 @@ The project's own runs after that review found more faults (C30 to C35).
        extracted layouts; the plain netlists read 9.89. The banks' 128 open masters followed the
        400 MHz phases.
      - serious
-     - Bank trees idle high, sampling on a pulse's rising end; kit cells extracted everywhere.
-     - conversion at tt, power_mw.
+     - Kit cells extracted everywhere. A pulsed bank clock read 9.37 mW but misread ss_cold by 3 to
+       5 LSB; not kept. Open.
+     - conversion at tt, power_mw (signoff/pending).
    * - C35
      - The supply share (lvt diode and resistor) took the slow end at ss, 1.98 V, 85 C to 1.166 T;
        range ran each corner only at its own supply.

@@ -37,8 +37,8 @@ first one.
         replica buffer holds vrep at vctrl
  ref_clk -> clamp reference (switched capacitor, clock-stopped detector, supply share) -> iclamp
  vctrl, iclamp -> bias mirror -> vbp, vbn -> E-1..E17
- start -> pulse gate -> tree -> start bank (64 dfxtp + dummy dfrtp), sampling ph -> start word -+
- stop  -> pulse gate -> tree -> stop bank  (64 dfxtp + toggle dfrtp), sampling ph -> stop word  -+-> decoder -> code[5:0], error
+ ph -> start bank (64 dfxtp + dummy dfrtp) -> start word -+
+ ph -> stop bank  (64 dfxtp + toggle dfrtp) -> stop word -+-> decoder -> code[5:0], error
 ```
 
 ## Results
@@ -47,27 +47,27 @@ Every figure below comes from the schematics (xschem leaf cells and the hand-wri
 levels, with estimated wire loads, and the kit's standard cells from their extracted layouts),
 simulated by `signoff run` at the three corners: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C,
-low). Block rows are also run at -40 and 85 C at each corner. Nothing is drawn yet, so no figure
-comes from an extracted layout. Every bench runs at trim code 8, because the trim table is not
+low). Block rows are also run at -40 and 85 C at each corner. Nothing of the macro is drawn yet, so
+no figure comes from its extracted layout; the kit's standard cells are their extracted layouts. Every bench runs at trim code 8, because the trim table is not
 built yet, so the linearity and conversion figures are untrimmed.
 
 The figures come from the CI run of commit 1b90ac7 on a clean clone (`.ci/run` with an empty HOME,
-3884 s), which ended `SIGNOFF OPEN`: every row that failed stands in `signoff/pending`. The commits
-after it change only documents. An earlier run of commit 5231782 failed linearity at tt alone, whose
-loop moved 0.337 ps over its last 20 cycles at 230 ns (0.2 allowed), because the clamp's supply share
-moved the tt lock point up vctrl where the loop settles more slowly; linearity now stops at 300 ns.
+3884 s), which ended `SIGNOFF OPEN`, except where a row names another run. That run simulated the
+kit's standard cells from their plain netlists and the clamp's earlier supply share (a diode and a
+resistor); the rows of power and of the slow end below come from runs of this design, and no whole
+CI run of this design has finished yet.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
 | Reading error, whole circuit, typical | 2.5 LSB | 0.561 LSB at tt, started +0.5 ps from lock | met |
 | Reading error, whole circuit | 2.5 LSB | 0.718 (ss_cold, -4.0 ps from lock), 0.561 (tt), 0.560 LSB (ff_hot, +4.9 ps) | met |
-| Power at 10 MS/s (typical only) | 10 mW | 9.89 mW at tt (9.83 mW idle, 6.24 pJ a conversion) | met |
+| Power at 10 MS/s (typical only) | 10 mW | 10.73 mW at tt (10.627 mW idle, 10.28 pJ a conversion), kit cells extracted (`signoff sim` on the tree of commit a9e6564 with the [[cell]] entries; signoff/pending) | missed |
 | Lock time from the minimum-delay end | 0.75 us | 0.254 us (ss_cold), 0.247 us (tt), 0.159 us (ff_hot) | met |
 | Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99854 T (ss_cold), 1.00087 T (tt), 1.00073 T (ff_hot) | met |
 | Lock time from the maximum-delay end | 0.75 us | 0.211 us (tt), 0.198 us (ff_hot), 0.191 us (ss_cold) | met |
 | Locked delay from the maximum-delay end | 0.98 to 1.02 T | 0.99908 T (ss_cold), 1.00063 T (tt), 1.0008 T (ff_hot) | met |
 | Line delay, fast end of the range | under 0.85 T | 0.388 to 0.705 T | met |
-| Line delay, slow end of the range | 1.2 to 1.8 T | 1.233 (tt, 85 C) to 1.599 T (ss_cold, -40 C); with the softer drive at ff_hot 1.360 and 1.405 T | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | this design, kit cells extracted (`signoff sim`, tree of commit d0669cc): 1.2053 T at ss, 1.98 V, 85 C (slow_end), 1.3832 T at ff, 1.62 V, -40 C (slow_end), 1.3132 and 1.4707 T at ff_hot (range); the other points are run in CI | met where run |
 | Edges lost over 105 periods at each end (project rows) | none | none at any corner or temperature, with either drive | met |
 | Phase detector re-arm after a DN pulse (project row) | 350 ps | 250 ps (ss_cold), 175 ps (tt), 150 ps (ff_hot) | met |
 | Trim ratio at code 0, code 15, steps | -17 to -15%, 13 to 15%, 1.5 to 2.5% | -16.17 to -15.59%; 13.10 to 14.01%; 1.938 to 1.983% | met |
@@ -110,9 +110,9 @@ microamp takes about 0.05 T off a slow end that reads 1.235 T with none, and at 
 ref_clk 60 ns before enable, and the clamp reference's clock-stopped detector brings its current
 back from above within that lead (doc/notes/gt_clamp_ref.md).
 
-Each bank's clock tree idles high and samples on the rising end of a pulse that start or stop
-begins, so the flops' master latches stay shut while the phases run; open, they drew 1.3 mW more at
-tt (doc/notes/power.md). Every kit standard cell is simulated from its extracted layout.
+Every kit standard cell is simulated from its extracted layout. On that view the macro draws over
+10 mW at tt (signoff/pending, doc/notes/power.md): the banks' 128 flops wait with their clocks low,
+so their master latches follow the 400 MHz phases.
 
 The sense nfet is 0.84/0.25 (about 15 mV of threshold spread against 55 mV at minimum size). It gave
 0.654 LSB of mean peak INL in the open-loop mismatch split, and the locked loop's ten samples now read
@@ -164,7 +164,7 @@ change to the line or the loop.
 | ref_clk | in | 400 MHz reference. It must run for at least 60 ns before enable rises; started from a stopped clock, the slow-end clamp current is then within 3% of its running value, settling from above (doc/notes/gt_clamp_ref.md) |
 | enable | in | starts the DLL. It must stay low until 2 us after the supply reaches 1.62 V, and low for at least 4 periods before each start |
 | trim0 to trim3 | in | charge-pump up/down ratio, -16% + 2% x code, static |
-| start, stop | in | rising edges sample the phases, each bank about 0.8 ns after its pin at tt and 1.4 ns at ss, 1.62 V, -40 C, the same for both; hold each high for at least 1 ns. The code is ready about 1.1 ns after stop at tt and 1.9 ns at ss, 1.62 V, -40 C |
+| start, stop | in | rising edges sample the phases |
 | rst_n | in | clears the stop bank's toggle flop |
 | code0 to code5 | out | interval in LSB |
 | error | out | no clean front in a sampled word |

@@ -4,10 +4,19 @@ The conversion deck starts the loop filter and the clamp reference at the lock s
 bench/lib/lock_point.spice and raises enable at 5.4 ns. The line starts at 16 ns, and the pump
 moves no charge for the line's first 16 periods (retime-sequence.md), so the loop takes up its
 work at about 55 ns from the lock state with the line's own start-up already over. The first
-start comes at 60 ns, 18 periods after the line starts, and the run ends at 111 ns. Idle power
-is taken over 50 to 60 ns and the twelve conversions over 60 to 110 ns. Each code is read 2.6 ns
-after its stop, or 50 ps before the next start if that comes first, because a bank's word lands up
-to about 2.1 ns after its pin at ss, 1.62 V, -40 C with the pulsed bank clock (power.md).
+start comes at 72.5 ns, 23 periods after the line starts and seven after the pump starts, and the
+run ends at 123.5 ns. Idle power is taken over 62.5 to 72.5 ns and the twelve conversions over 72.5
+to 122.5 ns. Each code is read 2.6 ns after its stop, or 50 ps before the next start if that comes
+first; a bank's word lands about 1.1 ns after its clock pin at ss, 1.62 V, -40 C. The 2.6 ns and the
+two periods between the 1.3 ns group's starts were made for the pulsed bank clock, which is not
+kept (power.md).
+
+With the kit cells extracted and the first start at 60 ns, ss_cold was refused at 11.18 ps from
+lock (`signoff sim` of conversion at ss_cold, tree of commit d0669cc): the line stood 25 ps from
+lock at 24 ns, relaxed to 11.5 ps by the end of the idle periods at 55 ns with vctrl held, and came
+within 2.3 ps by 69.4 ns once the pump ran. The starts moved 12.5 ns later. Why the line's delay in
+this bench relaxes from its lock point while vctrl is held, when lock_min_delay's does not, is not
+found yet.
 
 `signoff sim signoff/gratingtap.toml conversion --corner tt -j 1` (schematic, code 8) on the
 doubled filter with the faster bias diodes and the idle count, before the tap string and the cn

@@ -140,22 +140,23 @@ temperature. DC operating point of RV into MKD with the clamp's running current 
 The window is narrow at both ends. At ss, 1.98 V, 85 C the line reads 1.235 T with no share, and
 each microamp takes about 0.05 T off; at ff, 1.62 V, -40 C a share of 0.15 uA let tap 16 stop. The
 share is therefore set by a resistor alone, which keeps the most of it at low supply. slow_end and
-range_soft (`signoff sim`, extracted kit cells, tree of commit a9e6564 with this share, the pulsed
-bank clock and the kit cells' [[cell]] entries):
+range (`signoff sim`, extracted kit cells, tree of commit d0669cc):
 
 | Point | Slow end | Edges lost |
 |---|---|---|
-| ss, 1.98 V, 85 C | 1.206 T | 0 |
-| ff, 1.62 V, -40 C | 1.386 T | 0 |
+| ss, 1.98 V, 85 C | 1.2053 T | 0 |
+| ff, 1.62 V, -40 C | 1.3832 T | 0 |
+| ff, 1.98 V, -40 C and 85 C (range) | 1.3132 and 1.4707 T | 0 |
 
-At L 220 the same two points read 1.2036 and 1.3964 T, and ff, 1.98 V, -40 C 1.327 T with range's
-drive and 1.431 T with range_soft's. The figures at every crossing come from the CI run (README).
+At L 220, without the phase loads' D-pin wiring, ss, 1.98 V, 85 C read 1.2036 T, ff, 1.62 V, -40 C
+1.3964 T, ff, 1.98 V, -40 C 1.327 T and range_soft at ff_hot, -40 C 1.431 T. The figures at every
+crossing come from the CI run (README).
 
 ### Earlier shares
 
 - MV (pfet_01v8_lvt, W 0.42, L 1, as a diode) in series with RV at L 25: 2.2 and 2.8 uA at ff,
   1.98 V, 0.87 and 1.44 uA at tt, 1.8 V, 0.11 and 0.49 uA at ss, 1.62 V (-40 and 85 C). The
-  diode's drop falls in the heat, so ss, 1.98 V, 85 C got 1.44 uA and read 1.166 T (slow_end,
+  diode's drop falls in the heat, so ss, 1.98 V, 85 C got 1.44 uA and read 1.166 T (a copy of slow_end,
   `signoff sim`, tree of commit a9e6564), where range, which runs each corner at its own supply,
   never looked.
 - MV at L 8 (0.37 uA at ss, 1.98 V, 85 C; 0.15 uA at ff, 1.62 V, -40 C): 1.2146 T at ss, 1.98 V,

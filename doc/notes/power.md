@@ -20,16 +20,9 @@ ngspice, tt, kit models) draws from its supply:
 | low (master open) | 6.73 uA | 3.93 uA |
 | high (master shut) | 1.09 uA | 0.47 uA |
 
-So both banks waiting with their clocks low draw 1.55 mW at tt on the extracted layout, and 0.25 mW
-with their clocks high. gt_bank therefore keeps each tree high while it waits: clk_pulse, a NAND of
-the clock pin and its copy delayed by a clkdlybuf4s25_1 and three inverters, falls when start or
-stop rises and comes back up about 0.3 ns later at tt, and the flops sample on that rising end. The
-pulse is 0.31 ns at the leaves at tt, 0.55 ns at ss, 1.62 V, -40 C and 0.22 ns at ff, 1.98 V, 85 C
-(a bank with all 64 D pins held, plain ngspice on the extracted cells); with one inverter in place of
-three it was 0.15 ns at ff, and the flops kept their old state. The word lands later, about 1.1 ns
-after the clock pin at tt and 1.9 ns at ss, 1.62 V, -40 C, against 0.66 and 1.11 ns with the plain
-tree, so conversion reads each code 2.6 ns after stop and gives the 1.3 ns group two periods between
-starts. The two banks stay matched: each has the same pulse gate ahead of the same tree.
+So both banks waiting with their clocks low draw 1.55 mW at tt on the extracted layout, and would
+draw 0.25 mW with their clocks high. Their trees idle low, with start and stop, so the row is missed
+(signoff/pending); the attempt below kept the trees high and was not kept.
 
 The D pin of the extracted flop takes 3.29 fC a rising edge at tt, shut or open, against 1.96 fC in
 the two gates that bench/lib/loads.spice modelled, so the benches' phase load carries 0.74 fF more a
@@ -47,7 +40,15 @@ point.
 With the kit cells from their plain netlists, conversion read 9.83 mW idle and 9.89 mW at 10 MS/s
 (CI run of commit 5231782). The same deck with the kit cells extracted read 10.627 mW idle, 10.28 pJ a
 conversion and 10.73 mW (`signoff sim` at tt, tree of commit a9e6564 with the [[cell]] entries), over
-the 10 mW limit. Most of the difference is the banks' open masters above. With the pulsed bank clock
-(and the supply share of that tree at MV L 8, since replaced) the same bench read 9.263 mW idle,
-11.11 pJ a conversion and 9.374 mW (`signoff sim`, tree of commit a9e6564 with these changes and
-its own lock point).
+the 10 mW limit. Most of the difference is the banks' open masters above.
+
+- Pulsed bank clock (commit 3d20a70, taken out again): each tree idled high behind a NAND of the
+  clock pin and its copy through a clkdlybuf4s25_1 and three inverters, so the flops sampled on the
+  rising end of a pulse 0.31 ns wide at the leaves at tt, 0.55 ns at ss, 1.62 V, -40 C and 0.22 ns
+  at ff, 1.98 V (0.15 ns with one inverter, which left the flops unwritten at ff). Fed 64 ideal
+  phases, the bank's front moved by one phase every four starts a quarter bin apart at tt. In the
+  macro, conversion at tt read 9.263 mW idle, 11.11 pJ a conversion and 9.374 mW (`signoff sim`,
+  with the supply share of that tree), but its codes were off by up to 1.28 LSB against 0.44 with
+  the plain trees, and at ss_cold the 1.3 and 2.4 ns groups read 3 to 5 LSB high with three words
+  flagged (.ci/run of commit 42888b0 on a clean clone). The cause was not found in this round; the
+  0.2 ns group, whose two pulses overlap, read right.
