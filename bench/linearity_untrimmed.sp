@@ -2,10 +2,11 @@
 .include lib/linearity_run.spice
 .param code=8
 
-* tt only. Each sample locks at its own vctrl, so its pull-in runs from 41 to 159 ps, and near
-* lock the loop takes about 10% of the error a cycle. The 300 ns waves of the CI run of commit
-* bb52895, cut at 270 ns, passed the settle check in every sample (the slowest moving 0.081 ps of
-* the 0.2 allowed over its last 20 cycles) and read each peak INL within 0.0002 LSB; cut at
-* 250 ns the slowest moved 0.171 ps, too close, so the run stops at 270 ns.
-.tran 5p 270n 0 10p
+* tt only. Each sample locks at its own vctrl, so its pull-in runs from tens of picoseconds to
+* about 150 ps, and near lock the loop takes about 10% of the error a cycle (a 26 ns time
+* constant). In the CI run of commit 87105d7, stopped at 270 ns, sample 8 started 148 ps off and
+* still moved 0.688 ps over its last 20 cycles (an exponential fitted from 200 ns: 1.47 ps left,
+* tau 25 ns), against the 0.2 ps that the settle check allows; by that fit a 340 ns stop leaves it
+* about 0.035 ps of drift a 20-cycle window, so the run stops at 340 ns.
+.tran 5p 340n 0 10p
 .end

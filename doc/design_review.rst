@@ -442,9 +442,9 @@ The project's own runs after that review found more faults (C30 to C35).
      - Supply share in gt_clamp_ref (RV); range drives as gt_dll, range_soft keeps the old drive.
      - range and range_soft, 105 periods at both temperatures; lock_max_delay at ff_hot.
    * - C34
-     - Power at tt read 10.73 mW at 10 MS/s once the kit's cells were simulated from their
-       extracted layouts; the plain netlists read 9.89. The banks' 128 open masters followed the
-       400 MHz phases.
+     - Power at tt read 10.69 mW at 10 MS/s once the kit's cells were simulated from their
+       extracted layouts (CI run of commit 87105d7); the plain netlists read 9.89. The banks' 128
+       open masters followed the 400 MHz phases.
      - serious
      - Kit cells extracted everywhere. A pulsed bank clock read 9.37 mW but misread ss_cold by 3 to
        5 LSB; not kept. Open.
@@ -454,4 +454,5 @@ The project's own runs after that review found more faults (C30 to C35).
        range ran each corner only at its own supply.
      - serious
      - Share through RV alone, L 240.
-     - slow_end at the other supply end of each corner.
+     - slow_end at the other supply end of each corner: 1.2053 T at ss, 1.98 V, 85 C, none lost
+       (CI run of commit 87105d7). Closed.

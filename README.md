@@ -51,37 +51,36 @@ low). Block rows are also run at -40 and 85 C at each corner. Nothing of the mac
 no figure comes from its extracted layout; the kit's standard cells are their extracted layouts. Every bench runs at trim code 8, because the trim table is not
 built yet, so the linearity and conversion figures are untrimmed.
 
-The figures come from the CI run of commit 1b90ac7 on a clean clone (`.ci/run` with an empty HOME,
-3884 s), which ended `SIGNOFF OPEN`, except where a row names another run. That run simulated the
-kit's standard cells from their plain netlists and the clamp's earlier supply share (a diode and a
-resistor); the rows of power and of the slow end below come from runs of this design, and no whole
-CI run of this design has finished yet.
+The figures come from the CI run of commit 87105d7 on a clean clone (`.ci/run` with an empty HOME,
+4504 s), except where a row names another run. That run ended `SIGNOFF FAIL` for one row alone:
+linearity_untrimmed stopped at 270 ns, and mismatch sample 8 had not settled there; the bench now
+stops at 340 ns, and the mismatch row names its runs.
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
-| Reading error, whole circuit, typical | 2.5 LSB | 0.561 LSB at tt, started +0.5 ps from lock | met |
-| Reading error, whole circuit | 2.5 LSB | 0.718 (ss_cold, -4.0 ps from lock), 0.561 (tt), 0.560 LSB (ff_hot, +4.9 ps) | met |
-| Power at 10 MS/s (typical only) | 10 mW | 10.73 mW at tt (10.627 mW idle, 10.28 pJ a conversion), kit cells extracted (`signoff sim` on the tree of commit a9e6564 with the [[cell]] entries; signoff/pending) | missed |
-| Lock time from the minimum-delay end | 0.75 us | 0.254 us (ss_cold), 0.247 us (tt), 0.159 us (ff_hot) | met |
-| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99854 T (ss_cold), 1.00087 T (tt), 1.00073 T (ff_hot) | met |
-| Lock time from the maximum-delay end | 0.75 us | 0.211 us (tt), 0.198 us (ff_hot), 0.191 us (ss_cold) | met |
-| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 0.99908 T (ss_cold), 1.00063 T (tt), 1.0008 T (ff_hot) | met |
-| Line delay, fast end of the range | under 0.85 T | 0.388 to 0.705 T | met |
-| Line delay, slow end of the range | 1.2 to 1.8 T | this design, kit cells extracted (`signoff sim`, tree of commit d0669cc): 1.2053 T at ss, 1.98 V, 85 C (slow_end), 1.3832 T at ff, 1.62 V, -40 C (slow_end), 1.3132 and 1.4707 T at ff_hot (range); the other points are run in CI | met where run |
-| Edges lost over 105 periods at each end (project rows) | none | none at any corner or temperature, with either drive | met |
+| Reading error, whole circuit, typical | 2.5 LSB | 0.560 LSB at tt, started +3.0 ps from lock | met |
+| Reading error, whole circuit | 2.5 LSB | 1.116 (ff_hot, +2.1 ps from lock), 0.560 (tt), 0.441 LSB (ss_cold, +3.9 ps) | met |
+| Power at 10 MS/s (typical only) | 10 mW | 10.69 mW at tt (10.588 mW idle, 10.25 pJ a conversion), kit cells extracted (signoff/pending) | missed |
+| Lock time from the minimum-delay end | 0.75 us | 0.257 us (ss_cold), 0.227 us (tt), 0.162 us (ff_hot) | met |
+| Locked delay from the minimum-delay end | 0.98 to 1.02 T | 0.99836 T (ss_cold), 1.00034 T (tt), 1.00097 T (ff_hot) | met |
+| Lock time from the maximum-delay end | 0.75 us | 0.196 us (ss_cold), 0.181 us (tt), 0.176 us (ff_hot) | met |
+| Locked delay from the maximum-delay end | 0.98 to 1.02 T | 0.99843 T (ss_cold), 1.00026 T (tt), 1.00103 T (ff_hot) | met |
+| Line delay, fast end of the range | under 0.85 T | 0.411 to 0.702 T | met |
+| Line delay, slow end of the range | 1.2 to 1.8 T | 1.2053 T (ss, 1.98 V, 85 C) to 1.5717 T (ss, 1.62 V, -40 C), at both supply ends and both temperatures of tt, ss and ff | met |
+| Edges lost over 105 periods at each end (project rows) | none | none at any corner, supply end or temperature, with either drive | met |
 | Phase detector re-arm after a DN pulse (project row) | 350 ps | 250 ps (ss_cold), 175 ps (tt), 150 ps (ff_hot) | met |
 | Trim ratio at code 0, code 15, steps | -17 to -15%, 13 to 15%, 1.5 to 2.5% | -16.17 to -15.59%; 13.10 to 14.01%; 1.938 to 1.983% | met |
 | Reset overlap t_rst (project row) | 150 ps | 74 to 146 ps (ss_cold, -40 C) | met |
 | Smallest charging pulse (project row) | 5 ps | 1 ps | met |
-| Loop gain in lock | 0.05 to 0.5 | the fit reads 0.0001 (every early step, ss_cold) to 0.0399 (ff_hot late step) (signoff/pending) | missed |
-| Overshoot after a 1 LSB step (project row) | 0.2 | 0.1059 (ff_hot), 0.0637 (tt), 0.0000 (ss_cold) | met |
+| Loop gain in lock | 0.05 to 0.5 | the fit reads 0.0001 (every early step, and ss_cold's late step) to 0.1063 (ff_hot late step) (signoff/pending) | missed |
+| Overshoot after a 1 LSB step (project row) | 0.2 | 0.0987 (ff_hot), 0.0594 (tt), 0.0000 (ss_cold) | met |
 | Bias start-up, settled within 1% | 2 us | 1.02 to 1.46 us | met |
-| Static phase error | 10 ps | 2.69 ps (ss_cold), 2.64 ps (tt), 1.49 ps (ff_hot) | met |
-| Peak DNL | 0.35 LSB | 0.156 (ff_hot), 0.137 (ss_cold), 0.089 (tt) | met |
-| Peak INL | 0.6 LSB | 0.358 (ff_hot), 0.217 (tt), 0.203 (ss_cold) | met |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.538 LSB over ten samples at tt, each settled | met |
-| Bias poles (project row) | 48 MHz | vbp 19.7 MHz (tt, 85 C) to 50.8 MHz (ss_cold, -40 C) | missed |
-| ref_p/ref_n skew (project row) | 10 ps | 8.29 ps (ss_cold, 85 C) to 1.40 ps (tt, -40 C) | met |
+| Static phase error | 10 ps | 3.19 ps (ss_cold), 1.75 ps (ff_hot), 0.98 ps (tt) | met |
+| Peak DNL | 0.35 LSB | 0.220 (ss_cold), 0.151 (ff_hot), 0.101 (tt) | met |
+| Peak INL | 0.6 LSB | 0.357 (ff_hot), 0.246 (ss_cold), 0.233 (tt) | met |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.539 LSB over ten samples at tt, each settled: samples 1 to 8 from `signoff sim` of linearity_untrimmed at 340 ns on the circuits of commit 87105d7 (0.517 LSB their mean), 9 and 10 from the CI run (270 ns, settled there) | met |
+| Bias poles (project row) | 48 MHz | vbp 22.3 MHz (tt, 85 C) to 50.9 MHz (ss_cold, -40 C) | missed |
+| ref_p/ref_n skew (project row) | 10 ps | 8.26 ps (ss_cold, 85 C) to 1.40 ps (tt, -40 C) | met |
 | Replica buffer (project rows) | 60 deg, 3 mV, 250 mV | 65.9 deg, 2.35 mV, 217.5 mV at worst | met |
 | Single-shot rms, model agreement | 0.5, 0.1 LSB | no model yet | not built |
 | Logic bench, slack, routing | 0 failures, 0 ns, 0 | no readout logic or flow yet | not built |
@@ -92,7 +91,7 @@ so the line follows vctrl within a few nanoseconds (doc/notes/loop-ringing.md). 
 idle for the line's first 16 periods, so the line's early first edges never reach the filter.
 The benches that begin in lock start the clamp reference on its ramp between packets
 (doc/notes/gt_clamp_ref.md), and the line ends its idle periods at the loop's own lock point,
-within 6 ps of T at code 8 at every corner in this run. The loop-gain fit does not read the
+within 4 ps of T at code 8 at every corner in this run (conversion at its first start). The loop-gain fit does not read the
 line's answer to a phase step on this design (signoff/pending, loop_stability). The vbp pole sits under 48 MHz at 85 C at tt and ff_hot
 (doc/notes/bias-poles.md). The decoder runs in the cosimulation and its supply current is not
 counted in the power figure.
@@ -116,7 +115,7 @@ so their master latches follow the 400 MHz phases.
 
 The sense nfet is 0.84/0.25 (about 15 mV of threshold spread against 55 mV at minimum size). It gave
 0.654 LSB of mean peak INL in the open-loop mismatch split, and the locked loop's ten samples now read
-0.538 LSB against 1.515 on the minimum sense inverters (doc/notes/gt_line.md). The larger gates on vbp
+0.539 LSB against 1.515 on the minimum sense inverters (doc/notes/gt_line.md). The larger gates on vbp
 moved its pole further under 48 MHz (row bias_pole).
 
 The block benches ran at the crossed corners on the line before this one (E-1 and E0 single, the
@@ -174,32 +173,34 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit 1b90ac7 on 8 cores with nothing else on the machine, one ngspice
-thread a run, from each run's deck to its last output (file times in the run folders).
+Measured in the CI run of commit 87105d7 on 8 cores with nothing else on the machine, one ngspice
+thread a run, from each run's deck to its last output (file times in the run folders). In that run
+linearity_untrimmed stopped at 270 ns; it now stops at 340 ns, about a quarter longer.
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| linearity_untrimmed | 10 | 9 to 12 | 110 |
-| range | 6 | 14 to 21 | 98 |
-| conversion | 3 | 27 to 33 | 91 |
-| linearity | 3 | 12 to 13 | 37 |
-| cp_trim | 6 | 4 to 5 | 26 |
-| lock_max_delay | 3 | 7 to 10 | 25 |
-| lock_min_delay | 3 | 7 to 9 | 24 |
-| loop_step | 3 | 7 to 8 | 23 |
+| conversion | 3 | 37 to 44 | 123 |
+| linearity_untrimmed | 10 | 10 to 11 | 106 |
+| range | 6 | 15 to 21 | 104 |
+| slow_end | 8 | 5 to 6 | 44 |
+| linearity | 3 | 11 to 12 | 34 |
+| lock_max_delay | 3 | 9 to 11 | 29 |
+| lock_min_delay | 3 | 9 to 10 | 29 |
+| cp_trim | 6 | 4 | 25 |
+| loop_step | 3 | 8 | 24 |
 | startup | 6 | 3 to 4 | 23 |
-| ref_drive | 6 | 2 | 12 |
-| range_soft | 2 | 5 to 6 | 12 |
-| pfd_rearm | 6 | 2 | 11 |
-| bias_ac | 6 | 1 to 2 | 9 |
-| pump_buffer | 6 | 1 | 6 |
+| pfd_rearm | 6 | 2 | 12 |
+| range_soft | 2 | 5 to 6 | 11 |
+| bias_ac | 6 | 2 | 10 |
+| ref_drive | 6 | 1 to 2 | 10 |
+| pump_buffer | 6 | 1 to 2 | 6 |
 
-That is about 506 CPU-minutes, and the whole `.ci/run` took 3884 s (65 minutes), against the 55
-minutes aimed at (design review C22, C28) and the 120 minutes that CI allows. The benches start in
-the order of the specification's rows, so the ten mismatch samples start last and set the run's
-end. The run of commit bb52895 read about twice these times a run while scratch runs shared the
-machine; range, lock_min_delay and lock_max_delay set trtol 28 and no bench loosens reltol
-(doc/notes/bench-run-time.md).
+That is about 590 CPU-minutes, and the whole `.ci/run` took 4504 s (75 minutes), against the 55
+minutes aimed at (design review C22, C28) and the 120 minutes that CI allows. conversion took 27
+to 33 minutes a run in the CI run of commit 1b90ac7, with the kit's plain netlists and a shorter
+run; the two changes were not timed apart. The benches start in the order of the specification's rows, so the ten mismatch samples
+start last and set the run's end. range, lock_min_delay and lock_max_delay set trtol 28 and no
+bench loosens reltol (doc/notes/bench-run-time.md).
 
 ## Layout of the repository
 

@@ -20,12 +20,14 @@ copy of linearity at tt). Device evaluation took 68% of the transient, the KLU f
   pfd_rearm) keep the default.
 - A phase output's load, both banks' D pins, is one gt_d_load at m=2 in place of two identical
   copies on the same node: the same waveform with half the load devices.
-- linearity stops at 300 ns and linearity_untrimmed at 270 ns. linearity had stopped at 230 ns,
+- linearity stops at 300 ns and linearity_untrimmed at 340 ns. linearity had stopped at 230 ns,
   which the waves of the CI run of commit bb52895 allowed, but with the clamp's supply share the tt
   lock point sits higher on vctrl and the CI run of commit 5231782 failed the settle check there
   (0.337 ps over the last 20 cycles against 0.2). At 300 ns a `signoff sim` of the three corners on
-  the tree of commit a251f9f moved 0.0195 ps at tt. The ten mismatch samples settled at 270 ns in
-  that CI run.
+  the tree of commit a251f9f moved 0.0195 ps at tt. linearity_untrimmed stopped at 270 ns until
+  the CI run of commit 87105d7, where mismatch sample 8 started 148 ps from its own lock and still
+  moved 0.688 ps over its last 20 cycles; the fitted tail (25 ns time constant) leaves about
+  0.035 ps at 340 ns (bench/linearity_untrimmed.sp).
 - The lock benches stop 330 ns after enable: the lock detector fails a run that does not end in
   20 settled cycles, so a slower lock shows as a miss and not as a pass. Benches that begin in
   lock start the loop filter at a lock voltage typed in for each corner

@@ -138,9 +138,12 @@ times the earlier gate area. bias_ac in the CI run of commit 9e5420c read vbp at
 ## The clamp's supply share
 
 gt_clamp_ref's supply share (gt_clamp_ref.md) raised the clamp's part of the element current, so
-the loop now locks higher on vctrl (0.983 V at tt against 0.907 V), where the steering pairs feed the
-vbp diode with less current through the MVD/MVP mirror. bias_ac in the CI run of commit 5231782 read
-vbp at 19.7 MHz (tt, 85 C), 22.6 and 41.9 MHz (ff_hot), 34.5 MHz (ss_cold, 85 C), 35.3 MHz (tt,
--40 C) and 50.8 MHz (ss_cold, -40 C). This is a consequence of the slow-end repair, not an attempt
-on the row. Feeding the share into the two diodes instead of into iclamp would leave the pairs'
-share at lock, and the pole, as they were.
+the loop locks higher on vctrl than before it, where the steering pairs feed the vbp diode with less
+current through the MVD/MVP mirror. With the share from the diode and resistor (lock at 0.983 V at
+tt against 0.907 V without a share) bias_ac in the CI run of commit 5231782 read vbp at 19.7 MHz
+(tt, 85 C). With the share from RV alone (lock at 0.9398 V at tt, 0.6725 V at ss_cold and 0.8502 V
+at ff_hot) the CI run of commit 87105d7 reads vbp at 22.3 MHz (tt, 85 C), 30.6 and 41.5 MHz
+(ff_hot), 34.3 MHz (ss_cold, 85 C), 41.3 MHz (tt, -40 C) and 50.9 MHz (ss_cold, -40 C), and vbn at
+36.4 MHz (tt, 85 C) and up. This is a consequence of the slow-end repair, not an attempt on the
+row. Feeding the share into the two diodes instead of into iclamp would leave the pairs' share at
+lock, and the pole, as they were.

@@ -139,18 +139,22 @@ temperature. DC operating point of RV into MKD with the clamp's running current 
 
 The window is narrow at both ends. At ss, 1.98 V, 85 C the line reads 1.235 T with no share, and
 each microamp takes about 0.05 T off; at ff, 1.62 V, -40 C a share of 0.15 uA let tap 16 stop. The
-share is therefore set by a resistor alone, which keeps the most of it at low supply. slow_end and
-range (`signoff sim`, extracted kit cells, tree of commit d0669cc):
+share is therefore set by a resistor alone, which keeps the most of it at low supply. slow_end,
+range and range_soft, extracted kit cells (CI run of commit 87105d7):
 
 | Point | Slow end | Edges lost |
 |---|---|---|
-| ss, 1.98 V, 85 C | 1.2053 T | 0 |
-| ff, 1.62 V, -40 C | 1.3832 T | 0 |
-| ff, 1.98 V, -40 C and 85 C (range) | 1.3132 and 1.4707 T | 0 |
+| ss, 1.98 V, 85 C and -40 C (slow_end) | 1.2053 and 1.2500 T | 0 |
+| ss, 1.62 V, 85 C and -40 C (range) | 1.3049 and 1.5717 T | 0 |
+| tt, 1.62 V, 85 C and -40 C (slow_end) | 1.3094 and 1.4976 T | 0 |
+| tt, 1.8 V, 85 C and -40 C (range) | 1.2873 and 1.3727 T | 0 |
+| tt, 1.98 V, 85 C and -40 C (slow_end) | 1.3308 and 1.3158 T | 0 |
+| ff, 1.62 V, 85 C and -40 C (slow_end) | 1.3734 and 1.3832 T | 0 |
+| ff, 1.98 V, 85 C and -40 C (range) | 1.4707 and 1.3132 T | 0 |
+| ff, 1.98 V, 85 C and -40 C (range_soft) | 1.5653 and 1.4310 T | 0 |
 
 At L 220, without the phase loads' D-pin wiring, ss, 1.98 V, 85 C read 1.2036 T, ff, 1.62 V, -40 C
-1.3964 T, ff, 1.98 V, -40 C 1.327 T and range_soft at ff_hot, -40 C 1.431 T. The figures at every
-crossing come from the CI run (README).
+1.3964 T, ff, 1.98 V, -40 C 1.327 T and range_soft at ff_hot, -40 C 1.431 T (`signoff sim`).
 
 ### Earlier shares
 

@@ -27,6 +27,7 @@ vctrl at 0, so the two benches raise enable at the two phases of ref_clk.
 | Clock-stopped detector, line with E-1 and E0 doubled, earlier retiming cell (scratch `signoff sim` of the working tree) | not run | 0.191 us, 0.99935 T | 0.183 us, 1.0012 T |
 | The same with the retiming cell doubled (CI run of commit 9e5420c) | 0.173 us, 1.00028 T | 0.193 us, 0.99914 T | 14.001 T, 14 edges lost |
 | Supply share in gt_clamp_ref (CI run of commit 5231782) | 0.211 us, 1.00063 T | 0.191 us, 0.99908 T | 0.198 us, 1.0008 T |
+| Share from RV alone, kit cells extracted (CI run of commit 87105d7) | 0.181 us, 1.00026 T | 0.196 us, 0.99843 T | 0.176 us, 1.00103 T |
 
 Every figure is from the schematic at code 8. Each row is an attempt recorded on
 lock_from_max_delay and period_from_max_delay: a missed reference edge at ss_cold (gt_pfd), edges
@@ -76,8 +77,8 @@ signoff/pending with this case.
 The stall was the line's own and needed no loop: held at vdd with gt_dll's drive, the slow half
 stopped tap 16 at ff_hot at both temperatures, and 3 uA more clamp current held it (gt_line.md).
 gt_clamp_ref's supply share (then a diode and a resistor, now a resistor alone, gt_clamp_ref.md) gives
-more current at ff, and with it lock_max_delay at ff_hot locked in 0.198 us at 1.0008 T (CI run of commit 5231782), and the row is
-met at every corner.
+more current at ff, and with it lock_max_delay at ff_hot locks in 0.176 us at 1.00103 T (CI run of
+commit 87105d7), and the row is met at every corner.
 
 ## ss_cold: a missed reference edge at the slow end
 

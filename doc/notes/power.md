@@ -38,9 +38,9 @@ point.
 ## Over 10 mW once the kit cells were extracted
 
 With the kit cells from their plain netlists, conversion read 9.83 mW idle and 9.89 mW at 10 MS/s
-(CI run of commit 5231782). The same deck with the kit cells extracted read 10.627 mW idle, 10.28 pJ a
-conversion and 10.73 mW (`signoff sim` at tt, tree of commit a9e6564 with the [[cell]] entries), over
-the 10 mW limit. Most of the difference is the banks' open masters above.
+(CI run of commit 5231782). With the kit cells extracted it reads 10.588 mW idle, 10.25 pJ a
+conversion and 10.69 mW (CI run of commit 87105d7), over the 10 mW limit. Most of the difference is
+the banks' open masters above.
 
 - Pulsed bank clock (commit 3d20a70, taken out again): each tree idled high behind a NAND of the
   clock pin and its copy through a clkdlybuf4s25_1 and three inverters, so the flops sampled on the
