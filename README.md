@@ -51,10 +51,10 @@ low). Block rows are also run at -40 and 85 C at each corner. Nothing of the mac
 no figure comes from its extracted layout; the kit's standard cells are their extracted layouts. Every bench runs at trim code 8, because the trim table is not
 built yet, so the linearity and conversion figures are untrimmed.
 
-The figures come from the CI run of commit 87105d7 on a clean clone (`.ci/run` with an empty HOME,
-4504 s), except where a row names another run. That run ended `SIGNOFF FAIL` for one row alone:
-linearity_untrimmed stopped at 270 ns, and mismatch sample 8 had not settled there; the bench now
-stops at 340 ns, and the mismatch row names its runs.
+The figures come from the CI run of commit a8e1647 on a clean clone (`.ci/run` with an empty HOME,
+5030 s), which ended `SIGNOFF OPEN`. The CI run of commit 87105d7, on the same circuits with
+linearity_untrimmed stopped at 270 ns, read every other figure the same and failed the mismatch row
+alone, because sample 8 had not settled by 270 ns (doc/notes/bench-run-time.md).
 
 | Row | Limit | Figures (worst first) | Status |
 |---|---|---|---|
@@ -78,7 +78,7 @@ stops at 340 ns, and the mismatch row names its runs.
 | Static phase error | 10 ps | 3.19 ps (ss_cold), 1.75 ps (ff_hot), 0.98 ps (tt) | met |
 | Peak DNL | 0.35 LSB | 0.220 (ss_cold), 0.151 (ff_hot), 0.101 (tt) | met |
 | Peak INL | 0.6 LSB | 0.357 (ff_hot), 0.246 (ss_cold), 0.233 (tt) | met |
-| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.539 LSB over ten samples at tt, each settled: samples 1 to 8 from `signoff sim` of linearity_untrimmed at 340 ns on the circuits of commit 87105d7 (0.517 LSB their mean), 9 and 10 from the CI run (270 ns, settled there) | met |
+| Mean peak INL over mismatch, untrimmed | 0.8 LSB | 0.539 LSB over ten samples at tt, each settled | met |
 | Bias poles (project row) | 48 MHz | vbp 22.3 MHz (tt, 85 C) to 50.9 MHz (ss_cold, -40 C) | missed |
 | ref_p/ref_n skew (project row) | 10 ps | 8.26 ps (ss_cold, 85 C) to 1.40 ps (tt, -40 C) | met |
 | Replica buffer (project rows) | 60 deg, 3 mV, 250 mV | 65.9 deg, 2.35 mV, 217.5 mV at worst | met |
@@ -173,34 +173,33 @@ either end (0 or 64 LSB) can read at the far end of the code.
 
 ## Bench times
 
-Measured in the CI run of commit 87105d7 on 8 cores with nothing else on the machine, one ngspice
-thread a run, from each run's deck to its last output (file times in the run folders). In that run
-linearity_untrimmed stopped at 270 ns; it now stops at 340 ns, about a quarter longer.
+Measured in the CI run of commit a8e1647 on 8 cores with nothing else on the machine, one ngspice
+thread a run, from each run's deck to its last output (file times in the run folders).
 
 | Bench | Runs | Minutes per run | CPU minutes |
 |---|---|---|---|
-| conversion | 3 | 37 to 44 | 123 |
-| linearity_untrimmed | 10 | 10 to 11 | 106 |
-| range | 6 | 15 to 21 | 104 |
-| slow_end | 8 | 5 to 6 | 44 |
-| linearity | 3 | 11 to 12 | 34 |
-| lock_max_delay | 3 | 9 to 11 | 29 |
-| lock_min_delay | 3 | 9 to 10 | 29 |
-| cp_trim | 6 | 4 | 25 |
-| loop_step | 3 | 8 | 24 |
-| startup | 6 | 3 to 4 | 23 |
-| pfd_rearm | 6 | 2 | 12 |
-| range_soft | 2 | 5 to 6 | 11 |
-| bias_ac | 6 | 2 | 10 |
-| ref_drive | 6 | 1 to 2 | 10 |
-| pump_buffer | 6 | 1 to 2 | 6 |
+| linearity_untrimmed | 10 | 15 to 20 | 170 |
+| conversion | 3 | 35 to 41 | 116 |
+| range | 6 | 14 to 20 | 95 |
+| slow_end | 8 | 6 to 8 | 60 |
+| linearity | 3 | 11 to 13 | 36 |
+| lock_max_delay | 3 | 8 to 10 | 28 |
+| lock_min_delay | 3 | 8 to 10 | 27 |
+| cp_trim | 6 | 4 | 26 |
+| loop_step | 3 | 7 to 8 | 22 |
+| startup | 6 | 3 to 4 | 22 |
+| range_soft | 2 | 8 to 10 | 18 |
+| pfd_rearm | 6 | 2 | 13 |
+| bias_ac | 6 | 1 to 2 | 10 |
+| ref_drive | 6 | 1 to 2 | 9 |
+| pump_buffer | 6 | 1 to 2 | 5 |
 
-That is about 590 CPU-minutes, and the whole `.ci/run` took 4504 s (75 minutes), against the 55
-minutes aimed at (design review C22, C28) and the 120 minutes that CI allows. conversion took 27
-to 33 minutes a run in the CI run of commit 1b90ac7, with the kit's plain netlists and a shorter
-run; the two changes were not timed apart. The benches start in the order of the specification's rows, so the ten mismatch samples
-start last and set the run's end. range, lock_min_delay and lock_max_delay set trtol 28 and no
-bench loosens reltol (doc/notes/bench-run-time.md).
+That is about 657 CPU-minutes, and the whole `.ci/run` took 5030 s (84 minutes), over the 55
+minutes aimed at (design review C22, C28) and under the 120 minutes that CI allows. linearity_untrimmed
+stops at 340 ns; at 270 ns it took 10 to 11 minutes a run (CI run of commit 87105d7). The
+benches start in the order of the specification's rows, so the ten mismatch samples start last and
+set the run's end. range, lock_min_delay and lock_max_delay set trtol 28 and no bench loosens
+reltol (doc/notes/bench-run-time.md).
 
 ## Layout of the repository
 

@@ -27,7 +27,8 @@ copy of linearity at tt). Device evaluation took 68% of the transient, the KLU f
   the tree of commit a251f9f moved 0.0195 ps at tt. linearity_untrimmed stopped at 270 ns until
   the CI run of commit 87105d7, where mismatch sample 8 started 148 ps from its own lock and still
   moved 0.688 ps over its last 20 cycles; the fitted tail (25 ns time constant) leaves about
-  0.035 ps at 340 ns (bench/linearity_untrimmed.sp).
+  0.035 ps at 340 ns (bench/linearity_untrimmed.sp). At 340 ns sample 8 moved 0.053 ps and every
+  sample settled (CI run of commit a8e1647).
 - The lock benches stop 330 ns after enable: the lock detector fails a run that does not end in
   20 settled cycles, so a slower lock shows as a miss and not as a pass. Benches that begin in
   lock start the loop filter at a lock voltage typed in for each corner

@@ -140,7 +140,7 @@ temperature. DC operating point of RV into MKD with the clamp's running current 
 The window is narrow at both ends. At ss, 1.98 V, 85 C the line reads 1.235 T with no share, and
 each microamp takes about 0.05 T off; at ff, 1.62 V, -40 C a share of 0.15 uA let tap 16 stop. The
 share is therefore set by a resistor alone, which keeps the most of it at low supply. slow_end,
-range and range_soft, extracted kit cells (CI run of commit 87105d7):
+range and range_soft, schematic with the kit cells extracted (CI run of commit 87105d7):
 
 | Point | Slow end | Edges lost |
 |---|---|---|

@@ -38,7 +38,7 @@ point.
 ## Over 10 mW once the kit cells were extracted
 
 With the kit cells from their plain netlists, conversion read 9.83 mW idle and 9.89 mW at 10 MS/s
-(CI run of commit 5231782). With the kit cells extracted it reads 10.588 mW idle, 10.25 pJ a
+(CI run of commit 5231782). On the schematic with the kit cells extracted it reads 10.588 mW idle, 10.25 pJ a
 conversion and 10.69 mW (CI run of commit 87105d7), over the 10 mW limit. Most of the difference is
 the banks' open masters above.
 
